@@ -1,0 +1,18 @@
+* ensmill_comp: the single Miller network. CSMC (cap_mim_m3_1, bottom plate
+* on v3, the low-impedance side) in series with five res_high_po segments
+* to vx; a transmission gate across four of them is on in the light range.
+* Heavy: tau_h = CSMC (5 Rseg + 1/gm_m); light: CSMC (Rseg + R_TG + 1/gm_m).
+.subckt ensmill_comp vdd vss v3 vx sel_light sel_light_b
+* CSMC: 12 units of 29 x 29 um (2 fF/um2) -> 20.2 pF
+XC   vc v3 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=12
+* five segments, 0.35 um wide, 11 um long: about 12 kOhm each
+XR1  vc r1 vss sky130_fd_pr__res_high_po w=0.35 l=11
+XR2  r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=11
+XR3  r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=11
+XR4  r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=11
+XR5  r4 vx vss sky130_fd_pr__res_high_po w=0.35 l=11
+* TG across R1..R4 (vc to r4), on when sel_light = 1. The string sits at vx's
+* level (about 1.0 V): the PMOS is low-Vt to conduct at 1.62 V, cold.
+XTN  vc sel_light r4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP  vc sel_light_b r4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends ensmill_comp

@@ -1,0 +1,19 @@
+// ensmill_range: load-range select for the ensmill output buffer.
+// heavy = 1 selects the heavy-load range; heavy undriven reads as light
+// (tri0 here, a weak pull-down nfet in silicon, added by rtl/range_spice.py).
+// vdd/vss are ports only so that the extracted SPICE subckt carries them;
+// the logic does not use them.
+module ensmill_range (
+  inout  wire vdd,
+  inout  wire vss,
+`ifdef SYNTHESIS
+  input  wire heavy,  // Yosys has no tri0; range_spice.py adds the pull-down
+`else
+  input  tri0 heavy,  // undriven reads as light
+`endif
+  output wire sel_light,
+  output wire sel_light_b
+);
+  assign sel_light   = ~heavy;
+  assign sel_light_b =  heavy;  // buffered in the netlist, never a bare wire
+endmodule
