@@ -347,6 +347,9 @@ def settle_time(t, y, band, t0=0.0):
 # ---------------------------------------------------------------------------
 # CLI: the benches' post scripts print "name = number" lines
 
+LOOP_FIGURES = ("pm_deg", "ugf_mhz", "dc_gain_db")
+
+
 def _name(prefix, figure):
     return f"{prefix}_{figure}" if prefix else figure
 
@@ -376,12 +379,13 @@ def cmd_loop(args):
             raise MeasError(f"two raw files share the stem '{stem}'")
         per_file[stem] = loop_figures(raw)
     # every loop figure is held to a minimum by the specification
-    for figure in ("pm_deg", "ugf_mhz", "dc_gain_db"):
+    for figure in args.figures:
         value = worst([f[figure] for f in per_file.values()], "min")
         print(f"{_name(args.prefix, figure)} = {value:.6g}")
     if args.each:
         for stem, figures in per_file.items():
-            for figure, value in figures.items():
+            for figure in args.figures:
+                value = figures[figure]
                 print(f"{_name(args.prefix, figure)}_{stem} = {value:.6g}")
 
 
@@ -393,8 +397,16 @@ def main(argv=None):
     p.add_argument("raw", nargs="+", help="ngspice raw file with an AC plot holding 'frequency' and 't'")
     p.add_argument("--prefix", default="", help="prepend NAME_ to each figure name")
     p.add_argument("--each", action="store_true", help="also print each file's figures")
+    p.add_argument("--figures", default=",".join(LOOP_FIGURES),
+                   help="comma-separated subset of %s to print" % ",".join(LOOP_FIGURES))
     p.set_defaults(run=cmd_loop)
     args = parser.parse_args(argv)
+    if args.command == "loop":
+        args.figures = args.figures.split(",")
+        unknown = [f for f in args.figures if f not in LOOP_FIGURES]
+        if unknown:
+            parser.error("unknown figure(s) %s; choose from %s"
+                         % (",".join(unknown), ",".join(LOOP_FIGURES)))
     try:
         args.run(args)
     except (RawError, MeasError) as e:

@@ -1,21 +1,38 @@
-* ensmill_gain: stage 2 (PMOS common source, gate v1, NMOS current-sink load)
-* and stage 3 (NMOS common source, gate v2, into a diode-connected NMOS at v3
-* against a PMOS current source). Stage 3 works in current mode: the diode
-* keeps v3 at low impedance (1/gm_d), so v3's pole (MIM bottom plate, gate
-* of the output NMOS) sits far above the inner loop's crossover, and the
-* output NMOS, gate v3, is a mirror of the diode.
+* ensmill_gain: stage 2 (PMOS common source, gate v1, NMOS current-sink
+* load, a series Rz-Cz shunt at v2) and stage 3 (NMOS common source, gate v2,
+* into a diode-connected NMOS at v3 against a PMOS current source).
+* Inside the inner Miller loop both stages must be fast: v2's pole is
+* 1/(R2 C2) with R2 its own node resistance, v3's is gm_d/C3. At DC the
+* Cz branch is open and stage 2 has its full gain gm2 ro (DC gain of the
+* amplifier); above 1/(2 pi Rz Cz) the shunt sets R2 = Rz, so A2 = gm2 Rz
+* is low and v2's pole, 1/(Rz C2), sits far above the inner crossover.
+* Stage 3 works in current mode: the diode keeps v3 at 1/gm_d, and the
+* output NMOS (gate v3) is a mirror of the diode.
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt ensmill_gain vdd vss v1 v2 v3 nbias pbias
-* stage 2: P2 sets v1's DC level against its 10 uA load; its current density
-* is near the mirror's so that v1 sits near vx (systematic offset). The output
-* PMOS is 8 copies of this device, so Iq = 8 x I2 = 80 uA.
-XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* stage 2 load: two bias units, 10 uA
+* stage 2: P2 sets v1's DC level against its 10 uA load. Current density
+* W/L = 4 at 10 uA equals the mirror's (4 at 10 uA), so v1 idles near vx
+* (systematic offset, F10). The output PMOS is 8 copies: Iq = 8 x I2.
+XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C1 trim: 0.16 pF MIM from v1 to vdd (9 x 9 um) sets the inner crossover
+* A2 A3 / (Rc C1) with the gates on v1
+XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=1
+* stage 2 load: two bias units (nfet_01v8 2/1 at 5 uA each), 10 uA
 XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* stage 3: P3 sources six bias units (30 uA); N3 takes part of it, the diode
-* ND takes the rest (16 uA at idle, so the output NMOS idles at 5 x 16 uA)
-XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* shunt: Rz about 40 kOhm (0.35 x 37 um res_high_po), so A2 = gm2 Rz is
+* about 2.7 above the zero; Cz 2.6 pF MIM (36 x 36 um): zero 1/(2 pi Rz Cz)
+* about 1.5 MHz, well under the inner crossover; pole 1/(2 pi (R2 + Rz) Cz)
+* about 0.1 MHz, where the inner loop's gain is still high
+XRZ  v2 z2 vss sky130_fd_pr__res_high_po w=0.35 l=37
+XCZ  z2 vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1
+* stage 3: P3 sources twelve bias units (60 uA). The diode ND takes half the
+* output NMOS's current (40 to 45 uA at idle), N3 the rest (15 to 20 uA):
+* P3 must exceed the diode's largest idle current, or N3 starves and A3
+* collapses at 0.8 V out (notes/stage3-starved.md). A3 = gm3/gm_d about 0.9.
+XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode: the output NMOS is five of these (ensmill_output), same L
-XND  v3 v3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode: two fingers of 1/1; the output NMOS is four of the same finger.
+* gm_d about 190 uS against C3 (bottom plate, gates) about 0.2 pF: v3's pole
+* near 150 MHz
+XND  v3 v3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ensmill_gain

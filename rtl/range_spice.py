@@ -20,10 +20,13 @@ PORTS = ["vdd", "vss", "heavy", "sel_light", "sel_light_b"]  # fixed order
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 # Weak pull-down: undriven heavy reads 0 (light). Long and narrow so a
-# driven-high pin costs only a few uA. Gate on vdd keeps it always on.
+# driven-high pin costs only a few uA (3.8 uA at tt). Gate on vdd keeps it
+# always on. L = 15, not 20: at l = 20 the ss models give this device no
+# operating point at zero bias, and a power-up from 0 V fails at ss
+# (notes/range-pulldown-ss.md).
 # Units follow the kit (.option scale=1u): w, l in um; ad/as in um^2.
 PD_W = 0.42
-PD_L = 20.0
+PD_L = 15.0
 PD_DIFF = 0.29  # drawn source/drain extension, as in the kit cells
 
 

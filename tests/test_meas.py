@@ -369,6 +369,17 @@ def test_cli_loop_worst_case(tmp_path):
     assert len(got) == 9
 
 
+def test_cli_loop_figures_subset():
+    # the inner-loop benches print only pm_deg and ugf_mhz
+    r = run_cli("loop", CASES / "rc_ac.raw", "--figures", "pm_deg,ugf_mhz", "--prefix", "v09")
+    assert r.returncode == 0, r.stderr
+    assert list(parse(r.stdout)) == ["v09_pm_deg", "v09_ugf_mhz"]
+    r = run_cli("loop", CASES / "rc_ac.raw", "--figures", "pm_deg,gain")
+    assert r.returncode != 0
+    assert "unknown figure" in r.stderr
+    assert r.stdout == ""
+
+
 @pytest.mark.parametrize("case", ["missing", "tran", "truncated"])
 def test_cli_errors_exit_nonzero(tmp_path, case):
     if case == "missing":

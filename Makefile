@@ -1,0 +1,34 @@
+# ensmill: build from source, run the whole circuit at typical, and the CI check.
+#   make        build, then every bench at tt (signoff sim), with its results table
+#   make test   the CI check: build, signoff run on each configuration, the pending
+#               list, and the measurement code's tests
+#   make range  the range logic's SPICE only (RTL -> sky130_fd_sc_hd -> build/range)
+
+SIGNOFF ?= signoff
+PYTHON3 ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
+           settle offset supply buffer startup psrr noise
+
+include rtl/range.mk
+
+.PHONY: all build typical test signoff pytest pending clean
+all: typical
+
+build: range
+
+# The whole circuit at typical: one signoff sim over every bench at tt.
+typical: build
+	$(SIGNOFF) sim signoff/ensmill.toml $(BENCHES) --corner tt --out build/signoff/typical
+	@echo; cat build/signoff/typical/spec/table.md
+
+# CI: each configuration whole, then the pending list, then pytest.
+# A SIGNOFF FAIL or ERROR exits non-zero and stops make.
+test: build
+	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@echo; echo "== signoff/pending (open items)"; cat signoff/pending
+	$(PYTHON3) -m pytest -q tests
+
+clean:
+	rm -rf build

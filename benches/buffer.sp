@@ -1,0 +1,87 @@
+buffer: the whole circuit from a supply ramp, then a 0.8-1.2-0.8 V triangle
+* Eight ensmill, all from power-up with uic (nothing starts from an
+* operating point): heavy range on 20 kOhm // 100 pF and light range on
+* 20 kOhm // 20 pF; supply ramps of 10 us and 1 ms from 0 (F8); the load
+* returned to 0.9 V and to ground (second review, case 1). The light
+* copies leave heavy open: its weak pull-down must select light (F7).
+* Once every supply is up, inp runs 0.8 -> 1.2 -> 0.8 V, 20 us a side.
+* err_mv: the largest |out - inp| over the triangle and 5 us after it, worst
+* of the eight. Also the range selects at the rails in each range (F9).
+.include cells/ensmill_core.spice
+.include cells/ensmill_bias.spice
+.include build/range/ensmill_range.spice
+.include cells/ensmill_amp.spice
+.include cells/ensmill.spice
+
+* supplies: 10 us and 1 ms ramps from 0 to the corner's vdd
+vfast vf 0 pwl(0 0 10u {vdd})
+vslow vs 0 pwl(0 0 1m {vdd})
+* the triangle starts at 1.1 ms, when both supplies have long been up
+vin inp 0 pwl(0 0.8 1.1m 0.8 1.12m 1.2 1.14m 0.8)
+vmid mid 0 0.9
+
+* heavy range (heavy tied to its supply), load to 0.9 V and to ground
+xhf9 vf 0 inp ohf9 vf ensmill
+rhf9 ohf9 mid 20k
+chf9 ohf9 0 100p
+xhfg vf 0 inp ohfg vf ensmill
+rhfg ohfg 0 20k
+chfg ohfg 0 100p
+xhs9 vs 0 inp ohs9 vs ensmill
+rhs9 ohs9 mid 20k
+chs9 ohs9 0 100p
+xhsg vs 0 inp ohsg vs ensmill
+rhsg ohsg 0 20k
+chsg ohsg 0 100p
+* light range: heavy left open (the pull-down's default)
+xlf9 vf 0 inp olf9 nlf9 ensmill
+rlf9 olf9 mid 20k
+clf9 olf9 0 20p
+xlfg vf 0 inp olfg nlfg ensmill
+rlfg olfg 0 20k
+clfg olfg 0 20p
+xls9 vs 0 inp ols9 nls9 ensmill
+rls9 ols9 mid 20k
+cls9 ols9 0 20p
+xlsg vs 0 inp olsg nlsg ensmill
+rlsg olsg 0 20k
+clsg olsg 0 20p
+
+.save v(inp) v(vf) v(vs) v(ohf9) v(ohfg) v(ohs9) v(ohsg) v(olf9) v(olfg) v(ols9) v(olsg)
+.save v(xhs9.xamp.sel_light) v(xhs9.xamp.sel_light_b) v(xls9.xamp.sel_light) v(xls9.xamp.sel_light_b) v(nls9)
+
+.control
+set num_threads=1
+tran 10n 1.145m 1.09m 20n uic
+let win = (time ge 1.1m) & (time le 1.145m)
+* each copy's largest error in mV: heavy f9 fg s9 sg, then light f9 fg s9 sg
+let e = unitvec(8)
+let e[0] = 1000 * vecmax(win * abs(v(ohf9) - v(inp)))
+let e[1] = 1000 * vecmax(win * abs(v(ohfg) - v(inp)))
+let e[2] = 1000 * vecmax(win * abs(v(ohs9) - v(inp)))
+let e[3] = 1000 * vecmax(win * abs(v(ohsg) - v(inp)))
+let e[4] = 1000 * vecmax(win * abs(v(olf9) - v(inp)))
+let e[5] = 1000 * vecmax(win * abs(v(olfg) - v(inp)))
+let e[6] = 1000 * vecmax(win * abs(v(ols9) - v(inp)))
+let e[7] = 1000 * vecmax(win * abs(v(olsg) - v(inp)))
+let err = vecmax(e)
+let eh = vecmax(e[0,3])
+let el = vecmax(e[4,7])
+echo "err_mv = $&err"
+echo "err_heavy_mv = $&eh"
+echo "err_light_mv = $&el"
+print e
+* range selects and the open heavy pin, at the end of the run (1 ms ramp)
+let n = length(time) - 1
+let s1 = v(xhs9.xamp.sel_light)[n]
+let s2 = v(xhs9.xamp.sel_light_b)[n]
+let s3 = v(xls9.xamp.sel_light)[n]
+let s4 = v(xls9.xamp.sel_light_b)[n]
+let s5 = v(nls9)[n]
+echo "sel_light_heavy_v = $&s1"
+echo "sel_light_b_heavy_v = $&s2"
+echo "sel_light_light_v = $&s3"
+echo "sel_light_b_light_v = $&s4"
+echo "heavy_open_v = $&s5"
+.endc
+.end

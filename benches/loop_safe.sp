@@ -1,0 +1,72 @@
+* loop_safe: outer loop gain of ensmill_amp, light range (the default: heavy
+* undriven reads light) on the heavy load, 20 kOhm // 100 pF (design-review
+* F7: light is the safe default on any load). The loop is broken at inn with
+* DC closed (Vz: inn follows out at DC, ac 1 between them); inn is a MOS gate,
+* so a plain voltage break is accurate: T = -v(out)/v(inn). Six copies in one
+* AC run: inp = 0.8, 1.0, 1.2 V, each with the 20 kOhm returned to 0.9 V
+* (v09_*) and to ground (gnd_*). Each case writes its loop gain 't' to
+* CASE.raw in the run folder; the post script (benches/ensmill_meas.py loop)
+* prints pm_deg, ugf_mhz and dc_gain_db, the worst over the six.
+.include cells/ensmill_core.spice
+.include cells/ensmill_bias.spice
+.include build/range/ensmill_range.spice
+.include cells/ensmill_amp.spice
+
+Vdd vdd 0 {vdd}
+* load returns and inputs
+Vret v09 0 0.9
+Vi08 in08 0 0.8
+Vi10 in10 0 1.0
+Vi12 in12 0 1.2
+
+* heavy = 0 V selects the light range; the capacitor goes to ground in both
+* cases (the 0.9 V return is an AC ground too)
+XA1 vdd 0 in08 n_v09_0v8 o_v09_0v8 0 ensmill_amp
+Vz1 n_v09_0v8 o_v09_0v8 dc 0 ac 1
+RL1 o_v09_0v8 v09 20k
+CL1 o_v09_0v8 0 100p
+
+XA2 vdd 0 in10 n_v09_1v0 o_v09_1v0 0 ensmill_amp
+Vz2 n_v09_1v0 o_v09_1v0 dc 0 ac 1
+RL2 o_v09_1v0 v09 20k
+CL2 o_v09_1v0 0 100p
+
+XA3 vdd 0 in12 n_v09_1v2 o_v09_1v2 0 ensmill_amp
+Vz3 n_v09_1v2 o_v09_1v2 dc 0 ac 1
+RL3 o_v09_1v2 v09 20k
+CL3 o_v09_1v2 0 100p
+
+XA4 vdd 0 in08 n_gnd_0v8 o_gnd_0v8 0 ensmill_amp
+Vz4 n_gnd_0v8 o_gnd_0v8 dc 0 ac 1
+RL4 o_gnd_0v8 0 20k
+CL4 o_gnd_0v8 0 100p
+
+XA5 vdd 0 in10 n_gnd_1v0 o_gnd_1v0 0 ensmill_amp
+Vz5 n_gnd_1v0 o_gnd_1v0 dc 0 ac 1
+RL5 o_gnd_1v0 0 20k
+CL5 o_gnd_1v0 0 100p
+
+XA6 vdd 0 in12 n_gnd_1v2 o_gnd_1v2 0 ensmill_amp
+Vz6 n_gnd_1v2 o_gnd_1v2 dc 0 ac 1
+RL6 o_gnd_1v2 0 20k
+CL6 o_gnd_1v2 0 100p
+
+.save v(o_v09_0v8) v(n_v09_0v8) v(o_v09_1v0) v(n_v09_1v0) v(o_v09_1v2) v(n_v09_1v2)
+.save v(o_gnd_0v8) v(n_gnd_0v8) v(o_gnd_1v0) v(n_gnd_1v0) v(o_gnd_1v2) v(n_gnd_1v2)
+
+.control
+set num_threads=1
+* the operating point: out should sit at inp (echoed, not figures)
+op
+foreach k v09_0v8 v09_1v0 v09_1v2 gnd_0v8 gnd_1v0 gnd_1v2
+  let vo = v(o_$k)
+  echo "operating point $k: out at $&vo V"
+end
+* 40 points a decade, 1 Hz to 1 GHz
+ac dec 40 1 1G
+foreach k v09_0v8 v09_1v0 v09_1v2 gnd_0v8 gnd_1v0 gnd_1v2
+  let t = -v(o_$k) / v(n_$k)
+  write {$k}.raw t
+end
+.endc
+.end
