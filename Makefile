@@ -6,6 +6,9 @@
 
 SIGNOFF ?= signoff
 PYTHON3 ?= python3
+# The Python packages the project imports, in a venv of its own.
+VENV    := build/venv
+PYPKGS  := numpy scipy control matplotlib pytest
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
            settle offset supply buffer startup psrr noise
@@ -22,13 +25,18 @@ typical: build
 	$(SIGNOFF) sim signoff/ensmill.toml $(BENCHES) --corner tt --out build/signoff/typical
 	@echo; cat build/signoff/typical/spec/table.md
 
+$(VENV)/installed:
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(PYPKGS)
+	touch $@
+
 # CI: each configuration whole, then the pending list, then pytest.
 # A SIGNOFF FAIL or ERROR exits non-zero and stops make.
-test: build
+test: build $(VENV)/installed
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 	@echo; echo "== signoff/pending (open items)"; cat signoff/pending
-	$(PYTHON3) -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ the schematic's capacitors; they leave out wiring not in the schematic.
 """
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -89,6 +90,36 @@ def run(header, netlist, work):
     return op
 
 
+OHM_PER_UM = 1070.0      # res_high_po w = 0.35 at tt (measured on the kit)
+MIM_F_PER_UM2 = 2e-15    # cap_mim_m3_1
+
+
+def sizes(netlist):
+    """{instance: (w, l, m)} of the resistors and MIMs in the netlist."""
+    out = {}
+    with open(netlist) as f:
+        for line in f:
+            m = re.match(r"\s*(X(?:R[1-5Z]|C1?))\s.*(res_high_po|cap_mim_m3_1)\s+(.*)", line)
+            if m:
+                kv = dict(re.findall(r"(\w+)=([\d.eE+-]+)", m.group(3)))
+                out[m.group(1)] = (float(kv["w"]), float(kv["l"]), float(kv.get("m", 1)))
+    need = ["XR1", "XR2", "XR3", "XR4", "XR5", "XRZ", "XC", "XC1"]
+    missing = [k for k in need if k not in out]
+    if missing:
+        fail("not in the netlist: " + ", ".join(missing))
+    return out
+
+
+def wire(netlist, name):
+    """Value in farads of an estimated wire load Cw_* of the core."""
+    with open(netlist) as f:
+        for line in f:
+            m = re.match(r"\s*%s\s+\S+\s+\S+\s+([\d.]+)([fp])\s*$" % name, line)
+            if m:
+                return float(m.group(1)) * {"f": 1e-15, "p": 1e-12}[m.group(2)]
+    fail(f"no wire load {name} in the netlist")
+
+
 def pole_mhz(g, c):
     return g / (2 * math.pi * c) / 1e6
 
@@ -108,9 +139,14 @@ def main():
         out[f"{d}_gm_us"] = g(d, "gm") * 1e6
         out[f"{d}_gds_us"] = g(d, "gds") * 1e6
         out[f"{d}_margin_v"] = g(d, "vds") - g(d, "vdsat")
-    # Schematic capacitors on the nodes (cells/: trim MIM, wire estimates).
-    c1_trim, cw_v1, cw_v2, cw_v3, cw_vx = 2e-15 * 81, 10e-15, 5e-15, 140e-15, 10e-15
-    # v1: gates of stage 2's and the output PMOS, drains of M1 and M3.
+    # Sizes read from the netlist simulated: segments, Rz, the MIMs.
+    size = sizes(netlist)
+    rseg = size["XR5"][1] * OHM_PER_UM            # the segment left in light
+    rstring = sum(size[f"XR{i}"][1] for i in range(1, 6)) * OHM_PER_UM
+    rz = size["XRZ"][1] * OHM_PER_UM
+    csmc = MIM_F_PER_UM2 * size["XC"][0] * size["XC"][1] * size["XC"][2]
+    c1_trim = MIM_F_PER_UM2 * size["XC1"][0] * size["XC1"][1] * size["XC1"][2]
+    cw_v1, cw_v2, cw_v3, cw_vx = (wire(netlist, n) for n in ("Cw_v1", "Cw_v2", "Cw_v3", "Cw_vx"))
     c1 = g("p2", "cgg") + g("po", "cgg") + g("m1", "cdd") + g("m3", "cdd") \
         + c1_trim + cw_v1
     cvx = g("m3", "cgg") + g("m4", "cgg") + g("m4", "cdd") + g("m2", "cdd") + cw_vx
@@ -119,15 +155,12 @@ def main():
         + g("p3", "cdd") + cw_v3
     gm1, gmm = g("m1", "gm"), g("m4", "gm")
     r1 = 1 / (g("m1", "gds") + g("m3", "gds"))
-    rseg = 11.0 * 1070.0                   # res_high_po 0.35 x 11 um: 1.07 kOhm/um at tt
-    rz = 37.0 * 1070.0
-    rc_h = 5 * rseg + 1 / gmm
+    rc_h = rstring + 1 / gmm
     rc_l = rseg + 1 / gmm                  # the TG's own resistance left out
     a2 = g("p2", "gm") * (1 / (1 / rz + g("p2", "gds") + g("n2l", "gds")))
     a3 = g("n3", "gm") / (g("nd", "gm") + g("nd", "gds") + g("n3", "gds") + g("p3", "gds"))
     rout = 1 / (g("po", "gds") + g("no", "gds"))
     rl = 1 / (1 / 20e3 + 1 / rout)
-    csmc = 2e-15 * 29 * 29 * 12
     out.update({
         "gm1_us": gm1 * 1e6, "gm_m_us": gmm * 1e6, "r1_mohm": r1 / 1e6,
         "a1": gm1 * r1, "a2_hf": a2, "a3": a3,
@@ -136,7 +169,7 @@ def main():
         "rc_heavy_kohm": rc_h / 1e3, "rc_light_kohm": rc_l / 1e3,
         "tau_h_us": csmc * rc_h * 1e6, "tau_l_us": csmc * rc_l * 1e6,
         "tau_load_us": rl * 100e-12 * 1e6, "rout_kohm": rout / 1e3,
-        "p_vx_heavy_mhz": pole_mhz(gmm + 1 / (5 * rseg), cvx),
+        "p_vx_heavy_mhz": pole_mhz(gmm + 1 / rstring, cvx),
         "p_vx_light_mhz": pole_mhz(gmm + 1 / rseg, cvx),
         "p_v2_mhz": pole_mhz(1 / rz + g("p2", "gds") + g("n2l", "gds"), c2),
         "p_v3_mhz": pole_mhz(g("nd", "gm"), c3),

@@ -11,8 +11,8 @@
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt ensmill_gain vdd vss v1 v2 v3 nbias pbias
 * stage 2: P2 sets v1's DC level against its 10 uA load. Current density
-* W/L = 4 at 10 uA equals the mirror's (4 at 10 uA), so v1 idles near vx
-* (systematic offset, F10). The output PMOS is 8 copies: Iq = 8 x I2.
+* W/L = 4 at 10 uA is near the mirror's (4 at 7.5 uA), so v1 idles near vx
+* (systematic offset, F10). The output PMOS is 10 copies: Iq = 10 x I2.
 XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C1 trim: 0.16 pF MIM from v1 to vdd (9 x 9 um) sets the inner crossover
 * A2 A3 / (Rc C1) with the gates on v1
@@ -25,11 +25,11 @@ XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 * about 0.1 MHz, where the inner loop's gain is still high
 XRZ  v2 z2 vss sky130_fd_pr__res_high_po w=0.35 l=37
 XCZ  z2 vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1
-* stage 3: P3 sources twelve bias units (60 uA). The diode ND takes half the
-* output NMOS's current (40 to 45 uA at idle), N3 the rest (15 to 20 uA):
+* stage 3: P3 sources fourteen bias units (70 uA). The diode ND takes half
+* the output NMOS's current (up to 60 uA at 0.8 V out), N3 the rest:
 * P3 must exceed the diode's largest idle current, or N3 starves and A3
 * collapses at 0.8 V out (notes/stage3-starved.md). A3 = gm3/gm_d about 0.9.
-XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode: two fingers of 1/1; the output NMOS is four of the same finger.
 * gm_d about 190 uS against C3 (bottom plate, gates) about 0.2 pF: v3's pole

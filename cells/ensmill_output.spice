@@ -1,13 +1,14 @@
 * ensmill_output: the push-pull output. The PMOS, gate v1, is a scaled copy
-* of stage 2's PMOS (same W and L a finger, 8 fingers): Iq = 8 x I2 = 80 uA,
-* enough that the NMOS still conducts at 1.2 V out into 20 kOhm to ground
-* (60 uA). The NMOS, gate v3, is a copy of stage 3's diode (same 1/1 finger,
-* 4 against 2): about 80 uA at idle. NMOS W/L = 4 in strong inversion: gm4
-* about 370 uS, a low gm/Id that keeps the UGF (gm1 gm4 Rc / CL) near 5 MHz
+* of stage 2's PMOS (same W and L a finger, 10 fingers): Iq = 10 x I2, about
+* 110 uA at tt and 80 uA at ss_cold, so that the NMOS still conducts at
+* 1.2 V out into 20 kOhm to ground (60 uA; second review, case 1). The NMOS,
+* gate v3, is a copy of stage 3's diode (same 1/1 finger, 4 against 2).
+* NMOS W/L = 4 in strong inversion: gm4 about 300 to 450 uS over the output
+* range, a low gm/Id that keeps the UGF (gm1 gm4 Rc / CL) near 5 MHz
 * with little gate charge on v3. PMOS gm about 530 uS: through v1 it is the
 * feedforward path (gm_PO / A2A3 adds to gm4).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt ensmill_output vdd vss v1 v3 out
-XPO  out v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO  out v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNO  out v3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ensmill_output
