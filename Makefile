@@ -1,7 +1,7 @@
 # ensmill: build from source, run the whole circuit at typical, and the CI check.
 #   make        build, then every bench at tt (signoff sim), with its results table
 #   make test   the CI check: build, signoff run on each configuration, the pending
-#               list, and the measurement code's tests
+#               list, and the pytest tests (measurement code, range netlist levels)
 #   make range  the range logic's SPICE only (RTL -> sky130_fd_sc_hd -> build/range)
 
 SIGNOFF ?= signoff
@@ -11,7 +11,7 @@ VENV    := build/venv
 PYPKGS  := numpy scipy control matplotlib pytest
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
-           settle offset supply buffer startup psrr noise
+           settle offset supply buffer startup psrr noise ledger
 
 include rtl/range.mk
 

@@ -12,9 +12,13 @@ It prints, as `name = number`:
   1/(2 pi R C) with each node's own R, in MHz; Rc in both ranges, tau_h,
   tau_l and the load's RL' CL;
   at 0.8, 1.0 and 1.2 V: iq_*_ua (output PMOS), ino_*_ua and gm4_*_us (output
-  NMOS), and the pair's Vds at 1.2 V in (F3).
+  NMOS), and the pair's Vds at 1.2 V in (F3); iq_12_gnd_ua, ino_12_gnd_ua
+  and gm4_12_gnd_us at 1.2 V with the load returned to ground instead.
 Node capacitances are the devices' own op capacitances (BSIM4 cgg, cdd) plus
 the schematic's capacitors; they leave out wiring not in the schematic.
+Rc, Rz and the MIM capacitances are computed from the drawn sizes with the
+tt sheet figures (1070 Ohm/um at w = 0.35, 2 fF/um2) at every corner, so
+at the other corners tau_h, tau_l, Rc and w_c carry only the devices' spread.
 """
 import math
 import os
@@ -36,6 +40,9 @@ DEVICES = {            # ledger name: (instance path in the core, model)
 }
 PARAMS = ("id", "gm", "gds", "vds", "vdsat", "cgg", "cdd")
 VIN = (0.8, 1.0, 1.2)
+# Operating points solved: (inp, load return); the last is the user's
+# 20 kOhm to ground at 1.2 V out (second review, case 1).
+POINTS = [(v, 0.9) for v in VIN] + [(1.2, 0.0)]
 
 
 def fail(msg):
@@ -51,8 +58,8 @@ def deck(header, netlist):
              "xdut vdd 0 inp out vdd ensmill",
              "rl out ret 20k", "cl out 0 100p", "vret ret 0 0.9",
              ".control", "set num_threads=1"]
-    for k, vin in enumerate(VIN):
-        lines += [f"alter vin dc = {vin}", "op"]
+    for k, (vin, ret) in enumerate(POINTS):
+        lines += [f"alter vin dc = {vin}", f"alter vret dc = {ret}", "op"]
         for name, (path, model) in DEVICES.items():
             for par in PARAMS:
                 lines.append(f"let q = @{CORE}.{path}.m{model}[{par}]")
@@ -84,7 +91,7 @@ def run(header, netlist, work):
             if len(parts) != 5:
                 fail(f"unparsed line: {line!r}")
             op[(int(parts[1]), parts[2], parts[3])] = float(parts[4])
-    want = len(VIN) * (len(DEVICES) * len(PARAMS) + 6)
+    want = len(POINTS) * (len(DEVICES) * len(PARAMS) + 6)
     if len(op) != want:
         fail(f"{len(op)} of {want} values read; see ledger.log")
     return op
@@ -185,6 +192,10 @@ def main():
         out[f"iq_{tag}_ua"] = g("po", "id", k) * 1e6
         out[f"ino_{tag}_ua"] = g("no", "id", k) * 1e6
         out[f"gm4_{tag}_us"] = g("no", "gm", k) * 1e6
+    gnd = len(VIN)                          # 1.2 V out, load to ground
+    out["iq_12_gnd_ua"] = g("po", "id", gnd) * 1e6
+    out["ino_12_gnd_ua"] = g("no", "id", gnd) * 1e6
+    out["gm4_12_gnd_us"] = g("no", "gm", gnd) * 1e6
     out["pair_vds_12_v"] = g("m1", "vds", 2)
     out["tail_vds_08_v"] = op[(0, "node", "tail")]
     for name, value in out.items():

@@ -58,6 +58,7 @@ signoff/pending.
 | mid_ugf_heavy (loop_mid.heavy_ugf_mhz, 50 pF, project) | >= 2 MHz | 8.97 | 6.83 sf_cold | met |
 | mid_ugf_light (loop_mid.light_ugf_mhz, 50 pF, project) | >= 2 MHz | 2.75 | 2.10 sf_cold | met |
 | buffer_typical (buffer.err_mv at tt, project) | <= 6 mV | 1.70 | tt only | met |
+| gnd_nmos (ledger.ino_12_gnd_ua, output NMOS at 1.2 V out into 20 kOhm to ground, project) | >= 10 uA | 53.2 | 21.9 ss_cold | met |
 
 Today's verdict is **SIGNOFF OPEN**: every failure is on the pending list,
 which also holds what is not built yet (the drawn core, the model, the range
@@ -79,7 +80,7 @@ under PDK_ROOT, ngspice, Yosys and signoff on PATH):
     make          # builds everything, then the whole circuit at typical:
                   # every bench at tt through signoff sim, and its results table
     make test     # the CI check: build, signoff run on each configuration,
-                  # the pending list, and the measurement code's pytest tests
+                  # the pending list, and the pytest tests
 
 `make test` installs the Python packages the project imports (numpy, scipy,
 control, matplotlib, pytest) in a venv under build/ from PyPI. .ci/run
@@ -111,8 +112,9 @@ sky130_fd_sc_hd) and Python 3 with numpy.
 - docs/ledger.md (gm, R, C, poles, currents), docs/review.md (findings F1 to
   F11), doc/design_review.rst (the second review's cases), notes/ (one note a
   design failure, and notes/attempts.md).
-- tests/: pytest of the measurement code; tests/cases/ holds the project's
-  own test inputs.
+- tests/: pytest of the measurement code, and of the range logic's netlist
+  at the rails (tests/cases/range_levels.sp through ngspice); tests/cases/
+  holds the project's own test inputs.
 
 ensmill_core has one port more than the plan: vxc, the compensation
 string's end, which ensmill_amp joins to vx. It lets the inner Miller loop

@@ -15,6 +15,12 @@ schematic, the ensmill_bias of this issue). Figures: worst of inp 0.8, 1.0,
 | A4 | A3 with C1 trim 0.24 pF | 52.7 | 59.9 | 60.4 | 45.1 | - | - | - |
 | A5 | A4 with tail 10 uA | 56.9 | 60.0 | 60.6 | 47.7 | 36.6 | 4.33 | 237 |
 | A6 | A3 with the output NMOS at L = 2 (diode at L = 1) | 3.1 | -1.8 | - | - | 1.4 | - | 215 |
+| A7 | A3 with the output PMOS at 12 fingers (Iq about 138 uA), C1 trim 7.7 x 7.7 um to keep C1 | 33.2 | 36.2 | 61.1 | 45.6 | 19.8 | 1.71 | 264 |
+
+A7 raised the diode's current at 1.2 V out into ground, and inner_light
+with it, but at 0.8 V out the diode (half the output NMOS's current, about
+72 uA) took more than P3's 80 uA: N3 starved, DC gain 76 dB, and the outer
+margins fell (the stage-3 failure of notes/stage3-starved.md again). A3 kept.
 
 A6 broke the DC point: the output NMOS then needs more v3 for its current,
 the diode takes more than P3 gives and N3 starves (DC gain 54 dB).
