@@ -5,7 +5,9 @@ Input:  the Yosys JSON netlist (rtl/ensmill_range.ys) and the sky130_fd_sc_hd
         SPICE library.
 Output: one file holding .subckt ensmill_range with its kit cells' subckts
         copied in, power pins added to every cell, and the weak pull-down
-        on heavy (tri0 in the RTL).
+        on heavy (tri0 in the RTL). The kit's cell netlists carry no
+        junction areas; each copied MOS gets ad = as = W x 0.29 um and
+        pd = ps = 2 (W + 0.29 um), the same estimate as the hand-written cells.
 
 Python standard library only.
 """
@@ -32,6 +34,36 @@ PD_DIFF = 0.29  # drawn source/drain extension, as in the kit cells
 
 def die(msg):
     sys.exit("range_spice.py: " + msg)
+
+
+SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "k": 1e3}
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not m or m.group(2).lower() not in SUFFIX:
+        die("cannot read the number %r" % text)
+    return float(m.group(1)) * SUFFIX[m.group(2).lower()]
+
+
+def add_junctions(text):
+    """Append ad/as/pd/ps to every MOS line of a kit cell that has none.
+    w in the kit's netlist is in units of .option scale (1 um): 650000u is
+    0.65; areas come out in um2 and perimeters in um, as the kit expects."""
+    out = []
+    for line in text.splitlines(keepends=True):
+        if re.match(r"\s*X\S+\s.*sky130_fd_pr__[np]fet", line, re.I) \
+                and not re.search(r"\bad=", line, re.I):
+            m = re.search(r"\bw=(\S+)", line, re.I)
+            if not m:
+                die("MOS line without w: %r" % line)
+            w = spice_number(m.group(1))
+            a, per = w * PD_DIFF, 2 * (w + PD_DIFF)
+            line = line.rstrip("\n") + " ad=%.4g as=%.4g pd=%.4g ps=%.4g\n" % (
+                a, a, per, per)
+        out.append(line)
+    return "".join(out)
 
 
 def read_cell_subckts(path):
@@ -141,7 +173,7 @@ def main():
     out += insts
     out += [".ends %s" % TOP, "", "* Kit cells, copied from the library."]
     for ctype in used:
-        out.append(kit[ctype][1].rstrip("\n"))
+        out.append(add_junctions(kit[ctype][1]).rstrip("\n"))
         out.append("")
     with open(args.out, "w") as f:
         f.write("\n".join(out) + "\n")

@@ -35,30 +35,30 @@ figure is the worst over inp = 0.8, 1.0 and 1.2 V and over two load returns,
 0.9 V and ground. "pending" rows are listed, with their reasons, in
 signoff/pending.
 
-| row (bench.figure) | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| pm_heavy (loop_heavy.pm_deg) | >= 55 deg | 57.7 | 39.8 ss_cold | missed, pending |
-| pm_light (loop_light.pm_deg) | >= 55 deg | 64.6 | 37.6 ss_cold | missed, pending |
-| ugf_heavy (loop_heavy.ugf_mhz) | >= 2 MHz | 4.40 | 3.27 sf_cold | met |
-| dc_gain (loop_heavy.dc_gain_db) | >= 80 dB | 81.2 | 69.3 sf_cold | missed, pending |
-| settle_heavy (settle.settle_us) | <= 3 us | 1.82 | 4.99 ss_cold | missed, pending |
-| offset (offset.offset_mv, mean -/+ 3 sigma, 40 samples) | within +-6 mV | -13.8 / +12.3 | -14.4 / +13.2 ss_cold | missed, pending |
-| idd (supply.idd_ua, tt only) | <= 350 uA | 243 | - | met |
-| buffer (buffer.err_mv) | <= 6 mV | 1.70 | 3.42 sf_cold | met |
-| startup (startup.start_us) | <= 10 us | 0 | 0 (all) | met |
-| model_ugf (model.ugf_err_pct) | <= 15 % | - | - | not built, pending |
-| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | 0, 0, 0, >= 0 ns, >= 0 ns | - | - | not built, pending |
-| psrr (psrr.psrr_db, stretch, tt only) | >= 60 dB | 70.8 | - | met |
-| noise (noise.noise_nv, stretch, tt only) | <= 40 nV/rtHz | 162 | - | missed, pending |
-| inner_heavy (inner_heavy.pm_deg, project) | >= 45 deg | 58.2 | 50.9 ss_cold | met |
-| inner_light (inner_light.pm_deg, project) | >= 45 deg | 41.0 | 32.4 ss_cold | missed, pending |
-| loop_safe (loop_safe.pm_deg, light on 100 pF, project) | >= 55 deg | 91.2 | 82.6 ss_cold | met |
-| mid_pm_heavy (loop_mid.heavy_pm_deg, 50 pF, project) | >= 55 deg | 37.3 | 24.4 ss_cold | missed, pending |
-| mid_pm_light (loop_mid.light_pm_deg, 50 pF, project) | >= 55 deg | 86.0 | 63.9 ss_cold | met |
-| mid_ugf_heavy (loop_mid.heavy_ugf_mhz, 50 pF, project) | >= 2 MHz | 8.97 | 6.83 sf_cold | met |
-| mid_ugf_light (loop_mid.light_ugf_mhz, 50 pF, project) | >= 2 MHz | 2.75 | 2.10 sf_cold | met |
-| buffer_typical (buffer.err_mv at tt, project) | <= 6 mV | 1.70 | tt only | met |
-| gnd_nmos (ledger.ino_12_gnd_ua, output NMOS at 1.2 V out into 20 kOhm to ground, project) | >= 10 uA | 53.2 | 21.9 ss_cold | met |
+| row (bench.figure) | limit | tt | worst corner | netlist | status |
+|---|---|---|---|---|---|
+| pm_heavy (loop_heavy.pm_deg) | >= 55 deg | 57.7 | 39.8 ss_cold | schematic | missed, pending |
+| pm_light (loop_light.pm_deg) | >= 55 deg | 64.6 | 37.6 ss_cold | schematic | missed, pending |
+| ugf_heavy (loop_heavy.ugf_mhz) | >= 2 MHz | 4.40 | 3.27 sf_cold | schematic | met |
+| dc_gain (loop_heavy.dc_gain_db) | >= 80 dB | 81.2 | 69.3 sf_cold | schematic | missed, pending |
+| settle_heavy (settle.settle_us) | <= 3 us | 1.82 | 4.99 ss_cold | schematic | missed, pending |
+| offset (offset.offset_mv, mean -/+ 3 sigma, 40 samples) | within +-6 mV | -13.8 / +12.3 | -14.4 / +13.2 ss_cold | schematic | missed, pending |
+| idd (supply.idd_ua, tt only) | <= 350 uA | 243 | - | schematic | met |
+| buffer (buffer.err_mv) | <= 6 mV | 1.70 | 3.42 sf_cold | schematic | met |
+| startup (startup.start_us) | <= 10 us | 0 | 0 (all) | schematic | met |
+| model_ugf (model.ugf_err_pct) | <= 15 % | - | - | - | not built, pending |
+| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | 0, 0, 0, >= 0 ns, >= 0 ns | - | - | - | not built, pending |
+| psrr (psrr.psrr_db, stretch, tt only) | >= 60 dB | 70.8 | - | schematic | met |
+| noise (noise.noise_nv, stretch, tt only) | <= 40 nV/rtHz | 162 | - | schematic | missed, pending |
+| inner_heavy (inner_heavy.pm_deg, project) | >= 45 deg | 58.2 | 50.9 ss_cold | schematic | met |
+| inner_light (inner_light.pm_deg, project) | >= 45 deg | 41.0 | 32.4 ss_cold | schematic | missed, pending |
+| loop_safe (loop_safe.pm_deg, light on 100 pF, project) | >= 55 deg | 91.2 | 82.6 ss_cold | schematic | met |
+| mid_pm_heavy (loop_mid.heavy_pm_deg, 50 pF, project) | >= 55 deg | 37.3 | 24.4 ss_cold | schematic | missed, pending |
+| mid_pm_light (loop_mid.light_pm_deg, 50 pF, project) | >= 55 deg | 86.0 | 63.9 ss_cold | schematic | met |
+| mid_ugf_heavy (loop_mid.heavy_ugf_mhz, 50 pF, project) | >= 2 MHz | 8.97 | 6.83 sf_cold | schematic | met |
+| mid_ugf_light (loop_mid.light_ugf_mhz, 50 pF, project) | >= 2 MHz | 2.75 | 2.10 sf_cold | schematic | met |
+| buffer_typical (buffer.err_mv at tt, project) | <= 6 mV | 1.70 | tt only | schematic | met |
+| gnd_nmos (ledger.ino_12_gnd_ua, output NMOS at 1.2 V out into 20 kOhm to ground, project) | >= 10 uA | 53.2 | 21.9 ss_cold | schematic | met |
 
 Today's verdict is **SIGNOFF OPEN**: every failure is on the pending list,
 which also holds what is not built yet (the drawn core, the model, the range
