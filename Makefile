@@ -13,6 +13,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
            settle offset supply buffer startup psrr noise ledger
 
+# `make` alone runs the main job; set before the include, whose first
+# target would otherwise be the default.
+.DEFAULT_GOAL := all
+
 include rtl/range.mk
 
 .PHONY: all build typical test signoff pytest pending clean
