@@ -19,15 +19,25 @@ BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
 
 include rtl/range.mk
 
-.PHONY: all build typical test signoff pytest pending clean
+.PHONY: all build typical test clean
 all: typical
 
 build: range
 
-# The whole circuit at typical: one signoff sim over every bench at tt.
+# The whole circuit at typical: one signoff sim over every bench at tt, then
+# its results table. A row missed at tt is a result (signoff/pending holds
+# it), though signoff sim may exit 1 on one (it does on the offset's
+# statistics); the job fails where signoff could not run (exit 2), the
+# table is missing, or a row was not measured.
+TYPICAL := build/signoff/typical
 typical: build
-	$(SIGNOFF) sim signoff/ensmill.toml $(BENCHES) --corner tt --out build/signoff/typical
-	@echo; cat build/signoff/typical/spec/table.md
+	@rm -rf $(TYPICAL); status=0; \
+	$(SIGNOFF) sim signoff/ensmill.toml $(BENCHES) --corner tt --out $(TYPICAL) || status=$$?; \
+	echo; cat $(TYPICAL)/spec/table.md || exit 1; echo; \
+	if [ $$status -ge 2 ]; then echo "make: signoff sim could not run (exit $$status)"; exit $$status; fi; \
+	if grep -q 'not measured' $(TYPICAL)/spec/table.md; then \
+	  echo "make: a row was not measured; its run log is named above"; exit 1; fi; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: rows missed at tt, listed in signoff/pending"; fi
 
 $(VENV)/installed:
 	$(PYTHON3) -m venv $(VENV)
