@@ -22,6 +22,7 @@
 .include cells/ensmill_bias.spice
 .include build/range/ensmill_range.spice
 .include cells/ensmill_amp.spice
+.include benches/loop_cases.inc
 
 Vdd vdd 0 {vdd}
 * load returns and inputs
@@ -30,56 +31,32 @@ Vi08 in08 0 0.8
 Vi10 in10 0 1.0
 Vi12 in12 0 1.2
 
-* heavy = vdd selects the heavy range. Per case: the break (Vs with DC
-* closed, Iinj with no DC), out tied to inn, the load (capacitor to ground;
-* 0.9 V is an AC ground too).
-XB_v09_0v8 vdd 0 nb_v09_0v8 pb_v09_0v8 ensmill_bias
-XR_v09_0v8 vdd 0 vdd sl_v09_0v8 slb_v09_0v8 ensmill_range
-XC_v09_0v8 vdd 0 in08 o_v09_0v8 o_v09_0v8 nb_v09_0v8 pb_v09_0v8 sl_v09_0v8 slb_v09_0v8 vxa_v09_0v8 vxb_v09_0v8 ensmill_core
+* heavy = vdd selects the heavy range. Per case: inner_case (benches/loop_cases.inc:
+* the circuit, out tied to inn, the load) and the break (Vs with DC closed,
+* Iinj with no DC).
+X_v09_0v8 vdd in08 o_v09_0v8 vxa_v09_0v8 vxb_v09_0v8 v09 vdd inner_case cl=100p
 Vs_v09_0v8 vxb_v09_0v8 vxa_v09_0v8 dc 0 ac 1
 Iinj_v09_0v8 0 vxa_v09_0v8 dc 0 ac 0
-RL_v09_0v8 o_v09_0v8 v09 20k
-CL_v09_0v8 o_v09_0v8 0 100p
 
-XB_v09_1v0 vdd 0 nb_v09_1v0 pb_v09_1v0 ensmill_bias
-XR_v09_1v0 vdd 0 vdd sl_v09_1v0 slb_v09_1v0 ensmill_range
-XC_v09_1v0 vdd 0 in10 o_v09_1v0 o_v09_1v0 nb_v09_1v0 pb_v09_1v0 sl_v09_1v0 slb_v09_1v0 vxa_v09_1v0 vxb_v09_1v0 ensmill_core
+X_v09_1v0 vdd in10 o_v09_1v0 vxa_v09_1v0 vxb_v09_1v0 v09 vdd inner_case cl=100p
 Vs_v09_1v0 vxb_v09_1v0 vxa_v09_1v0 dc 0 ac 1
 Iinj_v09_1v0 0 vxa_v09_1v0 dc 0 ac 0
-RL_v09_1v0 o_v09_1v0 v09 20k
-CL_v09_1v0 o_v09_1v0 0 100p
 
-XB_v09_1v2 vdd 0 nb_v09_1v2 pb_v09_1v2 ensmill_bias
-XR_v09_1v2 vdd 0 vdd sl_v09_1v2 slb_v09_1v2 ensmill_range
-XC_v09_1v2 vdd 0 in12 o_v09_1v2 o_v09_1v2 nb_v09_1v2 pb_v09_1v2 sl_v09_1v2 slb_v09_1v2 vxa_v09_1v2 vxb_v09_1v2 ensmill_core
+X_v09_1v2 vdd in12 o_v09_1v2 vxa_v09_1v2 vxb_v09_1v2 v09 vdd inner_case cl=100p
 Vs_v09_1v2 vxb_v09_1v2 vxa_v09_1v2 dc 0 ac 1
 Iinj_v09_1v2 0 vxa_v09_1v2 dc 0 ac 0
-RL_v09_1v2 o_v09_1v2 v09 20k
-CL_v09_1v2 o_v09_1v2 0 100p
 
-XB_gnd_0v8 vdd 0 nb_gnd_0v8 pb_gnd_0v8 ensmill_bias
-XR_gnd_0v8 vdd 0 vdd sl_gnd_0v8 slb_gnd_0v8 ensmill_range
-XC_gnd_0v8 vdd 0 in08 o_gnd_0v8 o_gnd_0v8 nb_gnd_0v8 pb_gnd_0v8 sl_gnd_0v8 slb_gnd_0v8 vxa_gnd_0v8 vxb_gnd_0v8 ensmill_core
+X_gnd_0v8 vdd in08 o_gnd_0v8 vxa_gnd_0v8 vxb_gnd_0v8 0 vdd inner_case cl=100p
 Vs_gnd_0v8 vxb_gnd_0v8 vxa_gnd_0v8 dc 0 ac 1
 Iinj_gnd_0v8 0 vxa_gnd_0v8 dc 0 ac 0
-RL_gnd_0v8 o_gnd_0v8 0 20k
-CL_gnd_0v8 o_gnd_0v8 0 100p
 
-XB_gnd_1v0 vdd 0 nb_gnd_1v0 pb_gnd_1v0 ensmill_bias
-XR_gnd_1v0 vdd 0 vdd sl_gnd_1v0 slb_gnd_1v0 ensmill_range
-XC_gnd_1v0 vdd 0 in10 o_gnd_1v0 o_gnd_1v0 nb_gnd_1v0 pb_gnd_1v0 sl_gnd_1v0 slb_gnd_1v0 vxa_gnd_1v0 vxb_gnd_1v0 ensmill_core
+X_gnd_1v0 vdd in10 o_gnd_1v0 vxa_gnd_1v0 vxb_gnd_1v0 0 vdd inner_case cl=100p
 Vs_gnd_1v0 vxb_gnd_1v0 vxa_gnd_1v0 dc 0 ac 1
 Iinj_gnd_1v0 0 vxa_gnd_1v0 dc 0 ac 0
-RL_gnd_1v0 o_gnd_1v0 0 20k
-CL_gnd_1v0 o_gnd_1v0 0 100p
 
-XB_gnd_1v2 vdd 0 nb_gnd_1v2 pb_gnd_1v2 ensmill_bias
-XR_gnd_1v2 vdd 0 vdd sl_gnd_1v2 slb_gnd_1v2 ensmill_range
-XC_gnd_1v2 vdd 0 in12 o_gnd_1v2 o_gnd_1v2 nb_gnd_1v2 pb_gnd_1v2 sl_gnd_1v2 slb_gnd_1v2 vxa_gnd_1v2 vxb_gnd_1v2 ensmill_core
+X_gnd_1v2 vdd in12 o_gnd_1v2 vxa_gnd_1v2 vxb_gnd_1v2 0 vdd inner_case cl=100p
 Vs_gnd_1v2 vxb_gnd_1v2 vxa_gnd_1v2 dc 0 ac 1
 Iinj_gnd_1v2 0 vxa_gnd_1v2 dc 0 ac 0
-RL_gnd_1v2 o_gnd_1v2 0 20k
-CL_gnd_1v2 o_gnd_1v2 0 100p
 
 .save v(vxa_v09_0v8) v(vxb_v09_0v8) i(vs_v09_0v8) v(vxa_v09_1v0) v(vxb_v09_1v0) i(vs_v09_1v0) v(vxa_v09_1v2) v(vxb_v09_1v2) i(vs_v09_1v2)
 .save v(vxa_gnd_0v8) v(vxb_gnd_0v8) i(vs_gnd_0v8) v(vxa_gnd_1v0) v(vxb_gnd_1v0) i(vs_gnd_1v0) v(vxa_gnd_1v2) v(vxb_gnd_1v2) i(vs_gnd_1v2)

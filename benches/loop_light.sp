@@ -11,6 +11,7 @@
 .include cells/ensmill_bias.spice
 .include build/range/ensmill_range.spice
 .include cells/ensmill_amp.spice
+.include benches/loop_cases.inc
 
 Vdd vdd 0 {vdd}
 * load returns and inputs
@@ -21,35 +22,12 @@ Vi12 in12 0 1.2
 
 * heavy = 0 V selects the light range; the capacitor goes to ground in both
 * cases (the 0.9 V return is an AC ground too)
-XA1 vdd 0 in08 n_v09_0v8 o_v09_0v8 0 ensmill_amp
-Vz1 n_v09_0v8 o_v09_0v8 dc 0 ac 1
-RL1 o_v09_0v8 v09 20k
-CL1 o_v09_0v8 0 20p
-
-XA2 vdd 0 in10 n_v09_1v0 o_v09_1v0 0 ensmill_amp
-Vz2 n_v09_1v0 o_v09_1v0 dc 0 ac 1
-RL2 o_v09_1v0 v09 20k
-CL2 o_v09_1v0 0 20p
-
-XA3 vdd 0 in12 n_v09_1v2 o_v09_1v2 0 ensmill_amp
-Vz3 n_v09_1v2 o_v09_1v2 dc 0 ac 1
-RL3 o_v09_1v2 v09 20k
-CL3 o_v09_1v2 0 20p
-
-XA4 vdd 0 in08 n_gnd_0v8 o_gnd_0v8 0 ensmill_amp
-Vz4 n_gnd_0v8 o_gnd_0v8 dc 0 ac 1
-RL4 o_gnd_0v8 0 20k
-CL4 o_gnd_0v8 0 20p
-
-XA5 vdd 0 in10 n_gnd_1v0 o_gnd_1v0 0 ensmill_amp
-Vz5 n_gnd_1v0 o_gnd_1v0 dc 0 ac 1
-RL5 o_gnd_1v0 0 20k
-CL5 o_gnd_1v0 0 20p
-
-XA6 vdd 0 in12 n_gnd_1v2 o_gnd_1v2 0 ensmill_amp
-Vz6 n_gnd_1v2 o_gnd_1v2 dc 0 ac 1
-RL6 o_gnd_1v2 0 20k
-CL6 o_gnd_1v2 0 20p
+X_v09_0v8 vdd in08 n_v09_0v8 o_v09_0v8 v09 0 loop_case cl=20p
+X_v09_1v0 vdd in10 n_v09_1v0 o_v09_1v0 v09 0 loop_case cl=20p
+X_v09_1v2 vdd in12 n_v09_1v2 o_v09_1v2 v09 0 loop_case cl=20p
+X_gnd_0v8 vdd in08 n_gnd_0v8 o_gnd_0v8 0 0 loop_case cl=20p
+X_gnd_1v0 vdd in10 n_gnd_1v0 o_gnd_1v0 0 0 loop_case cl=20p
+X_gnd_1v2 vdd in12 n_gnd_1v2 o_gnd_1v2 0 0 loop_case cl=20p
 
 .save v(o_v09_0v8) v(n_v09_0v8) v(o_v09_1v0) v(n_v09_1v0) v(o_v09_1v2) v(n_v09_1v2)
 .save v(o_gnd_0v8) v(n_gnd_0v8) v(o_gnd_1v0) v(n_gnd_1v0) v(o_gnd_1v2) v(n_gnd_1v2)

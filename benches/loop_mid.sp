@@ -12,6 +12,7 @@
 .include cells/ensmill_bias.spice
 .include build/range/ensmill_range.spice
 .include cells/ensmill_amp.spice
+.include benches/loop_cases.inc
 
 Vdd vdd 0 {vdd}
 * load returns and inputs
@@ -22,65 +23,18 @@ Vi12 in12 0 1.2
 
 * the heavy pin: vdd for the heavy range, 0 V for the light one; the
 * capacitor goes to ground in every case (0.9 V is an AC ground too)
-XA1 vdd 0 in08 n_heavy_v09_0v8 o_heavy_v09_0v8 vdd ensmill_amp
-Vz1 n_heavy_v09_0v8 o_heavy_v09_0v8 dc 0 ac 1
-RL1 o_heavy_v09_0v8 v09 20k
-CL1 o_heavy_v09_0v8 0 50p
-
-XA2 vdd 0 in10 n_heavy_v09_1v0 o_heavy_v09_1v0 vdd ensmill_amp
-Vz2 n_heavy_v09_1v0 o_heavy_v09_1v0 dc 0 ac 1
-RL2 o_heavy_v09_1v0 v09 20k
-CL2 o_heavy_v09_1v0 0 50p
-
-XA3 vdd 0 in12 n_heavy_v09_1v2 o_heavy_v09_1v2 vdd ensmill_amp
-Vz3 n_heavy_v09_1v2 o_heavy_v09_1v2 dc 0 ac 1
-RL3 o_heavy_v09_1v2 v09 20k
-CL3 o_heavy_v09_1v2 0 50p
-
-XA4 vdd 0 in08 n_heavy_gnd_0v8 o_heavy_gnd_0v8 vdd ensmill_amp
-Vz4 n_heavy_gnd_0v8 o_heavy_gnd_0v8 dc 0 ac 1
-RL4 o_heavy_gnd_0v8 0 20k
-CL4 o_heavy_gnd_0v8 0 50p
-
-XA5 vdd 0 in10 n_heavy_gnd_1v0 o_heavy_gnd_1v0 vdd ensmill_amp
-Vz5 n_heavy_gnd_1v0 o_heavy_gnd_1v0 dc 0 ac 1
-RL5 o_heavy_gnd_1v0 0 20k
-CL5 o_heavy_gnd_1v0 0 50p
-
-XA6 vdd 0 in12 n_heavy_gnd_1v2 o_heavy_gnd_1v2 vdd ensmill_amp
-Vz6 n_heavy_gnd_1v2 o_heavy_gnd_1v2 dc 0 ac 1
-RL6 o_heavy_gnd_1v2 0 20k
-CL6 o_heavy_gnd_1v2 0 50p
-
-XA7 vdd 0 in08 n_light_v09_0v8 o_light_v09_0v8 0 ensmill_amp
-Vz7 n_light_v09_0v8 o_light_v09_0v8 dc 0 ac 1
-RL7 o_light_v09_0v8 v09 20k
-CL7 o_light_v09_0v8 0 50p
-
-XA8 vdd 0 in10 n_light_v09_1v0 o_light_v09_1v0 0 ensmill_amp
-Vz8 n_light_v09_1v0 o_light_v09_1v0 dc 0 ac 1
-RL8 o_light_v09_1v0 v09 20k
-CL8 o_light_v09_1v0 0 50p
-
-XA9 vdd 0 in12 n_light_v09_1v2 o_light_v09_1v2 0 ensmill_amp
-Vz9 n_light_v09_1v2 o_light_v09_1v2 dc 0 ac 1
-RL9 o_light_v09_1v2 v09 20k
-CL9 o_light_v09_1v2 0 50p
-
-XA10 vdd 0 in08 n_light_gnd_0v8 o_light_gnd_0v8 0 ensmill_amp
-Vz10 n_light_gnd_0v8 o_light_gnd_0v8 dc 0 ac 1
-RL10 o_light_gnd_0v8 0 20k
-CL10 o_light_gnd_0v8 0 50p
-
-XA11 vdd 0 in10 n_light_gnd_1v0 o_light_gnd_1v0 0 ensmill_amp
-Vz11 n_light_gnd_1v0 o_light_gnd_1v0 dc 0 ac 1
-RL11 o_light_gnd_1v0 0 20k
-CL11 o_light_gnd_1v0 0 50p
-
-XA12 vdd 0 in12 n_light_gnd_1v2 o_light_gnd_1v2 0 ensmill_amp
-Vz12 n_light_gnd_1v2 o_light_gnd_1v2 dc 0 ac 1
-RL12 o_light_gnd_1v2 0 20k
-CL12 o_light_gnd_1v2 0 50p
+X_heavy_v09_0v8 vdd in08 n_heavy_v09_0v8 o_heavy_v09_0v8 v09 vdd loop_case cl=50p
+X_heavy_v09_1v0 vdd in10 n_heavy_v09_1v0 o_heavy_v09_1v0 v09 vdd loop_case cl=50p
+X_heavy_v09_1v2 vdd in12 n_heavy_v09_1v2 o_heavy_v09_1v2 v09 vdd loop_case cl=50p
+X_heavy_gnd_0v8 vdd in08 n_heavy_gnd_0v8 o_heavy_gnd_0v8 0 vdd loop_case cl=50p
+X_heavy_gnd_1v0 vdd in10 n_heavy_gnd_1v0 o_heavy_gnd_1v0 0 vdd loop_case cl=50p
+X_heavy_gnd_1v2 vdd in12 n_heavy_gnd_1v2 o_heavy_gnd_1v2 0 vdd loop_case cl=50p
+X_light_v09_0v8 vdd in08 n_light_v09_0v8 o_light_v09_0v8 v09 0 loop_case cl=50p
+X_light_v09_1v0 vdd in10 n_light_v09_1v0 o_light_v09_1v0 v09 0 loop_case cl=50p
+X_light_v09_1v2 vdd in12 n_light_v09_1v2 o_light_v09_1v2 v09 0 loop_case cl=50p
+X_light_gnd_0v8 vdd in08 n_light_gnd_0v8 o_light_gnd_0v8 0 0 loop_case cl=50p
+X_light_gnd_1v0 vdd in10 n_light_gnd_1v0 o_light_gnd_1v0 0 0 loop_case cl=50p
+X_light_gnd_1v2 vdd in12 n_light_gnd_1v2 o_light_gnd_1v2 0 0 loop_case cl=50p
 
 .save v(o_heavy_v09_0v8) v(n_heavy_v09_0v8) v(o_heavy_v09_1v0) v(n_heavy_v09_1v0) v(o_heavy_v09_1v2) v(n_heavy_v09_1v2)
 .save v(o_heavy_gnd_0v8) v(n_heavy_gnd_0v8) v(o_heavy_gnd_1v0) v(n_heavy_gnd_1v0) v(o_heavy_gnd_1v2) v(n_heavy_gnd_1v2)
