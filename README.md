@@ -103,7 +103,8 @@ sky130_fd_sc_hd) and Python 3 with numpy.
 - rtl/: ensmill_range.sv, its Yosys script and rtl/range_spice.py, which
   writes build/range/ensmill_range.spice (kit cells with their power pins,
   and the weak pull-down on heavy).
-- benches/: one plain ngspice deck a bench; ensmill_meas.py (raw-file
+- benches/: one plain ngspice deck a bench (the loop benches share their
+  per-case fixtures, loop_cases.inc); ensmill_meas.py (raw-file
   reader, phase margin over every 0 dB crossing, worst case, settling);
   ledger.py (the ledger's operating points, `signoff sim signoff/ensmill.toml
   ledger --corner tt`).
