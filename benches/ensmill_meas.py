@@ -247,19 +247,19 @@ def _finite_1d(name, x, dtype=float):
     return x
 
 
-def _wrap180(deg):
-    """Wrap an angle into (-180, 180]."""
-    w = (deg + 180.0) % 360.0 - 180.0
-    return 180.0 if w == -180.0 else w
-
-
 def loop_margins(freq, T):
     """Margins of a loop gain T(jw) (return ratio: closed loop A/(1+T)).
 
+    phase: unwrapped from the lowest frequency, where it is taken in
+        (-270, 90] deg: a loop gain starts near 0 deg (negative feedback) or
+        near +90 deg (a DC block, as the inner Miller loop's capacitor); a
+        phase beyond +90 deg there is regeneration and is read from -180.
     ugf_hz: first frequency where |T| falls through 1 (interpolated in log f).
-    pm_deg: at each 0 dB crossing, rising or falling, the margin is
-        180 + angle(T) wrapped into (-180, 180]; pm_deg is the margin closest
-        to zero (the smallest phase distance from -180 deg) over all crossings.
+    pm_deg: at each falling 0 dB crossing the margin is 180 + phase, the
+        unwrapped phase with no wrap (a resonance that lifts |T| above 1
+        again past -180 deg is read at its own falling crossing, with a
+        negative margin); pm_deg is the least of them. Rising crossings
+        carry no margin.
     crossings: [(f_hz, phase_deg, rising), ...], phase unwrapped.
     dc_gain_db: 20 log10 |T| at the lowest frequency.
     """
@@ -276,6 +276,8 @@ def loop_margins(freq, T):
 
     gain_db = 20 * np.log10(np.abs(T))
     phase_deg = np.degrees(np.unwrap(np.angle(T)))
+    if phase_deg[0] > 90.0:
+        phase_deg -= 360.0
     logf = np.log10(f)
 
     crossings = []
@@ -295,11 +297,10 @@ def loop_margins(freq, T):
     if not falling:
         raise MeasError("loop gain never falls through 0 dB: no unity-gain frequency")
 
-    margins = [_wrap180(180.0 + ph) for _, ph, _ in crossings]
-    pm = min(margins, key=lambda m: (abs(m), m))   # a tie goes to the negative
+    pm = min(180.0 + ph for _, ph, _ in falling)
     return {
         "ugf_hz": falling[0][0],
-        "pm_deg": pm,
+        "pm_deg": float(pm),
         "crossings": crossings,
         "dc_gain_db": float(gain_db[0]),
     }

@@ -1,6 +1,7 @@
 """Tests of benches/ensmill_meas.py: raw files, loop margins, worst case, settling."""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+# the rc_*.raw inputs, written by ngspice from tests/cases/rc_raw.sp into a
+# temporary folder once a session (_rc_raws); nothing generated is committed
+RAWS = None
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ensmill_meas as em  # noqa: E402
@@ -19,6 +23,23 @@ from ensmill_meas import MeasError, RawError  # noqa: E402
 R1, C1 = 1e3, 1e-9
 A0, P1_HZ, P2_HZ = 1e4, 1e3, 10e6
 STEP_DELAY, STEP_RISE = 1e-6, 1e-9
+
+
+@pytest.fixture(scope="session", autouse=True)
+def _rc_raws(tmp_path_factory):
+    """Run tests/cases/rc_raw.sp with ngspice in a temporary folder; a missing
+    ngspice or a failed run fails every test here."""
+    global RAWS
+    assert shutil.which("ngspice"), "ngspice is not on PATH: the raw-file cases cannot be made"
+    out = tmp_path_factory.mktemp("rc_raws")
+    shutil.copy(CASES / "rc_raw.sp", out)
+    res = subprocess.run(["ngspice", "-b", "rc_raw.sp"], cwd=out, capture_output=True,
+                         text=True, timeout=120)
+    made = sorted(p.name for p in out.glob("rc_*.raw"))
+    assert res.returncode == 0 and len(made) == 5, \
+        f"ngspice rc_raw.sp: exit {res.returncode}, wrote {made}\n{res.stdout}{res.stderr}"
+    RAWS = out
+    return out
 
 
 def two_pole(f, a0, p1, p2):
@@ -58,7 +79,7 @@ def test_two_pole_margins_match_analytic(a0, p1, p2):
 
 
 def test_two_pole_margins_from_ngspice_raw():
-    plot = em.read_raw(CASES / "rc_ac.raw")
+    plot = em.read_raw(RAWS / "rc_ac.raw")
     m = em.loop_margins(plot["frequency"], plot["t"])
     ugf, pm = two_pole_exact(A0, P1_HZ, P2_HZ)
     # 5 points a decade: log interpolation is good to a few percent
@@ -88,15 +109,54 @@ def test_rising_then_falling_crossing_reports_the_small_margin():
     assert m["ugf_hz"] == pytest.approx(x_c * 1e6, rel=1e-4)
 
 
-def test_margin_is_wrapped_and_signed():
+def test_margin_is_signed():
     f = log_grid(1.0, 1e10, 200)
     ugf, pm = two_pole_exact(1e4, 1e3, 10e6)
-    # positive feedback: the phase is 180 deg off, margin pm - 180 (negative)
+    # positive feedback: the phase starts at 180 deg, read from -180: margin
+    # pm - 180 (negative)
     m = em.loop_margins(f, -two_pole(f, 1e4, 1e3, 10e6))
     assert m["pm_deg"] == pytest.approx(pm - 180, abs=0.01)
     # a third pole that pushes the phase past -180: negative margin
     T = two_pole(f, 1e4, 1e3, 1e6) / (1 + 2j * np.pi * f / (2 * np.pi * 1e6)) ** 2
     assert em.loop_margins(f, T)["pm_deg"] < 0
+
+
+# R8 (design review, second round): a resonance past -180 deg that lifts |T|
+# above 1 again. T = w1/s * 1/(1 + s/w2) * wn^2/(s^2 + s wn/Q + wn^2); the
+# extractor's sign must agree with the closed loop's poles, roots of D + N.
+RESONANT = [  # (w1, w2, wn, Q) in Hz
+    (30e6, 1e9, 80e6, 50.0),      # the review's case: a wrapped reading gave 85.7 deg
+    (30e6, 500e6, 60e6, 20.0),
+    (20e6, 2e9, 120e6, 10.0),
+    (30e6, 1e9, 300e6, 0.7),      # a well-damped third pole: stable
+]
+
+
+def resonant_loop(w1, w2, wn, q):
+    """Numerator and denominator of T in s (numpy poly1d), angular frequencies."""
+    w1, w2, wn = (2 * np.pi * x for x in (w1, w2, wn))
+    num = np.poly1d([w1 * wn ** 2])
+    den = np.poly1d([1, 0]) * np.poly1d([1 / w2, 1]) * np.poly1d([1, wn / q, wn ** 2])
+    return num, den
+
+
+@pytest.mark.parametrize("w1, w2, wn, q", RESONANT)
+def test_resonant_loop_margin_agrees_with_closed_loop_poles(w1, w2, wn, q):
+    num, den = resonant_loop(w1, w2, wn, q)
+    unstable = bool(np.any((den + num).roots.real > 0))
+    f = log_grid(1e3, 1e11, 400)
+    s = 2j * np.pi * f
+    m = em.loop_margins(f, num(s) / den(s))
+    assert (m["pm_deg"] < 0) == unstable
+    if unstable:
+        # read at the resonance's falling crossing, far past -180 deg
+        assert m["pm_deg"] < -45
+
+
+def test_review_resonant_case_is_unstable():
+    # the review's case itself: the closed loop has a right-half-plane pole
+    num, den = resonant_loop(*RESONANT[0])
+    assert np.any((den + num).roots.real > 0)
 
 
 def test_loop_margins_errors():
@@ -184,7 +244,7 @@ def rc_step(t):
 
 @pytest.mark.parametrize("name", ["rc_ac.raw", "rc_ac_ascii.raw"])
 def test_read_ac_raw(name):
-    plot = em.read_raw(CASES / name)
+    plot = em.read_raw(RAWS / name)
     assert list(plot) == ["frequency", "v(in)", "v(out)", "t"]
     assert plot.name == "AC Analysis"
     f = plot["frequency"]
@@ -198,7 +258,7 @@ def test_read_ac_raw(name):
 
 @pytest.mark.parametrize("name", ["rc_tran.raw", "rc_tran_ascii.raw"])
 def test_read_tran_raw(name):
-    plot = em.read_raw(CASES / name)
+    plot = em.read_raw(RAWS / name)
     assert list(plot) == ["time", "v(out)", "i(v1)"]
     assert plot.name == "Transient Analysis"
     t = plot["time"]
@@ -210,28 +270,28 @@ def test_read_tran_raw(name):
 
 def test_binary_and_ascii_agree():
     for kind in ("ac", "tran"):
-        b = em.read_raw(CASES / f"rc_{kind}.raw")
-        a = em.read_raw(CASES / f"rc_{kind}_ascii.raw")
+        b = em.read_raw(RAWS / f"rc_{kind}.raw")
+        a = em.read_raw(RAWS / f"rc_{kind}_ascii.raw")
         assert list(a) == list(b)
         for v in a:
             np.testing.assert_allclose(a[v], b[v], rtol=1e-13, atol=1e-20)
 
 
 def test_read_multi_plot_raw():
-    plots = em.read_raw_plots(CASES / "rc_multi.raw")
+    plots = em.read_raw_plots(RAWS / "rc_multi.raw")
     assert [p.name for p in plots] == ["AC Analysis", "Transient Analysis"]
     assert len(plots[0]["frequency"]) == 46 and len(plots[1]["time"]) == 31
-    last = em.read_raw(CASES / "rc_multi.raw")
+    last = em.read_raw(RAWS / "rc_multi.raw")
     assert last.name == "Transient Analysis"
-    first = em.read_raw(CASES / "rc_multi.raw", plot=0)
+    first = em.read_raw(RAWS / "rc_multi.raw", plot=0)
     np.testing.assert_allclose(first["v(ac1.v(out))"], rc_response(first["frequency"]), rtol=1e-9)
     with pytest.raises(RawError):
-        em.read_raw(CASES / "rc_multi.raw", plot=2)
+        em.read_raw(RAWS / "rc_multi.raw", plot=2)
 
 
 def test_read_ascii_multi_plot(tmp_path):
     joined = tmp_path / "two.raw"
-    joined.write_bytes((CASES / "rc_ac_ascii.raw").read_bytes() + (CASES / "rc_tran_ascii.raw").read_bytes())
+    joined.write_bytes((RAWS / "rc_ac_ascii.raw").read_bytes() + (RAWS / "rc_tran_ascii.raw").read_bytes())
     plots = em.read_raw_plots(joined)
     assert [len(p) for p in plots] == [4, 3]
     assert em.read_raw(joined).name == "Transient Analysis"
@@ -249,13 +309,13 @@ def write(tmp_path, data, name="bad.raw"):
 @pytest.mark.parametrize("name", ["rc_ac.raw", "rc_tran.raw", "rc_multi.raw"])
 @pytest.mark.parametrize("cut", [1, 8, 16, 100, 1000])
 def test_truncated_binary_fails(tmp_path, name, cut):
-    data = (CASES / name).read_bytes()
+    data = (RAWS / name).read_bytes()
     with pytest.raises(RawError, match="truncated|more data"):
         em.read_raw_plots(write(tmp_path, data[:-cut]))
 
 
 def test_binary_cut_inside_header_fails(tmp_path):
-    data = (CASES / "rc_ac.raw").read_bytes()
+    data = (RAWS / "rc_ac.raw").read_bytes()
     end = data.index(b"Binary:\n")
     for n in (10, end // 2, end, end + 4):
         with pytest.raises(RawError):
@@ -265,20 +325,20 @@ def test_binary_cut_inside_header_fails(tmp_path):
 @pytest.mark.parametrize("name", ["rc_ac_ascii.raw", "rc_tran_ascii.raw"])
 @pytest.mark.parametrize("cut_lines", [2, 3, 5, 40])
 def test_truncated_ascii_fails(tmp_path, name, cut_lines):
-    lines = (CASES / name).read_bytes().splitlines(keepends=True)
+    lines = (RAWS / name).read_bytes().splitlines(keepends=True)
     with pytest.raises(RawError, match="truncated"):
         em.read_raw(write(tmp_path, b"".join(lines[:-cut_lines])))
 
 
 def test_ascii_cut_mid_line_fails(tmp_path):
-    data = (CASES / "rc_tran_ascii.raw").read_bytes().rstrip(b"\n")
+    data = (RAWS / "rc_tran_ascii.raw").read_bytes().rstrip(b"\n")
     with pytest.raises(RawError, match="truncated"):
         em.read_raw(write(tmp_path, data[:-5]))
 
 
 def test_ascii_multi_plot_with_truncated_first_plot_fails(tmp_path):
-    ac = (CASES / "rc_ac_ascii.raw").read_bytes().splitlines(keepends=True)
-    tran = (CASES / "rc_tran_ascii.raw").read_bytes()
+    ac = (RAWS / "rc_ac_ascii.raw").read_bytes().splitlines(keepends=True)
+    tran = (RAWS / "rc_tran_ascii.raw").read_bytes()
     with pytest.raises(RawError):
         em.read_raw_plots(write(tmp_path, b"".join(ac[:-4]) + tran))
 
@@ -296,14 +356,14 @@ def test_ascii_multi_plot_with_truncated_first_plot_fails(tmp_path):
     (b"Plotname:", b"Plotnam:", "bad header"),
 ])
 def test_header_disagreeing_with_data_fails(tmp_path, name, old, new, message):
-    data = (CASES / name).read_bytes()
+    data = (RAWS / name).read_bytes()
     assert old in data
     with pytest.raises(RawError, match=message):
         em.read_raw(write(tmp_path, data.replace(old, new, 1)))
 
 
 def test_ascii_unparsed_value_fails(tmp_path):
-    data = (CASES / "rc_tran_ascii.raw").read_bytes()
+    data = (RAWS / "rc_tran_ascii.raw").read_bytes()
     with pytest.raises(RawError, match="unparsed"):
         em.read_raw(write(tmp_path, data.replace(b"0.000000000000000e+00", b"0.0000x0000000000e+00", 1)))
 
@@ -346,12 +406,12 @@ def write_ac_raw(path, f, T):
 
 def test_cli_loop_worst_case(tmp_path):
     # a second corner with less gain and a lower second pole: it is the worst
-    f = em.read_raw(CASES / "rc_ac.raw")["frequency"]
+    f = em.read_raw(RAWS / "rc_ac.raw")["frequency"]
     T_fast = two_pole(f, A0, P1_HZ, P2_HZ)
     T_slow = two_pole(f, 0.5 * A0, P1_HZ, 0.5 * P2_HZ)
     slow = write_ac_raw(tmp_path / "slow.raw", f, T_slow)
 
-    r = run_cli("loop", CASES / "rc_ac.raw", slow)
+    r = run_cli("loop", RAWS / "rc_ac.raw", slow)
     assert r.returncode == 0, r.stderr
     got = parse(r.stdout)
     assert list(got) == ["pm_deg", "ugf_mhz", "dc_gain_db"]
@@ -362,7 +422,7 @@ def test_cli_loop_worst_case(tmp_path):
     assert got["ugf_mhz"] == pytest.approx(m_slow["ugf_hz"] / 1e6, rel=1e-5)
     assert got["dc_gain_db"] == pytest.approx(20 * math.log10(0.5 * A0), abs=1e-3)
 
-    r = run_cli("loop", CASES / "rc_ac.raw", slow, "--prefix", "heavy", "--each")
+    r = run_cli("loop", RAWS / "rc_ac.raw", slow, "--prefix", "heavy", "--each")
     assert r.returncode == 0, r.stderr
     got = parse(r.stdout)
     assert got["heavy_pm_deg"] == got["heavy_pm_deg_slow"] < got["heavy_pm_deg_rc_ac"]
@@ -371,10 +431,10 @@ def test_cli_loop_worst_case(tmp_path):
 
 def test_cli_loop_figures_subset():
     # the inner-loop benches print only pm_deg and ugf_mhz
-    r = run_cli("loop", CASES / "rc_ac.raw", "--figures", "pm_deg,ugf_mhz", "--prefix", "v09")
+    r = run_cli("loop", RAWS / "rc_ac.raw", "--figures", "pm_deg,ugf_mhz", "--prefix", "v09")
     assert r.returncode == 0, r.stderr
     assert list(parse(r.stdout)) == ["v09_pm_deg", "v09_ugf_mhz"]
-    r = run_cli("loop", CASES / "rc_ac.raw", "--figures", "pm_deg,gain")
+    r = run_cli("loop", RAWS / "rc_ac.raw", "--figures", "pm_deg,gain")
     assert r.returncode != 0
     assert "unknown figure" in r.stderr
     assert r.stdout == ""
@@ -385,9 +445,9 @@ def test_cli_errors_exit_nonzero(tmp_path, case):
     if case == "missing":
         raw = tmp_path / "absent.raw"
     elif case == "tran":
-        raw = CASES / "rc_tran.raw"
+        raw = RAWS / "rc_tran.raw"
     else:
-        raw = write(tmp_path, (CASES / "rc_ac.raw").read_bytes()[:-20])
-    r = run_cli("loop", CASES / "rc_ac.raw", raw)
+        raw = write(tmp_path, (RAWS / "rc_ac.raw").read_bytes()[:-20])
+    r = run_cli("loop", RAWS / "rc_ac.raw", raw)
     assert r.returncode != 0
     assert "error" in r.stderr and r.stdout == ""

@@ -1,4 +1,4 @@
-* GENERATED CASES: this deck generates tests/cases/rc_*.raw for tests/test_meas.py; run: cd tests/cases && ngspice -b rc_raw.sp
+* rc_raw: the raw-file cases of tests/test_meas.py; the tests run it (ngspice -b rc_raw.sp) in a temporary folder, where it writes rc_*.raw
 * R1 C1: one RC pole at 1/(2 pi R1 C1) = 159.155 kHz, v(out)/v(in) = 1/(1 + s R1 C1).
 * R2 C2 and R3 C3: poles at 1 kHz and 10 MHz; t = 1e4 v(p1) v(p2) is a two-pole
 * loop gain A0/((1 + s/p1)(1 + s/p2)) for the loop-margin tests and the CLI.

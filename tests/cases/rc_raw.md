@@ -1,4 +1,4 @@
-Generated files: rc_*.raw here are written by ngspice-45 from rc_raw.sp (run: cd tests/cases && ngspice -b rc_raw.sp); do not edit them by hand.
+The rc_*.raw files are not stored: tests/test_meas.py runs ngspice on rc_raw.sp in a temporary folder at the start of each session, and reads what it writes there.
 
 They are the raw-file inputs of tests/test_meas.py:
 
