@@ -247,19 +247,33 @@ def _finite_1d(name, x, dtype=float):
     return x
 
 
+def _margin(phase_deg):
+    """180 + phase wrapped into (-180, 180], unless it lies at or below -180."""
+    m = 180.0 + phase_deg
+    if m <= -180.0:
+        return m
+    w = (m + 180.0) % 360.0 - 180.0
+    return 180.0 if w == -180.0 else w
+
+
 def loop_margins(freq, T):
     """Margins of a loop gain T(jw) (return ratio: closed loop A/(1+T)).
 
     phase: unwrapped from the lowest frequency, where it is taken in
-        (-270, 90] deg: a loop gain starts near 0 deg (negative feedback) or
+        (-225, 135] deg: a loop gain starts near 0 deg (negative feedback) or
         near +90 deg (a DC block, as the inner Miller loop's capacitor); a
-        phase beyond +90 deg there is regeneration and is read from -180.
+        phase beyond +135 deg there is regeneration and is read from -180.
     ugf_hz: first frequency where |T| falls through 1 (interpolated in log f).
-    pm_deg: at each falling 0 dB crossing the margin is 180 + phase, the
-        unwrapped phase with no wrap (a resonance that lifts |T| above 1
-        again past -180 deg is read at its own falling crossing, with a
-        negative margin); pm_deg is the least of them. Rising crossings
-        carry no margin.
+    pm_deg: at each falling 0 dB crossing the margin is 180 + phase, wrapped
+        into (-180, 180] (the angle from T to -1, signed), except where the
+        unwrapped phase lags 360 deg or more past -180 there, which is kept
+        as it is; pm_deg is the least over the falling crossings. Rising
+        crossings carry no margin, so a resonance that lifts |T| above 1 again
+        past -180 deg is read at its own falling crossing, with a negative
+        margin (design review R8). The wrap is needed where the phase leads
+        past +180 deg, as in the inner Miller loop, whose loop gain with the
+        loop broken has right-half-plane poles: there 180 + phase unwrapped
+        would read 400 deg for a 40 deg margin.
     crossings: [(f_hz, phase_deg, rising), ...], phase unwrapped.
     dc_gain_db: 20 log10 |T| at the lowest frequency.
     """
@@ -276,7 +290,7 @@ def loop_margins(freq, T):
 
     gain_db = 20 * np.log10(np.abs(T))
     phase_deg = np.degrees(np.unwrap(np.angle(T)))
-    if phase_deg[0] > 90.0:
+    if phase_deg[0] > 135.0:
         phase_deg -= 360.0
     logf = np.log10(f)
 
@@ -297,7 +311,7 @@ def loop_margins(freq, T):
     if not falling:
         raise MeasError("loop gain never falls through 0 dB: no unity-gain frequency")
 
-    pm = min(180.0 + ph for _, ph, _ in falling)
+    pm = min(_margin(ph) for _, ph, _ in falling)
     return {
         "ugf_hz": falling[0][0],
         "pm_deg": float(pm),

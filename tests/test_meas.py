@@ -153,6 +153,32 @@ def test_resonant_loop_margin_agrees_with_closed_loop_poles(w1, w2, wn, q):
         assert m["pm_deg"] < -45
 
 
+@pytest.mark.parametrize("x", [math.tan(math.radians(a)) for a in (50, 65, 80)])
+def test_phase_lead_past_180_reads_the_wrapped_margin(x):
+    # T = K s / (1 - s/p)^2: two right-half-plane poles, as the inner Miller
+    # loop has with the loop broken; the phase leads from +90 to +270 deg.
+    # Falling crossing at w = x p: phase 90 + 2 atan(x), margin 2 atan(x) - 90;
+    # closed loop (1 - s/p)^2 + K s: stable iff K p > 2, i.e. x > 1.
+    p = 2 * np.pi * 10e6
+    k = (1 + x ** 2) / (x * p)
+    num, den = np.poly1d([k, 0]), np.poly1d([1 / p ** 2, -2 / p, 1])
+    stable = bool(np.all((den + num).roots.real < 0))
+    f = log_grid(1e3, 1e10, 400)
+    s = 2j * np.pi * f
+    m = em.loop_margins(f, num(s) / den(s))
+    want = 2 * math.degrees(math.atan(x)) - 90
+    assert m["pm_deg"] == pytest.approx(want, abs=0.05)
+    assert stable and m["pm_deg"] > 0
+    assert m["crossings"][-1][1] > 180                # the phase at it, unwrapped
+
+
+def test_margin_far_past_minus_180_is_not_wrapped():
+    # a lag of 400 deg past the falling crossing's -180: kept, not wrapped to +140
+    assert em._margin(-580.0) == pytest.approx(-400.0)
+    assert em._margin(-271.2) == pytest.approx(-91.2)
+    assert em._margin(221.0) == pytest.approx(41.0)
+
+
 def test_review_resonant_case_is_unstable():
     # the review's case itself: the closed loop has a right-half-plane pole
     num, den = resonant_loop(*RESONANT[0])

@@ -1,0 +1,317 @@
+"""ensmill_model: the small-signal model of ensmill's two loops.
+
+The core's small-signal equations, written one function a stage, with the
+ledger's names (doc/ledger.md). Each stage adds its currents to the nodal
+equations (G + s C) v = b of the core: a MOS is
+
+    i(d -> s) = gm v_gs + gds v_ds + gmbs v_bs,   Cgs, Cgd, Cgb, Cdb, Csb
+
+with every value taken from the operating point of that device (oprun.py:
+block runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner); a
+resistor or a MIM is its value at the corner; the wiring is the capacitance
+that the simulated netlist puts on each net (the schematic's estimates, or
+the extraction). vdd, vss, nbias, pbias, inp, the load's return and the
+range lines are AC grounds.
+
+Two loops, as the benches break them:
+  outer: broken at inn (inn driven, out loaded): T = -v(out) / v(inn);
+  inner: outer loop closed (inn = out), broken where the compensation
+         string's end vxc meets vx, by Middlebrook's double injection:
+         Tv = -v(vxc)/v(vx), Ti = -i(Vs)/(i(Vs) + 1), T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+The outer loop is also a pole-zero transfer function (`pole_zero`: poles
+and zeros of the nodal pencil, and a gain), whose frequency response is
+checked against the nodal solve; the closed loop's poles (`closed_loop_poles`)
+say whether the buffer is stable at all, apart from any margin reading.
+
+The ledger's closed forms sit beside it (`ledger_forms`):
+  UGF_h = gm1 G_out Rc_h / (2 pi CL),  G_out = gm4 + gm_PO / (A2 A3);
+  w_c = A2 A3 / (Rc C1) (inner crossover); Rc = R_s + 1/gm_m.
+"""
+
+import math
+
+import numpy as np
+import scipy.linalg
+
+# AC grounds: every supply, bias line, driven input and range line.
+GROUND = {"0", "vss", "vdd", "nbias", "pbias", "inp", "ret", "sl", "slb"}
+
+
+class Nodal:
+    """The nodal equations (G + s C) x = b, with voltage sources as extra rows."""
+
+    def __init__(self):
+        self.nodes = {}
+        self.g, self.c = {}, {}          # (row, col) -> value
+        self.sources = []                # (name, p, n)
+
+    def node(self, name):
+        if name in GROUND:
+            return None
+        return self.nodes.setdefault(name, len(self.nodes))
+
+    def _add(self, mat, r, k, v):
+        if r is not None and k is not None:
+            mat[(r, k)] = mat.get((r, k), 0.0) + v
+
+    def admittance(self, mat, a, b, y):
+        """A two-terminal admittance y between nets a and b (G or C)."""
+        a, b = self.node(a), self.node(b)
+        for r, k, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            self._add(mat, r, k, sign * y)
+
+    def conductance(self, a, b, g):
+        self.admittance(self.g, a, b, g)
+
+    def capacitance(self, a, b, c):
+        self.admittance(self.c, a, b, c)
+
+    def vccs(self, out_p, out_n, ctl_p, ctl_n, gm):
+        """Current gm (v(ctl_p) - v(ctl_n)) from out_p through the source to out_n."""
+        op_, on = self.node(out_p), self.node(out_n)
+        cp, cn = self.node(ctl_p), self.node(ctl_n)
+        for r, rs in ((op_, 1), (on, -1)):
+            for k, ks in ((cp, 1), (cn, -1)):
+                self._add(self.g, r, k, rs * ks * gm)
+
+    def mos(self, d, g, s, b, p):
+        """One MOS from its operating point p (gm, gds, gmbs and capacitances)."""
+        self.vccs(d, s, g, s, p["gm"])
+        self.vccs(d, s, b, s, p["gmbs"])
+        self.conductance(d, s, p["gds"])
+        for a, k, name in ((g, s, "cgs"), (g, d, "cgd"), (g, b, "cgb"),
+                           (d, b, "cdb"), (s, b, "csb")):
+            self.capacitance(a, k, p[name])
+
+    def vsource(self, name, p, n):
+        """A voltage source from n to p (v(p) - v(n) = its value); its current
+        flows from p through the source to n."""
+        self.node(p), self.node(n)
+        self.sources.append((name, p, n))
+
+    def matrices(self):
+        """G, C of the whole system (nodes, then one row a voltage source)."""
+        n = len(self.nodes)
+        size = n + len(self.sources)
+        G = np.zeros((size, size))
+        C = np.zeros((size, size))
+        for (r, k), v in self.g.items():
+            G[r, k] += v
+        for (r, k), v in self.c.items():
+            C[r, k] += v
+        for j, (_, p, m) in enumerate(self.sources):
+            row = n + j
+            for node, sign in ((self.node(p), 1), (self.node(m), -1)):
+                if node is not None:
+                    G[row, node] += sign        # the source's voltage
+                    G[node, row] += sign        # its current leaves p, enters n
+        return G, C
+
+    def index(self, name):
+        if name in GROUND:
+            raise KeyError(f"{name} is an AC ground")
+        return self.nodes[name]
+
+    def source_index(self, name):
+        for j, (src, _, _) in enumerate(self.sources):
+            if src == name:
+                return len(self.nodes) + j
+        raise KeyError(name)
+
+
+# ---------------------------------------------------------------------------
+# The stages. op: device -> parameters; pas: passives at the corner.
+
+def input_stage(net, op, inn):
+    """nfet_01v8_lvt pair (gm1), NMOS tail, pfet_01v8_lvt mirror (gm_m), diode at vx.
+    Current into vx is taken off v1: the inverting current buffer."""
+    net.mos("v1", "inp", "tail", "vss", op["m1"])
+    net.mos("vx", inn, "tail", "vss", op["m2"])
+    net.mos("tail", "nbias", "vss", "vss", op["mt"])
+    net.mos("vx", "vx", "vdd", "vdd", op["m4"])
+    net.mos("v1", "vx", "vdd", "vdd", op["m3"])
+
+
+def stage2(net, op, pas):
+    """PMOS common source (gm2, gate v1) into its NMOS load; the Rz-Cz shunt
+    sets R2 = Rz above its zero; the C1 trim MIM on v1."""
+    net.mos("v2", "v1", "vdd", "vdd", op["p2"])
+    net.mos("v2", "nbias", "vss", "vss", op["n2l"])
+    net.conductance("v2", "z2", 1 / pas["rz"])
+    net.capacitance("z2", "vss", pas["cz"])
+    net.capacitance("vdd", "v1", pas["c1"])
+
+
+def stage3(net, op):
+    """NMOS common source (gm3, gate v2) into the diode (gm_d) and P3's source:
+    v3 = -gm3 v2 / gm_d, A3 = gm3 / gm_d."""
+    net.mos("v3", "pbias", "vdd", "vdd", op["p3"])
+    net.mos("v3", "v2", "vss", "vss", op["n3"])
+    net.mos("v3", "v3", "vss", "vss", op["nd"])
+
+
+def output_stage(net, op):
+    """Push-pull: PMOS gate v1 (gm_PO, the feedforward path), NMOS gate v3 (gm4)."""
+    net.mos("out", "v1", "vdd", "vdd", op["po"])
+    net.mos("out", "v3", "vss", "vss", op["no"])
+
+
+def comp(net, op, pas, end):
+    """CSMC from v3 (bottom plate) to vc, five segments vc -> end, the TG
+    across the first four (on in the light range: its channel conductance is
+    in its operating point)."""
+    net.capacitance("vc", "v3", pas["csmc"])
+    chain = ["vc", "r1", "r2", "r3", "r4", end]
+    for a, b in zip(chain, chain[1:]):
+        net.conductance(a, b, 1 / pas["rseg"])
+    net.mos("vc", "sl", "r4", "vss", op["tn"])
+    net.mos("vc", "slb", "r4", "vdd", op["tp"])
+
+
+# the core's port names as the model's nodes; any other net of the netlist
+# (a rail, or an inner net of a device) is taken as AC ground
+PORTS = {"v1": "v1", "v2": "v2", "v3": "v3", "vx": "vx", "out": "out", "inn": "inn"}
+
+
+def wiring(net, wires, end, inn):
+    """The netlist's capacitors between the core's nets: [(a, b, farads)];
+    vxc is the string's end, inn the pair's other gate."""
+    names = dict(PORTS, vxc=end, inn=inn)
+    for a, b, c in wires:
+        net.capacitance(names.get(a, "vss"), names.get(b, "vss"), c)
+
+
+def load(net, cl, rl=20e3):
+    net.conductance("out", "ret", 1 / rl)
+    net.capacitance("out", "vss", cl)
+
+
+def core(op, pas, wires, cl, inn, end):
+    net = Nodal()
+    input_stage(net, op, inn)
+    stage2(net, op, pas)
+    stage3(net, op)
+    output_stage(net, op)
+    comp(net, op, pas, end)
+    wiring(net, wires, end, inn)
+    load(net, cl)
+    return net
+
+
+# ---------------------------------------------------------------------------
+# Loop gains
+
+def _solve(G, C, b, f):
+    """x(f) for (G + j 2 pi f C) x = b, one column a frequency."""
+    out = np.empty((G.shape[0], len(f)), dtype=complex)
+    for i, fi in enumerate(f):
+        out[:, i] = np.linalg.solve(G + 2j * math.pi * fi * C, b)
+    return out
+
+
+def outer_net(op, pas, wires, cl):
+    net = core(op, pas, wires, cl, inn="inn", end="vx")
+    net.vsource("vt", "inn", "0")
+    return net
+
+
+def outer_loop(op, pas, wires, cl, f):
+    """T = -v(out)/v(inn), inn driven by 1 V."""
+    net = outer_net(op, pas, wires, cl)
+    G, C = net.matrices()
+    b = np.zeros(G.shape[0])
+    b[net.source_index("vt")] = 1.0
+    x = _solve(G, C, b, f)
+    return -x[net.index("out")]
+
+
+def inner_net(op, pas, wires, cl):
+    net = core(op, pas, wires, cl, inn="out", end="vxc")
+    net.vsource("vs", "vxc", "vx")
+    return net
+
+
+def inner_loop(op, pas, wires, cl, f):
+    """Middlebrook's double injection at vx / vxc, as the inner_* benches."""
+    net = inner_net(op, pas, wires, cl)
+    G, C = net.matrices()
+    ks, kx, kc = net.source_index("vs"), net.index("vx"), net.index("vxc")
+    b = np.zeros(G.shape[0])
+    b[ks] = 1.0                                   # run 1: Vs = 1
+    x = _solve(G, C, b, f)
+    tv = -x[kc] / x[kx]
+    b = np.zeros(G.shape[0])
+    b[kx] = 1.0                                   # run 2: 1 A into vx
+    x = _solve(G, C, b, f)
+    ivs = x[ks]
+    ti = -ivs / (ivs + 1)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def closed_loop_poles(op, pas, wires, cl):
+    """Poles of the whole buffer (inn = out, nothing broken), Hz, complex."""
+    net = core(op, pas, wires, cl, inn="out", end="vx")
+    G, C = net.matrices()
+    return _finite_eig(G, C)
+
+
+def _finite_eig(G, C, fmax=1e10):
+    s = scipy.linalg.eigvals(-G, C)
+    s = s[np.isfinite(s)]
+    s = s[np.abs(s) < 2 * math.pi * fmax]
+    return np.sort_complex(s / (2 * math.pi))
+
+
+def pole_zero(op, pas, wires, cl, f):
+    """Outer loop T(s) as zeros, poles (Hz) and gain: the zeros are those of
+    the bordered pencil [[G + sC, b], [e_out, 0]]. Checked against the nodal
+    solve over f (a zpk that misses it by more than 1 % raises)."""
+    net = outer_net(op, pas, wires, cl)
+    G, C = net.matrices()
+    n = G.shape[0]
+    b = np.zeros(n)
+    b[net.source_index("vt")] = 1.0
+    e = np.zeros(n)
+    e[net.index("out")] = -1.0
+    poles = _finite_eig(G, C)
+    Gb = np.block([[G, b[:, None]], [e[None, :], np.zeros((1, 1))]])
+    Cb = np.block([[C, np.zeros((n, 1))], [np.zeros((1, n + 1))]])
+    zeros = _finite_eig(Gb, Cb, fmax=1e11)
+    T = outer_loop(op, pas, wires, cl, f)
+    zpk = _zpk_response(zeros, poles, 1.0, f)
+    k = T[0] / zpk[0]
+    err = np.max(np.abs(k * zpk - T) / np.abs(T))
+    if not err < 0.01:
+        raise ArithmeticError(f"pole-zero form misses the nodal solve by {err:.2%}")
+    return zeros, poles, k
+
+
+def _zpk_response(z, p, k, f):
+    s = 2j * math.pi * np.asarray(f)
+    num = np.prod([s / (2 * math.pi) - zi for zi in z], axis=0) if len(z) else 1.0
+    den = np.prod([s / (2 * math.pi) - pi for pi in p], axis=0)
+    return k * num / den
+
+
+# ---------------------------------------------------------------------------
+# The ledger's closed forms, for the ledger's table beside the nodal model
+
+def ledger_forms(op, pas, wires, cl, heavy):
+    gm1, gmm = op["m1"]["gm"], op["m4"]["gm"]
+    r_tg = 1 / (op["tn"]["gds"] + op["tp"]["gds"])
+    rs = 5 * pas["rseg"] if heavy else pas["rseg"] + 1 / (1 / (4 * pas["rseg"]) + 1 / r_tg)
+    rc = rs + 1 / gmm
+    g2 = 1 / pas["rz"] + op["p2"]["gds"] + op["n2l"]["gds"]
+    a2 = op["p2"]["gm"] / g2
+    a3 = op["n3"]["gm"] / (op["nd"]["gm"] + op["nd"]["gds"] + op["n3"]["gds"] + op["p3"]["gds"])
+    g_out = op["no"]["gm"] + op["po"]["gm"] / (a2 * a3)
+    c1 = (pas["c1"] + sum(c for a, b, c in wires if "v1" in (a, b)) + op["p2"]["cgs"] + op["po"]["cgs"]
+          + op["p2"]["cgd"] + op["po"]["cgd"] + op["m3"]["cdb"] + op["m1"]["cdb"])
+    return {
+        "rc_kohm": rc / 1e3, "rho": gmm / gm1, "a2": a2, "a3": a3,
+        "g_out_us": g_out * 1e6, "c1_ff": c1 * 1e15,
+        "ugf_est_mhz": gm1 * g_out * rc / (2 * math.pi * cl) / 1e6,
+        "wc_mhz": a2 * a3 / (rc * c1) / (2 * math.pi) / 1e6,
+        "tau_us": pas["csmc"] * rc * 1e6,
+    }

@@ -1,0 +1,200 @@
+"""oprun: the block runs that give the loop model its values, at one corner.
+
+One ngspice deck through $SIGNOFF_HEADER (models, corner, temperature) and
+$SIGNOFF_NETLIST (the bias and range logic, and the core as simulated:
+schematic or extracted):
+- the blocks of the core from their schematics (cells/ensmill_input,
+  ensmill_gain, ensmill_output, ensmill_comp), wired as ensmill_core with
+  the outer loop closed, the bias and range logic from the netlist, the load
+  20 kOhm to the return; solved at inp = 0.8, 1.0, 1.2 V, returns 0.9 V and
+  ground, both ranges; every device's gm, gds, gmbs and capacitances;
+- one lone instance of each resistor and MIM size at the corner: a segment,
+  Rz, CSMC, Cz, the C1 trim (R from 0.1 V, C from 1 MHz);
+- the wiring: the capacitors that the simulated netlist puts on the core's
+  nets (the schematic's Cw_* estimates, or the extraction's).
+"""
+
+import math
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOCKS = ["ensmill_input", "ensmill_gain", "ensmill_output", "ensmill_comp"]
+N, P = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+DEVICES = {            # model name: (instance path in the wired blocks, model)
+    "mt": ("xin.xmt", N), "m1": ("xin.xm1", N + "_lvt"), "m2": ("xin.xm2", N + "_lvt"),
+    "m3": ("xin.xm3", P + "_lvt"), "m4": ("xin.xm4", P + "_lvt"),
+    "p2": ("xg.xp2", P + "_lvt"), "n2l": ("xg.xn2l", N), "p3": ("xg.xp3", P),
+    "n3": ("xg.xn3", N), "nd": ("xg.xnd", N), "po": ("xout.xpo", P + "_lvt"),
+    "no": ("xout.xno", N), "tn": ("xcmp.xtn", N), "tp": ("xcmp.xtp", P + "_lvt"),
+}
+RAW = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "cgs", "cgd", "cgb",
+       "cgso", "cgdo", "cgbo", "capbd", "capbs")
+VIN = (0.8, 1.0, 1.2)
+RETURNS = {"v09": 0.9, "gnd": 0.0}
+CASES = [(ret, vin) for ret in RETURNS for vin in VIN]     # as the loop benches
+NODES = ("v1", "v2", "v3", "vx", "out", "tail")
+# the passives measured alone: name -> (block, instance, kind)
+PASSIVES = {"rseg": ("ensmill_comp", "XR5", "res"), "rz": ("ensmill_gain", "XRZ", "res"),
+            "csmc": ("ensmill_comp", "XC", "cap"), "cz": ("ensmill_gain", "XCZ", "cap"),
+            "c1": ("ensmill_gain", "XC1", "cap")}
+# the core's nets that the model knows, by their names in ensmill_core
+CORE_NETS = {"v1", "v2", "v3", "vx", "vxc", "out", "inn"}
+
+
+class OpError(Exception):
+    """A block run that failed or printed what it should not."""
+
+
+def case_name(ret, vin):
+    return f"{ret}_{int(round(vin * 10)) // 10}v{int(round(vin * 10)) % 10}"
+
+
+def block_sizes():
+    """{passive: (model, w, l, m)} read from the block schematics."""
+    out = {}
+    for name, (block, inst, _) in PASSIVES.items():
+        path = os.path.join(ROOT, "cells", block + ".spice")
+        with open(path) as f:
+            for line in f:
+                fields = line.split()
+                if fields and fields[0] == inst:
+                    kv = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+                    model = next(x for x in fields if x.startswith("sky130_fd_pr__"))
+                    out[name] = (model, float(kv["w"]), float(kv["l"]), float(kv.get("m", 1)))
+                    break
+        if name not in out:
+            raise OpError(f"{inst} not found in {path}")
+    return out
+
+
+def deck(header, netlist):
+    with open(netlist) as f:
+        text = f.read()
+    lines = ["model block operating points", f".include {header}", f".include {netlist}"]
+    for block in BLOCKS:
+        if not re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I):
+            lines.append(f".include {ROOT}/cells/{block}.spice")
+    lines += [
+        "vdd vdd 0 {vdd}", "vin inp 0 1.0", "vh heavy 0 {vdd}", "vret ret 0 0.9",
+        "xb vdd 0 nbias pbias ensmill_bias",
+        "xr vdd 0 heavy sl slb ensmill_range",
+        "xin vdd 0 inp out v1 vx nbias ensmill_input",
+        "xg vdd 0 v1 v2 v3 nbias pbias ensmill_gain",
+        "xout vdd 0 v1 v3 out ensmill_output",
+        "xcmp vdd 0 v3 vx sl slb ensmill_comp",
+        "rl out ret 20k",
+    ]
+    for name, (model, w, l, m) in block_sizes().items():
+        if model.endswith("res_high_po"):
+            lines += [f"x{name} t{name} 0 0 {model} w={w} l={l} m={m:g}", f"v{name} t{name} 0 0.1"]
+        else:
+            lines += [f"x{name} t{name} 0 {model} w={w} l={l} m={m:g}", f"v{name} t{name} 0 dc 0 ac 1"]
+    lines += [".control", "set num_threads=1"]
+    for heavy in (1, 0):            # vh holds heavy at vdd, then 0 V
+        if not heavy:
+            lines.append("alter vh dc = 0")
+        for k, (ret, vin) in enumerate(CASES):
+            lines += [f"alter vin dc = {vin}", f"alter vret dc = {RETURNS[ret]}", "op"]
+            tag = f"{'heavy' if heavy else 'light'} {case_name(ret, vin)}"
+            for name, (path, model) in DEVICES.items():
+                for par in RAW:
+                    lines += [f"let q = @m.{path}.m{model}[{par}]", f'echo "O {tag} {name} {par} $&q"']
+            for node in NODES:
+                net = "xin.tail" if node == "tail" else node
+                lines += [f"let q = v({net})", f'echo "O {tag} node {node} $&q"']
+            if heavy and k == 0:
+                for name in PASSIVES:
+                    if name.startswith("r"):
+                        lines += [f"let q = 0.1 / abs(i(v{name}))", f'echo "P {name} $&q"']
+    lines += ["ac lin 1 1meg 1meg"]
+    for name in PASSIVES:
+        if name.startswith("c"):
+            lines += [f"let q = abs(imag(i(v{name}))) / (2 * pi * 1e6)", f'echo "P {name} $&q"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wires(netlist):
+    """[(net_a, net_b, farads)] of the capacitors in ensmill_core's subckt
+    whose both ends are core nets the model knows or a rail."""
+    out = []
+    inside = False
+    with open(netlist) as f:
+        for line in f:
+            low = line.strip().lower()
+            if low.startswith(".subckt ensmill_core "):
+                inside = True
+                continue
+            if inside and low.startswith(".ends"):
+                break
+            if inside and low[:1] == "c":
+                fields = low.split()
+                if len(fields) < 4:
+                    raise OpError(f"unparsed capacitor line: {line.strip()!r}")
+                a, b = fields[1], fields[2]
+                value = spice_number(fields[3])
+                out.append((a, b, value))
+    return out
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(token):
+    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?\w*", token.lower())
+    if not m:
+        raise OpError(f"unparsed number {token!r}")
+    return float(m.group(1)) * UNITS.get(m.group(2), 1.0)
+
+
+def small_signal(raw):
+    """The model's MOS parameters from the raw op values: intrinsic plus
+    overlap gate capacitances, junctions for drain and source."""
+    return {
+        "id": abs(raw["id"]), "gm": raw["gm"], "gds": raw["gds"], "gmbs": raw["gmbs"],
+        "vds": abs(raw["vds"]), "vdsat": abs(raw["vdsat"]),
+        "cgs": -raw["cgs"] + raw["cgso"], "cgd": -raw["cgd"] + raw["cgdo"],
+        "cgb": -raw["cgb"] + raw["cgbo"], "cdb": raw["capbd"], "csb": raw["capbs"],
+    }
+
+
+def run(header, netlist, work):
+    """Solve the block runs; return (op, pas, wires, nodes):
+    op[range][case][device] -> parameters, pas[name] -> ohms or farads,
+    nodes[range][case][node] -> volts."""
+    path = os.path.join(work, "model_op.sp")
+    with open(path, "w") as f:
+        f.write(deck(header, netlist))
+    res = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=work)
+    with open(os.path.join(work, "model_op.log"), "w") as f:
+        f.write(res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise OpError(f"ngspice exited with {res.returncode}; see {work}/model_op.log")
+    raw, pas, nodes = {}, {}, {}
+    for line in res.stdout.splitlines():
+        if line.startswith("O "):
+            f = line.split()
+            if len(f) != 6:
+                raise OpError(f"unparsed line: {line!r}")
+            _, rng, case, dev, par, val = f
+            if dev == "node":
+                nodes.setdefault(rng, {}).setdefault(case, {})[par] = float(val)
+            else:
+                raw.setdefault(rng, {}).setdefault(case, {}).setdefault(dev, {})[par] = float(val)
+        elif line.startswith("P "):
+            f = line.split()
+            if len(f) != 3:
+                raise OpError(f"unparsed line: {line!r}")
+            pas[f[1]] = float(f[2])
+    want = 2 * len(CASES)
+    got = sum(len(v) for v in raw.values())
+    if got != want or any(len(d) != len(DEVICES) or any(len(p) != len(RAW) for p in d.values())
+                          for r in raw.values() for d in r.values()):
+        raise OpError(f"{got} of {want} operating points read whole; see {work}/model_op.log")
+    if set(pas) != set(PASSIVES) or not all(math.isfinite(v) and v > 0 for v in pas.values()):
+        raise OpError(f"passives read: {pas}; see {work}/model_op.log")
+    op = {r: {c: {d: small_signal(p) for d, p in devs.items()} for c, devs in cases.items()}
+          for r, cases in raw.items()}
+    return op, pas, wires(netlist), nodes
