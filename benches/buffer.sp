@@ -4,8 +4,9 @@ buffer: the whole circuit from a supply ramp, then a 0.8-1.2-0.8 V triangle
 * 20 kOhm // 20 pF; supply ramps of 10 us and 1 ms from 0 (F8); the load
 * returned to 0.9 V and to ground (second review, case 1). The light
 * copies leave heavy open: its weak pull-down must select light (F7).
-* Once every supply is up, inp runs 0.8 -> 1.2 -> 0.8 V, 20 us a side.
-* err_mv: the largest |out - inp| over the triangle and 5 us after it, worst
+* Once every supply is up, the source src runs 0.8 -> 1.2 -> 0.8 V, 20 us
+* a side, into inp through 5 kOhm (the signal's source resistance).
+* err_mv: the largest |out - src| over the triangle and 5 us after it, worst
 * of the eight. Also the range selects at the rails in each range (F9).
 .include cells/ensmill_core.spice
 .include cells/ensmill_bias.spice
@@ -17,7 +18,8 @@ buffer: the whole circuit from a supply ramp, then a 0.8-1.2-0.8 V triangle
 vfast vf 0 pwl(0 0 10u {vdd})
 vslow vs 0 pwl(0 0 1m {vdd})
 * the triangle starts at 1.1 ms, when both supplies have long been up
-vin inp 0 pwl(0 0.8 1.1m 0.8 1.12m 1.2 1.14m 0.8)
+vin src 0 pwl(0 0.8 1.1m 0.8 1.12m 1.2 1.14m 0.8)
+rsrc src inp 5k
 vmid mid 0 0.9
 
 * heavy range (heavy tied to its supply), load to 0.9 V and to ground
@@ -47,7 +49,7 @@ xlsg vs 0 inp olsg nlsg ensmill
 rlsg olsg 0 20k
 clsg olsg 0 20p
 
-.save v(inp) v(vf) v(vs) v(ohf9) v(ohfg) v(ohs9) v(ohsg) v(olf9) v(olfg) v(ols9) v(olsg)
+.save v(src) v(vf) v(vs) v(ohf9) v(ohfg) v(ohs9) v(ohsg) v(olf9) v(olfg) v(ols9) v(olsg)
 .save v(xhs9.xamp.sel_light) v(xhs9.xamp.sel_light_b) v(xls9.xamp.sel_light) v(xls9.xamp.sel_light_b) v(nls9)
 
 .control
@@ -56,14 +58,14 @@ tran 10n 1.145m 1.09m 20n uic
 let win = (time ge 1.1m) & (time le 1.145m)
 * each copy's largest error in mV: heavy f9 fg s9 sg, then light f9 fg s9 sg
 let e = unitvec(8)
-let e[0] = 1000 * vecmax(win * abs(v(ohf9) - v(inp)))
-let e[1] = 1000 * vecmax(win * abs(v(ohfg) - v(inp)))
-let e[2] = 1000 * vecmax(win * abs(v(ohs9) - v(inp)))
-let e[3] = 1000 * vecmax(win * abs(v(ohsg) - v(inp)))
-let e[4] = 1000 * vecmax(win * abs(v(olf9) - v(inp)))
-let e[5] = 1000 * vecmax(win * abs(v(olfg) - v(inp)))
-let e[6] = 1000 * vecmax(win * abs(v(ols9) - v(inp)))
-let e[7] = 1000 * vecmax(win * abs(v(olsg) - v(inp)))
+let e[0] = 1000 * vecmax(win * abs(v(ohf9) - v(src)))
+let e[1] = 1000 * vecmax(win * abs(v(ohfg) - v(src)))
+let e[2] = 1000 * vecmax(win * abs(v(ohs9) - v(src)))
+let e[3] = 1000 * vecmax(win * abs(v(ohsg) - v(src)))
+let e[4] = 1000 * vecmax(win * abs(v(olf9) - v(src)))
+let e[5] = 1000 * vecmax(win * abs(v(olfg) - v(src)))
+let e[6] = 1000 * vecmax(win * abs(v(ols9) - v(src)))
+let e[7] = 1000 * vecmax(win * abs(v(olsg) - v(src)))
 let err = vecmax(e)
 let eh = vecmax(e[0,3])
 let el = vecmax(e[4,7])

@@ -1,7 +1,9 @@
 * settle: ensmill's settling, heavy range, 20 kOhm // 100 pF, inp stepped
-* 0.8 -> 1.2 V (10 ns edge at 2 us), recorded 22 us after the step (over
-* 10 tau_h). Two copies on the one input: the load returned to 0.9 V (xmid)
-* and to ground (xgnd, the user's usual case; second review, case 1).
+* 0.8 -> 1.2 V, recorded 22 us after the step (over 10 tau_h). The step is
+* what a chip's DAC gives: a 20 ns linear edge at 2 us from a source of
+* 5 kOhm (the signal's own source resistance, into the pair's gates). Two
+* copies on the one input: the load returned to 0.9 V (xmid) and to ground
+* (xgnd, the user's usual case; second review, case 1).
 * Figures: settle_mid_us and settle_gnd_us, the time from the step to the
 * last exit from +-2 mV of the final value (the value at the record's end),
 * and settle_us, the worse of the two.
@@ -12,7 +14,8 @@
 .include cells/ensmill.spice
 
 Vdd vdd 0 {vdd}
-Vinp inp 0 pwl(0 0.8 2u 0.8 2.01u 1.2)
+Vsrc src 0 pwl(0 0.8 2u 0.8 2.02u 1.2)
+Rsrc src inp 5k
 XMID vdd 0 inp outm vdd ensmill
 RLM outm retm 20k
 CLM outm retm 100p
