@@ -11,7 +11,7 @@ VENV    := build/venv
 PYPKGS  := numpy scipy control matplotlib pytest
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
-           settle offset supply buffer startup psrr noise ledger
+           settle offset supply buffer startup psrr noise ledger model
 
 # `make` alone runs the main job; set before the include, whose first
 # target would otherwise be the default.
@@ -24,13 +24,14 @@ all: typical
 
 build: range
 
-# The whole circuit at typical: one signoff sim over every bench at tt, then
+# The whole circuit at typical: one signoff sim over every bench at tt (the
+# model bench runs the venv's Python, hence its install first), then
 # its results table. A row missed at tt is a result (signoff/pending holds
 # it), though signoff sim may exit 1 on one (it does on the offset's
 # statistics); the job fails where signoff could not run (exit 2), the
 # table is missing, or a row was not measured.
 TYPICAL := build/signoff/typical
-typical: build
+typical: build $(VENV)/installed
 	@rm -rf $(TYPICAL); status=0; \
 	$(SIGNOFF) sim signoff/ensmill.toml $(BENCHES) --corner tt --out $(TYPICAL) || status=$$?; \
 	echo; cat $(TYPICAL)/spec/table.md || exit 1; echo; \

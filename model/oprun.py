@@ -198,3 +198,61 @@ def run(header, netlist, work):
     op = {r: {c: {d: small_signal(p) for d, p in devs.items()} for c, devs in cases.items()}
           for r, cases in raw.items()}
     return op, pas, wires(netlist), nodes
+
+
+# ---------------------------------------------------------------------------
+# The simulated core's own devices, found by their nets (schematic or
+# extracted: the extraction renames devices but keeps the labelled nets)
+
+def _subckts(text):
+    """{name: (ports, [instance lines])} of a netlist, continuation lines joined."""
+    lines, out, cur = [], {}, None
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            continue
+        key = f[0].lower()
+        if key == ".subckt":
+            cur = f[1].lower()
+            out[cur] = ([p.lower() for p in f[2:] if "=" not in p], [])
+        elif key == ".ends":
+            cur = None
+        elif cur is not None and key.startswith("x"):
+            out[cur][1].append(f)
+    return out
+
+
+def core_devices(netlist, drain, gate):
+    """[(path, model)] of the MOS in ensmill_core (flattened) whose drain and
+    gate are the core's nets `drain` and `gate`; path is the instance path
+    below the core (x1.x2), model the kit's device name."""
+    with open(netlist) as f:
+        subs = _subckts(f.read())
+    if "ensmill_core" not in subs:
+        raise OpError(f"no subckt ensmill_core in {netlist}")
+    found = []
+
+    def walk(name, nets, prefix):
+        ports, insts = subs[name]
+        local = dict(zip(ports, nets))
+        for f in insts:
+            pins = [p for p in f[1:] if "=" not in p]
+            kind = pins[-1].lower()
+            conn = [local.get(p.lower(), prefix + p.lower()) for p in pins[:-1]]
+            path = prefix + f[0].lower()
+            if kind in subs:
+                walk(kind, conn, path + ".")
+            elif kind.startswith("sky130_fd_pr__") and "fet" in kind:
+                if conn[0] == drain and conn[1] == gate:
+                    found.append((path, kind))
+
+    ports = subs["ensmill_core"][0]
+    walk("ensmill_core", ports, "")
+    if not found:
+        raise OpError(f"no MOS in ensmill_core of {netlist} with drain {drain} and gate {gate}")
+    return found
