@@ -234,15 +234,21 @@ def inner_net(op, pas, wires, cl):
 
 def inner_loop(op, pas, wires, cl, f):
     """Middlebrook's double injection at vx / vxc, as the inner_* benches."""
-    net = inner_net(op, pas, wires, cl)
+    return double_injection(inner_net(op, pas, wires, cl), "vs", "vxc", "vx", f)
+
+
+def double_injection(net, source, b_side, a_side, f):
+    """Loop gain at a break held by the voltage source `source` from a_side
+    to b_side (v(b) - v(a) = Vs): run 1, Vs = 1: Tv = -v(b)/v(a); run 2,
+    1 A into a_side: Ti = -i(Vs)/(i(Vs) + 1); T = (Tv Ti - 1)/(Tv + Ti + 2)."""
     G, C = net.matrices()
-    ks, kx, kc = net.source_index("vs"), net.index("vx"), net.index("vxc")
+    ks, ka, kb = net.source_index(source), net.index(a_side), net.index(b_side)
     b = np.zeros(G.shape[0])
-    b[ks] = 1.0                                   # run 1: Vs = 1
+    b[ks] = 1.0
     x = _solve(G, C, b, f)
-    tv = -x[kc] / x[kx]
+    tv = -x[kb] / x[ka]
     b = np.zeros(G.shape[0])
-    b[kx] = 1.0                                   # run 2: 1 A into vx
+    b[ka] = 1.0
     x = _solve(G, C, b, f)
     ivs = x[ks]
     ti = -ivs / (ivs + 1)
