@@ -76,12 +76,23 @@ class Nodal:
                 self._add(self.g, r, k, rs * ks * gm)
 
     def mos(self, d, g, s, b, p):
-        """One MOS from its operating point p (gm, gds, gmbs and capacitances)."""
+        """One MOS from its operating point p: gm, gds, gmbs; the intrinsic
+        charges as BSIM4's capacitance matrix cmat (i(i) = s sum_j C_ij v(j),
+        i, j in g d s b) where p has it, else two-terminal cgs, cgd, cgb,
+        cdb, csb; overlaps and junctions as two-terminal capacitors."""
         self.vccs(d, s, g, s, p["gm"])
         self.vccs(d, s, b, s, p["gmbs"])
         self.conductance(d, s, p["gds"])
-        for a, k, name in ((g, s, "cgs"), (g, d, "cgd"), (g, b, "cgb"),
-                           (d, b, "cdb"), (s, b, "csb")):
+        if "cmat" not in p:
+            for a, k, name in ((g, s, "cgs"), (g, d, "cgd"), (g, b, "cgb"),
+                               (d, b, "cdb"), (s, b, "csb")):
+                self.capacitance(a, k, p[name])
+            return
+        term = {"g": self.node(g), "d": self.node(d), "s": self.node(s), "b": self.node(b)}
+        for (i, j), c in p["cmat"].items():
+            self._add(self.c, term[i], term[j], c)
+        for a, k, name in ((g, s, "cgso"), (g, d, "cgdo"), (g, b, "cgbo"),
+                           (d, b, "capbd"), (s, b, "capbs")):
             self.capacitance(a, k, p[name])
 
     def vsource(self, name, p, n):

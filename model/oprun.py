@@ -29,8 +29,11 @@ DEVICES = {            # model name: (instance path in the wired blocks, model)
     "n3": ("xg.xn3", N), "nd": ("xg.xnd", N), "po": ("xout.xpo", P + "_lvt"),
     "no": ("xout.xno", N), "tn": ("xcmp.xtn", N), "tp": ("xcmp.xtp", P + "_lvt"),
 }
-RAW = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "cgs", "cgd", "cgb",
-       "cgso", "cgdo", "cgbo", "capbd", "capbs")
+TERMINALS = "gdsb"
+# BSIM4's intrinsic capacitance matrix, C_ij = dQ_i/dV_j (c + terminals)
+CMAT = tuple("c" + i + j for i in TERMINALS for j in TERMINALS)
+RAW = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "cgso", "cgdo", "cgbo",
+       "capbd", "capbs") + CMAT
 VIN = (0.8, 1.0, 1.2)
 RETURNS = {"v09": 0.9, "gnd": 0.0}
 CASES = [(ret, vin) for ret in RETURNS for vin in VIN]     # as the loop benches
@@ -150,11 +153,17 @@ def spice_number(token):
 
 
 def small_signal(raw):
-    """The model's MOS parameters from the raw op values: intrinsic plus
-    overlap gate capacitances, junctions for drain and source."""
+    """The model's MOS parameters from the raw op values: gm, gds, gmbs; the
+    intrinsic capacitance matrix cmat[(i, j)] = dQ_i/dV_j (i, j in g d s b,
+    not reciprocal in saturation); the overlaps and junctions as two-terminal
+    capacitors. cgs, cgd, cgb, cdb, csb sum each pair into one two-terminal
+    value, for the ledger's node sums."""
+    cmat = {(i, j): raw["c" + i + j] for i in TERMINALS for j in TERMINALS}
     return {
         "id": abs(raw["id"]), "gm": raw["gm"], "gds": raw["gds"], "gmbs": raw["gmbs"],
-        "vds": abs(raw["vds"]), "vdsat": abs(raw["vdsat"]),
+        "vds": abs(raw["vds"]), "vdsat": abs(raw["vdsat"]), "cmat": cmat,
+        "cgso": raw["cgso"], "cgdo": raw["cgdo"], "cgbo": raw["cgbo"],
+        "capbd": raw["capbd"], "capbs": raw["capbs"],
         "cgs": -raw["cgs"] + raw["cgso"], "cgd": -raw["cgd"] + raw["cgdo"],
         "cgb": -raw["cgb"] + raw["cgbo"], "cdb": raw["capbd"], "csb": raw["capbs"],
     }
