@@ -3,6 +3,8 @@
 #   make test   the CI check: build, signoff run on each configuration, the pending
 #               list, and the pytest tests (measurement code, range netlist levels)
 #   make range  the range logic's SPICE only (RTL -> sky130_fd_sc_hd -> build/range)
+#   make crossings  outside CI: the shortest benches at the crossings of the
+#               specification's ranges (the ledger's table)
 
 SIGNOFF ?= signoff
 PYTHON3 ?= python3
@@ -19,7 +21,7 @@ BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
 
 include rtl/range.mk
 
-.PHONY: all build typical test clean
+.PHONY: all build typical test crossings clean
 all: typical
 
 build: range
@@ -52,6 +54,18 @@ test: build $(VENV)/installed
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 	@echo; echo "== signoff/pending (open items)"; cat signoff/pending
 	$(VENV)/bin/python -m pytest -q tests
+
+# Outside CI: each block's shortest benches once at the crossings of the
+# specification's ranges (signoff/crossings/crossings.toml); the ledger
+# records the table.
+CROSS_CORNERS := ff_hot_lv,ff_cold_rchigh,ss_cold_rclow,ss_hot_rclow,fs_cold
+CROSS_BENCHES := loop_heavy loop_light inner_heavy inner_light settle startup ledger
+crossings: build $(VENV)/installed
+	@rm -rf build/signoff/crossings; status=0; \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	  --out build/signoff/crossings || status=$$?; \
+	cat build/signoff/crossings/spec/table.md || exit 1; \
+	if [ $$status -ge 2 ]; then exit $$status; fi
 
 clean:
 	rm -rf build
