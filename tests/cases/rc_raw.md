@@ -1,3 +1,5 @@
+# rc_raw: the raw-file cases of the measurement tests
+
 The rc_*.raw files are not stored: tests/test_meas.py runs ngspice on rc_raw.sp in a temporary folder at the start of each session, and reads what it writes there.
 
 They are the raw-file inputs of tests/test_meas.py:
