@@ -18,6 +18,7 @@ BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
 .DEFAULT_GOAL := all
 
 include rtl/range.mk
+include layout/layout.mk
 
 .PHONY: all build typical test clean
 all: typical

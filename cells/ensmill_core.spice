@@ -11,15 +11,6 @@ XIN  vdd vss inp inn v1 vx nbias ensmill_input
 XG   vdd vss v1 v2 v3 nbias pbias ensmill_gain
 XOUT vdd vss v1 v3 out ensmill_output
 XCMP vdd vss v3 vxc sel_light sel_light_b ensmill_comp
-* Estimated wire loads (go when the core is drawn):
-* v3 carries the CSMC bottom plate: M3 over substrate, about 10,100 um2 at
-* 12.4 aF/um2 (0.125 pF), plus its route
-Cw_v3  v3  vss 0.14p
-* v1: about 60 um of metal 1/2 from the mirror to stage 2 and the output PMOS
-Cw_v1  v1  vss 10f
-* v2, vx: short local routes
-Cw_v2  v2  vss 5f
-Cw_vx  vx  vss 10f
-* out: the wide output route to the pin's pad side
-Cw_out out vss 50f
+* No wire loads here: the drawn core's extraction supplies them
+* (layout/ensmill_core.tcl; LVS refuses ideal elements).
 .ends ensmill_core

@@ -1,0 +1,487 @@
+# ensmill_core: the drawn amplifier core (input, gain, output, comp), drawn
+# from the kit's device generators and wired by a few straight-segment procs.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ensmill_core.tcl
+# Writes build/layout/ensmill_core.gds (and the generated device cells).
+#
+# Floorplan (x to the right, y up): a horizontal channel of metal2 tracks,
+# one a net; NMOS devices and the resistor string below it, PMOS devices and
+# the MIM arrays above it. Every terminal reaches its track by one vertical
+# metal3 drop (metal4 for MIM top plates). Supplies run on metal1 rails at
+# the rows' outer edges; a source on its body's net is strapped to the body
+# ring on metal1, the ring to the rail.
+
+set OUT build/layout
+file mkdir $OUT/cells
+
+# ---------------------------------------------------------------------------
+# Device table: mirrors cells/ensmill_{input,gain,output,comp}.spice. A
+# schematic resize is an edit here. MOS: generator, w (a finger), l, nf,
+# nets d g s b. Wider schematic devices are split into fingers (w x nf is
+# the schematic's w x m); matched ones into single-finger units for ABBA.
+# ---------------------------------------------------------------------------
+set NL sky130_fd_pr__nfet_01v8_lvt
+set NR sky130_fd_pr__nfet_01v8
+set PL sky130_fd_pr__pfet_01v8_lvt
+set PR sky130_fd_pr__pfet_01v8
+
+#        inst  gen  w    l    nf  d     g          s     b
+set mos {
+  XMT    NR    3    1    2   tail  nbias      vss   vss
+  XDN1   NL    4    4    1   vss   vss        vss   vss
+  XM1a   NL    4    4    1   v1    inp        tail  vss
+  XM2a   NL    4    4    1   vx    inn        tail  vss
+  XM2b   NL    4    4    1   vx    inn        tail  vss
+  XM1b   NL    4    4    1   v1    inp        tail  vss
+  XDN2   NL    4    4    1   vss   vss        vss   vss
+  XN2L   NR    4    1    1   v2    nbias      vss   vss
+  XN3    NR    2    0.5  1   v3    v2         vss   vss
+  XND    NR    1    1    2   v3    v3         vss   vss
+  XNO    NR    1    1    4   out   v3         vss   vss
+  XTN    NR    4    0.15 1   vc    sel_light  r4    vss
+  XTP    PL    8    0.35 1   vc    sel_light_b r4   vdd
+  XDP1   PL    2    1    1   vdd   vdd        vdd   vdd
+  XM4a   PL    2    1    1   vx    vx         vdd   vdd
+  XM3a   PL    2    1    1   v1    vx         vdd   vdd
+  XM3b   PL    2    1    1   v1    vx         vdd   vdd
+  XM4b   PL    2    1    1   vx    vx         vdd   vdd
+  XDP2   PL    2    1    1   vdd   vdd        vdd   vdd
+  XP2    PL    4    1    1   v2    v1         vdd   vdd
+  XPO    PL    4    1    10  out   v1         vdd   vdd
+  XP3    PR    10   1    7   v3    pbias      vdd   vdd
+}
+# Resistors (res_high_po, 0.35 um wide): inst, length, nets top bottom.
+# The five segments snake: R1 bottom vc, R5 top vxc (the string's end).
+set res {
+  XR1  11  r1   vc
+  XR2  11  r1   r2
+  XR3  11  r3   r2
+  XR4  11  r3   r4
+  XR5  11  vxc  r4
+  XRZ  37  v2   z2
+}
+# MIMs (cap_mim_m3_1): inst, unit side w l, array nx ny, top, bottom.
+# Every unit is at most 30 x 30 um (the generator's limit, review R2).
+set mim {
+  XC   29 29  4 3  vc   v3
+  XCZ  18 18  2 2  z2   vss
+  XC1  9  9   1 1  vdd  v1
+}
+# Row order, left to right. Bottom (NMOS, string): the tail, the pair in
+# ABBA between dummies, stage 2 and 3 sinks, the output NMOS, then the TG
+# (TN, TP) at the string's vc end and the five segments, then Rz.
+set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XN2L XN3 XND XNO XTN XTP XR1 XR2 XR3 XR4 XR5 XRZ}
+# Top (PMOS, MIMs): the mirror in ABBA between dummies next to stage 2's
+# PMOS and the output PMOS that copy its gate v1, stage 3's source, MIMs.
+set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XP2 XPO XP3 XC XCZ XC1}
+# Tracks of the channel, bottom to top: nets of the NMOS side low, of the
+# PMOS side high, shared nets between (shortens and separates the drops).
+set tracks {vss tail inp inn nbias sel_light vxc z2 v2 vx v1 v3 out vc r4 sel_light_b pbias vdd}
+# Ports of ensmill_core (cells/ensmill_core.spice) and probed nets.
+set ports {vdd vss inp inn out nbias pbias sel_light sel_light_b vx vxc}
+set probes {v1 v2 v3}
+
+# Layout constants (um): device gap, track pitch and width, drop widths.
+set GAP 3.0 ;# between device boxes: room for drops just outside a device
+set TP 1.0  ;# track pitch; metal2 tracks 0.5 wide
+set TW 0.5
+set DW 0.4  ;# metal3 drop width (min 0.3); 0.8 um between drop centres
+set DSEP 0.8
+
+# ---------------------------------------------------------------------------
+# Drawing procs (um). Coordinates snap to the 5 nm grid.
+# ---------------------------------------------------------------------------
+proc g {v} {return [format %.3f [expr {round($v / 0.005) * 0.005}]]}
+set DRY 0   ;# 1 while a placement is only tried: nothing is painted
+proc rect {layer x1 y1 x2 y2} {
+  global DRY; if {$DRY} return
+  if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+  if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+  box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  paint $layer
+}
+# a square centred on (x, y) of side s
+proc sq {layer x y s} {set x [g $x]; set y [g $y]; set h [expr {$s / 2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]}
+# straight wire, horizontal or vertical, ends grown by half the width
+proc wire {layer x1 y1 x2 y2 w} {
+  foreach v {x1 y1 x2 y2} {set $v [g [set $v]]}
+  set h [expr {$w / 2.0}]
+  rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+}
+# vias: the contact with its landing pads (enclosures per the kit's rules; a
+# lone metal3 pad of a via3 is 0.52 um for the 0.24 um2 minimum area),
+# on a grid-snapped centre so that each contact keeps its full size
+proc via1 {x y} {set x [g $x]; set y [g $y]; sq via1 $x $y 0.26; rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]; sq m2 $x $y 0.4}
+proc via2 {x y} {sq via2 $x $y 0.28; sq m2 $x $y 0.4; sq m3 $x $y 0.4}
+proc via3 {x y} {sq via3 $x $y 0.32; sq m3 $x $y 0.52; sq m4 $x $y 0.52}
+
+# ---------------------------------------------------------------------------
+# Device geometry, read back from each generated cell's .mag: the bounding
+# box, and the metal rectangles merged into connected groups.
+# ---------------------------------------------------------------------------
+proc magrects {file} {
+  set f [open $file]; set layer ""; set r [dict create]
+  foreach line [split [read $f] \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+      dict lappend r $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+    }
+  }
+  close $f; return $r
+}
+proc touch {a b} {
+  lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+  expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+proc union {a b} {
+  lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+  list [expr {min($ax1,$bx1)}] [expr {min($ay1,$by1)}] [expr {max($ax2,$bx2)}] [expr {max($ay2,$by2)}]
+}
+# connected groups of rectangles, each as its bounding box
+proc groups {rects} {
+  set gs {}
+  foreach r $rects {
+    set merged $r; set keep {}
+    foreach gr $gs {if {[touch $gr $merged]} {set merged [union $gr $merged]} else {lappend keep $gr}}
+    lappend keep $merged; set gs $keep
+  }
+  # a union may now touch another group: repeat until stable
+  set n -1
+  while {$n != [llength $gs]} {
+    set n [llength $gs]; set out {}
+    foreach gr $gs {
+      set hit -1
+      for {set i 0} {$i < [llength $out]} {incr i} {if {[touch [lindex $out $i] $gr]} {set hit $i; break}}
+      if {$hit < 0} {lappend out $gr} else {lset out $hit [union [lindex $out $hit] $gr]}
+    }
+    set gs $out
+  }
+  return $gs
+}
+proc bbox {rd} {
+  set b {}
+  dict for {layer rs} $rd {
+    if {$layer eq "checkpaint"} continue
+    foreach r $rs {if {$b eq {}} {set b $r} else {set b [union $b $r]}}
+  }
+  return $b
+}
+proc cx {r} {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}
+proc cy {r} {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}
+
+# generate a device cell, save it and return {cellname rects}
+proc makecell {gen params} {
+  global OUT
+  set name [magic::gencell_makecell sky130::$gen {*}$params]
+  set file $OUT/cells/$name.mag
+  if {![info exists ::saved($name)]} {
+    load $name; cellname filepath $name [file normalize $OUT/cells]; save; load ensmill_core
+    set ::saved($name) 1
+  }
+  return [list $name [magrects $file]]
+}
+
+# ---------------------------------------------------------------------------
+# Terminals. Each device gives drops {net x y layer}: a point on its own
+# metal from which a vertical drop runs to the net's track. A device of the
+# bottom row faces the channel above it (dir 1): gate contacts on top, body
+# ring's metal1 at the bottom; the top row is its mirror (dir -1).
+# ---------------------------------------------------------------------------
+set drops {}     ;# {net x y layer dir}
+set stubs {}     ;# {x1 x2 y} body strip to rail, per row
+proc drop {net x y layer dir} {global drops; lappend drops [list $net $x $y $layer $dir]}
+
+# a MOS: straps its stripes, gate and body, returns its drops
+proc mos_wire {ox oy rd d gn s b dir rail} {
+  global tracks
+  set m1 [groups [dict get $rd metal1]]
+  set bb [bbox $rd]
+  # the body ring's metal1 is the outermost group away from the channel
+  set body [lindex [lsort -real -index [expr {$dir > 0 ? 1 : 3}] $m1] [expr {$dir > 0 ? 0 : "end"}]]
+  set sd {}; set gates {}
+  foreach r $m1 {
+    if {$r eq $body} continue
+    if {[lindex $r 3] - [lindex $r 1] > 0.35} {lappend sd $r} else {lappend gates $r}
+  }
+  set sd [lsort -real -command {apply {{a b} {expr {[cx $a] < [cx $b] ? -1 : 1}}}} $sd]
+  set yc [cy [lindex $sd 0]]; set h [expr {[lindex $sd 0 3] - [lindex $sd 0 1]}]
+  set xs {}; foreach r $sd {lappend xs [expr {$ox + [cx $r]}]}
+  set x0 [lindex $xs 0]; set xr [expr {$ox + [lindex $bb 2]}]
+  # drain strap nearer the channel when the source needs one too
+  set yD [expr {$oy + $yc}]; set yS $yD
+  if {$s ne $b} {set yD [expr {$yD + $dir * $h / 4.0}]; set yS [expr {$yS - $dir * $h / 4.0}]}
+  set ybody [expr {$oy + [cy $body]}]
+  # stripes: even are drains, odd sources; one on the body's net is strapped
+  # to the body ring on metal1, the others join on a metal2 strap
+  foreach {net parity y} [list $d 0 $yD $s 1 $yS] {
+    set xl {}
+    for {set k $parity} {$k < [llength $xs]} {incr k 2} {
+      set r [lindex $sd $k]
+      if {$net eq $b} {
+        rect m1 [expr {$ox + [lindex $r 0]}] [expr {$oy + [cy $r]}] [expr {$ox + [lindex $r 2]}] $ybody
+      } else {via1 [lindex $xs $k] $y; lappend xl [lindex $xs $k]}
+    }
+    if {$xl eq {}} continue
+    if {$parity == 0} {
+      # drains: the drop at the first drain, left of the device
+      if {[llength $xl] > 1} {wire m2 [lindex $xl 0] $y [lindex $xl end] $y 0.4}
+      drop $net [lindex $xl 0] $y m2 $dir
+    } else {
+      # sources: a metal2 jog out of the device's right side
+      wire m2 [lindex $xl 0] $y [expr {$xr + 0.2}] $y 0.4
+      drop $net [expr {$xr + 0.2}] $y m2 $dir
+    }
+  }
+  # gate: the fingers' contacts joined on metal1, out past the first stripe
+  set gx1 [expr {$x0 - 1.0}]; set gx2 $gx1; set gy1 1e9; set gy2 -1e9
+  foreach r $gates {
+    set gx2 [expr {max($gx2, $ox + [lindex $r 2])}]
+    set gy1 [expr {min($gy1, $oy + [lindex $r 1])}]; set gy2 [expr {max($gy2, $oy + [lindex $r 3])}]
+  }
+  rect m1 [expr {$gx1 - 0.13}] $gy1 $gx2 $gy2
+  drop $gn $gx1 [expr {($gy1 + $gy2) / 2.0}] m1 $dir
+  # body: to the row's rail, or out of the right side to its track
+  if {$b eq $rail} {
+    global stubs
+    lappend stubs [list [expr {$ox + [cx $body] - 0.5}] [expr {$ox + [cx $body] + 0.5}] $ybody $dir]
+  } else {
+    rect m1 [expr {$ox + [lindex $body 0]}] [expr {$oy + [lindex $body 1]}] [expr {$xr + 1.33}] [expr {$oy + [lindex $body 3]}]
+    drop $b [expr {$xr + 1.2}] $ybody m1 $dir
+  }
+}
+
+# a resistor segment: terminals at its top and bottom; a net met once on a
+# side drops from it (the bottom one through a metal2 jog to the left gap,
+# clear of the top terminal's drop); a net met twice is strapped later
+proc res_wire {ox oy rd top bot dir} {
+  global tracks rterm rcount
+  set m1 [lsort -real -index 1 [groups [dict get $rd metal1]]]
+  set x [expr {$ox + [cx [lindex $m1 0]]}]
+  set yb [expr {$oy + [cy [lindex $m1 0]]}]; set yt [expr {$oy + [cy [lindex $m1 end]]}]
+  foreach {net y side} [list $top $yt t $bot $yb b] {
+    lappend rterm($side,$net) [list $x $y]
+    if {[lsearch $tracks $net] < 0 || $rcount($side,$net) > 1} continue
+    if {$side eq "t"} {drop $net $x $y m1 $dir; continue}
+    via1 $x $y; wire m2 $x $y [expr {$x - 1.5}] $y 0.4
+    drop $net [expr {$x - 1.5}] $y m2 $dir
+  }
+}
+
+# a MIM array: bottom plate drops from its lower edge on metal3; the top
+# plates, one metal4 stub a column out of the lowest unit, join on a metal4
+# strap 1 um below the array, which drops on metal4
+proc mim_wire {ox oy rd top bot dir} {
+  set m3 [bbox [dict create m [dict get $rd metal3]]]
+  set m4 [bbox [dict create m [dict get $rd metal4]]]
+  set ys [expr {$oy + [lindex $m4 1] - 1.0}]
+  # one stub a column, from the lowest unit's top plate (mimcapcontact)
+  # down to the strap, as wide as the generator's own column links
+  set ylow [lindex [lsort -real -index 1 [dict get $rd mimcapcontact]] 0 1]
+  set xs {}
+  foreach r [dict get $rd mimcapcontact] {
+    if {abs([lindex $r 1] - $ylow) > 0.001} continue
+    set x [expr {$ox + [cx $r]}]
+    rect m4 [expr {$x - 0.26}] $ys [expr {$x + 0.26}] [expr {$oy + [lindex $r 1] + 1.0}]
+    lappend xs $x
+  }
+  set xs [lsort -real $xs]
+  wire m4 [lindex $xs 0] $ys [lindex $xs end] $ys 0.5
+  drop $top [lindex $xs end] $ys m4 $dir
+  # bottom plates: the generator ties each column's plate to a metal4 strip
+  # (through via3) but not the columns to each other; join the strips'
+  # upper ends on a metal4 strap 1 um above the array
+  set yb [expr {$oy + [lindex $m4 3] + 1.0}]
+  set xs {}
+  foreach r [dict get $rd metal4] {
+    if {abs([lindex $r 3] - [lindex $m4 3]) > 0.001} continue
+    set onvia 0
+    foreach v [dict get $rd via3] {if {[lindex $v 0] < [lindex $r 2] && [lindex $v 2] > [lindex $r 0]} {set onvia 1}}
+    if {!$onvia} continue
+    rect m4 [expr {$ox + [lindex $r 0]}] [expr {$oy + [lindex $r 3] - 0.01}] [expr {$ox + [lindex $r 2]}] $yb
+    lappend xs [expr {$ox + [cx $r]}]
+  }
+  set xs [lsort -real $xs]
+  if {[llength $xs] > 1} {wire m4 [lindex $xs 0] $yb [lindex $xs end] $yb 0.5}
+  set xb [expr {$ox + [lindex $m3 0] + 1.0}]
+  drop $bot $xb [expr {$oy + [lindex $m3 1] + 0.3}] m3 $dir
+}
+
+# ---------------------------------------------------------------------------
+# Generate the devices
+# ---------------------------------------------------------------------------
+cellname create ensmill_core
+load ensmill_core
+foreach {inst gen w l nf d gn s b} $mos {
+  set side [expr {[lsearch $bottom_row $inst] >= 0 ? 1 : -1}]
+  set p [list w $w l $l nf $nf m 1 guard 1 full_metal 1 topc [expr {$side > 0}] botc [expr {$side < 0}] \
+           viagb [expr {$side > 0 ? 100 : 0}] viagt [expr {$side < 0 ? 100 : 0}]]
+  set dev($inst) [list mos [makecell [set $gen] $p] $d $gn $s $b $side]
+}
+foreach {inst l top bot} $res {
+  set dev($inst) [list res [makecell sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $l guard 1]] $top $bot 1]
+  foreach {side net} [list t $top b $bot] {
+    if {![info exists rcount($side,$net)]} {set rcount($side,$net) 0}
+    incr rcount($side,$net)
+  }
+}
+foreach {inst w l nx ny top bot} $mim {
+  set dev($inst) [list mim [makecell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]] $top $bot -1]
+}
+
+# ---------------------------------------------------------------------------
+# Placement from the cells' boxes: the bottom row hangs below the channel,
+# the top row stands on it, each GAP apart. A top-row device moves right
+# until none of its drops crosses a bottom-row drop of another net.
+# ---------------------------------------------------------------------------
+set NT [llength $tracks]
+proc ty {net} {
+  global tracks TP
+  set i [lsearch $tracks $net]
+  if {$i < 0} {error "net $net has no track"}
+  expr {$i * $TP}
+}
+set ybot -1.5
+set ytop [expr {($NT - 1) * $TP + 1.5}]
+
+# the element's box, its MIM strap included
+proc elembox {inst} {
+  global dev
+  set rd [lindex $dev($inst) 1 1]; set bb [bbox $rd]
+  if {[lindex $dev($inst) 0] eq "mim"} {
+    set m4 [bbox [dict create m [dict get $rd metal4]]]
+    lset bb 1 [expr {min([lindex $bb 1], [lindex $m4 1] - 1.5)}]
+  }
+  return $bb
+}
+proc wire_elem {inst ox oy} {
+  global dev
+  lassign $dev($inst) kind cell a1 a2 a3 a4 a5
+  set rd [lindex $cell 1]
+  switch $kind {
+    mos {mos_wire $ox $oy $rd $a1 $a2 $a3 $a4 $a5 [expr {$a5 > 0 ? "vss" : "vdd"}]}
+    res {res_wire $ox $oy $rd $a1 $a2 $a3}
+    mim {mim_wire $ox $oy $rd $a1 $a2 $a3}
+  }
+}
+proc place {inst ox oy} {
+  global dev pos
+  box values 0 0 0 0
+  getcell [lindex $dev($inst) 1 0] child 0 0 parent [g $ox]um [g $oy]um
+  identify $inst
+  set pos($inst) [list $ox $oy]
+  wire_elem $inst $ox $oy
+}
+proc conflicts {new old} {
+  global DSEP
+  foreach n $new {
+    lassign $n net x y layer dir
+    foreach o $old {
+      lassign $o onet ox oy olayer odir
+      if {$onet eq $net || $odir == $dir} continue
+      # an upward drop reaches its track from below, a downward from above
+      if {abs($x - $ox) < $DSEP && [ty $net] <= [ty $onet]} {return 1}
+    }
+  }
+  return 0
+}
+
+set x 0.0
+foreach inst $bottom_row {
+  set bb [elembox $inst]
+  set ox [expr {$x - [lindex $bb 0]}]
+  place $inst $ox [expr {$ybot - [lindex $bb 3]}]
+  set x [expr {$ox + [lindex $bb 2] + $GAP}]
+}
+set xend_bottom $x
+set x 0.0
+foreach inst $top_row {
+  set bb [elembox $inst]
+  set oy [expr {$ytop - [lindex $bb 1]}]
+  for {set try 0} {$try < 400} {incr try} {
+    set ox [expr {$x - [lindex $bb 0]}]
+    set keep $drops; set DRY 1; wire_elem $inst $ox $oy; set DRY 0
+    set new [lrange $drops [llength $keep] end]; set drops $keep
+    if {![conflicts $new $drops]} break
+    set x [expr {$x + 0.5}]
+  }
+  if {$try == 400} {error "no place for $inst"}
+  place $inst $ox $oy
+  set x [expr {$ox + [lindex $bb 2] + $GAP}]
+}
+
+# resistor terminals met twice on a side: a metal1 strap between them, and
+# the net's drop (if it has a track) from the strap's middle
+foreach key [array names rterm] {
+  if {[llength $rterm($key)] < 2} continue
+  lassign [split $key ,] side net
+  set pts [lsort -real -index 0 $rterm($key)]
+  lassign [lindex $pts 0] x1 y1; lassign [lindex $pts end] x2 y2
+  wire m1 $x1 $y1 $x2 $y1 0.5
+  if {[lsearch $tracks $net] >= 0} {drop $net [expr {($x1 + $x2) / 2.0}] $y1 m1 1}
+}
+
+# ---------------------------------------------------------------------------
+# Supplies: metal1 rails along the rows' outer edges, joined to their
+# tracks by one drop each at the left end.
+# ---------------------------------------------------------------------------
+set xl -3.0
+set ylo 1e9; set yhi -1e9; set xhi_b $xl; set xhi_t $xl
+foreach inst [array names pos] {
+  if {[lindex $dev($inst) 0] ne "mos"} continue
+  lassign $pos($inst) ox oy; set bb [elembox $inst]
+  if {[lindex $dev($inst) 6] > 0} {
+    set ylo [expr {min($ylo, $oy + [lindex $bb 1])}]; set xhi_b [expr {max($xhi_b, $ox + [lindex $bb 2])}]
+  } else {
+    set yhi [expr {max($yhi, $oy + [lindex $bb 3])}]; set xhi_t [expr {max($xhi_t, $ox + [lindex $bb 2])}]
+  }
+}
+set yvss [expr {$ylo - 1.0}]; set yvdd [expr {$yhi + 1.0}]
+rect m1 [expr {$xl - 0.5}] [expr {$yvss - 0.5}] $xhi_b [expr {$yvss + 0.5}]
+rect m1 [expr {$xl - 0.5}] [expr {$yvdd - 0.5}] $xhi_t [expr {$yvdd + 0.5}]
+foreach s $stubs {
+  lassign $s x1 x2 y dir
+  rect m1 $x1 $y $x2 [expr {$dir > 0 ? $yvss : $yvdd}]
+}
+drop vss $xl $yvss m1 1
+drop vdd $xl $yvdd m1 -1
+
+# ---------------------------------------------------------------------------
+# Drops and tracks
+# ---------------------------------------------------------------------------
+set f [open $OUT/drops.txt w]
+foreach dp $drops {
+  lassign $dp net x y layer dir
+  puts $f $dp
+  set yt [ty $net]
+  switch $layer {
+    m1 {via1 $x $y; via2 $x $y; wire m3 $x $y $x $yt $DW; via2 $x $yt}
+    m2 {via2 $x $y; wire m3 $x $y $x $yt $DW; via2 $x $yt}
+    m3 {wire m3 $x $y $x $yt $DW; via2 $x $yt}
+    m4 {wire m4 $x $y $x $yt 0.5; via3 $x $yt; via2 $x $yt}
+  }
+  lappend tx($net) $x
+}
+close $f
+foreach net $tracks {
+  if {![info exists tx($net)]} {error "track $net has no drop"}
+  set xs [lsort -real $tx($net)]
+  wire m2 [lindex $xs 0] [ty $net] [lindex $xs end] [ty $net] $TW
+  set txmin($net) [lindex $xs 0]
+}
+
+# ---------------------------------------------------------------------------
+# Labels: every port and probed net on its metal2 track, in the top cell
+# ---------------------------------------------------------------------------
+set i 0
+foreach net [concat $ports $probes] {
+  set x $txmin($net); set y [ty $net]
+  box values [g [expr {$x - 0.2}]]um [g [expr {$y - 0.2}]]um [g [expr {$x + 0.2}]]um [g [expr {$y + 0.2}]]um
+  label $net c metal2
+  if {[lsearch $ports $net] >= 0} {port make [incr i]}
+}
+
+select top cell
+cellname filepath ensmill_core [file normalize $OUT]
+save
+gds write $OUT/ensmill_core.gds
+puts "ensmill_core: [llength $drops] drops, [array size pos] devices, box [box values]"
+quit -noprompt
