@@ -18,6 +18,20 @@ file mkdir $OUT/cells
 # schematic resize is an edit here. MOS: generator, w (a finger), l, nf,
 # nets d g s b. Wider schematic devices are split into fingers (w x nf is
 # the schematic's w x m); matched ones into single-finger units for ABBA.
+# A resize is an edit of a row here (w, l, nf; a resistor's w, l; a MIM's
+# unit side and array); a new net also needs a place in `tracks` (the
+# script stops on a net without one), a new device a place in a row. LVS
+# (signoff extract signoff/ensmill_core.toml ensmill_core) checks the
+# table against the schematic in seconds.
+#   XMT   tail 6/1: 2 fingers of 3, drains out, source on the ring
+#   XM1*, XM2*  pair 8/4 a side: two 4/4 units each, A B B A
+#   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
+#               every terminal on the ring's net (dropped by LVS)
+#   XM4*, XM3*  mirror 4/1 a side: two 2/1 units each, A B B A (diode A)
+#   XND, XNO    diode 1/1 m=2 and output NMOS 1/1 m=4: fingers of 1/1
+#   XPO   output PMOS 4/1 m=10: ten fingers, beside stage 2's P2 (gate v1)
+#   XP3   stage 3's source 70/1: seven fingers of 10 (a row's height)
+#   XTN, XTP    the range's TG, single fingers, at the string's vc end
 # ---------------------------------------------------------------------------
 set NL sky130_fd_pr__nfet_01v8_lvt
 set NR sky130_fd_pr__nfet_01v8
@@ -49,15 +63,16 @@ set mos {
   XPO    PL    4    1    10  out   v1         vdd   vdd
   XP3    PR    10   1    7   v3    pbias      vdd   vdd
 }
-# Resistors (res_high_po, 0.35 um wide): inst, length, nets top bottom.
-# The five segments snake: R1 bottom vc, R5 top vxc (the string's end).
+# Resistors (res_high_po): inst, w, l, nets top bottom. The generator is
+# the kit's for that width (0.35, 0.69, 1.41, 2.85 or 5.73 um). The five
+# segments snake: R1 bottom vc, R5 top vxc (the string's end).
 set res {
-  XR1  11  r1   vc
-  XR2  11  r1   r2
-  XR3  11  r3   r2
-  XR4  11  r3   r4
-  XR5  11  vxc  r4
-  XRZ  37  v2   z2
+  XR1  0.35  11  r1   vc
+  XR2  0.35  11  r1   r2
+  XR3  0.35  11  r3   r2
+  XR4  0.35  11  r3   r4
+  XR5  0.35  11  vxc  r4
+  XRZ  0.35  37  v2   z2
 }
 # MIMs (cap_mim_m3_1): inst, unit side w l, array nx ny, top, bottom.
 # Every unit is at most 30 x 30 um (the generator's limit, review R2).
@@ -250,17 +265,18 @@ proc mos_wire {ox oy rd d gn s b dir rail} {
 }
 
 # a resistor segment: terminals at its top and bottom; a net met once on a
-# side drops from it (the bottom one through a metal2 jog to the left gap,
-# clear of the top terminal's drop); a net met twice is strapped later
+# side drops from it (the far one from the channel through a metal2 jog to
+# the left gap, clear of the near one's drop); a net met twice on a side is
+# strapped later
 proc res_wire {ox oy rd top bot dir} {
   global tracks rterm rcount
   set m1 [lsort -real -index 1 [groups [dict get $rd metal1]]]
   set x [expr {$ox + [cx [lindex $m1 0]]}]
   set yb [expr {$oy + [cy [lindex $m1 0]]}]; set yt [expr {$oy + [cy [lindex $m1 end]]}]
   foreach {net y side} [list $top $yt t $bot $yb b] {
-    lappend rterm($side,$net) [list $x $y]
+    lappend rterm($side,$net,$dir) [list $x $y]
     if {[lsearch $tracks $net] < 0 || $rcount($side,$net) > 1} continue
-    if {$side eq "t"} {drop $net $x $y m1 $dir; continue}
+    if {($side eq "t") == ($dir > 0)} {drop $net $x $y m1 $dir; continue}
     via1 $x $y; wire m2 $x $y [expr {$x - 1.5}] $y 0.4
     drop $net [expr {$x - 1.5}] $y m2 $dir
   }
@@ -316,8 +332,10 @@ foreach {inst gen w l nf d gn s b} $mos {
            viagb [expr {$side > 0 ? 100 : 0}] viagt [expr {$side < 0 ? 100 : 0}]]
   set dev($inst) [list mos [makecell [set $gen] $p] $d $gn $s $b $side]
 }
-foreach {inst l top bot} $res {
-  set dev($inst) [list res [makecell sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $l guard 1]] $top $bot 1]
+foreach {inst w l top bot} $res {
+  set side [expr {[lsearch $bottom_row $inst] >= 0 ? 1 : -1}]
+  set gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+  set dev($inst) [list res [makecell $gen [list w $w l $l guard 1]] $top $bot $side]
   foreach {side net} [list t $top b $bot] {
     if {![info exists rcount($side,$net)]} {set rcount($side,$net) 0}
     incr rcount($side,$net)
@@ -412,11 +430,11 @@ foreach inst $top_row {
 # the net's drop (if it has a track) from the strap's middle
 foreach key [array names rterm] {
   if {[llength $rterm($key)] < 2} continue
-  lassign [split $key ,] side net
+  lassign [split $key ,] side net dir
   set pts [lsort -real -index 0 $rterm($key)]
   lassign [lindex $pts 0] x1 y1; lassign [lindex $pts end] x2 y2
   wire m1 $x1 $y1 $x2 $y1 0.5
-  if {[lsearch $tracks $net] >= 0} {drop $net [expr {($x1 + $x2) / 2.0}] $y1 m1 1}
+  if {[lsearch $tracks $net] >= 0} {drop $net [expr {($x1 + $x2) / 2.0}] $y1 m1 $dir}
 }
 
 # ---------------------------------------------------------------------------
