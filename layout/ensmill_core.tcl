@@ -74,12 +74,14 @@ set res {
   XR5  0.35  11  vxc  r4
   XRZ  0.35  37  v2   z2
 }
-# MIMs (cap_mim_m3_1): inst, unit side w l, array nx ny, top, bottom.
-# Every unit is at most 30 x 30 um (the generator's limit, review R2).
+# MIMs (cap_mim_m3_1): inst, unit side w l, array nx ny, top, bottom, and
+# the cap_mim_m3_2 instance stacked over it ("-" for none: its top plate is
+# then this one's bottom, its bottom this one's top, unit for unit). Every
+# unit is at most 30 x 30 um (the generator's limit, review R2).
 set mim {
-  XC   29 29  4 3  vc   v3
-  XCZ  18 18  2 2  z2   vss
-  XC1  9  9   1 1  vdd  v1
+  XC   29 29  4 3  vc   v3   -
+  XCZ  18 18  2 2  z2   vss  -
+  XC1  9  9   1 1  vdd  v1   -
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
 # ABBA between dummies, stage 2 and 3 sinks, the output NMOS, then the TG
@@ -285,10 +287,13 @@ proc res_wire {ox oy rd top bot dir} {
 # a MIM array: bottom plate drops from its lower edge on metal3; the top
 # plates, one metal4 stub a column out of the lowest unit, join on a metal4
 # strap 1 um below the array, which drops on metal4
-proc mim_wire {ox oy rd top bot dir} {
+proc mim_wire {ox oy rd top bot dir stack} {
   set m3 [bbox [dict create m [dict get $rd metal3]]]
   set m4 [bbox [dict create m [dict get $rd metal4]]]
-  set ys [expr {$oy + [lindex $m4 1] - 1.0}]
+  # straps and pads of other nets keep 1.34 um from a stacked unit's
+  # capm2 (cap2m.11): they sit further out when there is one
+  set far [expr {$stack ne {} ? 0.6 : 0.0}]
+  set ys [expr {$oy + [lindex $m4 1] - 1.0 - $far}]
   # one stub a column, from the lowest unit's top plate (mimcapcontact)
   # down to the strap, as wide as the generator's own column links
   set ylow [lindex [lsort -real -index 1 [dict get $rd mimcapcontact]] 0 1]
@@ -302,11 +307,31 @@ proc mim_wire {ox oy rd top bot dir} {
   set xs [lsort -real $xs]
   wire m4 [lindex $xs 0] $ys [lindex $xs end] $ys 0.5
   drop $top [lindex $xs end] $ys m4 $dir
+  # a stacked cap_mim_m3_2 unit over each unit, mirrored so that its bottom
+  # plate's end tab (metal4, on the top plate's net) lies in the gap left of
+  # its column, clear of this array's via3 strips (the array is drawn with
+  # 3.5 um more between units for it); its top plates (metal5) join on one
+  # metal5 strip a column, which lands on the bottom plates' strap above
+  set cols {}
+  if {$stack ne {}} {
+    lassign $stack scell srd
+    set sc [lindex [dict get $srd mimcap2contact] 0]
+    set k 0
+    foreach r [dict get $rd mimcapcontact] {
+      set ux [expr {$ox + [cx $r]}]; set uy [expr {$oy + [cy $r]}]
+      if {!$::DRY} {
+        box values 0 0 0 0
+        getcell $scell h child 0 0 parent [g [expr {$ux + [cx $sc]}]]um [g [expr {$uy - [cy $sc]}]]um
+        identify ${::curinst}_s[incr k]
+      }
+      if {[lsearch $cols $ux] < 0} {lappend cols $ux}
+    }
+  }
   # bottom plates: the generator ties each column's plate to a metal4 strip
   # (through via3) but not the columns to each other; join the strips'
-  # upper ends on a metal4 strap 1 um above the array
-  set yb [expr {$oy + [lindex $m4 3] + 1.0}]
-  set xs {}
+  # upper ends on a metal4 strap 1.5 um (stacked 2.1 um) above the array
+  set yb [expr {$oy + [lindex $m4 3] + 1.5 + $far}]
+  set xs $cols
   foreach r [dict get $rd metal4] {
     if {abs([lindex $r 3] - [lindex $m4 3]) > 0.001} continue
     set onvia 0
@@ -317,6 +342,11 @@ proc mim_wire {ox oy rd top bot dir} {
   }
   set xs [lsort -real $xs]
   if {[llength $xs] > 1} {wire m4 [lindex $xs 0] $yb [lindex $xs end] $yb 0.5}
+  foreach x $cols {
+    set y0 [expr {$oy + $ylow + 1.0}]
+    rect m5 [expr {$x - 0.8}] $y0 [expr {$x + 0.8}] [expr {$yb + 0.8}]
+    sq via4 $x $yb 1.18; sq m4 $x $yb 1.3; sq m5 $x $yb 1.6
+  }
   set xb [expr {$ox + [lindex $m3 0] + 1.0}]
   drop $bot $xb [expr {$oy + [lindex $m3 1] + 0.3}] m3 $dir
 }
@@ -341,8 +371,15 @@ foreach {inst w l top bot} $res {
     incr rcount($side,$net)
   }
 }
-foreach {inst w l nx ny top bot} $mim {
-  set dev($inst) [list mim [makecell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]] $top $bot -1]
+foreach {inst w l nx ny top bot st} $mim {
+  set p [list w $w l $l nx $nx ny $ny]; set sc {}
+  if {$st ne "-"} {
+    # 3.5 um more between units for the stacked units' end tabs, and the
+    # bottom plates' via3 strips 0.4 um further out, 1.34 um from capm2
+    lappend p wide_cap_spacing 3.5 wide_cap_width 0 end_spacing 1.6
+    set sc [makecell sky130_fd_pr__cap_mim_m3_2 [list w $w l $l nx 1 ny 1]]
+  }
+  set dev($inst) [list mim [makecell sky130_fd_pr__cap_mim_m3_1 $p] $top $bot -1 $sc]
 }
 
 # ---------------------------------------------------------------------------
@@ -366,18 +403,21 @@ proc elembox {inst} {
   set rd [lindex $dev($inst) 1 1]; set bb [bbox $rd]
   if {[lindex $dev($inst) 0] eq "mim"} {
     set m4 [bbox [dict create m [dict get $rd metal4]]]
-    lset bb 1 [expr {min([lindex $bb 1], [lindex $m4 1] - 1.5)}]
+    lset bb 1 [expr {min([lindex $bb 1], [lindex $m4 1] - 2.1)}]
+    # a stacked unit's end tab reaches 3.1 um left of the array
+    if {[lindex $dev($inst) 5] ne {}} {lset bb 0 [expr {[lindex $bb 0] - 3.5}]}
   }
   return $bb
 }
 proc wire_elem {inst ox oy} {
-  global dev
+  global dev curinst
+  set curinst $inst
   lassign $dev($inst) kind cell a1 a2 a3 a4 a5
   set rd [lindex $cell 1]
   switch $kind {
     mos {mos_wire $ox $oy $rd $a1 $a2 $a3 $a4 $a5 [expr {$a5 > 0 ? "vss" : "vdd"}]}
     res {res_wire $ox $oy $rd $a1 $a2 $a3}
-    mim {mim_wire $ox $oy $rd $a1 $a2 $a3}
+    mim {mim_wire $ox $oy $rd $a1 $a2 $a3 $a4}
   }
 }
 proc place {inst ox oy} {
