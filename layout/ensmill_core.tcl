@@ -442,6 +442,23 @@ proc conflicts {new old} {
   return 0
 }
 
+# resistor terminals met twice on a side: a metal1 strap between them, and
+# the net's drop (if it has a track) from the strap's middle; a row's
+# straps are drawn once the row is placed, the bottom row's before the top
+# row is placed so that its drops are among those the top row must clear
+proc res_straps {row} {
+  global rterm tracks
+  foreach key [array names rterm] {
+    if {[llength $rterm($key)] < 2} continue
+    lassign [split $key ,] side net dir
+    if {$dir != $row} continue
+    set pts [lsort -real -index 0 $rterm($key)]
+    lassign [lindex $pts 0] x1 y1; lassign [lindex $pts end] x2 y2
+    wire m1 $x1 $y1 $x2 $y1 0.5
+    if {[lsearch $tracks $net] >= 0} {drop $net [expr {($x1 + $x2) / 2.0}] $y1 m1 $dir}
+  }
+}
+
 set x 0.0
 foreach inst $bottom_row {
   set bb [elembox $inst]
@@ -449,7 +466,7 @@ foreach inst $bottom_row {
   place $inst $ox [expr {$ybot - [lindex $bb 3]}]
   set x [expr {$ox + [lindex $bb 2] + $GAP}]
 }
-set xend_bottom $x
+res_straps 1
 set x 0.0
 foreach inst $top_row {
   set bb [elembox $inst]
@@ -465,17 +482,7 @@ foreach inst $top_row {
   place $inst $ox $oy
   set x [expr {$ox + [lindex $bb 2] + $GAP}]
 }
-
-# resistor terminals met twice on a side: a metal1 strap between them, and
-# the net's drop (if it has a track) from the strap's middle
-foreach key [array names rterm] {
-  if {[llength $rterm($key)] < 2} continue
-  lassign [split $key ,] side net dir
-  set pts [lsort -real -index 0 $rterm($key)]
-  lassign [lindex $pts 0] x1 y1; lassign [lindex $pts end] x2 y2
-  wire m1 $x1 $y1 $x2 $y1 0.5
-  if {[lsearch $tracks $net] >= 0} {drop $net [expr {($x1 + $x2) / 2.0}] $y1 m1 $dir}
-}
+res_straps -1
 
 # ---------------------------------------------------------------------------
 # Supplies: metal1 rails along the rows' outer edges, joined to their
