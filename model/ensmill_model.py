@@ -180,17 +180,30 @@ def comp(net, op, pas, end):
     net.mos("vc", "slb", "r4", "vdd", op["tp"])
 
 
-# the core's port names as the model's nodes; any other net of the netlist
-# (a rail, or an inner net of a device) is taken as AC ground
-PORTS = {"v1": "v1", "v2": "v2", "v3": "v3", "vx": "vx", "out": "out", "inn": "inn"}
+# The netlist's nets that are the model's nodes: the core's own nets, and
+# the blocks' inner nets, which an extraction names block_net (x1/n becomes
+# x1_n: xin_tail, xcmp_vc). Any other net (a rail, an unlabelled piece of a
+# device) is taken as AC ground.
+CORE_NODES = {"v1", "v2", "v3", "vx", "out", "inn"}
+INNER_NODES = {"xin": {"tail"}, "xg": {"z2"}, "xcmp": {"vc", "r1", "r2", "r3", "r4"}}
+
+
+def model_node(name, end, inn):
+    if name in CORE_NODES:
+        return inn if name == "inn" else name
+    if name == "vxc":
+        return end
+    block, _, inner = name.partition("_")
+    if inner in INNER_NODES.get(block, ()):
+        return inner
+    return "vss"
 
 
 def wiring(net, wires, end, inn):
     """The netlist's capacitors between the core's nets: [(a, b, farads)];
     vxc is the string's end, inn the pair's other gate."""
-    names = dict(PORTS, vxc=end, inn=inn)
     for a, b, c in wires:
-        net.capacitance(names.get(a, "vss"), names.get(b, "vss"), c)
+        net.capacitance(model_node(a, end, inn), model_node(b, end, inn), c)
 
 
 def load(net, cl, rl=20e3):

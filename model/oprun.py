@@ -42,8 +42,6 @@ NODES = ("v1", "v2", "v3", "vx", "out", "tail")
 PASSIVES = {"rseg": ("ensmill_comp", "XR5", "res"), "rz": ("ensmill_gain", "XRZ", "res"),
             "csmc": ("ensmill_comp", "XC", "cap"), "cz": ("ensmill_gain", "XCZ", "cap"),
             "c1": ("ensmill_gain", "XC1", "cap")}
-# the core's nets that the model knows, by their names in ensmill_core
-CORE_NETS = {"v1", "v2", "v3", "vx", "vxc", "out", "inn"}
 
 
 class OpError(Exception):
@@ -72,23 +70,33 @@ def block_sizes():
     return out
 
 
-def deck(header, netlist):
+def buffer_from_blocks(netlist):
+    """Deck lines of the whole buffer (inn tied to out) with the core's
+    blocks from their schematics and the bias and range logic of the
+    netlist: nets vdd, 0, inp, out, heavy; inner nets v1 v2 v3 vx nbias
+    pbias sl slb; blocks xin, xg, xout, xcmp. The block files are included
+    where the netlist does not hold them (an extracted core is flat)."""
     with open(netlist) as f:
         text = f.read()
-    lines = ["model block operating points", f".include {header}", f".include {netlist}"]
+    lines = []
     for block in BLOCKS:
         if not re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I):
             lines.append(f".include {ROOT}/cells/{block}.spice")
-    lines += [
-        "vdd vdd 0 {vdd}", "vin inp 0 1.0", "vh heavy 0 {vdd}", "vret ret 0 0.9",
+    return lines + [
         "xb vdd 0 nbias pbias ensmill_bias",
         "xr vdd 0 heavy sl slb ensmill_range",
         "xin vdd 0 inp out v1 vx nbias ensmill_input",
         "xg vdd 0 v1 v2 v3 nbias pbias ensmill_gain",
         "xout vdd 0 v1 v3 out ensmill_output",
         "xcmp vdd 0 v3 vx sl slb ensmill_comp",
-        "rl out ret 20k",
     ]
+
+
+def deck(header, netlist):
+    lines = ["model block operating points", f".include {header}", f".include {netlist}"]
+    lines += buffer_from_blocks(netlist)
+    lines += ["vdd vdd 0 {vdd}", "vin inp 0 1.0", "vh heavy 0 {vdd}", "vret ret 0 0.9",
+              "rl out ret 20k"]
     for name, (model, w, l, m) in block_sizes().items():
         if model.endswith("res_high_po"):
             lines += [f"x{name} t{name} 0 0 {model} w={w} l={l} m={m:g}", f"v{name} t{name} 0 0.1"]
@@ -237,8 +245,9 @@ def _subckts(text):
 
 
 def core_devices(netlist, drain, gate):
-    """[(path, model)] of the MOS in ensmill_core (flattened) whose drain and
-    gate are the core's nets `drain` and `gate`; path is the instance path
+    """[(path, model)] of the MOS in ensmill_core (flattened) whose gate is
+    the core's net `gate` and whose drain or source is `drain` (an extraction
+    names a symmetric device's ends either way); path is the instance path
     below the core (x1.x2), model the kit's device name."""
     with open(netlist) as f:
         subs = _subckts(f.read())
@@ -257,7 +266,7 @@ def core_devices(netlist, drain, gate):
             if kind in subs:
                 walk(kind, conn, path + ".")
             elif kind.startswith("sky130_fd_pr__") and "fet" in kind:
-                if conn[0] == drain and conn[1] == gate:
+                if conn[1] == gate and drain in (conn[0], conn[2]):
                     found.append((path, kind))
 
     ports = subs["ensmill_core"][0]
