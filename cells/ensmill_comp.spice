@@ -3,8 +3,12 @@
 * to vx; a transmission gate across four of them is on in the light range.
 * Heavy: tau_h = CSMC (5 Rseg + 1/gm_m); light: CSMC (Rseg + R_TG + 1/gm_m).
 .subckt ensmill_comp vdd vss v3 vx sel_light sel_light_b
-* CSMC: 12 units of 29 x 29 um (2 fF/um2) -> 20.2 pF
-XC   vc v3 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=12
+* CSMC: 6 stacked units of 29 x 29 um, each a cap_mim_m3_1 (metal3 bottom
+* plate on v3, top to metal4 = vc) under a cap_mim_m3_2 (metal4 bottom = vc,
+* top to metal5 = v3): 4 fF/um2 -> 20.2 pF on half the area, so the metal3
+* bottom plate over substrate (on v3, in Cw_v3) is halved
+XC   vc v3 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
+XC2  v3 vc sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=6
 * five segments, 0.35 um wide, 11 um long: about 12 kOhm each
 XR1  vc r1 vss sky130_fd_pr__res_high_po w=0.35 l=11
 XR2  r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=11

@@ -16,20 +16,20 @@
 XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C1 trim: 0.16 pF MIM from v1 to vdd (9 x 9 um) sets the inner crossover
 * A2 A3 / (Rc C1) with the gates on v1
-XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=1
+XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1
 * stage 2 load: two bias units (nfet_01v8 2/1 at 5 uA each), 10 uA
 XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * shunt: Rz about 40 kOhm (0.35 x 37 um res_high_po), so A2 = gm2 Rz is
 * about 2.7 above the zero; Cz 2.6 pF MIM (36 x 36 um): zero 1/(2 pi Rz Cz)
 * about 1.5 MHz, well under the inner crossover; pole 1/(2 pi (R2 + Rz) Cz)
 * about 0.1 MHz, where the inner loop's gain is still high
-XRZ  v2 z2 vss sky130_fd_pr__res_high_po w=0.35 l=37
-XCZ  z2 vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1
+XRZ  v2 z2 vss sky130_fd_pr__res_high_po w=0.35 l=74
+XCZ  v3 z2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=4
 * stage 3: P3 sources fourteen bias units (70 uA). The diode ND takes half
 * the output NMOS's current (up to 60 uA at 0.8 V out), N3 the rest:
 * P3 must exceed the diode's largest idle current, or N3 starves and A3
 * collapses at 0.8 V out (notes/stage3-starved.md). A3 = gm3/gm_d about 0.9.
-XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode: two fingers of 1/1; the output NMOS is four of the same finger.
 * gm_d about 190 uS against C3 (bottom plate, gates) about 0.2 pF: v3's pole
