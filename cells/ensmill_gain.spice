@@ -13,10 +13,10 @@
 * stage 2: P2 sets v1's DC level against its 10 uA load. Current density
 * W/L = 4 at 10 uA is near the mirror's (4 at 7.5 uA), so v1 idles near vx
 * (systematic offset, F10). The output PMOS is 10 copies: Iq = 10 x I2.
-XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * C1 trim: 0.16 pF MIM from v1 to vdd (9 x 9 um) sets the inner crossover
 * A2 A3 / (Rc C1) with the gates on v1
-XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1
+XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
 * stage 2 load: two bias units (nfet_01v8 2/1 at 5 uA each), 10 uA
 XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * shunt: Rz about 40 kOhm (0.35 x 37 um res_high_po), so A2 = gm2 Rz is
@@ -30,7 +30,7 @@ XCZ  v3 z2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=4
 * P3 must exceed the diode's largest idle current, or N3 starves and A3
 * collapses at 0.8 V out (notes/stage3-starved.md). A3 = gm3/gm_d about 0.9.
 XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diode: two fingers of 1/1; the output NMOS is four of the same finger.
 * gm_d about 190 uS against C3 (bottom plate, gates) about 0.2 pF: v3's pole
 * near 150 MHz

@@ -9,6 +9,6 @@
 * feedforward path (gm_PO / A2A3 adds to gm4).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt ensmill_output vdd vss v1 v3 out
-XPO  out v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO  out v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNO  out v3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ensmill_output
