@@ -7,8 +7,8 @@
 * plate on v3, top to metal4 = vc) under a cap_mim_m3_2 (metal4 bottom = vc,
 * top to metal5 = v3): 4 fF/um2 -> 20.2 pF on half the area, so the metal3
 * bottom plate over substrate (on v3, in Cw_v3) is halved
-XC   vc v3 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
-XC2  v3 vc sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=6
+XC   vc v3 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5
+XC2  v3 vc sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=5
 * five segments, 0.35 um wide, 11 um long: about 12 kOhm each
 XR1  vc r1 vss sky130_fd_pr__res_high_po w=0.35 l=11
 XR2  r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=11

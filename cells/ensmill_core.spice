@@ -14,7 +14,7 @@ XCMP vdd vss v3 vxc sel_light sel_light_b ensmill_comp
 * Estimated wire loads (go when the core is drawn):
 * v3 carries the CSMC bottom plate: M3 over substrate, about 10,100 um2 at
 * 12.4 aF/um2 (0.125 pF), plus its route
-Cw_v3  v3  vss 0.07p
+Cw_v3  v3  vss 0.06p
 * v1: about 60 um of metal 1/2 from the mirror to stage 2 and the output PMOS
 Cw_v1  v1  vss 10f
 * v2, vx: short local routes

@@ -35,4 +35,16 @@ XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * gm_d about 190 uS against C3 (bottom plate, gates) about 0.2 pF: v3's pole
 * near 150 MHz
 XND  v3 v3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* v3 clamp (settling): on a large rising step N3 pulled v3 to 0.06 V, far
+* under the output NMOS's cut-off, and v3 then climbed back at the tail
+* current over CSMC (about 0.5 V/us at ss_cold): 1 to 1.5 us of the settling.
+* XMCL, a follower from vdd, holds v3 near vm, the level at which the
+* diode would carry one bias unit (replica XNDR, a copy of ND, fed by one
+* pbias unit XPCL through XNCL, the follower's own replica at a quarter of
+* its width). In normal operation v3 sits 80 mV or more above vm and XMCL
+* is off (about 1 uA at 1.2 V out into ground, ss_cold).
+XPCL vb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCL vb vb vm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDR vm vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL vdd vb v3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ensmill_gain
