@@ -16,7 +16,7 @@
 XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * C1 trim: 0.16 pF MIM from v1 to vdd (9 x 9 um) sets the inner crossover
 * A2 A3 / (Rc C1) with the gates on v1
-XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
+XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=1
 * stage 2 load: two bias units (nfet_01v8 2/1 at 5 uA each), 10 uA
 XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * shunt: Rz about 40 kOhm (0.35 x 37 um res_high_po), so A2 = gm2 Rz is
