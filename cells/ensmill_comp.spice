@@ -3,13 +3,18 @@
 * to vx; a transmission gate across four of them is on in the light range.
 * Heavy: tau_h = CSMC (5 Rseg + 1/gm_m); light: CSMC (Rseg + R_TG + 1/gm_m).
 .subckt ensmill_comp vdd vss v3 vx sel_light sel_light_b
-* CSMC: 6 stacked units of 29 x 29 um, each a cap_mim_m3_1 (metal3 bottom
+* CSMC: 5 stacked units of 29 x 29 um, each a cap_mim_m3_1 (metal3 bottom
 * plate on v3, top to metal4 = vc) under a cap_mim_m3_2 (metal4 bottom = vc,
-* top to metal5 = v3): 4 fF/um2 -> 20.2 pF on half the area, so the metal3
-* bottom plate over substrate (on v3, in Cw_v3) is halved
+* top to metal5 = v3): 4 fF/um2 -> 16.8 pF on half the area a plain MIM
+* needs, so the metal3 bottom plate over substrate (on v3, in Cw_v3) is
+* halved. tau_h = 16.8 pF x 76 kOhm = 1.28 us at tt, against RL' CL of 1.45
+* us at 0.8 V out and about 1.1 us at 1.2 V out, 1.62 V; 6 units (20.2 pF)
+* settled in 3.07 us at ss_hot, 5 units in 2.26 us (settle bench)
 XC   vc v3 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5
 XC2  v3 vc sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=5
-* five segments, 0.35 um wide, 11 um long: about 12 kOhm each
+* five segments, 0.35 um wide, 11 um long: about 12 kOhm each. Shorter
+* segments (7 and 6 um) gave outer margin but cost UGF and settling (3.6 us
+* at tt); with N3 fed (P3) the 11 um string keeps every loop row
 XR1  vc r1 vss sky130_fd_pr__res_high_po w=0.35 l=11
 XR2  r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=11
 XR3  r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=11

@@ -12,8 +12,8 @@ XG   vdd vss v1 v2 v3 nbias pbias ensmill_gain
 XOUT vdd vss v1 v3 out ensmill_output
 XCMP vdd vss v3 vxc sel_light sel_light_b ensmill_comp
 * Estimated wire loads (go when the core is drawn):
-* v3 carries the CSMC bottom plate: M3 over substrate, about 10,100 um2 at
-* 12.4 aF/um2 (0.125 pF), plus its route
+* v3 carries the CSMC bottom plate: five stacked units, M3 over substrate,
+* about 4,200 um2 at 12.4 aF/um2 (0.052 pF), plus its route
 Cw_v3  v3  vss 0.06p
 * v1: about 60 um of metal 1/2 from the mirror to stage 2 and the output PMOS
 Cw_v1  v1  vss 10f
