@@ -38,3 +38,60 @@ mid_pm_light (mid_ugf_light) / settle_heavy; deg, MHz, dB, us.
 | L9 | | sf_cold | 78.1 | 3.69 | 83.8 | 83.3 | 64.3 | 45.2 | 88.8 | 63.9 (7.45) | 88.7 (2.33) | 4.00 |
 | L9 | | ss_hot | 79.6 | 3.77 | 81.9 | 85.6 | 67.3 | 48.1 | 90.6 | 66.0 (7.49) | 90.4 (2.44) | 2.05 |
 | L9 | | ff_cold | 76.0 | 5.26 | 87.3 | 81.2 | 66.6 | 49.7 | 87.7 | 60.3 (10.46) | 87.6 (3.34) | 2.73 |
+| L10 | L9 with the v3 clamp (XMCL follower from vdd, gate from a replica: one pbias unit through XNCL into XNDR, a copy of ND) | tt | 78.0 | 4.52 | 84.9 | 83.8 | 67.1 | 48.8 | 89.1 | 63.6 (8.95) | 89.0 (2.87) | 2.08 |
+| L10 |  | ss_cold | 75.5 | 3.82 | 84.2 | 77.7 | 65.2 | 46.3 | 89.4 | 59.9 (7.62) | 86.8 (2.85) | 2.44 |
+| L10 |  | sf_cold | 78.1 | 3.99 | 79.4 | 83.3 | 64.3 | 45.9 | 88.8 | 63.9 (7.99) | 88.7 (2.52) | 1.23 |
+| L10 |  | ss_hot | 79.6 | 3.78 | 81.9 | 85.6 | 67.3 | 48.1 | 90.6 | 66.0 (7.51) | 90.4 (2.45) | 3.07 |
+| L10 |  | ff_cold | 76.0 | 5.38 | 87.3 | 81.2 | 66.6 | 49.5 | 87.7 | 60.3 (10.66) | 87.6 (3.42) | 0.86 |
+| L11 | L10 with CSMC 6 -> 5 stacked units (16.8 pF; tau_h nearer RL' CL at 1.2 V out, 1.62 V), Cw_v3 0.06 pF (loop_heavy and settle) | tt | 77.8 | 4.51 | 84.9 | - | - | - | - | - | - | 1.60 |
+| L11 |  | ss_cold | 75.3 | 3.81 | 84.2 | - | - | - | - | - | - | 1.82 |
+| L11 |  | sf_cold | 77.9 | 3.99 | 79.4 | - | - | - | - | - | - | 0.98 |
+| L11 |  | ss_hot | 79.4 | 3.78 | 81.9 | - | - | - | - | - | - | 2.40 |
+| L11 |  | ff_cold | 75.8 | 5.38 | 87.3 | - | - | - | - | - | - | 0.69 |
+| L12 | L11 with XNDR 2 -> 8 fingers (clamp level lower: XMCL conducted 4.6 uA at 1.2 V into ground, sf_cold) (loop_heavy and settle) | tt | 77.8 | 4.47 | 84.9 | - | - | - | - | - | - | 1.41 |
+| L12 |  | ss_cold | 75.3 | 3.68 | 85.8 | - | - | - | - | - | - | 1.68 |
+| L12 |  | sf_cold | 77.9 | 3.74 | 83.7 | - | - | - | - | - | - | 0.88 |
+| L12 |  | ss_hot | 79.4 | 3.77 | 81.9 | - | - | - | - | - | - | 2.26 |
+| L12 |  | ff_cold | 75.8 | 5.27 | 87.3 | - | - | - | - | - | - | 1.04 |
+| L12b | L12 on every bench; supply 282.1 uA at tt | tt | 77.8 | 4.47 | 84.9 | 83.3 | 67.3 | 49.2 | 86.8 | 63.5 (8.87) | 87.9 (2.85) | 1.41 |
+| L12b |  | ss_cold | 75.3 | 3.68 | 85.8 | 77.5 | 65.5 | 46.9 | 88.3 | 59.8 (7.37) | 86.2 (2.75) | 1.68 |
+| L12b |  | sf_cold | 77.9 | 3.74 | 83.7 | 82.9 | 64.5 | 46.5 | 86.5 | 63.8 (7.54) | 87.6 (2.37) | 0.88 |
+| L12b |  | ss_hot | 79.4 | 3.77 | 81.9 | 85.2 | 67.5 | 48.5 | 88.5 | 65.9 (7.49) | 89.3 (2.45) | 2.26 |
+| L12b |  | ff_cold | 75.8 | 5.27 | 87.3 | 80.8 | 66.8 | 50.1 | 85.4 | 60.2 (10.47) | 86.5 (3.36) | 1.04 |
+| L13 | L12 with the C1 trim 8 -> 11 um | tt | 73.4 | 4.47 | 84.9 | 80.2 | 70.2 | 56.3 | 86.3 | 57.2 (8.70) | 86.7 (2.86) | 1.27 |
+| L13 |  | ss_cold | 69.7 | 3.69 | 85.8 | 72.2 | 69.4 | 54.6 | 87.2 | 52.4 (7.29) | 84.0 (2.76) | 1.63 |
+| L13 |  | sf_cold | 73.1 | 3.76 | 83.7 | 79.5 | 68.4 | 54.3 | 86.1 | 56.8 (7.48) | 86.3 (2.38) | 0.88 |
+| L13 |  | ss_hot | 75.0 | 3.77 | 81.9 | 82.1 | 70.6 | 56.2 | 88.0 | 59.3 (7.35) | 88.1 (2.45) | 2.21 |
+| L13 |  | ff_cold | 71.1 | 5.28 | 87.3 | 77.4 | 69.5 | 56.3 | 84.9 | 54.0 (10.29) | 85.1 (3.37) | 1.29 |
+| L14 | L12 with the C1 trim 9.5 x 9.5 um (final) | tt | 75.8 | 4.47 | 84.9 | 81.8 | 68.9 | 53.0 | 86.6 | 60.4 (8.80) | 87.3 (2.85) | 1.35 |
+| L14 |  | ss_cold | 72.6 | 3.69 | 85.8 | 75.0 | 67.6 | 51.0 | 87.8 | 56.1 (7.34) | 85.2 (2.75) | 1.66 |
+| L14 |  | sf_cold | 75.6 | 3.75 | 83.7 | 81.4 | 66.6 | 50.6 | 86.3 | 60.4 (7.52) | 87.0 (2.37) | 0.88 |
+| L14 |  | ss_hot | 77.3 | 3.77 | 81.9 | 83.7 | 69.2 | 52.7 | 88.3 | 62.7 (7.43) | 88.8 (2.45) | 2.24 |
+| L14 |  | ff_cold | 73.6 | 5.28 | 87.3 | 79.2 | 68.2 | 53.3 | 85.2 | 57.1 (10.40) | 85.8 (3.37) | 1.18 |
+
+Final state (L14), other rows: supply 282.1 uA at tt (`signoff sim
+signoff/ensmill.toml supply --corner tt`); gnd_nmos 49.4 / 18.2 / 20.5 /
+50.0 / 41.6 uA at tt / ss_cold / sf_cold / ss_hot / ff_cold (bench ledger);
+offset at tt 13.9 mV (|mean| + 3 sigma, sigma 4.31 mV, bench offset; the
+mirror's share, not these blocks; first cut 14.4 mV).
+
+R1, N3 under mismatch (L14, build/loops/ana.py with MC_MM_SWITCH=1, seeds
+1 to 40 of the ss_cold header, heavy, inp 0.8 V, 0.9 V return): N3 28.7 uA
+nominal, 9.3 uA least (seed 4), none cut off; heavy loop PM 66.2 deg least
+(seed 3), 71.6 deg at the seed with the least N3.
+
+Sensitivity for the mirror rework (L14, worst case of each row taken from
+the nominal run: heavy and light outer at 0.8 V, 0.9 V return; inner at
+1.2 V into ground; mid at 0.8 V; by build/loops/ana.py and ana_in.py, so
+the figures are those of one case, not the bench's worst of six):
+
+| change | corner | pm_heavy | pm_light | mid_pm_heavy | inner_heavy | inner_light |
+|---|---|---|---|---|---|---|
+| nominal (gm_m 56.6 uS tt, 57.2 ss_cold) | tt | 75.8 | 81.8 | 60.4 | 70.3 | 54.1 |
+| +50 fF on vx | tt | 76.3 | 82.6 | 60.4 | 64.1 | 45.9 |
+| 1/gm_m -18 % (mirror W 4 -> 6.25, gm_m 68.8 uS) | tt | 77.0 | 84.0 | 62.2 | 68.9 | 48.8 |
+| 1/gm_m +19 % (mirror W 4 -> 2.56, gm_m 47.6 uS) | tt | 74.4 | 79.2 | 58.5 | 71.1 | 57.4 |
+| nominal | ss_cold | 72.6 | 74.9 | 56.1 | 69.9 | 53.5 |
+| +50 fF on vx | ss_cold | 73.1 | 75.8 | 55.8 | 63.5 | 46.3 |
+| 1/gm_m -18 % | ss_cold | 73.8 | 77.2 | 57.8 | 69.4 | 50.7 |
+| 1/gm_m +19 % | ss_cold | 71.1 | 74.7 | 54.2 | 69.8 | 56.4 |
