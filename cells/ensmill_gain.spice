@@ -16,12 +16,15 @@
 * signoff corner headers), heavy range, 20 kOhm // 100 pF.
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt ensmill_gain vdd vss v1 v2 v3 nbias pbias
-* stage 2: P2 sets v1's DC level against its 11.5 uA load (tt). W/L = 8
-* (6/0.75): Vsg 0.66 V at tt, so v1 sits about 60 mV above vx; the lower
-* Vsg lifts v1 and gives the v1-side pair device its Vds at 1.2 V in,
-* 1.62 V, sf_cold (0.22 V against 0.14 V at 4/1; dc_gain 71 -> 84 dB
-* there). The output PMOS is 10 copies of this finger: Iq = 10 x I2.
-XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* stage 2: P2 sets v1's DC level against its 11.5 uA load (tt). W/L = 6.7
+* (5/0.75): Vsg 0.68 V at tt, so v1 sits 44 mV above vx. The lower Vsg
+* lifts v1 and gives the v1-side pair device its Vds at 1.2 V in, 1.62 V,
+* sf_cold (at 4/1, v1 44 mV under vx, the margin was 0.02 V and dc_gain
+* 71 dB there; now 82.3 dB); more (6/0.75: v1 64 mV above vx) raised the
+* systematic offset to 1.07 mV at tt, here 0.72 mV (closed-loop op,
+* inp 1.0 V; about 16.5 uV per mV of v1 - vx). The output PMOS is 10
+* copies of this finger: Iq = 10 x I2.
+XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * C1 trim: 0.18 pF MIM from v1 to vdd (9.5 x 9.5 um) with the gates on v1
 * (about 0.23 pF) sets the inner crossover A2 A3 / (Rc C1): 8 um gave
 * inner_light 46.5 deg (sf_cold), 11 um mid_pm_heavy 52.4 deg (ss_cold)
@@ -57,12 +60,14 @@ XND  v3 v3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 p
 * settling (notes/loops-settle-v3-dip.md). XMCL, a follower from vdd, holds
 * v3 near vm: the level at which ND would carry a quarter of a bias unit
 * (replica XNDR, four copies of ND, fed one pbias unit by XPCL through XNCL,
-* the follower's own replica at a quarter of its width). In normal
-* operation XMCL is off (0.04 uA at 1.2 V out into ground, tt); with XNDR
-* at one copy of ND it conducted there (4.6 uA, sf_cold) and took 4 dB of
-* dc_gain.
+* a copy of the follower). In normal operation XMCL is off (0.03 uA or less
+* at 1.2 V out into ground, every corner); with XNDR at one copy of ND it
+* conducted there (4.6 uA, sf_cold) and took 4 dB of dc_gain. XNCL and
+* XMCL are wide (8/0.5, weak inversion) for a low Vgs: the stack under
+* XPCL then leaves it 0.25 V of Vsd at 1.62 V, ss_cold (margin 0.11 V;
+* at 1/0.5 it was in triode).
 XPCL vb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCL vb vb vm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCL vb vb vm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNDR vm vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCL vdd vb v3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCL vdd vb v3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends ensmill_gain
