@@ -9,7 +9,8 @@
 * needs, so the metal3 bottom plate over substrate (on v3, in Cw_v3) is
 * halved. tau_h = 16.8 pF x 77 kOhm = 1.3 us at tt, against RL' CL of 1.45
 * us at 0.8 V out and about 1.1 us at 1.2 V out, 1.62 V; 6 units (20.2 pF)
-* settled in 3.07 us at ss_hot, 5 units in 2.26 us (settle bench)
+* settled in 3.07 us at ss_hot, 5 units in 2.40 us (settle bench; 2.03 us
+* with the clamp's final level)
 XC   vc v3 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5
 XC2  v3 vc sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=5
 * five segments, 0.35 um wide: four shorted ones of 10 um (10.7 kOhm) and

@@ -48,7 +48,7 @@ XCZ  v3 z2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=4
 * crossover with it, while the output PMOS's feedforward gm_PO/(A2 A3)
 * raised the UGF: the ss_cold outer margins, notes/loops-n3-starved-ss.md).
 * Over 40 mismatch samples at ss_cold, 0.8 V out, 0.9 V return, N3 keeps
-* at least 9.3 uA and the heavy loop at least 66 deg.
+* at least 9.2 uA and the heavy loop at least 61.8 deg (R1).
 XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 * N3 W/L = 8 (4/0.5): at 1.2 V into ground it carries 90 uA; W/L = 4 put
 * v2 at 1.12 V and left P2 0.5 V of Vsd (ss_hot, dc_gain 77 dB)

@@ -68,30 +68,61 @@ mid_pm_light (mid_ugf_light) / settle_heavy; deg, MHz, dB, us.
 | L14 |  | sf_cold | 75.6 | 3.75 | 83.7 | 81.4 | 66.6 | 50.6 | 86.3 | 60.4 (7.52) | 87.0 (2.37) | 0.88 |
 | L14 |  | ss_hot | 77.3 | 3.77 | 81.9 | 83.7 | 69.2 | 52.7 | 88.3 | 62.7 (7.43) | 88.8 (2.45) | 2.24 |
 | L14 |  | ff_cold | 73.6 | 5.28 | 87.3 | 79.2 | 68.2 | 53.3 | 85.2 | 57.1 (10.40) | 85.8 (3.37) | 1.18 |
+| L15 | L14 with P2 and the output PMOS fingers 6/0.75 -> 5/0.75 (systematic offset 1.07 -> 0.72 mV at tt, closed-loop op) | tt | 75.3 | 4.47 | 84.8 | 81.4 | 69.4 | 54.1 | 86.5 | 59.7 (8.77) | 87.1 (2.85) | 1.23 |
+| L15 |  | ss_cold | 71.8 | 3.69 | 85.6 | 74.1 | 68.5 | 52.4 | 87.5 | 55.1 (7.33) | 84.8 (2.76) | 1.41 |
+| L15 |  | sf_cold | 75.0 | 3.74 | 82.3 | 80.8 | 67.8 | 52.5 | 86.2 | 59.4 (7.49) | 86.8 (2.38) | 1.73 |
+| L15 |  | ss_hot | 76.8 | 3.74 | 81.0 | 83.3 | 69.8 | 54.0 | 88.1 | 62.0 (7.35) | 88.6 (2.43) | 2.03 |
+| L15 |  | ff_cold | 72.9 | 5.29 | 87.3 | 78.6 | 68.8 | 54.5 | 85.0 | 56.3 (10.38) | 85.6 (3.38) | 1.24 |
+| L16 | L15 with XNCL 1/0.5 -> 8/0.5 and XMCL 4/0.5 -> 8/0.5 (XPCL was in triode at ss_cold, margin -0.007 V) | tt | 75.3 | 4.46 | 84.8 | 81.4 | 69.4 | 54.0 | 86.5 | 59.7 (8.76) | 87.1 (2.85) | 1.32 |
+| L16 |  | ss_cold | 71.8 | 3.64 | 85.6 | 74.1 | 68.5 | 52.4 | 87.5 | 55.1 (7.25) | 84.8 (2.72) | 1.58 |
+| L16 |  | sf_cold | 75.0 | 3.70 | 82.3 | 80.8 | 67.8 | 52.4 | 86.2 | 59.4 (7.41) | 86.8 (2.35) | 0.83 |
+| L16 |  | ss_hot | 76.8 | 3.74 | 81.0 | 83.3 | 69.7 | 53.9 | 88.1 | 62.0 (7.35) | 88.6 (2.43) | 2.05 |
+| L16 |  | ff_cold | 72.9 | 5.28 | 87.3 | 78.6 | 68.8 | 54.4 | 85.0 | 56.3 (10.37) | 85.6 (3.37) | 0.65 |
+| L17 | L16 with the shorted segments 11 -> 10 um and the kept one 11 -> 15 um (r 2.4 -> 2.1) | tt | 75.3 | 4.46 | 84.8 | 77.4 | 69.3 | 54.5 | 87.9 | 59.7 (8.76) | 86.2 (3.38) | 1.32 |
+| L17 |  | ss_cold | 71.8 | 3.64 | 85.6 | 69.0 | 68.4 | 52.7 | 87.2 | 55.1 (7.25) | 82.9 (3.15) | 1.58 |
+| L17 |  | sf_cold | 75.0 | 3.70 | 82.3 | 76.8 | 67.7 | 52.8 | 87.6 | 59.5 (7.41) | 85.8 (2.79) | 0.83 |
+| L17 |  | ss_hot | 76.8 | 3.74 | 81.0 | 79.3 | 69.7 | 54.6 | 89.2 | 62.0 (7.35) | 87.6 (2.88) | 2.05 |
+| L17 |  | ff_cold | 72.9 | 5.28 | 87.3 | 74.3 | 68.8 | 54.6 | 86.7 | 56.3 (10.37) | 84.6 (3.99) | 0.65 |
+| L17b | L17 with loop_mid's load 50 -> 60 pF (loop_mid only) | tt | - | - | - | - | - | - | - | 64.4 (7.37) | 87.0 (2.80) | - |
+| L17b |  | ss_cold | - | - | - | - | - | - | - | 60.1 (6.07) | 84.4 (2.61) | - |
+| L17b |  | sf_cold | - | - | - | - | - | - | - | 64.1 (6.19) | 86.6 (2.31) | - |
+| L17b |  | ss_hot | - | - | - | - | - | - | - | 66.5 (6.17) | 88.3 (2.39) | - |
+| L17b |  | ff_cold | - | - | - | - | - | - | - | 61.2 (8.72) | 85.6 (3.30) | - |
+| L18 | L17b with the C1 trim 9.5 -> 10.5 um (final; mid columns on 60 pF) | tt | 73.6 | 4.46 | 84.8 | 75.9 | 70.3 | 56.5 | 87.6 | 62.2 (7.33) | 86.5 (2.80) | 1.28 |
+| L18 |  | ss_cold | 69.8 | 3.65 | 85.6 | 66.7 | 69.5 | 54.9 | 86.7 | 57.5 (6.05) | 83.5 (2.62) | 1.57 |
+| L18 |  | sf_cold | 73.2 | 3.71 | 82.3 | 75.2 | 68.9 | 55.0 | 87.3 | 61.8 (6.18) | 86.1 (2.31) | 0.84 |
+| L18 |  | ss_hot | 75.2 | 3.74 | 81.0 | 77.8 | 70.7 | 56.7 | 88.9 | 64.3 (6.14) | 87.8 (2.39) | 2.03 |
+| L18 |  | ff_cold | 71.2 | 5.28 | 87.3 | 72.7 | 69.6 | 56.4 | 86.4 | 59.0 (8.68) | 85.0 (3.30) | 0.63 |
 
-Final state (L14), other rows: supply 282.1 uA at tt (`signoff sim
-signoff/ensmill.toml supply --corner tt`); gnd_nmos 49.4 / 18.2 / 20.5 /
-50.0 / 41.6 uA at tt / ss_cold / sf_cold / ss_hot / ff_cold (bench ledger);
-offset at tt 13.9 mV (|mean| + 3 sigma, sigma 4.31 mV, bench offset; the
-mirror's share, not these blocks; first cut 14.4 mV).
+Final state (L18), other rows: supply 282.3 uA at tt (`signoff sim
+signoff/ensmill.toml supply --corner tt`); gnd_nmos 49.7 / 18.4 / 20.9 /
+49.8 / 42.1 uA at tt / ss_cold / sf_cold / ss_hot / ff_cold (bench ledger);
+buffer 1.81 mV at tt (bench buffer); offset at tt 13.6 mV (|mean| + 3
+sigma, sigma 4.32 mV, bench offset on L15's DC point, which L16 to L18 do not
+move; the mirror's share, not these blocks; first cut 14.4 mV); systematic
+offset (closed-loop op, inp 1.0 V, build/loops/sysoff.py) 0.72 mV at tt.
 
-R1, N3 under mismatch (L14, build/loops/ana.py with MC_MM_SWITCH=1, seeds
-1 to 40 of the ss_cold header, heavy, inp 0.8 V, 0.9 V return): N3 28.7 uA
-nominal, 9.3 uA least (seed 4), none cut off; heavy loop PM 66.2 deg least
-(seed 3), 71.6 deg at the seed with the least N3.
+R1, N3 under mismatch (L15 DC point, build/loops/ana.py with MC_MM_SWITCH=1,
+seeds 1 to 40 of the ss_cold header, heavy, inp 0.8 V, 0.9 V return): N3
+28.7 uA nominal, 9.2 uA least (seed 4), none cut off; heavy loop PM 61.8
+deg least (seed 3; L14's C1 and segments).
 
-Sensitivity for the mirror rework (L14, worst case of each row taken from
-the nominal run: heavy and light outer at 0.8 V, 0.9 V return; inner at
-1.2 V into ground; mid at 0.8 V; by build/loops/ana.py and ana_in.py, so
-the figures are those of one case, not the bench's worst of six):
+Sensitivity for the mirror rework (L18, one case a row by
+build/loops/ana.py and ana_in.py: heavy and light outer at 0.8 V, 0.9 V
+return; mid heavy on 60 pF at 0.8 V; inner_light at 1.0 V, 0.9 V return,
+its worst case in the bench; inner_heavy at 1.2 V into ground):
 
 | change | corner | pm_heavy | pm_light | mid_pm_heavy | inner_heavy | inner_light |
 |---|---|---|---|---|---|---|
-| nominal (gm_m 56.6 uS tt, 57.2 ss_cold) | tt | 75.8 | 81.8 | 60.4 | 70.3 | 54.1 |
-| +50 fF on vx | tt | 76.3 | 82.6 | 60.4 | 64.1 | 45.9 |
-| 1/gm_m -18 % (mirror W 4 -> 6.25, gm_m 68.8 uS) | tt | 77.0 | 84.0 | 62.2 | 68.9 | 48.8 |
-| 1/gm_m +19 % (mirror W 4 -> 2.56, gm_m 47.6 uS) | tt | 74.4 | 79.2 | 58.5 | 71.1 | 57.4 |
-| nominal | ss_cold | 72.6 | 74.9 | 56.1 | 69.9 | 53.5 |
-| +50 fF on vx | ss_cold | 73.1 | 75.8 | 55.8 | 63.5 | 46.3 |
-| 1/gm_m -18 % | ss_cold | 73.8 | 77.2 | 57.8 | 69.4 | 50.7 |
-| 1/gm_m +19 % | ss_cold | 71.1 | 74.7 | 54.2 | 69.8 | 56.4 |
+| nominal (gm_m 56.6 uS tt, 57.2 ss_cold) | tt | 73.6 | 75.9 | 62.2 | 71.8 | 57.4 |
+| +50 fF on vx | tt | 74.1 | 76.6 | 62.4 | 66.2 | 50.5 |
+| 1/gm_m -18 % (mirror W 4 -> 6.25, gm_m 68.7 uS) | tt | 75.0 | 78.6 | 64.0 | 70.7 | 54.1 |
+| 1/gm_m +19 % (mirror W 4 -> 2.56, gm_m 47.5 uS) | tt | 72.1 | 72.7 | 60.4 | 72.5 | 59.6 |
+| nominal | ss_cold | 69.8 | 66.7 | 57.5 | 71.8 | 55.4 |
+| +50 fF on vx | ss_cold | 70.2 | 67.3 | 57.5 | 66.0 | 47.9 |
+| 1/gm_m -18 % | ss_cold | 71.2 | 69.4 | 59.2 | 71.4 | 53.6 |
+| 1/gm_m +19 % | ss_cold | 68.2 | 66.5 | 55.6 | 71.6 | 57.3 |
+
+Light range below its load (L18, build/loops/ana.py, 0.8 V, 0.9 V return):
+10 pF 59.9 / 45.6 / 55.0 deg at tt / ss_cold / ff_cold (2.6 dB of closed-loop
+peaking at ss_cold), 5 pF 34.7 / 18.2 / 28.8 deg (5.5 / 11.3 / 7.3 dB).
