@@ -27,7 +27,7 @@ ss_cold: 50.9, 32.4, 39.8, 37.6, 79.5; pair Vds sf_cold 0.145 / 0.180 V.
 | I10 | I8 with cascodes 4/0.5 (tt only; 4/1, 8/0.5 and 16/0.5 also run: inner_light 38.2, 40.2, 39.1) | - | - | -, 40.4, -, -, - | - | short cascodes lose less on vx |
 | I11 | cascoded 16/0.5 Rs 28 / 28.8 um, cascodes 4/0.5, no vb capacitor | -10.2 (2.81) / -8.6 (2.62) | -1.17 | 58.1, 40.4, 56.0, 65.0, 88.1 | 52.0, 32.4, 37.4, 39.7, 84.8 | trim too small; 24/0.5 and 32/0.5 run at tt: inner_light 38.3, 36.4 |
 | I12 | I11 with Rs 24 / 25.8 um (tt only) | - | +0.23 | 58.4, 40.5, 55.6, 65.5, 88.0 | - | pm_heavy stays 2 deg down |
-| I14 | mirror 6/1, Rs 1.41 x 13 / 13.6 um | -9.4 (2.93) / -9.5 (-) | -0.12 | 57.4, 40.1, 56.8, 63.6, 81.7 | 50.8, 32.2, 38.9, 35.8, 79.6 | less area, about the same loop cost as I4; not kept |
+| I14 | mirror 6/1, Rs 1.41 x 13 / 13.6 um | -9.4 (2.93) / -9.5 (2.98) | -0.12 | 57.4, 40.1, 56.8, 63.6, 81.7 | 50.8, 32.2, 38.9, 35.8, 79.6 | less area, about the same loop cost as I4; not kept |
 | I13 | mirror 9/0.9, Rs 1.41 x 22 / 23.1 um (tt only) | - | -0.19 | 57.9, 40.4, 56.9, 64.0, 80.6 | - | dc_gain -0.6 dB; not kept |
 
 Kept: I4 (commit on branch input). Supply current at tt unchanged (243.0
