@@ -98,35 +98,39 @@ def main():
     c2 = wire("v2") + gate("n3") + drain("p2") + drain("n2l")
     c3 = wire("v3") + gate("no") + gate("nd") + drain("nd") + drain("n3") + drain("p3")
     gm1, gmm = op["m1"]["gm"], op["m4"]["gm"]
+    z_m = 1 / gmm + pas["rs4"]                 # the mirror's face at vx
     r1 = 1 / (op["m1"]["gds"] + op["m3"]["gds"])
-    rstring = 5 * pas["rseg"]
+    short = 4 * pas["rseg"]
+    rstring = short + pas["rkept"]
     r_tg = 1 / (light["v09_1v0"]["tn"]["gds"] + light["v09_1v0"]["tp"]["gds"])
-    rlight = pas["rseg"] + 1 / (1 / (4 * pas["rseg"]) + 1 / r_tg)
-    rc_h, rc_l = rstring + 1 / gmm, rlight + 1 / gmm
-    g2 = 1 / pas["rz"] + op["p2"]["gds"] + op["n2l"]["gds"]
-    a2 = op["p2"]["gm"] / g2
+    rlight = 1 / (1 / short + 1 / r_tg) + pas["rkept"]
+    rc_h, rc_l = rstring + z_m, rlight + z_m
     gd = op["nd"]["gm"] + op["nd"]["gds"] + op["n3"]["gds"] + op["p3"]["gds"]
     a3 = op["n3"]["gm"] / gd
+    g2 = (1 + a3) / pas["rz"] + op["p2"]["gds"] + op["n2l"]["gds"]   # the shunt to v3
+    a2 = op["p2"]["gm"] / g2
+    csmc = pas["csmc1"] + pas["csmc2"]
     rout = 1 / (op["po"]["gds"] + op["no"]["gds"])
     rl = 1 / (1 / 20e3 + 1 / rout)
     out.update({
         "gm1_us": gm1 * 1e6, "gm_m_us": gmm * 1e6, "r1_mohm": r1 / 1e6,
         "a1": gm1 * r1, "a2_hf": a2, "a3": a3,
         "c1_ff": c1 * 1e15, "cvx_ff": cvx * 1e15, "c2_ff": c2 * 1e15, "c3_ff": c3 * 1e15,
-        "rseg_kohm": pas["rseg"] / 1e3, "r_tg_kohm": r_tg / 1e3, "rz_kohm": pas["rz"] / 1e3,
-        "csmc_pf": pas["csmc"] * 1e12, "cz_pf": pas["cz"] * 1e12,
+        "rseg_kohm": pas["rseg"] / 1e3, "rkept_kohm": pas["rkept"] / 1e3,
+        "r_tg_kohm": r_tg / 1e3, "rz_kohm": pas["rz"] / 1e3, "rs_mirror_kohm": pas["rs4"] / 1e3,
+        "z_mirror_kohm": z_m / 1e3, "csmc_pf": csmc * 1e12, "cz_pf": pas["cz"] * 1e12,
         "rc_heavy_kohm": rc_h / 1e3, "rc_light_kohm": rc_l / 1e3,
-        "tau_h_us": pas["csmc"] * rc_h * 1e6, "tau_l_us": pas["csmc"] * rc_l * 1e6,
+        "tau_h_us": csmc * rc_h * 1e6, "tau_l_us": csmc * rc_l * 1e6,
         "tau_load_us": rl * 100e-12 * 1e6, "rout_kohm": rout / 1e3,
-        "p_vx_heavy_mhz": pole_mhz(gmm + 1 / rstring, cvx),
-        "p_vx_light_mhz": pole_mhz(gmm + 1 / rlight, cvx),
+        "p_vx_heavy_mhz": pole_mhz(1 / z_m + 1 / rstring, cvx),
+        "p_vx_light_mhz": pole_mhz(1 / z_m + 1 / rlight, cvx),
         "p_v2_mhz": pole_mhz(g2, c2),
         "p_v3_mhz": pole_mhz(gd, c3),
         "wc_heavy_mhz": pole_mhz(a2 * a3 / rc_h, c1),
         "wc_light_mhz": pole_mhz(a2 * a3 / rc_l, c1),
         "ugf_est_mhz": pole_mhz(gm1 * (op["no"]["gm"] + op["po"]["gm"] / (a2 * a3)) * rc_h, 100e-12),
-        "gm_m_over_gm1": gmm / gm1,
-        "vsg_m_v": op["m4"]["vds"],
+        "rho": 1 / (z_m * gm1),
+        "vsg_m_v": op["m4"]["vds"] + op["m4"]["id"] * pas["rs4"],
         "v1_minus_vx_mv": (v["v1"] - v["vx"]) * 1e3,
     })
     for ret, vin in oprun.CASES:

@@ -43,8 +43,6 @@ XR4  vdd s4 vss sky130_fd_pr__res_high_po w=1.41 l=18
 XR3  vdd s3 vss sky130_fd_pr__res_high_po w=1.41 l=18.7
 XM4  vx vx s4 s4 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3  v1 vx s3 s3 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* each n-well to the substrate now sits on a source node, not on vdd: about
-* 5 fF a well (estimate, like the core's wire loads; goes at extraction)
-Cw_s4 s4 vss 5f
-Cw_s3 s3 vss 5f
+* each n-well to the substrate sits on a source node, not on vdd (about
+* 5 fF a well): the drawn core's extraction carries it
 .ends ensmill_input

@@ -134,32 +134,43 @@ class Nodal:
 # ---------------------------------------------------------------------------
 # The stages. op: device -> parameters; pas: passives at the corner.
 
-def input_stage(net, op, inn):
-    """nfet_01v8_lvt pair (gm1), NMOS tail, pfet_01v8_lvt mirror (gm_m), diode at vx.
-    Current into vx is taken off v1: the inverting current buffer."""
+def input_stage(net, op, pas, inn):
+    """nfet_01v8_lvt pair (gm1), NMOS tail, degenerated pfet_01v8_lvt mirror
+    (each device on its own well at its source s3, s4, over Rs3, Rs4 from
+    vdd), its diode at vx: current into vx is taken off v1, the inverting
+    current buffer, whose face at vx is 1/gm_m + Rs."""
     net.mos("v1", "inp", "tail", "vss", op["m1"])
     net.mos("vx", inn, "tail", "vss", op["m2"])
     net.mos("tail", "nbias", "vss", "vss", op["mt"])
-    net.mos("vx", "vx", "vdd", "vdd", op["m4"])
-    net.mos("v1", "vx", "vdd", "vdd", op["m3"])
+    net.mos("vx", "vx", "s4", "s4", op["m4"])
+    net.mos("v1", "vx", "s3", "s3", op["m3"])
+    net.conductance("vdd", "s4", 1 / pas["rs4"])
+    net.conductance("vdd", "s3", 1 / pas["rs3"])
 
 
 def stage2(net, op, pas):
     """PMOS common source (gm2, gate v1) into its NMOS load; the Rz-Cz shunt
-    sets R2 = Rz above its zero; the C1 trim MIM on v1."""
+    from v2 to v3 sets R2 = Rz / (1 + A3) above its zero; the C1 trim MIM
+    on v1."""
     net.mos("v2", "v1", "vdd", "vdd", op["p2"])
     net.mos("v2", "nbias", "vss", "vss", op["n2l"])
     net.conductance("v2", "z2", 1 / pas["rz"])
-    net.capacitance("z2", "vss", pas["cz"])
+    net.capacitance("z2", "v3", pas["cz"])
     net.capacitance("vdd", "v1", pas["c1"])
 
 
 def stage3(net, op):
     """NMOS common source (gm3, gate v2) into the diode (gm_d) and P3's source:
-    v3 = -gm3 v2 / gm_d, A3 = gm3 / gm_d."""
+    v3 = -gm3 v2 / gm_d, A3 = gm3 / gm_d. The v3 clamp (a follower from vdd,
+    its gate vb from a replica of the diode's level vm) is off at every
+    operating point and adds only its capacitances."""
     net.mos("v3", "pbias", "vdd", "vdd", op["p3"])
     net.mos("v3", "v2", "vss", "vss", op["n3"])
     net.mos("v3", "v3", "vss", "vss", op["nd"])
+    net.mos("vb", "pbias", "vdd", "vdd", op["pcl"])
+    net.mos("vb", "vb", "vm", "vss", op["ncl"])
+    net.mos("vm", "vm", "vss", "vss", op["ndr"])
+    net.mos("vdd", "vb", "v3", "vss", op["mcl"])
 
 
 def output_stage(net, op):
@@ -169,13 +180,15 @@ def output_stage(net, op):
 
 
 def comp(net, op, pas, end):
-    """CSMC from v3 (bottom plate) to vc, five segments vc -> end, the TG
-    across the first four (on in the light range: its channel conductance is
-    in its operating point)."""
-    net.capacitance("vc", "v3", pas["csmc"])
-    chain = ["vc", "r1", "r2", "r3", "r4", end]
+    """CSMC (stacked: a cap_mim_m3_1 and a cap_mim_m3_2 in parallel) from v3
+    to vc, four shorted segments vc -> r4 and the kept one r4 -> end, the TG
+    across the four (on in the light range: its channel conductance is in
+    its operating point)."""
+    net.capacitance("vc", "v3", pas["csmc1"] + pas["csmc2"])
+    chain = ["vc", "r1", "r2", "r3", "r4"]
     for a, b in zip(chain, chain[1:]):
         net.conductance(a, b, 1 / pas["rseg"])
+    net.conductance("r4", end, 1 / pas["rkept"])
     net.mos("vc", "sl", "r4", "vss", op["tn"])
     net.mos("vc", "slb", "r4", "vdd", op["tp"])
 
@@ -185,7 +198,8 @@ def comp(net, op, pas, end):
 # x1_n: xin_tail, xcmp_vc). Any other net (a rail, an unlabelled piece of a
 # device) is taken as AC ground.
 CORE_NODES = {"v1", "v2", "v3", "vx", "out", "inn"}
-INNER_NODES = {"xin": {"tail"}, "xg": {"z2"}, "xcmp": {"vc", "r1", "r2", "r3", "r4"}}
+INNER_NODES = {"xin": {"tail", "s3", "s4"}, "xg": {"z2", "vb", "vm"},
+               "xcmp": {"vc", "r1", "r2", "r3", "r4"}}
 
 
 def model_node(name, end, inn):
@@ -213,7 +227,7 @@ def load(net, cl, rl=20e3):
 
 def core(op, pas, wires, cl, inn, end):
     net = Nodal()
-    input_stage(net, op, inn)
+    input_stage(net, op, pas, inn)
     stage2(net, op, pas)
     stage3(net, op)
     output_stage(net, op)
@@ -286,7 +300,15 @@ def closed_loop_poles(op, pas, wires, cl):
     return _finite_eig(G, C)
 
 
-def _finite_eig(G, C, fmax=1e10):
+def _finite_eig(G, C, fmax=1e13):
+    # rows and columns scaled alike (which leaves the eigenvalues as they
+    # are) so that conductances of 1e-12 S and capacitances of 1e-15 F at
+    # 100 MHz sit on one scale
+    w0 = 2 * math.pi * 1e8
+    size = np.abs(G) + w0 * np.abs(C)
+    d = 1 / np.sqrt(np.maximum(size.max(axis=1), 1e-30))
+    e = 1 / np.sqrt(np.maximum(size.max(axis=0), 1e-30))
+    G, C = d[:, None] * G * e[None, :], d[:, None] * C * e[None, :]
     s = scipy.linalg.eigvals(-G, C)
     s = s[np.isfinite(s)]
     s = s[np.abs(s) < 2 * math.pi * fmax]
@@ -307,7 +329,7 @@ def pole_zero(op, pas, wires, cl, f):
     poles = _finite_eig(G, C)
     Gb = np.block([[G, b[:, None]], [e[None, :], np.zeros((1, 1))]])
     Cb = np.block([[C, np.zeros((n, 1))], [np.zeros((1, n + 1))]])
-    zeros = _finite_eig(Gb, Cb, fmax=1e11)
+    zeros = _finite_eig(Gb, Cb)
     T = outer_loop(op, pas, wires, cl, f)
     zpk = _zpk_response(zeros, poles, 1.0, f)
     k = T[0] / zpk[0]
@@ -328,20 +350,23 @@ def _zpk_response(z, p, k, f):
 # The ledger's closed forms, for the ledger's table beside the nodal model
 
 def ledger_forms(op, pas, wires, cl, heavy):
-    gm1, gmm = op["m1"]["gm"], op["m4"]["gm"]
+    gm1 = op["m1"]["gm"]
+    # the mirror's face at vx: 1/gm_m + Rs4
+    z_m = 1 / op["m4"]["gm"] + pas["rs4"]
     r_tg = 1 / (op["tn"]["gds"] + op["tp"]["gds"])
-    rs = 5 * pas["rseg"] if heavy else pas["rseg"] + 1 / (1 / (4 * pas["rseg"]) + 1 / r_tg)
-    rc = rs + 1 / gmm
-    g2 = 1 / pas["rz"] + op["p2"]["gds"] + op["n2l"]["gds"]
-    a2 = op["p2"]["gm"] / g2
+    short = 4 * pas["rseg"]
+    rs = (short if heavy else 1 / (1 / short + 1 / r_tg)) + pas["rkept"]
+    rc = rs + z_m
     a3 = op["n3"]["gm"] / (op["nd"]["gm"] + op["nd"]["gds"] + op["n3"]["gds"] + op["p3"]["gds"])
+    a2 = op["p2"]["gm"] * pas["rz"] / (1 + a3)       # above the shunt's zero
     g_out = op["no"]["gm"] + op["po"]["gm"] / (a2 * a3)
     c1 = (pas["c1"] + sum(c for a, b, c in wires if "v1" in (a, b)) + op["p2"]["cgs"] + op["po"]["cgs"]
           + op["p2"]["cgd"] + op["po"]["cgd"] + op["m3"]["cdb"] + op["m1"]["cdb"])
+    csmc = pas["csmc1"] + pas["csmc2"]
     return {
-        "rc_kohm": rc / 1e3, "rho": gmm / gm1, "a2": a2, "a3": a3,
+        "rc_kohm": rc / 1e3, "rho": 1 / (z_m * gm1), "a2": a2, "a3": a3,
         "g_out_us": g_out * 1e6, "c1_ff": c1 * 1e15,
         "ugf_est_mhz": gm1 * g_out * rc / (2 * math.pi * cl) / 1e6,
         "wc_mhz": a2 * a3 / (rc * c1) / (2 * math.pi) / 1e6,
-        "tau_us": pas["csmc"] * rc * 1e6,
+        "tau_us": csmc * rc * 1e6,
     }

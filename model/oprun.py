@@ -28,6 +28,8 @@ DEVICES = {            # model name: (instance path in the wired blocks, model)
     "p2": ("xg.xp2", P + "_lvt"), "n2l": ("xg.xn2l", N), "p3": ("xg.xp3", P),
     "n3": ("xg.xn3", N), "nd": ("xg.xnd", N), "po": ("xout.xpo", P + "_lvt"),
     "no": ("xout.xno", N), "tn": ("xcmp.xtn", N), "tp": ("xcmp.xtp", P + "_lvt"),
+    "pcl": ("xg.xpcl", P), "ncl": ("xg.xncl", N + "_lvt"), "ndr": ("xg.xndr", N),
+    "mcl": ("xg.xmcl", N + "_lvt"),
 }
 TERMINALS = "gdsb"
 # BSIM4's intrinsic capacitance matrix, C_ij = dQ_i/dV_j (c + terminals)
@@ -39,9 +41,11 @@ RETURNS = {"v09": 0.9, "gnd": 0.0}
 CASES = [(ret, vin) for ret in RETURNS for vin in VIN]     # as the loop benches
 NODES = ("v1", "v2", "v3", "vx", "out", "tail")
 # the passives measured alone: name -> (block, instance, kind)
-PASSIVES = {"rseg": ("ensmill_comp", "XR5", "res"), "rz": ("ensmill_gain", "XRZ", "res"),
-            "csmc": ("ensmill_comp", "XC", "cap"), "cz": ("ensmill_gain", "XCZ", "cap"),
-            "c1": ("ensmill_gain", "XC1", "cap")}
+PASSIVES = {"rseg": ("ensmill_comp", "XR1", "res"), "rkept": ("ensmill_comp", "XR5", "res"),
+            "rz": ("ensmill_gain", "XRZ", "res"),
+            "rs4": ("ensmill_input", "XR4", "res"), "rs3": ("ensmill_input", "XR3", "res"),
+            "csmc1": ("ensmill_comp", "XC", "cap"), "csmc2": ("ensmill_comp", "XC2", "cap"),
+            "cz": ("ensmill_gain", "XCZ", "cap"), "c1": ("ensmill_gain", "XC1", "cap")}
 
 
 class OpError(Exception):
