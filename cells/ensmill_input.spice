@@ -34,13 +34,13 @@ XM2  vx inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * W/L = 8/1 at 8.5 uA: gm about 79 uS, Vsg 0.65 V at tt, so vx idles
 * 80 mV above v1 (1.11 against 1.03 V); L = 1 keeps ro (dc_gain; L = 0.5
 * and 0.75 lost 9 and 3 dB, notes/input-mirror-short-l.md).
-* R3 is 0.7 um longer than R4 (about 160 Ohm, 0.9 % less current): it takes
-* back what M3's larger Vds (v1 below vx) and the pair's Vds difference add
-* to the mirrored current. Systematic offset at 1.0 V in (offset bench,
-* --samples 0): -0.21 mV at tt (-1.15 with R3 = R4), -0.09 to -0.29 mV at
-* sf_cold, ss_cold, ss_hot and ff_cold.
+* R3 trims the systematic offset: with stage 2's PMOS at 5/0.75, v1 sits
+* above vx and M3 has less Vsd than M4; R3 0.1 um shorter than R4 (about
+* 25 Ohm) takes that back. Systematic offset at 1.0 V in (offset bench,
+* --samples 0, schematic): -0.03 mV at tt (+1.05 with R3 at 18.7 um),
+* -0.06 to 0.00 mV at ss_cold, sf_cold, ss_hot and ff_cold.
 XR4  vdd s4 vss sky130_fd_pr__res_high_po w=1.41 l=18
-XR3  vdd s3 vss sky130_fd_pr__res_high_po w=1.41 l=18.7
+XR3  vdd s3 vss sky130_fd_pr__res_high_po w=1.41 l=17.9
 XM4  vx vx s4 s4 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3  v1 vx s3 s3 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * each n-well to the substrate sits on a source node, not on vdd (about
