@@ -12,7 +12,9 @@ $SIGNOFF_NETLIST). Two parts:
   capacitances C1, C_vx, C2, C3 (fF); the poles 1/(2 pi R C), each with its
   node's own R (MHz); Rc of both ranges (the TG's conductance at its
   operating point), tau_h, tau_l and the load's RL' CL; at 0.8, 1.0, 1.2 V
-  iq_*, ino_*, gm4_*; the pair's Vds at 1.2 V in and the tail's at 0.8 V;
+  iq_*, ino_*, gm4_*, n3_*; at every input and return the least
+  saturation margin over the devices that conduct (margin_min_*_v); the
+  pair's Vds at 1.2 V in and the tail's at 0.8 V;
 - the simulated core itself (schematic or extracted, as the netlist holds
   it): the whole circuit ensmill at inp = 1.2 V into 20 kOhm to ground,
   and the current of its output NMOS (every device with drain out and gate
@@ -141,6 +143,13 @@ def main():
         out[f"ino_{tag}_ua"] = p["no"]["id"] * 1e6
         out[f"gm4_{tag}_us"] = p["no"]["gm"] * 1e6
         out[f"n3_{tag}_ua"] = p["n3"]["id"] * 1e6
+        # headroom: the least saturation margin of the devices that carry
+        # current (the TG is off in the heavy range; the clamp's follower
+        # is off by design), and which device it is
+        margins = {d: q["vds"] - q["vdsat"] for d, q in p.items() if d not in ("tn", "tp", "mcl")}
+        least = min(margins, key=margins.get)
+        out[f"margin_min_{tag}_v"] = margins[least]
+        print(f"least margin at {case}: {least}")
     out["pair_vds_12_v"] = min(heavy["v09_1v2"]["m1"]["vds"], heavy["v09_1v2"]["m2"]["vds"])
     out["tail_vds_08_v"] = nodes["heavy"]["v09_0v8"]["tail"]
     out["core_ino_12_gnd_ua"] = ino_core * 1e6
