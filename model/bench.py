@@ -19,7 +19,8 @@ $SIGNOFF_DIR. It
    closed_loop_max_re_mhz: the largest real part of the model's closed-loop
    poles over every case and range (positive: unstable).
 It writes model_poles.txt (the heavy outer loop's poles and zeros at each
-case) in $SIGNOFF_DIR. It exits non-zero when a run fails or a figure cannot
+case) and model_loads.csv (PM and UGF against CL from 2 to 150 pF, each
+range, worst of the six cases) in $SIGNOFF_DIR. It exits non-zero when a run fails or a figure cannot
 be made.
 """
 
@@ -97,6 +98,23 @@ def transistor_margins(header, netlist, work):
     return out
 
 
+LOADS_PF = (2, 5, 8, 10, 12, 15, 20, 30, 40, 50, 60, 70, 100, 150)
+
+
+def write_loads(op, pas, wires, work):
+    """model_loads.csv: the outer loop's PM and UGF against CL (20 kOhm in
+    parallel), each range, worst of the six cases: the least loads and the
+    changeover load of the datasheet."""
+    with open(os.path.join(work, "model_loads.csv"), "w") as f:
+        f.write("range,cl_pf,pm_deg,ugf_mhz\n")
+        for rng in ("light", "heavy"):
+            for cl in LOADS_PF:
+                ms = [em.loop_margins(FREQ, mdl.outer_loop(op[rng][c], pas, wires, cl * 1e-12, FREQ))
+                      for c in op[rng]]
+                f.write(f"{rng},{cl},{min(m['pm_deg'] for m in ms):.2f},"
+                        f"{min(m['ugf_hz'] for m in ms) / 1e6:.3f}\n")
+
+
 def write_poles(op, pas, wires, work):
     with open(os.path.join(work, "model_poles.txt"), "w") as f:
         f.write("model_poles: the heavy outer loop's poles and zeros (Hz), "
@@ -123,6 +141,7 @@ def main():
         mod = model_margins(op, pas, wires)
         tr = transistor_margins(header, netlist, work)
         write_poles(op, pas, wires, work)
+        write_loads(op, pas, wires, work)
         poles = [mdl.closed_loop_poles(op[r][c], pas, wires, cl)
                  for r, cl in (("heavy", 100e-12), ("light", 20e-12)) for c in op[r]]
     except (oprun.OpError, em.MeasError, em.RawError, ArithmeticError) as e:
