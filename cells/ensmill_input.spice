@@ -11,38 +11,48 @@
 * gm1: 15 uA is the heavy range's phase-margin compromise
 * (notes/settle-tail-slew.md)
 XMT  tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* pair: lvt keeps Vgs low (headroom at inp = 1.2 V, 1.62 V); W/L = 2 at
-* 7.5 uA, weak to moderate inversion: gm1 about 85 uS, Vgs about 0.56 V,
-* which leaves the tail 0.15 V at inp = 0.8 V (W/L = 1 put it in triode);
-* WL = 32 um2: sigma(Vth) = 5.46 / sqrt(32) = 0.97 mV
-XM1  v1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2  vx inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pair: lvt keeps Vgs low (headroom at inp = 1.2 V, 1.62 V); W/L = 2.5 at
+* 7.5 uA, weak to moderate inversion: gm1 about 96 uS (tt). W/L = 2 (8/4)
+* left the tail 0.148 V at inp = 0.8 V, ss_cold; 10/4 leaves it 0.161 V and
+* the pair 0.192 V of Vds at inp = 1.2 V, sf_cold (bench ledger); 12/4 gave
+* 0.170 / 0.182 V but gm1 +17 %. WL = 40 um2: sigma(Vth) = 5.46 / sqrt(40)
+* = 0.86 mV a device. gm1 +9 % on 8/4 raised the UGFs by as much: the
+* compensation string is shortened for it (ensmill_comp)
+XM1  v1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2  vx inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * mirror: a degenerated pfet_01v8_lvt current buffer, each device in its
-* own n-well with the well tied to its source. The offset row wants more
-* mirror area, the loops want vx's face kept: the impedance at vx is
-* 1/gm + Rs (about 17 kOhm, as the plain 4/1 mirror's 1/gm_m), and with the
-* well on the source both gates load vx only by Cgg / (1 + gm Rs), so twice
-* the area costs vx little: alone, 8.5 uA into vx, tt, the buffer's gain
-* phase is -11.9 deg at 27 MHz against -10.3 for the 4/1 mirror, and the
-* four loop rows lose 0.3 to 1.9 deg at tt and ss_cold
-* (notes/input-mirror-degeneration.md). Mismatch: dI = dVt / (1/gm + Rs), so at the same face
-* the area is what lowers it: 10.9 / sqrt(8) = 3.9 mV a device against 5.5.
-* pfet_01v8_lvt stays (|Vth| about 0.45 V): a pfet_01v8 leaves the pair no
-* Vds at inp = 1.2 V, 1.62 V (F3).
-* Rs: res_high_po 1.41 x 18 um, about 4.5 kOhm, 38 mV at 8.5 uA; area 25 um2
-* (2.06 %um / 5 = 0.4 % a resistor, 0.2 mV of equivalent Vt: small).
-* W/L = 8/1 at 8.5 uA: gm about 79 uS, Vsg 0.65 V at tt, so vx idles
-* 80 mV above v1 (1.11 against 1.03 V); L = 1 keeps ro (dc_gain; L = 0.5
-* and 0.75 lost 9 and 3 dB, notes/input-mirror-short-l.md).
-* R3 trims the systematic offset: with stage 2's PMOS at 5/0.75, v1 sits
-* above vx and M3 has less Vsd than M4; R3 0.1 um shorter than R4 (about
-* 25 Ohm) takes that back. Systematic offset at 1.0 V in (offset bench,
-* --samples 0, schematic): -0.03 mV at tt (+1.05 with R3 at 18.7 um),
-* -0.06 to 0.00 mV at ss_cold, sf_cold, ss_hot and ff_cold.
-XR4  vdd s4 vss sky130_fd_pr__res_high_po w=1.41 l=18
-XR3  vdd s3 vss sky130_fd_pr__res_high_po w=1.41 l=17.9
-XM4  vx vx s4 s4 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3  v1 vx s3 s3 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* own n-well with the well tied to its source. Its input share of the
+* offset is dVt / (Z gm1), Z = 1/gm + Rs the impedance at vx, and dVt
+* falls with the area: both are raised here (notes/offset2-rs-headroom.md).
+* - area: 24/1, three times the 8/1 (10.9 / sqrt(24) = 2.2 mV a device);
+*   L = 1 keeps ro (dc_gain; L = 0.5 and 0.75 lost 9 and 3 dB). The wider
+*   device runs nearer weak inversion: gm about 109 uS and about 100 mV
+*   less Vsd than the 8/1 at 8.5 uA (tt), which pays for the larger Rs
+*   drop (Vsd + I Rs 0.691 V against 0.692), so vx stays at v1's level
+*   (v1 - vx -1 to +16 mV over the five corners, bench ledger) and the
+*   pair keeps its Vds at 1.2 V in.
+* - Z: Rs res_high_po 1.41 x 68 um, about 15.9 kOhm (136 mV at 8.5 uA):
+*   Z about 25 kOhm at tt (21.7 ff_cold to 28.4 ss_hot), 1/(Z gm1) = 0.42
+*   against 0.68 before; the kept segment of the string gives up the same
+*   resistance (ensmill_comp), so Rc of both ranges stays near its value.
+*   Rs mismatch: 2.06 / sqrt(96) = 0.21 % of 136 mV, 0.3 mV of
+*   equivalent Vt, small beside the devices' 2.2 mV.
+* - vx's load: the gates (two 24 um2) sit behind 1 + gm Rs of about 2.7
+*   (well on the source): C_vx about 170 fF in the ledger (77 fF before),
+*   the vx pole 57 MHz heavy at tt; with the pair's gm1 the inner loops
+*   lost 4 to 5 deg (inner_light 54.1 deg least, ss_cold; loop benches).
+* Lever limit: Rs alone (8/1, Rs 1.41 x 74 um, Z 30 kOhm) met the offset
+* row at tt (5.8 mV) but put vx 117 mV under v1: the pair had 0.12 V of
+* Vds at 1.2 V in, sf_cold, and the systematic offset there was 5.5 mV
+* (notes/offset2-rs-headroom.md).
+* R3 trims the systematic offset: 0.2 um shorter than R4 (about 46 Ohm).
+* Systematic offset (offset bench, --samples 0, schematic), 1.0 / 1.2 V
+* in: -0.10 / -0.06 mV tt, -0.03 / +0.03 ss_cold, -0.12 / -0.07 sf_cold,
+* -0.01 / +0.06 ss_hot, -0.14 / -0.11 ff_cold.
+XR4  vdd s4 vss sky130_fd_pr__res_high_po w=1.41 l=68
+XR3  vdd s3 vss sky130_fd_pr__res_high_po w=1.41 l=67.8
+XM4  vx vx s4 s4 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM3  v1 vx s3 s3 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * each n-well to the substrate sits on a source node, not on vdd (about
 * 5 fF a well): the drawn core's extraction carries it
 .ends ensmill_input

@@ -36,3 +36,41 @@ at tt 1.67 us (reference 1.82), dc_gain at sf_cold 69.4 dB (reference 69.3).
 At ff_cold (not asked, run for the light inner loop's corner): inner_heavy,
 inner_light, pm_heavy, pm_light 56.1, 38.8, 49.3, 55.7 deg against the
 reference's 57.3, 40.8, 49.7, 55.5.
+
+## offset2: on the merged design (main 5f9ae9d)
+
+Rest of the circuit as on main 5f9ae9d; runs as above with --schematic
+(`signoff sim signoff/ensmill.toml BENCH --corner C --schematic`), the loop
+figures the rows' worst case of each bench. Reference, main at tt /
+ss_cold: offset row 8.67 mV (sigma 2.73) / -; systematic -0.03 mV; tt: ih
+71.65, il 59.28, pmh 74.02, pml 76.31, gain 85.91; ss_cold: 71.75, 58.75,
+70.00, 66.16, 86.02; mid_pm_heavy 58.0 and mid_ugf_light 2.71 MHz at
+ss_cold, 2.36 at sf_cold; pair Vds at 1.2 V, sf_cold 0.204 V; tail at 0.8
+V, ss_cold 0.148 V (bench ledger).
+
+| # | change | offset row tt / ss_cold (sigma) | syst. tt | tt: ih, il, pmh, pml, gain | ss_cold: ih, il, pmh, pml, gain | note |
+|---|---|---|---|---|---|---|
+| I15 | mirror 8/1, Rs 1.41 x 74 / 73 um (Z 30 kOhm), kept segment 15 -> 2 um | 5.80 (1.83) / - | +0.49 | - | - | pair Vds 0.121 V at 1.2 V, sf_cold (notes/offset2-rs-headroom.md) |
+| I16 | I15 with R3 73.5 um (five corners, --samples 0) | - | +0.87 | - | - | systematic 1.0 / 1.2 V: sf_cold +0.69 / +5.56, ss_hot +1.19 / +2.01 mV |
+| I17 | 8/1, Rs 1.41 x 40 (kept 10 um) and x 55 (kept 6 um) (sf_cold only) | - | - | - | - | pair Vds 0.171 / 0.149 V, systematic at 1.2 V 0.78 / 2.08 mV |
+| I18 | 32/1 Rs 1.41 x 36 um, and 16/1 Rs x 27 um, kept 15 um (sf_cold only) | - | - | - | - | vx 65 / 35 mV over v1, C_vx 179 / 105 fF: the width buys room for Rs |
+| I19 | 16/1, Rs 1.41 x 50 / 49.8 um (Z 22 kOhm), kept 9.6 um | 5.79 (1.82) / - | -0.17 | 69.38, 57.61, 75.02, 78.97, 87.16 | 69.84, 57.45, 70.75, 68.59, 87.25 | mid_ugf_light 2.48 MHz tt and ss_cold; row too near 6 |
+| I20 | 24/1, Rs 1.41 x 55 / 54.8 um, kept 9 um (sf_cold only) | - | - | - | - | Z 21.8 kOhm, vx 20 mV over v1: room for more Rs |
+| I21 | 24/1, Rs 1.41 x 68 / 67.8 um (Z 25 kOhm), kept 6.6 um | 4.90 (1.57) / - | -0.12 | 67.60, 56.36, 75.47, 80.16, 87.67 | 68.11, 56.29, 71.06, 69.65, 87.73 | mid_ugf_light 2.33 / 2.37 MHz (notes/offset2-light-ugf.md) |
+| I22 | I21 with the kept segment 10.6 um | 4.90 (1.57) / 4.67 (1.53) | -0.12 | 67.59, 55.89, 73.47, 75.79, 87.67 | 68.09, 55.49, 68.83, 64.05, 87.73 | every row met at five corners; tail 0.148 V at ss_cold as main |
+| I23 | I22 with the pair 12/4 (ledger only) | - | - | - | - | tail 0.170 V ss_cold, pair 0.182 V sf_cold, gm1 +17 % |
+| I24 | I22 with the pair 10/4 | 4.40 (1.41) / 4.21 (1.38) | -0.10 | 66.63, 54.48, 70.95, 73.02, 88.24 | 67.02, 53.56, 66.39, 60.73, 88.18 | mid_pm_heavy 53.2 deg ss_cold, missed (notes/offset2-tail-gm1.md) |
+| I25 | I24 with shorted segments 8.5 um | as I24 (same DC point) | -0.10 | 66.69, 54.49, 74.19, 73.03, 88.24 | 67.07, 53.63, 69.96, 60.92, 88.18 | mid_pm_heavy 57.6 deg ss_cold |
+| I26 | I25 with the kept segment 9 um | 4.40 (1.41) / 4.21 (1.38) | -0.10 | 66.71, 54.78, 75.03, 75.05, 88.24 | 67.07, 54.12, 70.89, 63.33, 88.18 | kept; every row met at five corners |
+| I27 | I26 with shorted segments 9.2 um | as I26 | -0.10 | 66.69, 54.78, 73.55, 75.05, 88.24 | 67.06, 54.09, 69.24, 63.24, 88.18 | mid_pm_heavy 56.7 deg ss_cold, settle 1.81 us sf_cold; not kept |
+
+Kept: I26 (branch offset2). Offset row, 40 samples: 4.40 / 4.21 / 4.42 /
+4.37 / 4.37 mV at tt / ss_cold / sf_cold / ss_hot / ff_cold (sigma 1.38 to
+1.44 mV); systematic at 1.0 / 1.2 V in -0.14 to +0.06 mV at every corner.
+Pair Vds at 1.2 V 0.192 V sf_cold, 0.276 V ss_cold; tail at 0.8 V 0.161 V
+ss_cold (bench ledger). At tt (not binding here): supply 282.4 uA (282.3
+main), psrr 71.4 dB (69.3), buffer 1.04 mV (1.08), startup met, noise
+159.5 nV/rtHz (147.0 on main; both miss the 40, the bias cell's xmn1
+flicker 83 % of it); loop_mm at ss_cold mm_pm_heavy 66.4 deg (65.8),
+mm_dc_gain 84.1 dB (82.6); model at tt and ss_cold within 1.05 deg of the
+transistors (inner_heavy the largest).
