@@ -27,10 +27,18 @@ file mkdir $OUT/cells
 #   XM1*, XM2*  pair 8/4 a side: two 4/4 units each, A B B A
 #   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
 #               every terminal on the ring's net (dropped by LVS)
-#   XM4*, XM3*  mirror 4/1 a side: two 2/1 units each, A B B A (diode A)
-#   XND, XNO    diode 1/1 m=2 and output NMOS 1/1 m=4: fingers of 1/1
-#   XPO   output PMOS 4/1 m=10: ten fingers, beside stage 2's P2 (gate v1)
-#   XP3   stage 3's source 70/1: seven fingers of 10 (a row's height)
+#   XM4*, XM3*  mirror 8/1 a side: two 4/1 units each, A B B A (diode A),
+#               each unit in its own n-well on its source (s4, s3), the
+#               ring strapped to the source and dropped to its track
+#   XRM4, XRM3  the input's XR4, XR3 (vdd to s4, s3; renamed here apart
+#               from the string's XR1..XR5): side by side, same way up,
+#               next to the mirror
+#   XN3   4/0.5; XND, XNO diode 1/1 m=2 and output NMOS 1/1 m=4: fingers
+#   XMCL, XNCL  v3 clamp follower and its replica 8/0.5: two fingers of 4
+#   XNDR  the clamp's replica diode 1/1 m=8: eight fingers
+#   XPCL  the replica's feed 4/1 (gate pbias), beside stage 3's source
+#   XP2   5/0.75; XPO 5/0.75 m=10: ten fingers, beside P2 (gate v1)
+#   XP3   stage 3's source 100/1: ten fingers of 10 (a row's height)
 #   XTN, XTP    the range's TG, single fingers, at the string's vc end
 # ---------------------------------------------------------------------------
 set NL sky130_fd_pr__nfet_01v8_lvt
@@ -48,60 +56,79 @@ set mos {
   XM1b   NL    4    4    1   v1    inp        tail  vss
   XDN2   NL    4    4    1   vss   vss        vss   vss
   XN2L   NR    4    1    1   v2    nbias      vss   vss
-  XN3    NR    2    0.5  1   v3    v2         vss   vss
+  XN3    NR    4    0.5  1   v3    v2         vss   vss
+  XMCL   NL    4    0.5  2   vdd   vb         v3    vss
+  XNCL   NL    4    0.5  2   vb    vb         vm    vss
+  XNDR   NR    1    1    8   vm    vm         vss   vss
   XND    NR    1    1    2   v3    v3         vss   vss
   XNO    NR    1    1    4   out   v3         vss   vss
   XTN    NR    4    0.15 1   vc    sel_light  r4    vss
   XTP    PL    8    0.35 1   vc    sel_light_b r4   vdd
-  XDP1   PL    2    1    1   vdd   vdd        vdd   vdd
-  XM4a   PL    2    1    1   vx    vx         vdd   vdd
-  XM3a   PL    2    1    1   v1    vx         vdd   vdd
-  XM3b   PL    2    1    1   v1    vx         vdd   vdd
-  XM4b   PL    2    1    1   vx    vx         vdd   vdd
-  XDP2   PL    2    1    1   vdd   vdd        vdd   vdd
-  XP2    PL    4    1    1   v2    v1         vdd   vdd
-  XPO    PL    4    1    10  out   v1         vdd   vdd
-  XP3    PR    10   1    7   v3    pbias      vdd   vdd
+  XDP1   PL    4    1    1   vdd   vdd        vdd   vdd
+  XM4a   PL    4    1    1   vx    vx         s4    s4
+  XM3a   PL    4    1    1   v1    vx         s3    s3
+  XM3b   PL    4    1    1   v1    vx         s3    s3
+  XM4b   PL    4    1    1   vx    vx         s4    s4
+  XDP2   PL    4    1    1   vdd   vdd        vdd   vdd
+  XP2    PL    5    0.75 1   v2    v1         vdd   vdd
+  XPO    PL    5    0.75 10  out   v1         vdd   vdd
+  XP3    PR    10   1    10  v3    pbias      vdd   vdd
+  XPCL   PR    4    1    1   vb    pbias      vdd   vdd
 }
 # Resistors (res_high_po): inst, w, l, nets top bottom. The generator is
 # the kit's for that width (0.35, 0.69, 1.41, 2.85 or 5.73 um). The five
-# segments snake: R1 bottom vc, R5 top vxc (the string's end).
+# segments snake: R1 bottom vc, R5 top vxc (the string's end); R1..R4 are
+# the shorted ones (10 um), R5 the kept one (15 um). Rz (0.35 x 74 um) is
+# folded in two of 37 um joined at their far ends (LVS merges the series
+# pair): v2 and z2 both drop from the near ends, with no 74 um drop on z2.
 set res {
-  XR1  0.35  11  r1   vc
-  XR2  0.35  11  r1   r2
-  XR3  0.35  11  r3   r2
-  XR4  0.35  11  r3   r4
-  XR5  0.35  11  vxc  r4
-  XRZ  0.35  37  v2   z2
+  XRM4 1.41  18   vdd  s4
+  XRM3 1.41  17.9 vdd  s3
+  XR1  0.35  10   r1   vc
+  XR2  0.35  10   r1   r2
+  XR3  0.35  10   r3   r2
+  XR4  0.35  10   r3   r4
+  XR5  0.35  15   vxc  r4
+  XRZa 0.35  37   rz   v2
+  XRZb 0.35  37   rz   z2
 }
 # MIMs (cap_mim_m3_1): inst, unit side w l, array nx ny, top, bottom, and
 # the cap_mim_m3_2 instance stacked over it ("-" for none: its top plate is
 # then this one's bottom, its bottom this one's top, unit for unit). Every
 # unit is at most 30 x 30 um (the generator's limit, review R2).
 set mim {
-  XC   29 29  4 3  vc   v3   -
-  XCZ  18 18  2 2  z2   vss  -
-  XC1  9  9   1 1  vdd  v1   -
+  XC   29   29    5 1  vc   v3   XC2
+  XCZ  18   18    2 2  v3   z2   -
+  XC1  10.5 10.5  1 1  vdd  v1   -
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
-# ABBA between dummies, stage 2 and 3 sinks, the output NMOS, then the TG
-# (TN, TP) at the string's vc end and the five segments, then Rz.
-set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XN2L XN3 XND XNO XTN XTP XR1 XR2 XR3 XR4 XR5 XRZ}
-# Top (PMOS, MIMs): the mirror in ABBA between dummies next to stage 2's
-# PMOS and the output PMOS that copy its gate v1, stage 3's source, MIMs.
-set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XP2 XPO XP3 XC XCZ XC1}
+# ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS, the
+# TG (TN, TP), then stage 2's sink and stage 3's N3 next to Rz, so that v2
+# (the inner loop's most sensitive node: 11 deg of inner_light at ss_cold
+# for its 18 fF of the first drawing) stays a few um long, then the five
+# segments.
+set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XN2L XN3 XTN XTP XR1 XR2 XR3 XR4 XR5}
+# Top (PMOS, MIMs): the mirror in ABBA between dummies and its source
+# resistors, the output PMOS and stage 2's PMOS that it copies (gate v1;
+# P2 above N2L), stage 3's source and the clamp's feed, then C1 (on v1), Cz
+# and CSMC: Cz between C1 and CSMC keeps v3's track short (both on v3) and
+# z2's near Rz.
+set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4 XRM3 XP3 XPCL XC1 XPO XP2 XRZa XRZb XCZ XC}
 # Tracks of the channel, bottom to top: nets of the NMOS side low, of the
 # PMOS side high, shared nets between (shortens and separates the drops).
-set tracks {vss tail inp inn nbias sel_light vxc z2 v2 vx v1 v3 out vc r4 sel_light_b pbias vdd}
+# The inner loop's nodes v3, v2, vx, v1 are kept apart by quiet tracks
+# (static or heavily loaded: sel_light, nbias, vm, s4, pbias): a few fF of
+# track coupling between them cost 1 to 2 deg of inner_light each.
+set tracks {vss v2 nbias tail inp inn sel_light v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 vdd}
 # Ports of ensmill_core (cells/ensmill_core.spice) and probed nets.
 set ports {vdd vss inp inn out nbias pbias sel_light sel_light_b vx vxc}
 set probes {v1 v2 v3}
 
 # Layout constants (um): device gap, track pitch and width, drop widths.
 set GAP 3.0 ;# between device boxes: room for drops just outside a device
-set TP 1.0  ;# track pitch; metal2 tracks 0.5 wide
-set TW 0.5
-set DW 0.4  ;# metal3 drop width (min 0.3); 0.8 um between drop centres
+set TP 1.0  ;# track pitch; metal2 tracks 0.3 wide (less area and coupling)
+set TW 0.3
+set DW 0.3  ;# metal3 drop width (the minimum); 0.8 um between drop centres
 set DSEP 0.8
 
 # ---------------------------------------------------------------------------
@@ -276,7 +303,7 @@ proc res_wire {ox oy rd top bot dir} {
   set x [expr {$ox + [cx [lindex $m1 0]]}]
   set yb [expr {$oy + [cy [lindex $m1 0]]}]; set yt [expr {$oy + [cy [lindex $m1 end]]}]
   foreach {net y side} [list $top $yt t $bot $yb b] {
-    lappend rterm($side,$net,$dir) [list $x $y]
+    if {!$::DRY} {lappend rterm($side,$net,$dir) [list $x $y]}
     if {[lsearch $tracks $net] < 0 || $rcount($side,$net) > 1} continue
     if {($side eq "t") == ($dir > 0)} {drop $net $x $y m1 $dir; continue}
     via1 $x $y; wire m2 $x $y [expr {$x - 1.5}] $y 0.4
@@ -286,7 +313,8 @@ proc res_wire {ox oy rd top bot dir} {
 
 # a MIM array: bottom plate drops from its lower edge on metal3; the top
 # plates, one metal4 stub a column out of the lowest unit, join on a metal4
-# strap 1 um below the array, which drops on metal4
+# strap 1 um below the array, which drops on metal4 from its left end (the
+# end nearer the devices: shorter tracks)
 proc mim_wire {ox oy rd top bot dir stack} {
   set m3 [bbox [dict create m [dict get $rd metal3]]]
   set m4 [bbox [dict create m [dict get $rd metal4]]]
@@ -306,7 +334,7 @@ proc mim_wire {ox oy rd top bot dir stack} {
   }
   set xs [lsort -real $xs]
   wire m4 [lindex $xs 0] $ys [lindex $xs end] $ys 0.5
-  drop $top [lindex $xs end] $ys m4 $dir
+  drop $top [lindex $xs 0] $ys m4 $dir
   # a stacked cap_mim_m3_2 unit over each unit, mirrored so that its bottom
   # plate's end tab (metal4, on the top plate's net) lies in the gap left of
   # its column, clear of this array's via3 strips (the array is drawn with
@@ -453,7 +481,12 @@ proc res_straps {row} {
     lassign [split $key ,] side net dir
     if {$dir != $row} continue
     set pts [lsort -real -index 0 $rterm($key)]
-    lassign [lindex $pts 0] x1 y1; lassign [lindex $pts end] x2 y2
+    lassign [lindex $pts 0] x1; lassign [lindex $pts end] x2
+    # segments of unequal length: the strap at the end farthest from the
+    # channel, a leg from each terminal out to it, off its own segment
+    set ys [lsort -real [lmap p $pts {lindex $p 1}]]
+    set y1 [expr {$row > 0 ? [lindex $ys 0] : [lindex $ys end]}]
+    foreach p $pts {lassign $p xp yp; wire m1 $xp $yp $xp $y1 0.5}
     wire m1 $x1 $y1 $x2 $y1 0.5
     if {[lsearch $tracks $net] >= 0} {drop $net [expr {($x1 + $x2) / 2.0}] $y1 m1 $dir}
   }
@@ -486,17 +519,23 @@ res_straps -1
 
 # ---------------------------------------------------------------------------
 # Supplies: metal1 rails along the rows' outer edges, joined to their
-# tracks by one drop each at the left end.
+# tracks by one drop each at the left end. A rail runs to its row's last
+# MOS, past every resistor placed among them (the mirror's), clear of
+# those resistors' far ends.
 # ---------------------------------------------------------------------------
 set xl -3.0
 set ylo 1e9; set yhi -1e9; set xhi_b $xl; set xhi_t $xl
-foreach inst [array names pos] {
-  if {[lindex $dev($inst) 0] ne "mos"} continue
-  lassign $pos($inst) ox oy; set bb [elembox $inst]
-  if {[lindex $dev($inst) 6] > 0} {
-    set ylo [expr {min($ylo, $oy + [lindex $bb 1])}]; set xhi_b [expr {max($xhi_b, $ox + [lindex $bb 2])}]
-  } else {
-    set yhi [expr {max($yhi, $oy + [lindex $bb 3])}]; set xhi_t [expr {max($xhi_t, $ox + [lindex $bb 2])}]
+foreach kind {mos res} {
+  foreach inst [array names pos] {
+    if {[lindex $dev($inst) 0] ne $kind} continue
+    lassign $pos($inst) ox oy; set bb [elembox $inst]
+    set side [lindex $dev($inst) [expr {$kind eq "mos" ? 6 : 4}]]
+    if {$kind eq "res" && $ox + [lindex $bb 0] > ($side > 0 ? $xhi_b : $xhi_t)} continue
+    if {$side > 0} {
+      set ylo [expr {min($ylo, $oy + [lindex $bb 1])}]; set xhi_b [expr {max($xhi_b, $ox + [lindex $bb 2])}]
+    } else {
+      set yhi [expr {max($yhi, $oy + [lindex $bb 3])}]; set xhi_t [expr {max($xhi_t, $ox + [lindex $bb 2])}]
+    }
   }
 }
 set yvss [expr {$ylo - 1.0}]; set yvdd [expr {$yhi + 1.0}]

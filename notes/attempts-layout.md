@@ -30,3 +30,33 @@ At L3 the extracted core reads as the schematic did: loop_heavy at tt is
 the first cut with its estimated Cw_* read 57.7. Extraction puts 0.91 pF
 from v3 to vc beside CSMC's 20.2 pF (metal4 over metal3 across the MIM
 array) and 0.18 pF from v3 to vss (core_loop tt, cells.spice).
+
+## The redraw on the merged cells (branch layout2, from main at 5f9ae9d)
+
+Each attempt is one drawing of cells/ as merged (degenerated mirror with
+wells on s3, s4 and its resistors; stage 2/3 and the v3 clamp; XPO 5/0.75
+m=10; stacked CSMC 5 + 5 units; segments 10 um, kept one 15 um), judged by
+`signoff extract signoff/ensmill_core.toml ensmill_core` (LVS) and, while
+drawing, by `signoff sim signoff/ensmill.toml inner_light --corner ss_cold
+--out build/lay2/<run>` on the extraction (worst of 0.8, 1.0, 1.2 V and
+both returns). The schematic gives 58.75 deg there (same command with
+--schematic). Caps: the extracted netlist's total on the net, to every
+other net.
+
+| # | change from the one before | DRC | LVS | inner_light ss_cold (deg) | C(v2) / C(vx) fF |
+|---|---|---|---|---|---|
+| L6 | the table on the merged cells: mirror 4 units of 4/1 in their own wells, XRM4/XRM3 beside it, clamp XMCL XNCL XNDR after N3, XPCL after XP3, XRZ 74 um, CSMC 29 29 5 1 stacked; rails past the resistors among the MOS | 0 | first r4 open (strap at one y over segments of 10 and 15 um), then match with legs | 35.80 (loop_heavy 69.94, schematic 70.00); core_loop tt 73.69 (73.69 / 76.43) | 17.6 / 20.8 |
+| L7 | MIMs C1, Cz, CSMC (Cz beside C1); top-plate drops from the strap's left end; Rz folded, 2 x 37 um | 0 | match | 37.92 | 17.6 / 20.8 |
+| L8 | tracks: v3, v2, vx, v1 apart, quiet tracks between | - | match | 39.42 | 17.6 / 20.8 |
+| L9a | N2L, N3 last of the MOS before Rz; XPO, XP2 before XP3 | - | match | 39.05 | 17.9 / 20.8 |
+| L9b | XP3, XPCL before XPO, XP2 (P2 nearer N2L) | - | match | 40.77 | 14.1 / 20.8 |
+| L9 | C1 before XPO, XP2 (P2 further right, over N2L) | - | match | 41.87 | 12.1 / 20.8 |
+| L10 | v2's track the lowest but vss (short bottom drops) | - | match | 43.38 | 11.1 / 20.9 |
+| L11 | tracks 0.3 um wide (were 0.5), drops 0.3 um (were 0.4) | 0 | match | 44.09 | 10.3 / 19.6 |
+| L12 | vx's neighbour track pbias instead of s4 | - | match | 44.10 | 10.3 / 19.1 |
+| L13 | Rz in the top row after P2 (v2's and z2's drops beside P2 and Cz), N2L N3 before the TG; a dry placement no longer records resistor terminals (it drew each of them twice) | 0 | match | 44.88 | 9.4 / 19.1 |
+
+L13, `signoff run signoff/ensmill_core.toml`: SIGNOFF PASS (DRC 0 in both
+decks, LVS match, fault caught by LVS); core_pm tt 73.86 (heavy 73.86 /
+light 76.30), ss_cold 66.51 (70.30 / 66.51), ff_cold 71.33 (71.33 /
+73.19); area 30490 um2, wiring 1330 fF.
