@@ -4,8 +4,8 @@
 # Writes build/layout/ensmill_core.gds (and the generated device cells).
 #
 # Floorplan (x to the right, y up): a horizontal channel of metal2 tracks,
-# one a net; NMOS devices and the resistor string below it, PMOS devices and
-# the MIM arrays above it. Every terminal reaches its track by one vertical
+# one a net; NMOS devices and the resistor string below it, PMOS devices,
+# the mirror's resistors, Rz and the MIM arrays above it. Every terminal reaches its track by one vertical
 # metal3 drop (metal4 for MIM top plates). Supplies run on metal1 rails at
 # the rows' outer edges; a source on its body's net is strapped to the body
 # ring on metal1, the ring to the rail.
@@ -77,18 +77,21 @@ set mos {
 }
 # Resistors (res_high_po): inst, w, l, nets top bottom. The generator is
 # the kit's for that width (0.35, 0.69, 1.41, 2.85 or 5.73 um). The five
-# segments snake: R1 bottom vc, R5 top vxc (the string's end); R1..R4 are
-# the shorted ones (10 um), R5 the kept one (15 um). Rz (0.35 x 74 um) is
-# folded in two of 37 um joined at their far ends (LVS merges the series
-# pair): v2 and z2 both drop from the near ends, with no 74 um drop on z2.
+# segments snake: R1 top vc, R5 bottom vxc (the string's end); R1..R4 are
+# the shorted ones (10 um), R5 the kept one (15 um). vc and r4, the TG's
+# ends, are at the near ends (short drops: in the light range they are the
+# string's middle node); vxc (on vx one level up) drops from R5's far end.
+# Rz (0.35 x 74 um) is folded in two of 37 um joined at their far ends (LVS
+# merges the series pair), in the top row between P2 and Cz: v2 and z2
+# both drop from the near ends, beside P2 and Cz.
 set res {
   XRM4 1.41  18   vdd  s4
   XRM3 1.41  17.9 vdd  s3
-  XR1  0.35  10   r1   vc
-  XR2  0.35  10   r1   r2
-  XR3  0.35  10   r3   r2
-  XR4  0.35  10   r3   r4
-  XR5  0.35  15   vxc  r4
+  XR1  0.35  10   vc   r1
+  XR2  0.35  10   r2   r1
+  XR3  0.35  10   r2   r3
+  XR4  0.35  10   r4   r3
+  XR5  0.35  15   r4   vxc
   XRZa 0.35  37   rz   v2
   XRZb 0.35  37   rz   z2
 }
@@ -102,23 +105,25 @@ set mim {
   XC1  10.5 10.5  1 1  vdd  v1   -
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
-# ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS, the
-# TG (TN, TP), then stage 2's sink and stage 3's N3 next to Rz, so that v2
-# (the inner loop's most sensitive node: 11 deg of inner_light at ss_cold
-# for its 18 fF of the first drawing) stays a few um long, then the five
-# segments.
+# ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,
+# stage 2's sink and stage 3's N3 under P2 and Rz, so that v2 (the inner
+# loop's most sensitive node: 11 deg of inner_light at ss_cold for its
+# 18 fF in the first drawing) stays short, then the TG (TN, TP) at the
+# string's vc end and the five segments.
 set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XN2L XN3 XTN XTP XR1 XR2 XR3 XR4 XR5}
-# Top (PMOS, MIMs): the mirror in ABBA between dummies and its source
-# resistors, the output PMOS and stage 2's PMOS that it copies (gate v1;
-# P2 above N2L), stage 3's source and the clamp's feed, then C1 (on v1), Cz
-# and CSMC: Cz between C1 and CSMC keeps v3's track short (both on v3) and
-# z2's near Rz.
+# Top (PMOS, resistors, MIMs): the mirror in ABBA between dummies and its
+# source resistors, stage 3's source and the clamp's feed, C1 (on v1), the
+# output PMOS and stage 2's PMOS that it copies (gate v1; P2 over N2L),
+# Rz, then Cz and CSMC (Cz first: v3's track short, z2's drop beside Rz).
+# A rail runs to its row's last MOS, so resistors and MIMs after it are
+# clear of it.
 set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4 XRM3 XP3 XPCL XC1 XPO XP2 XRZa XRZb XCZ XC}
 # Tracks of the channel, bottom to top: nets of the NMOS side low, of the
 # PMOS side high, shared nets between (shortens and separates the drops).
 # The inner loop's nodes v3, v2, vx, v1 are kept apart by quiet tracks
 # (static or heavily loaded: sel_light, nbias, vm, s4, pbias): a few fF of
-# track coupling between them cost 1 to 2 deg of inner_light each.
+# track coupling between them cost 1 to 2 deg of inner_light each; v2
+# lowest but vss, beside N2L and N3.
 set tracks {vss v2 nbias tail inp inn sel_light v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 vdd}
 # Ports of ensmill_core (cells/ensmill_core.spice) and probed nets.
 set ports {vdd vss inp inn out nbias pbias sel_light sel_light_b vx vxc}
@@ -126,7 +131,9 @@ set probes {v1 v2 v3}
 
 # Layout constants (um): device gap, track pitch and width, drop widths.
 set GAP 3.0 ;# between device boxes: room for drops just outside a device
-set TP 1.0  ;# track pitch; metal2 tracks 0.3 wide (less area and coupling)
+set TP 0.75 ;# track pitch, the least for two via2 pads (0.4 um) on
+            ;# neighbouring tracks at one x (met3.2 0.3 um; 0.6 failed):
+            ;# a lower channel shortens every drop; tracks 0.3 um wide
 set TW 0.3
 set DW 0.3  ;# metal3 drop width (the minimum); 0.8 um between drop centres
 set DSEP 0.8

@@ -60,3 +60,17 @@ L13, `signoff run signoff/ensmill_core.toml`: SIGNOFF PASS (DRC 0 in both
 decks, LVS match, fault caught by LVS); core_pm tt 73.86 (heavy 73.86 /
 light 76.30), ss_cold 66.51 (70.30 / 66.51), ff_cold 71.33 (71.33 /
 73.19); area 30490 um2, wiring 1330 fF.
+| L14 | string snake reversed: vc and r4 at the segments' near ends, vxc from R5's far end | - | match | 44.93 | 9.4 / 19.1 |
+| L15 | track pitch 0.75 um (was 1.0) | 0 | match | 45.65 | 8.7 / 17.9 |
+| L16 | track pitch 0.6 um | 1 m3.2 (KLayout), 10 met3.2 (Magic) | match | 46.06 | 8.3 / 17.2 |
+| L17 | from L15: N2L, N3 in the top row beside P2 (v2's track beside vdd); back to L15 | - | match | 45.67 | 8.7 / 18.1 |
+| L18 | from L15: GAP 2 um (was 3); back to L15 | 9 m3.2, 68 met3.2 | match | 45.73 | - |
+
+Final state (L15; comments edited since), `signoff run
+signoff/ensmill_core.toml`: SIGNOFF PASS, DRC 0 in both decks, LVS match,
+fault caught by LVS (6 pfet_01v8_lvt against 5); core_pm tt 73.81 (heavy
+73.81 / light 76.29), ss_cold 66.53 (70.26 / 66.53), ff_cold 71.29 (71.29 /
+73.20); area 28709 um2, wiring 1322 fF. On the extraction, against the
+schematic (--schematic), same commands: inner_light ss_cold 45.65 / 58.75,
+tt 47.20 / 59.28; loop_heavy ss_cold 70.26 / 70.00 (dc_gain 85.66 /
+86.02 dB, UGF 3.52 / 3.66 MHz); inner_heavy ss_cold 63.60 / 71.75.
