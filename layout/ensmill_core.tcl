@@ -108,8 +108,8 @@ set mim {
 # ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,
 # stage 2's sink and stage 3's N3 under P2 and Rz, so that v2 (the inner
 # loop's most sensitive node: 11 deg of inner_light at ss_cold for its
-# 18 fF in the first drawing) stays short, then the TG (TN, TP) at the
-# string's vc end and the five segments.
+# 17.6 fF at L8, notes/attempts-layout.md) stays short, then the TG (TN,
+# TP) at the string's vc end and the five segments.
 set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XN2L XN3 XTN XTP XR1 XR2 XR3 XR4 XR5}
 # Top (PMOS, resistors, MIMs): the mirror in ABBA between dummies and its
 # source resistors, stage 3's source and the clamp's feed, C1 (on v1), the

@@ -45,8 +45,8 @@ other net.
 
 | # | change from the one before | DRC | LVS | inner_light ss_cold (deg) | C(v2) / C(vx) fF |
 |---|---|---|---|---|---|
-| L6 | the table on the merged cells: mirror 4 units of 4/1 in their own wells, XRM4/XRM3 beside it, clamp XMCL XNCL XNDR after N3, XPCL after XP3, XRZ 74 um, CSMC 29 29 5 1 stacked; rails past the resistors among the MOS | 0 | first r4 open (strap at one y over segments of 10 and 15 um), then match with legs | 35.80 (loop_heavy 69.94, schematic 70.00); core_loop tt 73.69 (73.69 / 76.43) | 17.6 / 20.8 |
-| L7 | MIMs C1, Cz, CSMC (Cz beside C1); top-plate drops from the strap's left end; Rz folded, 2 x 37 um | 0 | match | 37.92 | 17.6 / 20.8 |
+| L6 | the table on the merged cells: mirror 4 units of 4/1 in their own wells, XRM4/XRM3 beside it, clamp XMCL XNCL XNDR after N3, XPCL after XP3, XRZ 74 um, CSMC 29 29 5 1 stacked; rails past the resistors among the MOS | 0 | first r4 open (strap at one y over segments of 10 and 15 um), then match with legs | 35.80 (loop_heavy 69.94, schematic 70.00); core_loop tt 73.69 (73.69 / 76.43) | 20.8 / 21.8 |
+| L7 | MIMs C1, Cz, CSMC (Cz beside C1); top-plate drops from the strap's left end; Rz folded, 2 x 37 um | 0 | match | 37.92 | 18.4 / 21.8 |
 | L8 | tracks: v3, v2, vx, v1 apart, quiet tracks between | - | match | 39.42 | 17.6 / 20.8 |
 | L9a | N2L, N3 last of the MOS before Rz; XPO, XP2 before XP3 | - | match | 39.05 | 17.9 / 20.8 |
 | L9b | XP3, XPCL before XPO, XP2 (P2 nearer N2L) | - | match | 40.77 | 14.1 / 20.8 |
@@ -64,7 +64,7 @@ light 76.30), ss_cold 66.51 (70.30 / 66.51), ff_cold 71.33 (71.33 /
 | L15 | track pitch 0.75 um (was 1.0) | 0 | match | 45.65 | 8.7 / 17.9 |
 | L16 | track pitch 0.6 um | 1 m3.2 (KLayout), 10 met3.2 (Magic) | match | 46.06 | 8.3 / 17.2 |
 | L17 | from L15: N2L, N3 in the top row beside P2 (v2's track beside vdd); back to L15 | - | match | 45.67 | 8.7 / 18.1 |
-| L18 | from L15: GAP 2 um (was 3); back to L15 | 9 m3.2, 68 met3.2 | match | 45.73 | - |
+| L18 | from L15: GAP 2 um (was 3); back to L15 | 9 m3.2, 68 met3.2 | match | 45.73 | 8.4 / 17.8 |
 
 Final state (L15; comments edited since), `signoff run
 signoff/ensmill_core.toml`: SIGNOFF PASS, DRC 0 in both decks, LVS match,

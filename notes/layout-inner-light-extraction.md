@@ -10,13 +10,13 @@ rerunning the bench's deck with extracted capacitors taken out one net at a
 time (build/lay2/exp, diagnostics only): keeping only the MIM arrays' own
 parasitics (CSMC's metal3 bottom plates on v3, 81 fF; Cz's on z2, 27.5 fF;
 their plate-to-plate fringes, parallel to the caps) gives 55.8 deg, so the
-arrays cost about 3 deg and the wiring the rest. Of the wiring, v2 was worst
-(18 fF, 11 deg: its track ran to Rz at the far end of the string), then vx,
-v3, and couplings of a few fF between adjacent tracks of v2, v3, vx, v1
-(1 to 2 deg each).
+arrays cost about 3 deg and the wiring the rest. Of the wiring, v2 was
+worst (17.6 fF at L8, 11 deg: its track ran to Rz at the far end of the
+string), then vx, v3, and couplings of a few fF between adjacent tracks of
+v2, v3, vx, v1 (1 to 2 deg each).
 
 Fix (L7 to L15 in notes/attempts-layout.md): Rz folded and moved into the
-top row beside P2, with N2L and N3 under them (v2 18 -> 8.7 fF); Cz
+top row beside P2, with N2L and N3 under them (v2 20.8 -> 8.7 fF); Cz
 between C1 and CSMC and MIM top plates dropped from the strap's near end
 (v3's track 254 -> 119 um); quiet tracks between the inner loop's nodes;
 tracks and drops 0.3 um, pitch 0.75 um. inner_light 45.65 deg at ss_cold
