@@ -74,3 +74,8 @@ fault caught by LVS (6 pfet_01v8_lvt against 5); core_pm tt 73.81 (heavy
 schematic (--schematic), same commands: inner_light ss_cold 45.65 / 58.75,
 tt 47.20 / 59.28; loop_heavy ss_cold 70.26 / 70.00 (dc_gain 85.66 /
 86.02 dB, UGF 3.52 / 3.66 MHz); inner_heavy ss_cold 63.60 / 71.75.
+Also on the final state, extraction / schematic (`signoff sim
+signoff/ensmill.toml BENCH --corner C [--schematic]`): inner_light sf_cold
+46.71 / 59.41, ss_hot 47.96 / 59.58, ff_cold 46.80 / 59.16; loop_light
+ss_cold 66.53 / 66.16; loop_mid ss_cold heavy 57.48 / 58.01, light 83.72 /
+83.22; settle ss_hot 2.12 / 2.02 us.
