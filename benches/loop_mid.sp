@@ -1,10 +1,10 @@
 * loop_mid: outer loop gain of ensmill_amp at the changeover load, 20 kOhm //
 * 60 pF, in both ranges (second review, case 2: between 20 and 100 pF neither
 * range was shown to give 55 deg and 2 MHz). The changeover load moved from
-* 50 to 60 pF (R5) with the kept segment at 15 um: at 50 pF the heavy range
-* had 55.1 deg at ss_cold, at 60 pF 57.5 deg, with the light range's least
-* UGF 2.31 MHz there (sf_cold). The loop is broken at inn with DC
-* closed (Vz: inn follows out at DC, ac 1 between them); inn is a MOS gate, so
+* 50 to 60 pF (R5): the heavy range has its margin there and the light
+* range still its 2 MHz (doc/ledger.md, Loads). The load is cl_mid, so that
+* `--at cl_mid=50p` checks a neighbouring load. The loop is broken at inn
+* with DC closed (Vz: inn follows out at DC, ac 1 between them); inn is a MOS gate, so
 * a plain voltage break is accurate: T = -v(out)/v(inn). Twelve copies in one
 * AC run: heavy (heavy_*) and light (light_*) range, inp = 0.8, 1.0, 1.2 V,
 * the 20 kOhm returned to 0.9 V (v09) and to ground (gnd). Each case writes
@@ -17,6 +17,7 @@
 .include cells/ensmill_amp.spice
 .include benches/loop_cases.inc
 
+.param cl_mid=60p
 Vdd vdd 0 {vdd}
 * load returns and inputs
 Vret v09 0 0.9
@@ -26,18 +27,18 @@ Vi12 in12 0 1.2
 
 * the heavy pin: vdd for the heavy range, 0 V for the light one; the
 * capacitor goes to ground in every case (0.9 V is an AC ground too)
-X_heavy_v09_0v8 vdd in08 n_heavy_v09_0v8 o_heavy_v09_0v8 v09 vdd loop_case cl=60p
-X_heavy_v09_1v0 vdd in10 n_heavy_v09_1v0 o_heavy_v09_1v0 v09 vdd loop_case cl=60p
-X_heavy_v09_1v2 vdd in12 n_heavy_v09_1v2 o_heavy_v09_1v2 v09 vdd loop_case cl=60p
-X_heavy_gnd_0v8 vdd in08 n_heavy_gnd_0v8 o_heavy_gnd_0v8 0 vdd loop_case cl=60p
-X_heavy_gnd_1v0 vdd in10 n_heavy_gnd_1v0 o_heavy_gnd_1v0 0 vdd loop_case cl=60p
-X_heavy_gnd_1v2 vdd in12 n_heavy_gnd_1v2 o_heavy_gnd_1v2 0 vdd loop_case cl=60p
-X_light_v09_0v8 vdd in08 n_light_v09_0v8 o_light_v09_0v8 v09 0 loop_case cl=60p
-X_light_v09_1v0 vdd in10 n_light_v09_1v0 o_light_v09_1v0 v09 0 loop_case cl=60p
-X_light_v09_1v2 vdd in12 n_light_v09_1v2 o_light_v09_1v2 v09 0 loop_case cl=60p
-X_light_gnd_0v8 vdd in08 n_light_gnd_0v8 o_light_gnd_0v8 0 0 loop_case cl=60p
-X_light_gnd_1v0 vdd in10 n_light_gnd_1v0 o_light_gnd_1v0 0 0 loop_case cl=60p
-X_light_gnd_1v2 vdd in12 n_light_gnd_1v2 o_light_gnd_1v2 0 0 loop_case cl=60p
+X_heavy_v09_0v8 vdd in08 n_heavy_v09_0v8 o_heavy_v09_0v8 v09 vdd loop_case cl={cl_mid}
+X_heavy_v09_1v0 vdd in10 n_heavy_v09_1v0 o_heavy_v09_1v0 v09 vdd loop_case cl={cl_mid}
+X_heavy_v09_1v2 vdd in12 n_heavy_v09_1v2 o_heavy_v09_1v2 v09 vdd loop_case cl={cl_mid}
+X_heavy_gnd_0v8 vdd in08 n_heavy_gnd_0v8 o_heavy_gnd_0v8 0 vdd loop_case cl={cl_mid}
+X_heavy_gnd_1v0 vdd in10 n_heavy_gnd_1v0 o_heavy_gnd_1v0 0 vdd loop_case cl={cl_mid}
+X_heavy_gnd_1v2 vdd in12 n_heavy_gnd_1v2 o_heavy_gnd_1v2 0 vdd loop_case cl={cl_mid}
+X_light_v09_0v8 vdd in08 n_light_v09_0v8 o_light_v09_0v8 v09 0 loop_case cl={cl_mid}
+X_light_v09_1v0 vdd in10 n_light_v09_1v0 o_light_v09_1v0 v09 0 loop_case cl={cl_mid}
+X_light_v09_1v2 vdd in12 n_light_v09_1v2 o_light_v09_1v2 v09 0 loop_case cl={cl_mid}
+X_light_gnd_0v8 vdd in08 n_light_gnd_0v8 o_light_gnd_0v8 0 0 loop_case cl={cl_mid}
+X_light_gnd_1v0 vdd in10 n_light_gnd_1v0 o_light_gnd_1v0 0 0 loop_case cl={cl_mid}
+X_light_gnd_1v2 vdd in12 n_light_gnd_1v2 o_light_gnd_1v2 0 0 loop_case cl={cl_mid}
 
 .save v(o_heavy_v09_0v8) v(n_heavy_v09_0v8) v(o_heavy_v09_1v0) v(n_heavy_v09_1v0) v(o_heavy_v09_1v2) v(n_heavy_v09_1v2)
 .save v(o_heavy_gnd_0v8) v(n_heavy_gnd_0v8) v(o_heavy_gnd_1v0) v(n_heavy_gnd_1v0) v(o_heavy_gnd_1v2) v(n_heavy_gnd_1v2)
