@@ -22,7 +22,6 @@ $SIGNOFF_NETLIST). Two parts:
 """
 import math
 import os
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -51,27 +50,16 @@ def core_gnd_nmos(header, netlist, work):
     for k, (path, model) in enumerate(devices):
         lines += [f"let q = @m.xdut.xamp.xcore.{path}.m{model}[id]", f'echo "N {k} $&q"']
     lines += ["let q = v(out)", 'echo "V $&q"', ".endc", ".end"]
-    deck = os.path.join(work, "ledger_core.sp")
-    with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    res = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=work)
-    with open(os.path.join(work, "ledger_core.log"), "w") as f:
-        f.write(res.stdout + res.stderr)
-    if res.returncode != 0:
-        fail(f"ngspice exited with {res.returncode}; see ledger_core.log")
-    ids = [float(l.split()[2]) for l in res.stdout.splitlines() if l.startswith("N ")]
-    vout = [float(l.split()[1]) for l in res.stdout.splitlines() if l.startswith("V ")]
+    stdout = oprun.ngspice("\n".join(lines) + "\n", work, "ledger_core")
+    ids = [float(l.split()[2]) for l in stdout.splitlines() if l.startswith("N ")]
+    vout = [float(l.split()[1]) for l in stdout.splitlines() if l.startswith("V ")]
     if len(ids) != len(devices) or len(vout) != 1 or abs(vout[0] - 1.2) > 0.05:
         fail(f"output NMOS currents {ids}, out {vout}: see ledger_core.log")
     return sum(abs(i) for i in ids)
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR", ".")
-    if not header or not netlist:
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
+    header, netlist, work = oprun.signoff_env("ledger")
     try:
         ops, pas, wires, nodes = oprun.run(header, netlist, work)
         ino_core = core_gnd_nmos(header, netlist, work)

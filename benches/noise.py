@@ -14,7 +14,6 @@ res_high_po models are plain R elements, rhead and rbody, noisy by default:
 a non-zero share shows that poly resistors make noise in .noise).
 """
 import os
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -57,26 +56,20 @@ echo "noise_rc_pct = $&rc_pct"
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR", ".")
-    if not header or not netlist:
-        sys.exit("noise: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
+    header, netlist, work = oprun.signoff_env("noise")
     lines = ["noise: ensmill at 100 kHz, core from its blocks' schematics",
              f".include {header}", f".include {netlist}"]
     lines += oprun.buffer_from_blocks(netlist)
     lines += ["vdd vdd 0 {vdd}", "vh heavy 0 {vdd}", "vinp inp 0 dc 1.0 ac 1",
               "rl out ret 20k", "cl out ret 100p", "vret ret 0 0.9",
               "* no .save: a .save list drops the per-device parts from the noise plot"]
-    path = os.path.join(work, "noise.sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n" + CONTROL)
-    res = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=work)
-    with open(os.path.join(work, "noise.log"), "w") as f:
-        f.write(res.stdout + res.stderr)
-    figures = [l for l in res.stdout.splitlines() if l.startswith("noise_")]
-    if res.returncode != 0 or len(figures) != 3:
-        sys.exit(f"noise: ngspice exited with {res.returncode}, {len(figures)} of 3 figures; see noise.log")
+    try:
+        stdout = oprun.ngspice("\n".join(lines) + "\n" + CONTROL, work, "noise")
+    except oprun.OpError as e:
+        sys.exit(f"noise: {e}")
+    figures = [l for l in stdout.splitlines() if l.startswith("noise_")]
+    if len(figures) != 3:
+        sys.exit(f"noise: {len(figures)} of 3 figures printed; see noise.log")
     print("\n".join(figures))
 
 

@@ -27,7 +27,6 @@ be made.
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -82,14 +81,7 @@ def transistor_margins(header, netlist, work):
                 continue
             m = re.match(r"^\.include\s+(\S+)\s*$", line.strip(), re.I)
             lines.append(f".include {os.path.join(ROOT, m.group(1))}" if m else line)
-        path = os.path.join(folder, bench + ".sp")
-        with open(path, "w") as f:
-            f.write("\n".join(lines) + "\n")
-        res = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-        with open(os.path.join(folder, bench + ".log"), "w") as f:
-            f.write(res.stdout + res.stderr)
-        if res.returncode != 0:
-            fail(f"{bench}: ngspice exited with {res.returncode}; see {folder}/{bench}.log")
+        oprun.ngspice("\n".join(lines) + "\n", folder, bench)
         out[loop] = {}
         for ret, vin in oprun.CASES:
             case = oprun.case_name(ret, vin)
@@ -131,11 +123,7 @@ def write_poles(op, pas, wires, work):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR", ".")
-    if not header or not netlist:
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
+    header, netlist, work = oprun.signoff_env("model")
     try:
         op, pas, wires, _ = oprun.run(header, netlist, work)
         mod = model_margins(op, pas, wires)

@@ -52,6 +52,31 @@ class OpError(Exception):
     """A block run that failed or printed what it should not."""
 
 
+def signoff_env(bench):
+    """$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR of a command bench;
+    a bench run outside signoff exits with a clear error."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit(f"{bench}: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set "
+                         "(run it through signoff)")
+    return header, netlist, os.environ.get("SIGNOFF_DIR", ".")
+
+
+def ngspice(text, work, name):
+    """Run the deck `text` as WORK/NAME.sp with ngspice in WORK; its output
+    goes to NAME.log there. Returns stdout; a non-zero exit raises OpError."""
+    path = os.path.join(work, name + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    res = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=work)
+    with open(os.path.join(work, name + ".log"), "w") as f:
+        f.write(res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise OpError(f"ngspice exited with {res.returncode}; see {work}/{name}.log")
+    return res.stdout
+
+
 def case_name(ret, vin):
     return f"{ret}_{int(round(vin * 10)) // 10}v{int(round(vin * 10)) % 10}"
 
@@ -185,16 +210,9 @@ def run(header, netlist, work):
     """Solve the block runs; return (op, pas, wires, nodes):
     op[range][case][device] -> parameters, pas[name] -> ohms or farads,
     nodes[range][case][node] -> volts."""
-    path = os.path.join(work, "model_op.sp")
-    with open(path, "w") as f:
-        f.write(deck(header, netlist))
-    res = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=work)
-    with open(os.path.join(work, "model_op.log"), "w") as f:
-        f.write(res.stdout + res.stderr)
-    if res.returncode != 0:
-        raise OpError(f"ngspice exited with {res.returncode}; see {work}/model_op.log")
+    stdout = ngspice(deck(header, netlist), work, "model_op")
     raw, pas, nodes = {}, {}, {}
-    for line in res.stdout.splitlines():
+    for line in stdout.splitlines():
         if line.startswith("O "):
             f = line.split()
             if len(f) != 6:
