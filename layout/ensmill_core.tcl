@@ -49,12 +49,12 @@ set PR sky130_fd_pr__pfet_01v8
 #        inst  gen  w    l    nf  d     g          s     b
 set mos {
   XMT    NR    3    1    2   tail  nbias      vss   vss
-  XDN1   NL    4    4    1   vss   vss        vss   vss
-  XM1a   NL    4    4    1   v1    inp        tail  vss
-  XM2a   NL    4    4    1   vx    inn        tail  vss
-  XM2b   NL    4    4    1   vx    inn        tail  vss
-  XM1b   NL    4    4    1   v1    inp        tail  vss
-  XDN2   NL    4    4    1   vss   vss        vss   vss
+  XDN1   NL    5    4    1   vss   vss        vss   vss
+  XM1a   NL    5    4    1   v1    inp        tail  vss
+  XM2a   NL    5    4    1   vx    inn        tail  vss
+  XM2b   NL    5    4    1   vx    inn        tail  vss
+  XM1b   NL    5    4    1   v1    inp        tail  vss
+  XDN2   NL    5    4    1   vss   vss        vss   vss
   XN2L   NR    4    1    1   v2    nbias      vss   vss
   XN3    NR    4    0.5  1   v3    v2         vss   vss
   XMCL   NL    4    0.5  2   vdd   vb         v3    vss
@@ -64,12 +64,12 @@ set mos {
   XNO    NR    1    1    4   out   v3         vss   vss
   XTN    NR    4    0.15 1   vc    sel_light  r4    vss
   XTP    PL    8    0.35 1   vc    sel_light_b r4   vdd
-  XDP1   PL    4    1    1   vdd   vdd        vdd   vdd
-  XM4a   PL    4    1    1   vx    vx         s4    s4
-  XM3a   PL    4    1    1   v1    vx         s3    s3
-  XM3b   PL    4    1    1   v1    vx         s3    s3
-  XM4b   PL    4    1    1   vx    vx         s4    s4
-  XDP2   PL    4    1    1   vdd   vdd        vdd   vdd
+  XDP1   PL    12   1    1   vdd   vdd        vdd   vdd
+  XM4a   PL    12   1    1   vx    vx         s4    s4
+  XM3a   PL    12   1    1   v1    vx         s3    s3
+  XM3b   PL    12   1    1   v1    vx         s3    s3
+  XM4b   PL    12   1    1   vx    vx         s4    s4
+  XDP2   PL    12   1    1   vdd   vdd        vdd   vdd
   XP2    PL    5    0.75 1   v2    v1         vdd   vdd
   XPO    PL    5    0.75 10  out   v1         vdd   vdd
   XP3    PR    10   1    10  v3    pbias      vdd   vdd
@@ -85,13 +85,15 @@ set mos {
 # merges the series pair), in the top row between P2 and Cz: v2 and z2
 # both drop from the near ends, beside P2 and Cz.
 set res {
-  XRM4 1.41  18   vdd  s4
-  XRM3 1.41  17.9 vdd  s3
-  XR1  0.35  10   vc   r1
-  XR2  0.35  10   r2   r1
-  XR3  0.35  10   r2   r3
-  XR4  0.35  10   r4   r3
-  XR5  0.35  15   r4   vxc
+  XRM4b 1.41 34    rm4  s4
+  XRM4a 1.41 34    rm4  vdd
+  XRM3a 1.41 33.9  rm3  vdd
+  XRM3b 1.41 33.9  rm3  s3
+  XR1  0.35  8.5  vc   r1
+  XR2  0.35  8.5  r2   r1
+  XR3  0.35  8.5  r2   r3
+  XR4  0.35  8.5  r4   r3
+  XR5  0.35  9    r4   vxc
   XRZa 0.35  37   rz   v2
   XRZb 0.35  37   rz   z2
 }
@@ -117,7 +119,7 @@ set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XN2L XN
 # Rz, then Cz and CSMC (Cz first: v3's track short, z2's drop beside Rz).
 # A rail runs to its row's last MOS, so resistors and MIMs after it are
 # clear of it.
-set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4 XRM3 XP3 XPCL XC1 XPO XP2 XRZa XRZb XCZ XC}
+set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4b XRM4a XRM3a XRM3b XP3 XPCL XC1 XPO XP2 XRZa XRZb XCZ XC}
 # Tracks of the channel, bottom to top: nets of the NMOS side low, of the
 # PMOS side high, shared nets between (shortens and separates the drops).
 # The inner loop's nodes v3, v2, vx, v1 are kept apart by quiet tracks
@@ -137,6 +139,10 @@ set TP 0.75 ;# track pitch, the least for two via2 pads (0.4 um) on
 set TW 0.3
 set DW 0.3  ;# metal3 drop width (the minimum); 0.8 um between drop centres
 set DSEP 0.8
+# elements followed by the next one at CGAP (the mirror's folded resistors:
+# no drop between their segments, only the straps of their joins)
+set close {XRM4b XRM4a XRM3a}
+set CGAP 1.0
 
 # ---------------------------------------------------------------------------
 # Drawing procs (um). Coordinates snap to the 5 nm grid.
@@ -469,7 +475,9 @@ proc conflicts {new old} {
     lassign $n net x y layer dir
     foreach o $old {
       lassign $o onet ox oy olayer odir
-      if {$onet eq $net || $odir == $dir} continue
+      # (a drop of the same net lands on the same track: clear of it too,
+      # or their via2 pads leave a notch under the spacing rules)
+      if {$odir == $dir} continue
       # an upward drop reaches its track from below, a downward from above
       if {abs($x - $ox) < $DSEP && [ty $net] <= [ty $onet]} {return 1}
     }
@@ -520,7 +528,7 @@ foreach inst $top_row {
   }
   if {$try == 400} {error "no place for $inst"}
   place $inst $ox $oy
-  set x [expr {$ox + [lindex $bb 2] + $GAP}]
+  set x [expr {$ox + [lindex $bb 2] + ([lsearch $close $inst] >= 0 ? $CGAP : $GAP)}]
 }
 res_straps -1
 
