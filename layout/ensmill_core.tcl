@@ -566,20 +566,36 @@ drop vdd $xl $yvdd m1 -1
 # ---------------------------------------------------------------------------
 # Drops and tracks
 # ---------------------------------------------------------------------------
+# A net in `joined` reaches its track by one drop a row: its other drops on
+# that row end on a metal2 strap at the row's edge, clear of the tracks
+# (fewer metal3 drops across the channel on the inner loop's nodes).
+set joined {v2 vx}
 set f [open $OUT/drops.txt w]
 foreach dp $drops {
   lassign $dp net x y layer dir
   puts $f $dp
   set yt [ty $net]
+  if {[lsearch $joined $net] >= 0} {
+    lappend jx($net,$dir) $x
+    if {[llength $jx($net,$dir)] > 1} {set yt [expr {$dir > 0 ? $ybot + 0.75 : $ytop - 0.75}]}
+  }
   switch $layer {
     m1 {via1 $x $y; via2 $x $y; wire m3 $x $y $x $yt $DW; via2 $x $yt}
     m2 {via2 $x $y; wire m3 $x $y $x $yt $DW; via2 $x $yt}
     m3 {wire m3 $x $y $x $yt $DW; via2 $x $yt}
     m4 {wire m4 $x $y $x $yt 0.5; via3 $x $yt; via2 $x $yt}
   }
-  lappend tx($net) $x
+  if {$yt == [ty $net]} {lappend tx($net) $x}
 }
 close $f
+foreach key [array names jx] {
+  lassign [split $key ,] net dir
+  set xs [lsort -real $jx($key)]
+  if {[llength $xs] < 2} continue
+  set yj [expr {$dir > 0 ? $ybot + 0.75 : $ytop - 0.75}]
+  wire m2 [lindex $xs 0] $yj [lindex $xs end] $yj 0.3
+  via2 [lindex $jx($key) 0] $yj
+}
 foreach net $tracks {
   if {![info exists tx($net)]} {error "track $net has no drop"}
   set xs [lsort -real $tx($net)]
