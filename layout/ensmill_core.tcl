@@ -5,8 +5,10 @@
 #
 # Floorplan (x to the right, y up): a horizontal channel of metal2 tracks,
 # one a net; NMOS devices and the resistor string below it, PMOS devices,
-# the mirror's resistors, Rz and the MIM arrays above it. Every terminal reaches its track by one vertical
-# metal3 drop (metal4 for MIM top plates). Supplies run on metal1 rails at
+# stage 2's sink and N3 (v2's devices in one row), the mirror's resistors,
+# Rz and the MIM arrays above it. Every terminal reaches its track by one
+# vertical metal3 drop (metal4 for MIM top plates); v2's and vx's join on
+# metal2 at the row's edge first. Supplies run on metal1 rails at
 # the rows' outer edges; a source on its body's net is strapped to the body
 # ring on metal1, the ring to the rail.
 
@@ -24,15 +26,21 @@ file mkdir $OUT/cells
 # (signoff extract signoff/ensmill_core.toml ensmill_core) checks the
 # table against the schematic in seconds.
 #   XMT   tail 6/1: 2 fingers of 3, drains out, source on the ring
-#   XM1*, XM2*  pair 8/4 a side: two 4/4 units each, A B B A
+#   XM1*, XM2*  pair 10/4 a side: two 5/4 units each, A B B A
 #   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
 #               every terminal on the ring's net (dropped by LVS)
-#   XM4*, XM3*  mirror 8/1 a side: two 4/1 units each, A B B A (diode A),
-#               each unit in its own n-well on its source (s4, s3), the
-#               ring strapped to the source and dropped to its track
-#   XRM4, XRM3  the input's XR4, XR3 (vdd to s4, s3; renamed here apart
-#               from the string's XR1..XR5): side by side, same way up,
-#               next to the mirror
+#   XM4*, XM3*  mirror 24/1 a side: two 12/1 units each, A B B A (diode
+#               A), each unit in its own n-well on its source (s4, s3), the
+#               ring strapped to the source and dropped to its track; one
+#               finger a unit (two of 6 put vx's drain strap over the
+#               source: inner_light 40.04 against 41.70 deg, L20, L21)
+#   XRM4*, XRM3*  the input's XR4, XR3 (vdd to s4, s3; renamed here apart
+#               from the string's XR1..XR5), 68 and 67.8 um: each folded
+#               in two segments joined at their far ends (LVS merges the
+#               series pair), the four side by side, same way up, 1 um
+#               apart, next to the mirror; vdd ends in the middle, s4 next
+#               to the mirror (four of 17 um made the row 35 um longer and
+#               v2 12.5 fF, L19)
 #   XN3   4/0.5; XND, XNO diode 1/1 m=2 and output NMOS 1/1 m=4: fingers
 #   XMCL, XNCL  v3 clamp follower and its replica 8/0.5: two fingers of 4
 #   XNDR  the clamp's replica diode 1/1 m=8: eight fingers
@@ -78,7 +86,7 @@ set mos {
 # Resistors (res_high_po): inst, w, l, nets top bottom. The generator is
 # the kit's for that width (0.35, 0.69, 1.41, 2.85 or 5.73 um). The five
 # segments snake: R1 top vc, R5 bottom vxc (the string's end); R1..R4 are
-# the shorted ones (10 um), R5 the kept one (15 um). vc and r4, the TG's
+# the shorted ones (8.5 um), R5 the kept one (9 um). vc and r4, the TG's
 # ends, are at the near ends (short drops: in the light range they are the
 # string's middle node); vxc (on vx one level up) drops from R5's far end.
 # Rz (0.35 x 74 um) is folded in two of 37 um joined at their far ends (LVS
@@ -108,25 +116,26 @@ set mim {
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
 # ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,
-# stage 2's sink and stage 3's N3 under P2 and Rz, so that v2 (the inner
-# loop's most sensitive node: 11 deg of inner_light at ss_cold for its
-# 17.6 fF at L8, notes/attempts-layout.md) stays short, then the TG (TN,
-# TP) at the string's vc end and the five segments.
-set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XN2L XN3 XTN XTP XR1 XR2 XR3 XR4 XR5}
+# then the TG (TN, TP) at the string's vc end and the five segments.
+# Stage 2's sink and stage 3's N3 stand in the top row (below).
+set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XTN XTP XR1 XR2 XR3 XR4 XR5}
 # Top (PMOS, resistors, MIMs): the mirror in ABBA between dummies and its
 # source resistors, stage 3's source and the clamp's feed, C1 (on v1), the
-# output PMOS and stage 2's PMOS that it copies (gate v1; P2 over N2L),
-# Rz, then Cz and CSMC (Cz first: v3's track short, z2's drop beside Rz).
+# output PMOS, N3 and stage 2's sink N2L, stage 2's PMOS (gate v1), Rz:
+# every device on v2 (the inner loop's most sensitive node: 11 deg of
+# inner_light at ss_cold for its 17.6 fF at L8, notes/attempts-layout.md)
+# in one row, beside one another, its track next to that row (L28); then
+# Cz and CSMC (Cz first: v3's track short, z2's drop beside Rz).
 # A rail runs to its row's last MOS, so resistors and MIMs after it are
 # clear of it.
-set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4b XRM4a XRM3a XRM3b XP3 XPCL XC1 XPO XP2 XRZa XRZb XCZ XC}
+set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4b XRM4a XRM3a XRM3b XP3 XPCL XC1 XPO XN3 XN2L XP2 XRZa XRZb XCZ XC}
 # Tracks of the channel, bottom to top: nets of the NMOS side low, of the
 # PMOS side high, shared nets between (shortens and separates the drops).
 # The inner loop's nodes v3, v2, vx, v1 are kept apart by quiet tracks
 # (static or heavily loaded: sel_light, nbias, vm, s4, pbias): a few fF of
 # track coupling between them cost 1 to 2 deg of inner_light each; v2
-# lowest but vss, beside N2L and N3.
-set tracks {vss v2 nbias tail inp inn sel_light v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 vdd}
+# the highest but vdd, its devices all in the top row.
+set tracks {vss nbias tail inp inn sel_light v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 v2 vdd}
 # Ports of ensmill_core (cells/ensmill_core.spice) and probed nets.
 set ports {vdd vss inp inn out nbias pbias sel_light sel_light_b vx vxc}
 set probes {v1 v2 v3}

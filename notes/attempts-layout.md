@@ -79,3 +79,26 @@ signoff/ensmill.toml BENCH --corner C [--schematic]`): inner_light sf_cold
 46.71 / 59.41, ss_hot 47.96 / 59.58, ff_cold 46.80 / 59.16; loop_light
 ss_cold 66.53 / 66.16; loop_mid ss_cold heavy 57.48 / 58.01, light 83.72 /
 83.22; settle ss_hot 2.12 / 2.02 us.
+
+## The redraw on the offset revision's cells (branch layout3, from main at f2038e0)
+
+Each attempt is one drawing of cells/ as of the offset revision (pair
+10/4, mirror 24/1 over res_high_po 1.41 x 68 and x 67.8 um, string
+segments 8.5 um, kept one 9 um), judged as L6 to L18: `signoff extract
+signoff/ensmill_core.toml ensmill_core` (LVS) and `signoff sim
+signoff/ensmill.toml inner_light --corner ss_cold --out build/lay3/<run>`
+on the extraction (worst of 0.8, 1.0, 1.2 V and both returns); the
+schematic gives 54.12 deg there (same command with --schematic). Caps as
+before, the extracted netlist's total on the net (s3, s4: xin_s3, xin_s4).
+
+| # | change from the one before | DRC | LVS | inner_light ss_cold (deg) | C(v2) / C(vx) fF |
+|---|---|---|---|---|---|
+| L19 | L15's script on the new table: pair units 5/4, mirror units 6/1 nf 2, XRM4/XRM3 each folded in four of 17 (16.95) um beside the mirror, vdd ends strapped in the middle; string 8.5 / 9 um | - | match | 38.87 | 12.5 / 26.6 (s3 at the far end of the folds, P2 35 um right of N2L) |
+| L20 | mirror resistors in two of 34 (33.9) um, the four 1 um apart (CGAP) | 0 (KLayout and Magic) | match | 40.04 | 10.1 / 26.6 |
+| L21 | mirror units 12/1 nf 1 (one drain stripe, no metal2 strap over the source) | 2 m2.2, 1 m3.2 (KLayout), 4 met2.2, 3 met3.2 (Magic): two vdd drops of opposite rows 0.435 um apart | match | 41.70 | 8.8 / 24.8 |
+| L22 | a drop clears drops of the other row of its own net too (DSEP) | 0 | match | 41.62 | 8.9 / 24.8 |
+| L23 | TG (XTN, XTP) before N2L, N3 (N2L under P2); back to L22 | - | match | 40.06 | 10.4 / 24.8 |
+| L24 | tail XMT after the pair (pair under the mirror); back to L22 | - | match | 40.46 | 10.2 / 24.0 |
+| L25 | v2's drops joined on metal2 at each row's edge, one drop a row to its track | - | match | 42.35 | 8.0 / 24.8 |
+| L26 | the same for vx | 0 | match | 42.52 | 8.0 / 24.1 |
+| L27 | the same for v1; back to L26 | - | open (the v1 strap crossed another net) | - | - |
