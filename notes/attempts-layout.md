@@ -102,3 +102,29 @@ before, the extracted netlist's total on the net (s3, s4: xin_s3, xin_s4).
 | L25 | v2's drops joined on metal2 at each row's edge, one drop a row to its track | - | match | 42.35 | 8.0 / 24.8 |
 | L26 | the same for vx | 0 | match | 42.52 | 8.0 / 24.1 |
 | L27 | the same for v1; back to L26 | - | open (the v1 strap crossed another net) | - | - |
+| L28 | N2L, N3 in the top row between XPO and XP2 (every device on v2 in one row), v2's track the highest but vdd | 0 | match | 42.68 | 7.4 / 24.1 |
+
+Final state (L28), `signoff run signoff/ensmill_core.toml`: SIGNOFF PASS,
+DRC 0 in both decks, LVS match (30 devices, 11 ports), fault caught by LVS
+(6 pfet_01v8_lvt against 5); core_pm ss_cold 63.55 (heavy 71.21 / light
+63.55), tt 74.95 (74.95 / 75.24), ff_cold 72.75 (72.84 / 72.75) (`signoff
+sim signoff/ensmill_core.toml core_loop --corner C`); area 28197 um2,
+wiring 1378 fF. Extracted caps (total on the net): v1 52.7, v2 7.4, v3
+993.7 (725 to vc and 120 to z2 are the MIM arrays' own), vx 24.1, s3 26.4,
+s4 26.6 fF. `signoff sim signoff/ensmill.toml inner_light inner_heavy
+loop_light loop_mid loop_least model --corner C` on the extraction /
+with --schematic:
+
+| row (figure) | ss_cold | tt |
+|---|---|---|
+| inner_light pm_deg | 42.68 / 54.12 | 44.64 / 54.78 |
+| inner_heavy pm_deg | 59.31 / 67.07 | 59.32 / 66.71 |
+| pm_light (loop_light pm_deg) | 63.55 / 63.33 | 75.24 / 75.05 |
+| mid_pm_heavy / mid_pm_light | 58.42 / 58.79, 82.43 / 82.09 | 63.43 / 63.97, 85.71 / 85.83 |
+| mid_ugf_heavy / mid_ugf_light MHz | 5.78 / 6.00, 2.75 / 2.83 | 7.08 / 7.29, 2.80 / 2.88 |
+| least_light (loop_least pm_deg) | 37.08 / 41.19 | 56.98 / 58.40 |
+| model_ugf (ugf_err_pct) | 5.73 / 0.24 | 5.27 / 0.29 |
+
+inner_light misses 45 at ss_cold and at tt on the extraction
+(notes/layout-offset-inner-light.md); least_light misses at ss_cold on the
+schematic already (41.19).
