@@ -5,8 +5,10 @@
 #
 # Floorplan (x to the right, y up): a horizontal channel of metal2 tracks,
 # one a net; NMOS devices and the resistor string below it, PMOS devices,
-# the mirror's resistors, Rz and the MIM arrays above it. Every terminal reaches its track by one vertical
-# metal3 drop (metal4 for MIM top plates). Supplies run on metal1 rails at
+# stage 2's sink and N3 (v2's devices in one row), the mirror's resistors,
+# Rz and the MIM arrays above it. Every terminal reaches its track by one
+# vertical metal3 drop (metal4 for MIM top plates); v2's and vx's join on
+# metal2 at the row's edge first. Supplies run on metal1 rails at
 # the rows' outer edges; a source on its body's net is strapped to the body
 # ring on metal1, the ring to the rail.
 
@@ -24,15 +26,21 @@ file mkdir $OUT/cells
 # (signoff extract signoff/ensmill_core.toml ensmill_core) checks the
 # table against the schematic in seconds.
 #   XMT   tail 6/1: 2 fingers of 3, drains out, source on the ring
-#   XM1*, XM2*  pair 8/4 a side: two 4/4 units each, A B B A
+#   XM1*, XM2*  pair 10/4 a side: two 5/4 units each, A B B A
 #   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
 #               every terminal on the ring's net (dropped by LVS)
-#   XM4*, XM3*  mirror 8/1 a side: two 4/1 units each, A B B A (diode A),
-#               each unit in its own n-well on its source (s4, s3), the
-#               ring strapped to the source and dropped to its track
-#   XRM4, XRM3  the input's XR4, XR3 (vdd to s4, s3; renamed here apart
-#               from the string's XR1..XR5): side by side, same way up,
-#               next to the mirror
+#   XM4*, XM3*  mirror 24/1 a side: two 12/1 units each, A B B A (diode
+#               A), each unit in its own n-well on its source (s4, s3), the
+#               ring strapped to the source and dropped to its track; one
+#               finger a unit (two of 6 put vx's drain strap over the
+#               source: inner_light 40.04 against 41.70 deg, L20, L21)
+#   XRM4*, XRM3*  the input's XR4, XR3 (vdd to s4, s3; renamed here apart
+#               from the string's XR1..XR5), 68 and 67.8 um: each folded
+#               in two segments joined at their far ends (LVS merges the
+#               series pair), the four side by side, same way up, 1 um
+#               apart, next to the mirror; vdd ends in the middle, s4 next
+#               to the mirror (four of 17 um made the row 35 um longer and
+#               v2 12.5 fF, L19)
 #   XN3   4/0.5; XND, XNO diode 1/1 m=2 and output NMOS 1/1 m=4: fingers
 #   XMCL, XNCL  v3 clamp follower and its replica 8/0.5: two fingers of 4
 #   XNDR  the clamp's replica diode 1/1 m=8: eight fingers
@@ -49,12 +57,12 @@ set PR sky130_fd_pr__pfet_01v8
 #        inst  gen  w    l    nf  d     g          s     b
 set mos {
   XMT    NR    3    1    2   tail  nbias      vss   vss
-  XDN1   NL    4    4    1   vss   vss        vss   vss
-  XM1a   NL    4    4    1   v1    inp        tail  vss
-  XM2a   NL    4    4    1   vx    inn        tail  vss
-  XM2b   NL    4    4    1   vx    inn        tail  vss
-  XM1b   NL    4    4    1   v1    inp        tail  vss
-  XDN2   NL    4    4    1   vss   vss        vss   vss
+  XDN1   NL    5    4    1   vss   vss        vss   vss
+  XM1a   NL    5    4    1   v1    inp        tail  vss
+  XM2a   NL    5    4    1   vx    inn        tail  vss
+  XM2b   NL    5    4    1   vx    inn        tail  vss
+  XM1b   NL    5    4    1   v1    inp        tail  vss
+  XDN2   NL    5    4    1   vss   vss        vss   vss
   XN2L   NR    4    1    1   v2    nbias      vss   vss
   XN3    NR    4    0.5  1   v3    v2         vss   vss
   XMCL   NL    4    0.5  2   vdd   vb         v3    vss
@@ -64,12 +72,12 @@ set mos {
   XNO    NR    1    1    4   out   v3         vss   vss
   XTN    NR    4    0.15 1   vc    sel_light  r4    vss
   XTP    PL    8    0.35 1   vc    sel_light_b r4   vdd
-  XDP1   PL    4    1    1   vdd   vdd        vdd   vdd
-  XM4a   PL    4    1    1   vx    vx         s4    s4
-  XM3a   PL    4    1    1   v1    vx         s3    s3
-  XM3b   PL    4    1    1   v1    vx         s3    s3
-  XM4b   PL    4    1    1   vx    vx         s4    s4
-  XDP2   PL    4    1    1   vdd   vdd        vdd   vdd
+  XDP1   PL    12   1    1   vdd   vdd        vdd   vdd
+  XM4a   PL    12   1    1   vx    vx         s4    s4
+  XM3a   PL    12   1    1   v1    vx         s3    s3
+  XM3b   PL    12   1    1   v1    vx         s3    s3
+  XM4b   PL    12   1    1   vx    vx         s4    s4
+  XDP2   PL    12   1    1   vdd   vdd        vdd   vdd
   XP2    PL    5    0.75 1   v2    v1         vdd   vdd
   XPO    PL    5    0.75 10  out   v1         vdd   vdd
   XP3    PR    10   1    10  v3    pbias      vdd   vdd
@@ -78,20 +86,22 @@ set mos {
 # Resistors (res_high_po): inst, w, l, nets top bottom. The generator is
 # the kit's for that width (0.35, 0.69, 1.41, 2.85 or 5.73 um). The five
 # segments snake: R1 top vc, R5 bottom vxc (the string's end); R1..R4 are
-# the shorted ones (10 um), R5 the kept one (15 um). vc and r4, the TG's
+# the shorted ones (8.5 um), R5 the kept one (9 um). vc and r4, the TG's
 # ends, are at the near ends (short drops: in the light range they are the
 # string's middle node); vxc (on vx one level up) drops from R5's far end.
 # Rz (0.35 x 74 um) is folded in two of 37 um joined at their far ends (LVS
 # merges the series pair), in the top row between P2 and Cz: v2 and z2
 # both drop from the near ends, beside P2 and Cz.
 set res {
-  XRM4 1.41  18   vdd  s4
-  XRM3 1.41  17.9 vdd  s3
-  XR1  0.35  10   vc   r1
-  XR2  0.35  10   r2   r1
-  XR3  0.35  10   r2   r3
-  XR4  0.35  10   r4   r3
-  XR5  0.35  15   r4   vxc
+  XRM4b 1.41 34    rm4  s4
+  XRM4a 1.41 34    rm4  vdd
+  XRM3a 1.41 33.9  rm3  vdd
+  XRM3b 1.41 33.9  rm3  s3
+  XR1  0.35  8.5  vc   r1
+  XR2  0.35  8.5  r2   r1
+  XR3  0.35  8.5  r2   r3
+  XR4  0.35  8.5  r4   r3
+  XR5  0.35  9    r4   vxc
   XRZa 0.35  37   rz   v2
   XRZb 0.35  37   rz   z2
 }
@@ -106,25 +116,26 @@ set mim {
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
 # ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,
-# stage 2's sink and stage 3's N3 under P2 and Rz, so that v2 (the inner
-# loop's most sensitive node: 11 deg of inner_light at ss_cold for its
-# 17.6 fF at L8, notes/attempts-layout.md) stays short, then the TG (TN,
-# TP) at the string's vc end and the five segments.
-set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XN2L XN3 XTN XTP XR1 XR2 XR3 XR4 XR5}
+# then the TG (TN, TP) at the string's vc end and the five segments.
+# Stage 2's sink and stage 3's N3 stand in the top row (below).
+set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XTN XTP XR1 XR2 XR3 XR4 XR5}
 # Top (PMOS, resistors, MIMs): the mirror in ABBA between dummies and its
 # source resistors, stage 3's source and the clamp's feed, C1 (on v1), the
-# output PMOS and stage 2's PMOS that it copies (gate v1; P2 over N2L),
-# Rz, then Cz and CSMC (Cz first: v3's track short, z2's drop beside Rz).
+# output PMOS, N3 and stage 2's sink N2L, stage 2's PMOS (gate v1), Rz:
+# every device on v2 (the inner loop's most sensitive node: 11 deg of
+# inner_light at ss_cold for its 17.6 fF at L8, notes/attempts-layout.md)
+# in one row, beside one another, its track next to that row (L28); then
+# Cz and CSMC (Cz first: v3's track short, z2's drop beside Rz).
 # A rail runs to its row's last MOS, so resistors and MIMs after it are
 # clear of it.
-set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4 XRM3 XP3 XPCL XC1 XPO XP2 XRZa XRZb XCZ XC}
+set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4b XRM4a XRM3a XRM3b XP3 XPCL XC1 XPO XN3 XN2L XP2 XRZa XRZb XCZ XC}
 # Tracks of the channel, bottom to top: nets of the NMOS side low, of the
 # PMOS side high, shared nets between (shortens and separates the drops).
 # The inner loop's nodes v3, v2, vx, v1 are kept apart by quiet tracks
 # (static or heavily loaded: sel_light, nbias, vm, s4, pbias): a few fF of
 # track coupling between them cost 1 to 2 deg of inner_light each; v2
-# lowest but vss, beside N2L and N3.
-set tracks {vss v2 nbias tail inp inn sel_light v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 vdd}
+# the highest but vdd, its devices all in the top row.
+set tracks {vss nbias tail inp inn sel_light v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 v2 vdd}
 # Ports of ensmill_core (cells/ensmill_core.spice) and probed nets.
 set ports {vdd vss inp inn out nbias pbias sel_light sel_light_b vx vxc}
 set probes {v1 v2 v3}
@@ -137,6 +148,10 @@ set TP 0.75 ;# track pitch, the least for two via2 pads (0.4 um) on
 set TW 0.3
 set DW 0.3  ;# metal3 drop width (the minimum); 0.8 um between drop centres
 set DSEP 0.8
+# elements followed by the next one at CGAP (the mirror's folded resistors:
+# no drop between their segments, only the straps of their joins)
+set close {XRM4b XRM4a XRM3a}
+set CGAP 1.0
 
 # ---------------------------------------------------------------------------
 # Drawing procs (um). Coordinates snap to the 5 nm grid.
@@ -469,7 +484,9 @@ proc conflicts {new old} {
     lassign $n net x y layer dir
     foreach o $old {
       lassign $o onet ox oy olayer odir
-      if {$onet eq $net || $odir == $dir} continue
+      # (a drop of the same net lands on the same track: clear of it too,
+      # or their via2 pads leave a notch under the spacing rules)
+      if {$odir == $dir} continue
       # an upward drop reaches its track from below, a downward from above
       if {abs($x - $ox) < $DSEP && [ty $net] <= [ty $onet]} {return 1}
     }
@@ -520,7 +537,7 @@ foreach inst $top_row {
   }
   if {$try == 400} {error "no place for $inst"}
   place $inst $ox $oy
-  set x [expr {$ox + [lindex $bb 2] + $GAP}]
+  set x [expr {$ox + [lindex $bb 2] + ([lsearch $close $inst] >= 0 ? $CGAP : $GAP)}]
 }
 res_straps -1
 
@@ -558,20 +575,36 @@ drop vdd $xl $yvdd m1 -1
 # ---------------------------------------------------------------------------
 # Drops and tracks
 # ---------------------------------------------------------------------------
+# A net in `joined` reaches its track by one drop a row: its other drops on
+# that row end on a metal2 strap at the row's edge, clear of the tracks
+# (fewer metal3 drops across the channel on the inner loop's nodes).
+set joined {v2 vx}
 set f [open $OUT/drops.txt w]
 foreach dp $drops {
   lassign $dp net x y layer dir
   puts $f $dp
   set yt [ty $net]
+  if {[lsearch $joined $net] >= 0} {
+    lappend jx($net,$dir) $x
+    if {[llength $jx($net,$dir)] > 1} {set yt [expr {$dir > 0 ? $ybot + 0.75 : $ytop - 0.75}]}
+  }
   switch $layer {
     m1 {via1 $x $y; via2 $x $y; wire m3 $x $y $x $yt $DW; via2 $x $yt}
     m2 {via2 $x $y; wire m3 $x $y $x $yt $DW; via2 $x $yt}
     m3 {wire m3 $x $y $x $yt $DW; via2 $x $yt}
     m4 {wire m4 $x $y $x $yt 0.5; via3 $x $yt; via2 $x $yt}
   }
-  lappend tx($net) $x
+  if {$yt == [ty $net]} {lappend tx($net) $x}
 }
 close $f
+foreach key [array names jx] {
+  lassign [split $key ,] net dir
+  set xs [lsort -real $jx($key)]
+  if {[llength $xs] < 2} continue
+  set yj [expr {$dir > 0 ? $ybot + 0.75 : $ytop - 0.75}]
+  wire m2 [lindex $xs 0] $yj [lindex $xs end] $yj 0.3
+  via2 [lindex $jx($key) 0] $yj
+}
 foreach net $tracks {
   if {![info exists tx($net)]} {error "track $net has no drop"}
   set xs [lsort -real $tx($net)]
