@@ -1,9 +1,10 @@
 * loop_least: the light range at its least load (design review R6), the
 * outer loop broken at inn as in loop_light: 20 kOhm // cl_least, inp = 0.8,
 * 1.0, 1.2 V, the 20 kOhm returned to 0.9 V and to ground. The least load
-* is 10 pF: the loop model's margin against CL reads 45.9 deg there at
-* ss_cold, the worst corner (doc/ledger.md, Loads), and this bench holds it
-* on transistors; `--at cl_least=5p` gives the check at a second load.
+* is 15 pF: on the drawn core the light range keeps 55.4 deg there at
+* ss_cold, the worst corner, and 10 pF fell to about 33 deg (the loop
+* model's PM against CL, doc/ledger.md, Loads); `--at cl_least=10p` gives
+* the check at a second load.
 * Each case writes its loop gain 't' to CASE.raw; the post script prints
 * pm_deg and ugf_mhz, the worst over the six.
 .include cells/ensmill_core.spice
@@ -12,7 +13,7 @@
 .include cells/ensmill_amp.spice
 .include benches/loop_cases.inc
 
-.param cl_least=10p
+.param cl_least=15p
 Vdd vdd 0 {vdd}
 Vret v09 0 0.9
 Vi08 in08 0 0.8

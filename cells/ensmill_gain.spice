@@ -25,13 +25,12 @@
 * inp 1.0 V; about 16.5 uV per mV of v1 - vx). The output PMOS is 10
 * copies of this finger: Iq = 10 x I2.
 XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* C1 trim: 0.22 pF MIM from v1 to vdd (10.5 x 10.5 um) with the gates on
-* v1 (about 0.2 pF) sets the inner crossover A2 A3 / (Rc C1): with the
-* changeover load at 50 pF, 8 um gave inner_light 46.5 deg (sf_cold), 11 um
-* mid_pm_heavy 52.4 deg (ss_cold); at 60 pF, 10.5 um leaves inner_light
-* 54.9 deg and mid_pm_heavy 57.5 deg (ss_cold), the inner loop the margin
-* for more capacitance on vx (-8 deg for +50 fF)
-XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 m=1
+* C1 trim: 0.26 pF MIM from v1 to vdd (11.5 x 11.5 um) with the gates on
+* v1 (about 0.2 pF) sets the inner crossover A2 A3 / (Rc C1), chosen on the
+* drawn core with the loop model (extraction, ss_cold): it trades the light
+* inner loop against the heavy range at the changeover load; 12.5 um gave
+* inner_light 48.6 deg but mid_pm_heavy 55.9 deg (notes/attempts-loops.md)
+XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 m=1
 * stage 2 load: two bias units (nfet_01v8 2/1 at 5 uA each), 10 uA
 XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * shunt: Rz about 79 kOhm (0.35 x 74 um res_high_po) to v3 through Cz:

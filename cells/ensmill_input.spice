@@ -4,13 +4,14 @@
 * current pushed into vx is taken off v1 (inverting current buffer).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt ensmill_input vdd vss inp inn v1 vx nbias
-* tail: three bias units (nfet_01v8 2/1 carries 5 uA each) -> 15 uA, 7.5 uA
-* a side. The tail sets how fast a large step is slewed, hence the charge it
-* leaves on CSMC, whose decay (tau_h) is the settling tail (10 uA: 4.3 us,
-* 15 uA: 1.8 us, 20 uA: 0.5 us at tt); gm1 rises with it, and the UGF with
-* gm1: 15 uA is the heavy range's phase-margin compromise
-* (notes/settle-tail-slew.md)
-XMT  tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail: two and a half bias units (nfet_01v8 2/1 carries 5 uA each), about
+* 14 uA at tt. The tail sets gm1, hence the outer UGF against the inner
+* crossover, and how fast a large step is slewed (the charge left on CSMC is
+* the settling tail). On the drawn core (extraction, the five corners) three
+* units left inner_light 42.7 deg at ss_cold; 2.5 units with the C1 trim at
+* 11.5 um give 46.3 deg, mid_pm_heavy 58.6 deg, settle 2.82 us (sf_cold);
+* 2.75 units gave 45.7 deg and 2.40 us (notes/attempts-loops.md, L19 to L22)
+XMT  tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pair: lvt keeps Vgs low (headroom at inp = 1.2 V, 1.62 V); W/L = 2.5 at
 * 7.5 uA, weak to moderate inversion: gm1 about 96 uS (tt). W/L = 2 (8/4)
 * left the tail 0.148 V at inp = 0.8 V, ss_cold; 10/4 leaves it 0.161 V and

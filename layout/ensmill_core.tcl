@@ -25,7 +25,7 @@ file mkdir $OUT/cells
 # script stops on a net without one), a new device a place in a row. LVS
 # (signoff extract signoff/ensmill_core.toml ensmill_core) checks the
 # table against the schematic in seconds.
-#   XMT   tail 6/1: 2 fingers of 3, drains out, source on the ring
+#   XMT   tail 5/1: 2 fingers of 2.5, drains out, source on the ring
 #   XM1*, XM2*  pair 10/4 a side: two 5/4 units each, A B B A
 #   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
 #               every terminal on the ring's net (dropped by LVS)
@@ -56,7 +56,7 @@ set PR sky130_fd_pr__pfet_01v8
 
 #        inst  gen  w    l    nf  d     g          s     b
 set mos {
-  XMT    NR    3    1    2   tail  nbias      vss   vss
+  XMT    NR    2.5  1    2   tail  nbias      vss   vss
   XDN1   NL    5    4    1   vss   vss        vss   vss
   XM1a   NL    5    4    1   v1    inp        tail  vss
   XM2a   NL    5    4    1   vx    inn        tail  vss
@@ -112,7 +112,7 @@ set res {
 set mim {
   XC   29   29    5 1  vc   v3   XC2
   XCZ  18   18    2 2  v3   z2   -
-  XC1  10.5 10.5  1 1  vdd  v1   -
+  XC1  11.5 11.5  1 1  vdd  v1   -
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
 # ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,

@@ -126,3 +126,30 @@ its worst case in the bench; inner_heavy at 1.2 V into ground):
 Light range below its load (L18, build/loops/ana.py, 0.8 V, 0.9 V return):
 10 pF 59.9 / 45.6 / 55.0 deg at tt / ss_cold / ff_cold (2.6 dB of closed-loop
 peaking at ss_cold), 5 pF 34.7 / 18.2 / 28.8 deg (5.5 / 11.3 / 7.3 dB).
+
+## On the drawn core (extraction), after the offset revision
+
+The offset revision and the drawing took inner_light at ss_cold to 42.7 deg
+on the extraction (54.1 on the schematic). The loop model on that
+extraction (model bench at ss_cold and sf_cold; what-if scripts scaling
+C1, gm1, Rz and the kept segment in the model alone) showed C1 alone and Rz
+alone trading the light inner loop against the heavy range at 60 pF
+(mid_pm_heavy under 55 deg before inner_light reached 46), a lower r
+(kept segment longer, shorted shorter) costing the inner loop, and a lower
+gm1 with a larger C1 helping both at a cost in light UGF and settling.
+Candidates drawn and run on the extraction (`signoff sim
+signoff/ensmill.toml inner_light inner_heavy loop_light loop_heavy loop_mid
+loop_least settle --corner ss_cold,sf_cold,tt,ff_cold,ss_hot`, least load
+at 15 pF; offset bench at its corners), worst corner each:
+
+| # | change | inner_light | mid_pm_heavy | mid_ugf_light | least_light (15 pF) | settle | offset |
+|---|---|---|---|---|---|---|---|
+| L19 (A) | tail 5/1, C1 trim 11.5 um | 46.3 | 58.6 | 2.19 | 55.4 | 2.82 | 4.84 |
+| L20 (B) | tail 5/1, C1 trim 12.5 um | 48.6 | 55.9 | 2.19 | 52.6 | 2.82 | - |
+| L21 (C) | pair 10/5.5, C1 11.5 um | 45.5 | 58.3 | 2.05 | 54.0 | 2.25 | 5.98 |
+| L22 (D) | pair 10/6, C1 11 um | 43.9 | 60.1 | 1.96 | 55.9 | 2.31 | 5.39 |
+| L23 (E) | tail 5.5/1, C1 11.5 um | 45.7 | 57.1 | 2.29 | 53.3 | 2.40 | 6.08 |
+
+L19 kept. The offset column moves by more than the devices do: each drawing
+renumbers the extracted devices, so the 40 seeds fall on them differently,
+and a 40-sample sigma spreads about 11 % (F10).
