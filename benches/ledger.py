@@ -68,8 +68,20 @@ def main():
     heavy, light = ops["heavy"], ops["light"]
     op, v = heavy["v09_1v0"], nodes["heavy"]["v09_1v0"]
 
+    signal = {"v1", "v2", "v3", "vx", "vxc", "out", "inn"}
+
     def wire(node):
-        return sum(c for a, b, c in wires if node in (a, b))
+        """The netlist's capacitance from node to AC ground: capacitors to a
+        rail, a bias line or an unlabelled piece; those between two signal
+        nets (a MIM's own fringe in parallel with it, a coupling) are not a
+        load to ground and are left out."""
+        total = 0.0
+        for a, b, c in wires:
+            if node in (a, b):
+                other = b if a == node else a
+                if other not in signal and not other.startswith("x"):
+                    total += c
+        return total
 
     def gate(d):
         return op[d]["cgs"] + op[d]["cgd"] + op[d]["cgb"]
