@@ -1,4 +1,18 @@
-# Recorded attempts on the rows still missed (first cut, typical)
+# Recorded attempts on the rows missed
+
+The revision of the core (corners, mismatch, the drawn core) recorded its
+attempts block by block: notes/attempts-loops.md (stage 2, stage 3, the
+output and the comp network: L0 to L18 on the schematic, L19 to L23 on the
+drawn core), notes/attempts-input.md (the input stage and the mirror for
+the offset: I1 to I27), notes/attempts-layout.md (the drawing: L1 to L28).
+After them every locked row and every project row is met at the lock's
+corners on the extracted core (the README's results table); the offset row
+took 27 attempts (8.2 mV with the 8/1 degenerated mirror, 4.8 mV with the
+24/1 one). Still open: the noise stretch row (no attempt made) and four
+misses at the crossings outside the lock (doc/ledger.md, Crossings; no
+attempt made), all on signoff/pending.
+
+## First cut, typical
 
 Each attempt is one sizing of the core, run at tt through the project's
 benches (`signoff sim signoff/ensmill.toml inner_heavy inner_light
