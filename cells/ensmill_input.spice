@@ -18,7 +18,9 @@ XMT  tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58
 * the pair 0.192 V of Vds at inp = 1.2 V, sf_cold (bench ledger); 12/4 gave
 * 0.170 / 0.182 V but gm1 +17 %. WL = 40 um2: sigma(Vth) = 5.46 / sqrt(40)
 * = 0.86 mV a device. gm1 +9 % on 8/4 raised the UGFs by as much: the
-* compensation string is shortened for it (ensmill_comp)
+* compensation string is shortened for it (ensmill_comp). Figures above
+* at the three-unit tail; with 2.5 units, on the drawn core, gm1 84 uS, the
+* tail 0.17 V at ss_cold and the pair 0.18 V at sf_cold (ledger bench)
 XM1  v1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2  vx inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * mirror: a degenerated pfet_01v8_lvt current buffer, each device in its

@@ -1,4 +1,8 @@
-# input: the offset row is still missed (three and more attempts)
+# input: the offset row missed with the 8/1 degenerated mirror
+
+Superseded by the offset revision (notes/attempts-input.md, I15 to I27):
+the 24/1 mirror over 15.9 kOhm meets the row (4.8 mV at tt on the drawn
+core). What follows is the state before it.
 
 What failed: the offset row, |mean| + 3 sigma <= 6 mV. Kept state (I4):
 -8.83 mV at tt (sigma 2.72), -8.70 at ss_cold (2.71); first cut -13.8 and
