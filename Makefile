@@ -1,7 +1,7 @@
 # ensmill: build from source, run the whole circuit at typical, and the CI check.
 #   make        build, then every bench at tt (signoff sim), with its results table
 #   make test   the CI check: build, signoff run on each configuration, the pending
-#               list, and the pytest tests (measurement code, range netlist levels)
+#               list, and the pytest tests (measurement code, loop model, range netlist levels)
 #   make range  the range logic's SPICE only (RTL -> sky130_fd_sc_hd -> build/range)
 #   make crossings  outside CI: the shortest benches at the crossings of the
 #               specification's ranges (the ledger's table)
@@ -13,7 +13,7 @@ VENV    := build/venv
 PYPKGS  := numpy scipy control matplotlib pytest
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
-           settle offset supply buffer startup psrr noise ledger model
+           loop_least settle offset supply buffer startup psrr noise ledger model
 
 # `make` alone runs the main job; set before the include, whose first
 # target would otherwise be the default.
