@@ -127,7 +127,7 @@ def deck(header, netlist):
     lines += ["vdd vdd 0 {vdd}", "vin inp 0 1.0", "vh heavy 0 {vdd}", "vret ret 0 0.9",
               "rl out ret 20k"]
     for name, (model, w, l, m) in block_sizes().items():
-        if model.endswith("res_high_po"):
+        if PASSIVES[name][2] == "res":
             lines += [f"x{name} t{name} 0 0 {model} w={w} l={l} m={m:g}", f"v{name} t{name} 0 0.1"]
         else:
             lines += [f"x{name} t{name} 0 {model} w={w} l={l} m={m:g}", f"v{name} t{name} 0 dc 0 ac 1"]
@@ -145,12 +145,12 @@ def deck(header, netlist):
                 net = "xin.tail" if node == "tail" else node
                 lines += [f"let q = v({net})", f'echo "O {tag} node {node} $&q"']
             if heavy and k == 0:
-                for name in PASSIVES:
-                    if name.startswith("r"):
+                for name, (_, _, kind) in PASSIVES.items():
+                    if kind == "res":
                         lines += [f"let q = 0.1 / abs(i(v{name}))", f'echo "P {name} $&q"']
     lines += ["ac lin 1 1meg 1meg"]
-    for name in PASSIVES:
-        if name.startswith("c"):
+    for name, (_, _, kind) in PASSIVES.items():
+        if kind == "cap":
             lines += [f"let q = abs(imag(i(v{name}))) / (2 * pi * 1e6)", f'echo "P {name} $&q"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
