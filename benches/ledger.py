@@ -68,8 +68,6 @@ def main():
     heavy, light = ops["heavy"], ops["light"]
     op, v = heavy["v09_1v0"], nodes["heavy"]["v09_1v0"]
 
-    signal = {"v1", "v2", "v3", "vx", "vxc", "out", "inn"}
-
     def wire(node):
         """The netlist's capacitance from node to AC ground: capacitors to a
         rail, a bias line or an unlabelled piece; those between two signal
@@ -79,7 +77,7 @@ def main():
         for a, b, c in wires:
             if node in (a, b):
                 other = b if a == node else a
-                if other not in signal and not other.startswith("x"):
+                if oprun.model_node(other, "vxc", "inn") == "vss":
                     total += c
         return total
 

@@ -34,6 +34,8 @@ import math
 import numpy as np
 import scipy.linalg
 
+import oprun
+
 # AC grounds: every supply, bias line, driven input and range line.
 GROUND = {"0", "vss", "vdd", "nbias", "pbias", "inp", "ret", "sl", "slb"}
 
@@ -193,31 +195,11 @@ def comp(net, op, pas, end):
     net.mos("vc", "slb", "r4", "vdd", op["tp"])
 
 
-# The netlist's nets that are the model's nodes: the core's own nets, and
-# the blocks' inner nets, which an extraction names block_net (x1/n becomes
-# x1_n: xin_tail, xcmp_vc). Any other net (a rail, an unlabelled piece of a
-# device) is taken as AC ground.
-CORE_NODES = {"v1", "v2", "v3", "vx", "out", "inn"}
-INNER_NODES = {"xin": {"tail", "s3", "s4"}, "xg": {"z2", "vb", "vm"},
-               "xcmp": {"vc", "r1", "r2", "r3", "r4"}}
-
-
-def model_node(name, end, inn):
-    if name in CORE_NODES:
-        return inn if name == "inn" else name
-    if name == "vxc":
-        return end
-    block, _, inner = name.partition("_")
-    if inner in INNER_NODES.get(block, ()):
-        return inner
-    return "vss"
-
-
 def wiring(net, wires, end, inn):
     """The netlist's capacitors between the core's nets: [(a, b, farads)];
     vxc is the string's end, inn the pair's other gate."""
     for a, b, c in wires:
-        net.capacitance(model_node(a, end, inn), model_node(b, end, inn), c)
+        net.capacitance(oprun.model_node(a, end, inn), oprun.model_node(b, end, inn), c)
 
 
 def load(net, cl, rl=20e3):

@@ -48,6 +48,30 @@ PASSIVES = {"rseg": ("ensmill_comp", "XR1", "res"), "rkept": ("ensmill_comp", "X
             "cz": ("ensmill_gain", "XCZ", "cap"), "c1": ("ensmill_gain", "XC1", "cap")}
 
 
+# The netlist's nets that are the model's nodes: the core's own nets, and
+# the blocks' inner nets, which an extraction names block_net (x1/n becomes
+# x1_n: xin_tail, xcmp_vc). Any other net (a rail, an unlabelled piece of a
+# device) is taken as AC ground.
+CORE_NODES = {"v1", "v2", "v3", "vx", "out", "inn"}
+INNER_NODES = {"xin": {"tail", "s3", "s4"}, "xg": {"z2", "vb", "vm"},
+               "xcmp": {"vc", "r1", "r2", "r3", "r4"}}
+
+
+def model_node(name, end, inn):
+    """The loop model's node for a net of the simulated netlist: a core net,
+    a block's inner net, the string's end (end) or the pair's other gate
+    (inn); any other net is AC ground, "vss"."""
+    if name in CORE_NODES:
+        return inn if name == "inn" else name
+    if name == "vxc":
+        return end
+    block, _, inner = name.partition("_")
+    if inner in INNER_NODES.get(block, ()):
+        return inner
+    return "vss"
+
+
+
 class OpError(Exception):
     """A block run that failed or printed what it should not."""
 
