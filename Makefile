@@ -3,6 +3,9 @@
 #   make test   the CI check: build, signoff run on each configuration, the pending
 #               list, and the pytest tests (measurement code, loop model, range netlist levels)
 #   make range  the range logic's SPICE only (RTL -> sky130_fd_sc_hd -> build/range)
+#   make model  the model of errors and noise at tt (the command bench model:
+#               block runs, both loops, offset, noise, settling records), its
+#               figures printed; its CSV records in build/model/spec/model/tt
 #   make crossings  outside CI: the shortest benches at the crossings of the
 #               specification's ranges (the ledger's table)
 
@@ -22,7 +25,7 @@ BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
 include rtl/range.mk
 include layout/layout.mk
 
-.PHONY: all build typical test crossings clean
+.PHONY: all build typical test crossings model clean
 all: typical
 
 build: range
@@ -42,6 +45,19 @@ typical: build $(VENV)/installed
 	if grep -q 'not measured' $(TYPICAL)/spec/table.md; then \
 	  echo "make: a row was not measured; its run log is named above"; exit 1; fi; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: rows missed at tt, listed in signoff/pending"; fi
+
+# The model at tt: one signoff sim of the command bench model; it prints the
+# model's figures beside the transistors' and leaves its records (CSV) in
+# its run folder. A failed run (exit 2, or no figures) fails the target.
+MODEL_RUN := build/model
+model: build $(VENV)/installed
+	@rm -rf $(MODEL_RUN); status=0; \
+	$(SIGNOFF) sim signoff/ensmill.toml model --corner tt --out $(MODEL_RUN) || status=$$?; \
+	log=$(MODEL_RUN)/spec/model/tt/command.log; \
+	if [ ! -s $$log ]; then echo "make: the model printed nothing (exit $$status)"; exit 1; fi; \
+	echo; echo "== model at tt ($$log)"; grep -E '^[a-z0-9_]+ = ' $$log; \
+	ls $(MODEL_RUN)/spec/model/tt/*.csv; \
+	if [ $$status -ge 2 ]; then exit $$status; fi
 
 $(VENV)/installed:
 	$(PYTHON3) -m venv $(VENV)

@@ -18,10 +18,18 @@ $SIGNOFF_DIR. It
    range's UGF over the six cases (the locked row model_ugf);
    closed_loop_max_re_mhz: the largest real part of the model's closed-loop
    poles over every case and range (positive: unstable).
-It writes model_poles.txt (the heavy outer loop's poles and zeros at each
-case) and model_loads.csv (PM and UGF against CL from 2 to 150 pF, each
-range, worst of the six cases) in $SIGNOFF_DIR. It exits non-zero when a run fails or a figure cannot
-be made.
+4. prints the settling records of both ranges (the 0.8 to 1.2 V step,
+   small signal about the final operating point, both returns, the worse):
+   model_{heavy,light}_settle_2mv_us and _settle_01mv_us (to 2 mV and to
+   0.1 mV of the final value), and the compensation's doublet, its zero
+   against RL' CL: model_*_doublet_khz (the closed-loop pole),
+   _doublet_zero_khz and _doublet_mv (its tail's amplitude at t = 0).
+It writes in $SIGNOFF_DIR: model_poles.txt (the heavy outer loop's poles and
+zeros at each case), model_loads.csv (PM and UGF against CL from 2 to
+150 pF, each range, worst of the six cases), model_step.csv (each range's
+worst step record) and model_loop.csv (both ranges' outer loop gain, model
+and transistors, inp = 1.0 V, 0.9 V return). It exits non-zero when a run
+fails or a figure cannot be made.
 """
 
 import math
@@ -91,6 +99,73 @@ def transistor_margins(header, netlist, work):
 
 
 LOADS_PF = (2, 5, 8, 10, 12, 15, 20, 30, 40, 50, 60, 70, 100, 150)
+RANGES = {"heavy": 100e-12, "light": 20e-12}
+# The settling record: 0.8 to 1.2 V (the settle bench's step and edge),
+# about the final operating point (inp = 1.2 V), both returns; fine over the
+# loop's own time constants, then long enough for the doublets' tails.
+STEP_T = np.concatenate([np.linspace(0, 5e-6, 5001)[:-1], np.linspace(5e-6, 60e-6, 5501)])
+STEP_CASES = [c for c in (oprun.case_name(r, 1.2) for r in oprun.RETURNS)]
+
+
+def settling(op, pas, wires, work):
+    """Both ranges' step records to 2 mV and 0.1 mV, worst of both returns,
+    with the compensation's doublet (its zero against RL' CL: of the slow
+    pole-zero pairs, the one whose zero sits nearest the ledger's
+    1/(2 pi Rc CSMC)) and the stage-2 shunt's. Writes model_step.csv (the
+    worst case of each range) and returns the figures."""
+    figures, records = {}, {}
+    for rng, cl in RANGES.items():
+        worst = None
+        for case in STEP_CASES:
+            o = op[rng][case]
+            modes = mdl.closed_loop_modes(o, pas, wires, cl)
+            err = mdl.step_error(modes, STEP_T)
+            t2 = mdl.settle_time(STEP_T, err, 2e-3)
+            t01 = mdl.settle_time(STEP_T, err, 1e-4)
+            f_comp = 1 / (2 * math.pi * mdl.ledger_forms(o, pas, wires, cl, rng == "heavy")["tau_us"] * 1e-6)
+            pairs = mdl.doublets(modes)
+            comp = min(pairs, key=lambda d: abs(math.log(d["f_zero_hz"] / f_comp)))
+            if worst is None or t01 > worst[1]:
+                worst = (t2, t01, comp, case, err)
+            figures[f"{rng}_settle_2mv_us"] = max(figures.get(f"{rng}_settle_2mv_us", 0), t2 * 1e6)
+        t2, t01, comp, case, err = worst
+        figures[f"model_{rng}_settle_01mv_us"] = t01 * 1e6
+        figures[f"model_{rng}_doublet_khz"] = comp["f_pole_hz"] / 1e3
+        figures[f"model_{rng}_doublet_zero_khz"] = comp["f_zero_hz"] / 1e3
+        figures[f"model_{rng}_doublet_mv"] = comp["amp"] * 0.4 * 1e3
+        records[rng] = (case, err)
+    for rng in RANGES:
+        figures[f"model_{rng}_settle_2mv_us"] = figures.pop(f"{rng}_settle_2mv_us")
+    with open(os.path.join(work, "model_step.csv"), "w") as f:
+        f.write("# model_step: written by model/bench.py; out - final (mV) after the 0.8 to "
+                "1.2 V step (20 ns edge), small signal about inp = 1.2 V; "
+                + ", ".join(f"{r}: {records[r][0]}" for r in RANGES) + "\n")
+        f.write("t_us," + ",".join(f"{r}_mv" for r in RANGES) + "\n")
+        for k, t in enumerate(STEP_T):
+            f.write(f"{t * 1e6:.4f}," + ",".join(f"{records[r][1][k] * 1e3:.5g}" for r in RANGES) + "\n")
+    return figures
+
+
+def write_loop(op, pas, wires, tr_raw, work):
+    """model_loop.csv: the outer loop gain of both ranges at inp = 1.0 V,
+    0.9 V return, model and transistors (the loop benches' raw files run
+    here), for the datasheet's plot."""
+    case = oprun.case_name("v09", 1.0)
+    cols = {}
+    for rng, cl in RANGES.items():
+        cols[f"model_{rng}"] = mdl.outer_loop(op[rng][case], pas, wires, cl, FREQ)
+        plot = em.read_raw(tr_raw[rng])
+        if len(plot["frequency"]) != len(FREQ) or not np.allclose(plot["frequency"].real, FREQ, rtol=1e-6):
+            raise em.MeasError(f"{tr_raw[rng]}: its frequencies are not the model's")
+        cols[f"tr_{rng}"] = plot["t"]
+    with open(os.path.join(work, "model_loop.csv"), "w") as f:
+        f.write(f"# model_loop: written by model/bench.py; outer loop gain T, {case}\n")
+        f.write("freq_hz," + ",".join(f"{k}_db,{k}_deg" for k in cols) + "\n")
+        for i, fr in enumerate(FREQ):
+            vals = []
+            for v in cols.values():
+                vals += [f"{20 * math.log10(abs(v[i])):.4f}", f"{math.degrees(np.angle(v[i])):.3f}"]
+            f.write(f"{fr:.6g}," + ",".join(vals) + "\n")
 
 
 def write_loads(op, pas, wires, work):
@@ -130,8 +205,11 @@ def main():
         tr = transistor_margins(header, netlist, work)
         write_poles(op, pas, wires, work)
         write_loads(op, pas, wires, work)
+        write_loop(op, pas, wires, {r: os.path.join(work, f"tr_loop_{r}", "v09_1v0.raw")
+                                    for r in RANGES}, work)
         poles = [mdl.closed_loop_poles(op[r][c], pas, wires, cl)
-                 for r, cl in (("heavy", 100e-12), ("light", 20e-12)) for c in op[r]]
+                 for r, cl in RANGES.items() for c in op[r]]
+        settle = settling(op, pas, wires, work)
     except (oprun.OpError, em.MeasError, em.RawError, ArithmeticError) as e:
         fail(str(e))
 
@@ -152,6 +230,7 @@ def main():
             / tr["outer_heavy"][c]["ugf_hz"] * 100 for c in tr["outer_heavy"]]
     figures["ugf_err_pct"] = max(errs)
     figures["closed_loop_max_re_mhz"] = max(float(np.max(p.real)) for p in poles) / 1e6
+    figures.update(settle)
     for name, value in figures.items():
         if not math.isfinite(value):
             fail(f"{name} is not finite")

@@ -136,12 +136,13 @@ class Nodal:
 # ---------------------------------------------------------------------------
 # The stages. op: device -> parameters; pas: passives at the corner.
 
-def input_stage(net, op, pas, inn):
+def input_stage(net, op, pas, inn, inp="inp"):
     """nfet_01v8_lvt pair (gm1), NMOS tail, degenerated pfet_01v8_lvt mirror
     (each device on its own well at its source s3, s4, over Rs3, Rs4 from
     vdd), its diode at vx: current into vx is taken off v1, the inverting
-    current buffer, whose face at vx is 1/gm_m + Rs."""
-    net.mos("v1", "inp", "tail", "vss", op["m1"])
+    current buffer, whose face at vx is 1/gm_m + Rs. inp is an AC ground
+    unless the closed loop is driven (`inp` then names a driven node)."""
+    net.mos("v1", inp, "tail", "vss", op["m1"])
     net.mos("vx", inn, "tail", "vss", op["m2"])
     net.mos("tail", "nbias", "vss", "vss", op["mt"])
     net.mos("vx", "vx", "s4", "s4", op["m4"])
@@ -207,9 +208,9 @@ def load(net, cl, rl=20e3):
     net.capacitance("out", "vss", cl)
 
 
-def core(op, pas, wires, cl, inn, end):
+def core(op, pas, wires, cl, inn, end, inp="inp"):
     net = Nodal()
-    input_stage(net, op, pas, inn)
+    input_stage(net, op, pas, inn, inp)
     stage2(net, op, pas)
     stage3(net, op)
     output_stage(net, op)
@@ -326,6 +327,100 @@ def _zpk_response(z, p, k, f):
     num = np.prod([s / (2 * math.pi) - zi for zi in z], axis=0) if len(z) else 1.0
     den = np.prod([s / (2 * math.pi) - pi for pi in p], axis=0)
     return k * num / den
+
+
+# ---------------------------------------------------------------------------
+# The closed loop and its step: settling records that transistor runs
+# cannot afford. Small signal about the final operating point: slewing (the
+# tail's current into CSMC on a large step) is not in it, so the record is
+# the linear part of the settling, whose slow end is the doublet.
+
+def closed_net(op, pas, wires, cl):
+    """The buffer at unity gain (inn = out), its input vin driven."""
+    net = core(op, pas, wires, cl, inn="out", end="vx", inp="vin")
+    net.vsource("vi", "vin", "0")
+    return net
+
+
+def closed_loop_modes(op, pas, wires, cl):
+    """H(s) = v(out)/v(vin) of the closed loop as modes,
+    H(s) = d + sum_i r_i / (s - p_i), p_i in rad/s, from the generalized
+    eigenvectors of the pencil (G + s C), and its zeros (rad/s, from the
+    bordered pencil as in pole_zero). Returns {p, r, d, h0, z}, h0 = H(0).
+    Checked against the nodal solve from 1 Hz to 1 GHz (1 %)."""
+    net = closed_net(op, pas, wires, cl)
+    G, C = net.matrices()
+    n = G.shape[0]
+    b = np.zeros(n)
+    b[net.source_index("vi")] = 1.0
+    e = np.zeros(n)
+    e[net.index("out")] = 1.0
+    lam, wl, vr = scipy.linalg.eig(-G, C, left=True, right=True)
+    keep = np.flatnonzero(np.isfinite(lam) & (np.abs(lam) < 2 * math.pi * 1e13))
+    p = lam[keep]
+    r = np.array([(e @ vr[:, k]) * (wl[:, k].conj() @ b) / (wl[:, k].conj() @ C @ vr[:, k])
+                  for k in keep])
+    h0 = float(np.linalg.solve(G, b)[net.index("out")])
+    f = np.logspace(0, 9, 181)
+    h = _solve(G, C, b, f)[net.index("out")]
+    d = h0 + np.sum(r / p)                       # H(0) = d - sum r/p
+    fit = d + np.sum(r[:, None] / (2j * math.pi * f[None, :] - p[:, None]), axis=0)
+    err = np.max(np.abs(fit - h) / np.abs(h))
+    if not err < 0.01:
+        raise ArithmeticError(f"modal form misses the closed loop's nodal solve by {err:.2%}")
+    Gb = np.block([[G, b[:, None]], [e[None, :], np.zeros((1, 1))]])
+    Cb = np.block([[C, np.zeros((n, 1))], [np.zeros((1, n + 1))]])
+    z = 2 * math.pi * _finite_eig(Gb, Cb)
+    return {"p": p, "r": r, "d": float(d.real), "h0": h0, "z": z}
+
+
+def step_error(modes, t, step=0.4, rise=20e-9):
+    """out - final, volts, after an input step of `step` volts with a linear
+    edge of `rise` seconds (as the settle bench's source), t from the edge's
+    start: the step's response s(t) = h0 + sum (r/p) e^{pt}, integrated over
+    the edge."""
+    p, r, h0 = modes["p"], modes["r"], modes["h0"]
+    t = np.asarray(t, dtype=float)
+
+    def ramp_integral(tt):
+        # integral of the unit step's response from 0 to tt (0 before 0)
+        tt = np.maximum(tt, 0.0)
+        x = h0 * tt + np.sum((r / p ** 2)[:, None] * np.expm1(p[:, None] * tt[None, :]), axis=0)
+        return x.real
+
+    y = (ramp_integral(t) - ramp_integral(t - rise)) / rise
+    return step * (y - h0)
+
+
+def settle_time(t, err, band):
+    """The last time |err| leaves the band (0 if it never does); a record
+    that ends outside the band raises."""
+    out = np.flatnonzero(np.abs(err) > band)
+    if not len(out):
+        return 0.0
+    if out[-1] == len(t) - 1:
+        raise ArithmeticError(f"the record ends outside +-{band:g} V: make it longer")
+    return float(t[out[-1] + 1])
+
+
+def doublets(modes, fmax=2e6):
+    """The closed loop's slow real poles (under fmax), each beside its
+    nearest zero: a pole-zero doublet leaves a tail of time constant
+    -1/p and amplitude -r/(p h0) of the step (its share at t = 0). The
+    one of the compensation's zero against RL' CL is among them. Slowest
+    first: [{f_pole_hz, f_zero_hz, tau_s, amp}]."""
+    p, r, h0, z = modes["p"], modes["r"], modes["h0"], modes["z"]
+    out = []
+    for k in np.argsort(np.abs(p)):
+        amp = float((-r[k] / p[k]).real / h0)
+        if abs(p[k]) > 2 * math.pi * fmax or abs(amp) < 1e-6 or abs(p[k].imag) > 1e-3 * abs(p[k]):
+            continue
+        zk = z[np.argmin(np.abs(np.abs(z) - abs(p[k])))] if len(z) else math.nan
+        out.append({"f_pole_hz": abs(p[k]) / (2 * math.pi), "f_zero_hz": abs(zk) / (2 * math.pi),
+                    "tau_s": -1 / p[k].real, "amp": amp})
+    if not out:
+        raise ArithmeticError("the closed loop has no slow real pole with a residue")
+    return out
 
 
 # ---------------------------------------------------------------------------
