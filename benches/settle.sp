@@ -6,7 +6,10 @@
 * (xgnd, the user's usual case; second review, case 1).
 * Figures: settle_mid_us and settle_gnd_us, the time from the step to the
 * last exit from +-2 mV of the final value (the value at the record's end),
-* and settle_us, the worse of the two.
+* and settle_us, the worse of the two (the row settle_heavy). The light
+* range on its 20 pF load settles beside them on the same input (two more
+* copies, heavy tied low; no row, a figure for the datasheet):
+* settle_light_mid_us, settle_light_gnd_us and settle_light_us.
 .include cells/ensmill_core.spice
 .include cells/ensmill_bias.spice
 .include build/range/ensmill_range.spice
@@ -23,8 +26,15 @@ Vretm retm 0 0.9
 XGND vdd 0 inp outg vdd ensmill
 RLG outg 0 20k
 CLG outg 0 100p
+XLMID vdd 0 inp olm 0 ensmill
+RLLM olm retm 20k
+CLLM olm retm 20p
+XLGND vdd 0 inp olg 0 ensmill
+RLLG olg 0 20k
+CLLG olg 0 20p
 
 .save v(outm) v(outg) v(xmid.xamp.nbias) v(xgnd.xamp.nbias)
+.save v(olm) v(olg) v(xlmid.xamp.nbias) v(xlgnd.xamp.nbias)
 
 .control
 set num_threads=1
@@ -54,5 +64,27 @@ end
 echo "settle_mid_us = $&sm"
 echo "settle_gnd_us = $&sg"
 echo "settle_us = $&sw"
+* the light range, as above
+let lnm = v(xlmid.xamp.nbias)[last]
+let lng = v(xlgnd.xamp.nbias)[last]
+let elm = abs(v(olm) - v(olm)[last]) gt 2m
+let elg = abs(v(olg) - v(olg)[last]) gt 2m
+let slm = (vecmax(time * elm) - 2u) * 1e6
+let slg = (vecmax(time * elg) - 2u) * 1e6
+if lnm < 0.4
+  echo "bias off in xlmid"
+  let slm = 1e3
+end
+if lng < 0.4
+  echo "bias off in xlgnd"
+  let slg = 1e3
+end
+let slw = slm
+if slg > slm
+  let slw = slg
+end
+echo "settle_light_mid_us = $&slm"
+echo "settle_light_gnd_us = $&slg"
+echo "settle_light_us = $&slw"
 .endc
 .end

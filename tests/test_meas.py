@@ -78,6 +78,23 @@ def test_two_pole_margins_match_analytic(a0, p1, p2):
     assert not rising and phase == pytest.approx(pm - 180, abs=0.01)
 
 
+def test_two_pole_check_fails_a_factor_of_two_or_a_swapped_sign():
+    """The analytic check above is tight enough to catch the slips it
+    guards against: an extractor that read the loop gain doubled, or with
+    its sign swapped (positive feedback), gives figures that the same
+    tolerances refuse."""
+    a0, p1, p2 = 1e4, 1e3, 10e6
+    f = log_grid(1.0, 1e10, 200)
+    ugf, pm = two_pole_exact(a0, p1, p2)
+    doubled = em.loop_margins(f, 2 * two_pole(f, a0, p1, p2))
+    assert doubled["ugf_hz"] != pytest.approx(ugf, rel=1e-4)
+    assert doubled["pm_deg"] != pytest.approx(pm, abs=0.01)
+    swapped = em.loop_margins(f, -two_pole(f, a0, p1, p2))
+    assert swapped["pm_deg"] != pytest.approx(pm, abs=0.01)
+    # a margin taken with the sign swapped, 180 + phase of -T, is pm - 180
+    assert swapped["pm_deg"] == pytest.approx(pm - 180, abs=0.01)
+
+
 def test_two_pole_margins_from_ngspice_raw():
     plot = em.read_raw(RAWS / "rc_ac.raw")
     m = em.loop_margins(plot["frequency"], plot["t"])

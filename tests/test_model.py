@@ -88,6 +88,65 @@ def test_pole_zero_form_matches_a_one_pole_loop():
     np.testing.assert_allclose(h, 1 / (2j * np.pi * F / (2 * np.pi) + 1e6), rtol=1e-12)
 
 
+def one_pole_buffer(gm, r, c):
+    """A unity-gain buffer of one transconductor into r // c: out follows
+    vin with H(s) = A / (1 + A + s r c), A = gm r."""
+    net = mdl.Nodal()
+    net.vsource("vi", "vin", "0")
+    net.vccs("out", "vss", "out", "vin", gm)    # current gm (v(vin) - v(out)) into out
+    net.conductance("out", "vss", 1 / r)
+    net.capacitance("out", "vss", c)
+    return net
+
+
+def test_closed_loop_step_of_a_one_pole_buffer(monkeypatch):
+    gm, r, c = 1e-3, 1e5, 1e-12
+    a = gm * r
+    monkeypatch.setattr(mdl, "closed_net", lambda *args: one_pole_buffer(gm, r, c))
+    modes = mdl.closed_loop_modes(None, None, None, None)
+    h0 = a / (1 + a)
+    tau = r * c / (1 + a)
+    assert modes["h0"] == pytest.approx(h0, rel=1e-9)
+    assert len(modes["p"]) == 1
+    assert modes["p"][0].real == pytest.approx(-1 / tau, rel=1e-9)
+    t = np.linspace(0, 20 * tau, 2001)
+    rise = tau / 10
+    err = mdl.step_error(modes, t, step=0.4, rise=rise)
+    # a ramp of `rise` into one pole: after the edge, out - final is
+    # -0.4 h0 tau (e^{rise/tau} - 1)/rise e^{-t/tau}
+    after = t >= rise
+    want = -0.4 * h0 * tau * np.expm1(rise / tau) / rise * np.exp(-t[after] / tau)
+    np.testing.assert_allclose(err[after], want, rtol=1e-7, atol=1e-12)
+    assert err[0] == pytest.approx(-0.4 * h0, rel=1e-9)
+    # to 2 mV: 0.4 h0 (e^{x} - 1)/x e^{-t/tau} = 2e-3, x = rise / tau
+    x = rise / tau
+    t2 = tau * math.log(0.4 * h0 * math.expm1(x) / x / 2e-3)
+    assert mdl.settle_time(t, err, 2e-3) == pytest.approx(t2, abs=t[1] - t[0])
+
+
+def test_settle_time_refuses_a_short_record():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ArithmeticError):
+        mdl.settle_time(t, np.exp(-t), 1e-3)
+    assert mdl.settle_time(t, np.zeros(11), 1e-3) == 0.0
+
+
+def test_doublet_tail_of_a_pole_beside_a_zero():
+    # H(s) = (1 + s/wz) / ((1 + s/wp)(1 + s/w2)), w2 far above: the tail is
+    # the slow pole's residue, amplitude (wp/wz - 1) w2/(w2 - wp) of the step
+    wz, wp, w2 = 2 * math.pi * 110e3, 2 * math.pi * 100e3, 2 * math.pi * 10e6
+    p = np.array([-wp, -w2], dtype=complex)
+    # residues of H at its poles
+    r = np.array([wp * w2 * (1 - wp / wz) / (w2 - wp), wp * w2 * (1 - w2 / wz) / (wp - w2)],
+                 dtype=complex)
+    modes = {"p": p, "r": r, "h0": 1.0, "d": 0.0, "z": np.array([-wz], dtype=complex)}
+    (d,) = mdl.doublets(modes, fmax=2e6)
+    assert d["f_pole_hz"] == pytest.approx(100e3)
+    assert d["f_zero_hz"] == pytest.approx(110e3)
+    assert d["tau_s"] == pytest.approx(1 / wp)
+    assert d["amp"] == pytest.approx(-(1 - wp / wz) * w2 / (w2 - wp), rel=1e-9)
+
+
 def test_spice_numbers():
     assert oprun.spice_number("0.14p") == pytest.approx(0.14e-12)
     assert oprun.spice_number("10f") == pytest.approx(1e-14)

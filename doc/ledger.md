@@ -104,6 +104,44 @@ areas) and the model takes the blocks' devices from their schematics,
 which leaves the few degrees above. Before the capacitance matrix
 (two-terminal gate capacitors) the model read 2 to 5 deg optimistic.
 
+### Settling records (the model) beside the transistors
+
+The model's closed loop (ensmill_model.closed_loop_modes: the buffer at
+unity gain, its modes from the pencil's eigenvectors, checked against the
+nodal solve within 1 %) gives the 0.8 to 1.2 V step (20 ns edge) about the
+final operating point (inp = 1.2 V), both returns, the worse: a record of
+60 us, long enough to reach 0.1 mV, which a transistor run of the whole
+circuit cannot afford at every corner. Its slow end is the doublet of the
+compensation's zero (ledger: 1/(2 pi Rc CSMC)) against the load's pole
+RL' CL: the closed loop's pole beside that zero, and the tail it leaves in
+out - final at t = 0 (positive: the output comes down to its final value;
+negative: it creeps up). A second doublet, of the stage-2 shunt Rz-Cz, sits
+at 450 to 520 kHz in both ranges. Runs: `signoff sim signoff/ensmill.toml
+model --corner tt,ss_cold,sf_cold,ss_hot,ff_cold` (extracted core) and the
+settle bench on the same netlist, whose light-range copies (20 pF, heavy
+tied low) print settle_light_us beside the row's figure.
+
+| corner | heavy: transistors to 2 mV (us) | model to 2 mV | model to 0.1 mV | heavy doublet: pole / zero, tail | light: transistors to 2 mV | model to 2 mV | model to 0.1 mV | light doublet: pole / zero, tail |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.11 | 0.70 | 4.46 | 149 / 147 kHz, +6.5 mV | 1.00 | 1.30 | 2.71 | 350 / 394 kHz, -39.3 mV |
+| ss_cold | 2.59 | 1.37 | 2.81 | 122 / 122 kHz, -0.2 mV | 1.65 | 2.21 | 4.30 | 231 / 268 kHz, -50.8 mV |
+| sf_cold | 2.82 | 0.87 | 4.51 | 153 / 150 kHz, +7.6 mV | 1.05 | 1.59 | 3.11 | 321 / 380 kHz, -53.0 mV |
+| ss_hot | 1.46 | 1.94 | 5.88 | 114 / 116 kHz, -6.7 mV | 1.82 | 2.18 | 4.14 | 247 / 302 kHz, -61.2 mV |
+| ff_cold | 2.23 | 1.60 | 4.06 | 199 / 192 kHz, +15.7 mV | 0.38 | 0.76 | 1.71 | 498 / 522 kHz, -20.2 mV |
+
+Reading: in the heavy range the zero sits within 3 % of the pole at every
+corner (the string and CSMC were sized for 100 pF): the tail is under
+16 mV and 0.1 mV takes 3 to 6 us. The transistors' 2 mV figure is longer
+than the model's at four corners by the slew (the tail's current into
+CSMC on a 0.4 V step, which a small-signal model does not hold); at ss_hot
+the model is the longer, with the slower doublet. In the light range the
+zero sits 5 to 22 % above the pole (its Rc is set by the inner loop, not by
+the 20 pF load): a tail of 20 to 61 mV that creeps up, 1.7 to 4.3 us to
+0.1 mV. There the model reads 0.3 to 0.6 us longer than the transistors at
+2 mV: the record starts at the final operating point, where the large
+step's first part runs at others. No row is set on either range's 0.1 mV
+time; the datasheet gives them as the model's.
+
 ## The offset
 
 The rho relation of the plan, with the degenerated mirror's face
