@@ -220,4 +220,10 @@ at ss_hot_rclow the bias runs high and hot, the tail leaves its saturation
 ss_cold_rclow the light inner loop reads 44.1 deg, where low R and C speed
 the inner crossover. The bias's tracking against res and cap is the common
 cause: a bias reference whose current does not follow res_high_po's corner
-(or a trim) is the fix to try.
+(or a trim) is the fix to try. Three attempts on the bias (RB 10 % shorter,
+10 % longer, a third of it diffusion) are recorded in
+notes/attempts-crossings.md: the level trades the ff_cold_rchigh misses
+against the ss_*_rclow ones, and the output NMOS's idle current at
+ff_cold_rchigh sits on a cliff (0.6, 8.5, 19 uA for -10 %, 0, +10 % of
+current); none meets all four, so they stay open with the design of record's
+figures.

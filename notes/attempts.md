@@ -8,9 +8,12 @@ the offset: I1 to I27), notes/attempts-layout.md (the drawing: L1 to L28).
 After them every locked row and every project row is met at the lock's
 corners on the extracted core (the README's results table); the offset row
 took 27 attempts (8.2 mV with the 8/1 degenerated mirror, 4.8 mV with the
-24/1 one). Still open: the noise stretch row (no attempt made) and four
-misses at the crossings outside the lock (doc/ledger.md, Crossings; no
-attempt made), all on signoff/pending.
+24/1 one). Still open, each after three recorded attempts and on
+signoff/pending with its best figure: the noise stretch row
+(notes/attempts-noise.md, N1 to N3: the core alone sums to about
+41 nV/rtHz, and filtering the bias breaks the start-up row) and four misses
+at the crossings outside the lock (notes/attempts-crossings.md, X1 to X3:
+the bias level trades one end of the res corners against the other).
 
 ## First cut, typical
 
