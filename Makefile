@@ -5,6 +5,7 @@
 #   make range  the range logic's SPICE only (RTL -> sky130_fd_sc_hd -> build/range)
 #   make crossings  outside CI: the shortest benches at the crossings of the
 #               specification's ranges (the ledger's table)
+#   make datasheet  doc/datasheet.md, its plots and the README's results from the whole runs (doc/datasheet.mk)
 
 SIGNOFF ?= signoff
 PYTHON3 ?= python3
@@ -21,6 +22,7 @@ BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
 
 include rtl/range.mk
 include layout/layout.mk
+include doc/datasheet.mk
 
 .PHONY: all build typical test crossings clean
 all: typical

@@ -1,0 +1,301 @@
+"""Tests of doc/datasheet.py: its reading of values.csv and of the benches'
+logs (tests/cases/datasheet_values.csv, datasheet_run.log, each garbled one
+line at a time), and the whole generator on a small runs folder written
+here (every figure it reads, at every corner), whole and with one input
+missing or inconsistent."""
+
+import json
+import math
+import re
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet as ds  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "sf_cold", "ss_hot", "ff_cold"]
+
+
+# ---------------------------------------------------------------- values.csv
+
+def test_values_case_reads():
+    v = ds.read_values(CASES / "datasheet_values.csv", CORNERS)
+    assert v["pm_heavy"]["corner"] == {"tt": 74.841, "ss_cold": 71.2644, "sf_cold": 73.9624}
+    assert v["pm_heavy"]["unit"] == "deg"
+    lo, hi = v["offset"]["3sigma"]["tt"]
+    assert lo == pytest.approx(-4.8422, abs=1e-4) and hi == pytest.approx(4.38195, abs=1e-4)
+    assert v["mm_pm_heavy"]["sample"]["ss_cold"] == {1: 73.4224, 2: 68.8797}
+
+
+GARBLED_VALUES = [  # (line number to replace, its new text or None to drop it, what the error says)
+    (1, "row,where,value,unit", "header"),
+    (2, "pm_heavy,tt,74.8x,deg,schematic", "is not a number"),
+    (2, "pm_heavy,tt,nan,deg,schematic", "is not a number"),
+    (2, "pm_heavy,tt,,deg,schematic", "is not a number"),
+    (2, "pm_heavy,tt,74.8,deg", "4 fields, not 5"),
+    (2, "pm_heavy,tt_hot,74.8,deg,schematic", "names no corner"),
+    (3, "pm_heavy,tt,70.1,deg,schematic", "at tt twice"),
+    (3, "pm_heavy,ss_cold,71.2,dB,schematic", "in dB, earlier lines in deg"),
+    (5, None, "not two"),
+    (9, "mm_pm_heavy,ss_cold sample 1,70.0,deg,schematic", "sample 1 at ss_cold twice"),
+    (2, "pm heavy,tt,74.8,deg,schematic", "does not parse"),
+]
+
+
+@pytest.mark.parametrize("line,text,says", GARBLED_VALUES)
+def test_values_garbled_fails(tmp_path, line, text, says):
+    lines = (CASES / "datasheet_values.csv").read_text().splitlines()
+    if text is None:
+        del lines[line - 1]
+    else:
+        lines[line - 1] = text
+    p = tmp_path / "values.csv"
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError) as e:
+        ds.read_values(p, CORNERS)
+    assert says in str(e.value)
+    assert str(p) in str(e.value)
+
+
+def test_values_missing_or_empty_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        ds.read_values(tmp_path / "values.csv", CORNERS)
+    (tmp_path / "values.csv").write_text("")
+    with pytest.raises(DatasheetError, match="header"):
+        ds.read_values(tmp_path / "values.csv", CORNERS)
+
+
+# ---------------------------------------------------------------- run.log
+
+def test_run_log_case_reads(tmp_path):
+    shutil.copy(CASES / "datasheet_run.log", tmp_path / "run.log")
+    f = ds.read_figures(tmp_path)
+    # ngspice's own lines (TEMP = ..., the printed vector) are no figures
+    assert f == {"settle_mid_us": 2.11166, "settle_gnd_us": 1.98, "settle_us": 2.11166,
+                 "heavy_open_v": -4.15052e-13}
+
+
+GARBLED_LOG = [  # (a line added to the case, what the error says)
+    ("settle_us = 2.1 us", "is not a number"),
+    ("settle_us = nan", "is not a number"),
+    ("settle_us = 1e999", "not finite"),
+    ("settle_us =", "is not a number"),
+    ("settle_us = 3.5", "printed twice"),
+]
+
+
+@pytest.mark.parametrize("text,says", GARBLED_LOG)
+def test_run_log_garbled_fails(tmp_path, text, says):
+    (tmp_path / "run.log").write_text((CASES / "datasheet_run.log").read_text() + text + "\n")
+    with pytest.raises(DatasheetError) as e:
+        ds.read_figures(tmp_path)
+    assert says in str(e.value) and "run.log:" in str(e.value)
+
+
+def test_run_log_post_log_agree(tmp_path):
+    """A bench's post prints its figures in post.log: both logs are read, and
+    the same figure in both with two values fails."""
+    shutil.copy(CASES / "datasheet_run.log", tmp_path / "run.log")
+    (tmp_path / "post.log").write_text("pm_deg = 74.8\nsettle_us = 2.11166\n")
+    assert ds.read_figures(tmp_path)["pm_deg"] == 74.8
+    (tmp_path / "post.log").write_text("settle_us = 2.2\n")
+    with pytest.raises(DatasheetError, match="printed twice"):
+        ds.read_figures(tmp_path)
+
+
+def test_no_log_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="none of run.log"):
+        ds.read_figures(tmp_path)
+
+
+# ---------------------------------------------------------------- a whole runs folder
+
+def rows_of(name):
+    """The rows of signoff/NAME.toml and its limits, as the generator reads them."""
+    return ds.read_config(name)["rows"]
+
+
+def fake_runs(root):
+    """A runs folder with every input the generator reads: smooth made-up
+    values (a corner's index moves each), the offset's 40 samples, the model's
+    required records; no optional model record."""
+    w = root / "ensmill"
+    spec = w / "spec"
+    rows = rows_of("ensmill")
+    values = ["row,where,value,unit,netlist"]
+    items, notes = [], []
+
+    def log(bench, corner, figs, name="run.log"):
+        d = spec / bench / corner
+        d.mkdir(parents=True, exist_ok=True)
+        with open(d / name, "a") as f:
+            f.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+            f.writelines(f"{k} = {v:g}\n" for k, v in figs.items())
+
+    for k, c in enumerate(CORNERS):
+        for b in ("loop_heavy", "loop_light", "loop_safe"):
+            log(b, c, {"pm_deg": 70 - k, "ugf_mhz": 3 + 0.1 * k, "dc_gain_db": 85 + k}, "post.log")
+        log("loop_least", c, {"pm_deg": 60 - k, "ugf_mhz": 9 + k}, "post.log")
+        log("loop_mid", c, {f"{r}_{q}": v for r in ("heavy", "light")
+                            for q, v in (("pm_deg", 60 + k), ("ugf_mhz", 2.5 + k))}, "post.log")
+        for b in ("inner_heavy", "inner_light"):
+            log(b, c, {"pm_deg": 50 + k, "ugf_mhz": 20 + k}, "post.log")
+        log("settle", c, {"settle_mid_us": 2.0, "settle_gnd_us": 1.5, "settle_us": 2.0 + 0.1 * k})
+        log("buffer", c, {"err_mv": 2, "err_heavy_mv": 2, "err_light_mv": 1.5, "heavy_open_v": 1e-12,
+                          "sel_light_light_v": 1.62})
+        log("startup", c, {"start_us": 0, "startup_ua": 0.05})
+        log("ledger", c, {"core_ino_12_gnd_ua": 40 - k}, "command.log")
+        mfig = {f: 60.0 + k for _, m, t, _ in ds.MODEL_PAIRS for f in (m, t)}
+        mfig.update(ugf_err_pct=3 + k, closed_loop_max_re_mhz=-0.1)
+        log("model", c, mfig, "command.log")
+        with open(spec / "model" / c / "model_loads.csv", "w") as f:
+            f.write("range,cl_pf,pm_deg,ugf_mhz\n")
+            for r in ("light", "heavy"):
+                for cl in (2, 15, 20, 60, 100, 150):
+                    f.write(f"{r},{cl},{90 - 300 / cl - k:.2f},{200 / cl:.3f}\n")
+    log("supply", "tt", {"idd_ua": 285, "ibias_ua": 16.8})
+    log("psrr", "tt", {"psrr_db": 69})
+    log("noise", "tt", {"noise_nv": 169, "noise_rc_nv": 2.9, "noise_rc_pct": 0.03}, "command.log")
+    (spec / "noise" / "tt" / "noise.sp").write_text("noise: ensmill at 100 kHz, core from its blocks' schematics\n")
+    for c in ("tt", "ss_cold"):
+        s = [0.1 * ((n * 7) % 11 - 5) for n in range(1, 41)]
+        for n, v in enumerate(s, 1):
+            log("offset", f"{c}_sample_{n}", {"offset_mv": v, "offset_1v2_mv": v + 0.1})
+        m = sum(s) / 40
+        sg = math.sqrt(sum((x - m) ** 2 for x in s) / 39)
+        values += [f'offset,"{c}, 3sigma of 40 samples",{m - 3 * sg!r},mV,schematic',
+                   f'offset,"{c}, 3sigma of 40 samples",{m + 3 * sg!r},mV,schematic']
+    for r in rows:
+        if r["name"] == "offset":
+            items.append({"name": "offset", "status": "pass", "text": ""})
+            continue
+        if r["figure"].startswith("range_"):
+            items.append({"name": r["name"], "status": "fail", "text": "there is no [[bench]] named range_x yet"})
+            continue
+        mid = (r.get("min", 0) + r.get("max", 2 * r.get("min", 0) + 100)) / 2
+        if r.get("samples"):
+            for c in r.get("corners", CORNERS):
+                values += [f"{r['name']},{c} sample {n},{mid + n / 10},{r.get('unit', '')},schematic"
+                           for n in range(1, r["samples"] + 1)]
+        else:
+            values += [f"{r['name']},{c},{mid + k},{r.get('unit', '')},schematic"
+                       for k, c in enumerate(r.get("corners", CORNERS))]
+        if r.get("stretch"):
+            notes.append(f"stretch row {r['name']}, met on the schematic: {mid}")
+        else:
+            items.append({"name": r["name"], "status": "pass", "text": ""})
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+    (w / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {},
+                                               "checks": {"spec": {"items": items, "notes": notes}}}))
+    (w / "netlists").mkdir()
+    (w / "netlists" / "ensmill_core.spice").write_text("* ensmill_core, extracted by Magic\n.subckt ensmill_core\n")
+    for cell in ("ensmill_bias", "ensmill_range"):
+        (w / "netlists" / f"{cell}.schematic.spice").write_text(f"* {cell}\n")
+    c = root / "ensmill_core"
+    (c / "spec").mkdir(parents=True)
+    (c / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                           + "".join(f"core_pm,{x},{70 + k},deg,layout\n"
+                                                     for k, x in enumerate(["tt", "ss_cold", "ff_cold"])))
+    (c / "netlists").mkdir()
+    (c / "netlists" / "ensmill_core.spice").write_text("* ensmill_core, extracted by Magic\n")
+    (c / "report.json").write_text(json.dumps({
+        "verdict": "PASS", "figures": {"spec.core_pm": 70.0},
+        "checks": {"drc": {"items": [{"name": "ensmill_core", "status": "pass", "text": "no violation"}]},
+                   "lvs": {"items": [{"name": "ensmill_core", "status": "pass", "text": "match"}]},
+                   "spec": {"items": [{"name": "core_pm", "status": "pass", "text": ""}]}}}))
+    return root
+
+
+@pytest.fixture
+def runs(tmp_path):
+    return fake_runs(tmp_path / "runs")
+
+
+def generate(runs, tmp_path, readme=True):
+    doc = tmp_path / "doc"
+    me = tmp_path / "README.md"
+    me.write_text(f"# x\n\n## Results\n\n{ds.README_BEGIN}\nSTALE BLOCK\n{ds.README_END}\n\nafter\n")
+    args = ["--runs", str(runs), "--doc", str(doc), "--readme", str(me)]
+    return ds.main(args if readme else args + ["--no-readme"]), doc, me
+
+
+def test_whole_generator(runs, tmp_path, capsys):
+    rc, doc, me = generate(runs, tmp_path)
+    assert rc == 0, capsys.readouterr().err
+    text = (doc / "datasheet.md").read_text()
+    assert text.startswith("<!-- Generated by doc/datasheet.py from ")
+    assert "do not edit -->" in text.splitlines()[0]
+    # the optional model records are absent: said so, never a zero
+    assert "not in this run" in text
+    assert "Not drawn: the model bench's model_step.csv is not in this run." in text
+    assert (doc / "datasheet_loads.png").is_file() and (doc / "datasheet_offset.png").is_file()
+    assert not (doc / "datasheet_step.png").exists()
+    assert "extracted core, schematic bias and range logic" in text
+    readme = me.read_text()
+    assert "STALE BLOCK" not in readme and readme.endswith("after\n")
+    assert re.search(r"\| pm_heavy \(loop_heavy.pm_deg\) \| >= 55 deg \|", readme)
+
+
+def test_model_records_drawn(runs, tmp_path, capsys):
+    tt = runs / "ensmill" / "spec" / "model" / "tt"
+    (tt / "model_step.csv").write_text("# model_step: a test record\nt_us,heavy_mv,light_mv\n"
+                                       + "".join(f"{t / 10},{-400 * 0.5 ** t},{-400 * 0.3 ** t}\n"
+                                                 for t in range(100)))
+    hdr = "freq_hz," + ",".join(f"{s}_{r}_{q}" for r in ("heavy", "light") for s in ("model", "tr")
+                                for q in ("db", "deg"))
+    (tt / "model_loop.csv").write_text("# model_loop: a test record\n" + hdr + "\n" + "".join(
+        f"{10 ** (e / 4)}," + ",".join([f"{80 - 5 * e}", f"{-90 - e}"] * 4) + "\n" for e in range(36)))
+    (tt / "command.log").open("a").write("model_heavy_settle_2mv_us = 2.5\n")
+    rc, doc, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 0, capsys.readouterr().err
+    text = (doc / "datasheet.md").read_text()
+    assert (doc / "datasheet_step.png").is_file() and (doc / "datasheet_loop.png").is_file()
+    assert "a test record" in text
+    assert re.search(r"settling to 2 mV, heavy \(model only\) \| us \| 2.50 \|", text)
+
+
+@pytest.mark.parametrize("spoil,says", [
+    (lambda r: (r / "ensmill/spec/loop_least/ss_hot/post.log").write_text("pm_deg = 55\n"),
+     "no figure ugf_mhz"),
+    (lambda r: shutil.rmtree(r / "ensmill/spec/loop_safe/sf_cold"), "loop_safe at sf_cold not in this run"),
+    (lambda r: (r / "ensmill/spec/offset/tt_sample_3/run.log").write_text("offset_mv = 9\noffset_1v2_mv = 0\n"),
+     "the samples are from another run"),
+    (lambda r: (r / "ensmill_core/report.json").write_text(
+        (r / "ensmill_core/report.json").read_text().replace('"spec.core_pm": 70.0', '"spec.core_pm": 69.0')),
+     "from different runs"),
+    (lambda r: (r / "ensmill/report.json").unlink(), "report.json: missing"),
+    (lambda r: (r / "ensmill/spec/model/ff_cold/model_loads.csv").write_text("range,cl_pf,pm_deg\nlight,2,3\n"),
+     "no column ugf_mhz"),
+    (lambda r: (r / "ensmill/spec/loop_light/tt/post.log").write_text("pm_deg = 74.8 deg\n"),
+     "is not a number"),
+])
+def test_whole_generator_fails(runs, tmp_path, capsys, spoil, says):
+    spoil(runs)
+    rc, doc, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 1
+    err = capsys.readouterr().err
+    assert err.startswith("datasheet: ") and says in err
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_readme_without_markers_fails(runs, tmp_path, capsys):
+    me = tmp_path / "README.md"
+    me.write_text("# x\n\n## Results\n")
+    rc = ds.main(["--runs", str(runs), "--doc", str(tmp_path / "doc"), "--readme", str(me)])
+    assert rc == 1 and "marker lines" in capsys.readouterr().err
+
+
+def test_limits_read_from_the_lock():
+    """The limits printed are the locked file's (never written in the generator)."""
+    with open(ROOT / "signoff" / "ensmill.limits.toml", "rb") as f:
+        lock = {s["name"]: s for s in tomllib.load(f)["spec"]}
+    assert ds.limit_text(lock["pm_heavy"]) == f">= {lock['pm_heavy']['min']:g} deg"
+    assert ds.limit_text(lock["offset"]) == f"within +-{lock['offset']['max']:g} mV"
