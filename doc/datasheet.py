@@ -143,7 +143,8 @@ def read_values(path, corners):
     for row, r in rows.items():
         for c, pair in r["3sigma"].items():
             if len(pair) != 2:
-                fail(f"{path}: row {row} has {len(pair)} 3sigma line at {c}, not two (mean - 3 sigma, mean + 3 sigma)")
+                fail(f"{path}: row {row} has {len(pair)} 3sigma line at {c}, not two "
+                     "(mean - 3 sigma, mean + 3 sigma)")
             r["3sigma"][c] = (min(pair), max(pair))
     return rows
 
@@ -279,9 +280,10 @@ class Run:
             fail(f"{self.dir / 'report.json'}: no spec check")
         out = {i["name"]: (i["status"], i.get("text", "")) for i in spec.get("items", [])}
         for note in spec.get("notes", []):
-            m = re.match(r"^stretch row (\w+), (met|missed)\b(.*)$", note)
+            m = re.match(r"^stretch row (\w+), (met|missed|not measured)\b(.*)$", note)
             if m:
-                out[m.group(1)] = ("pass" if m.group(2) == "met" else "fail", "stretch row " + m.group(2) + m.group(3))
+                st = {"met": "pass", "missed": "fail"}.get(m.group(2), m.group(2))
+                out[m.group(1)] = (st, "stretch row " + m.group(2) + m.group(3))
         return out
 
 
@@ -452,7 +454,6 @@ def rows_table(d):
     for name, row in list(d.rows.items()) + [(core_row, d.core_rows[core_row])]:
         run = d.c if name in d.core_rows else d.w
         status = (d.core_status if run is d.c else d.status).get(name)
-        bench = row["figure"].split(".")[0]
         label = f"{name} ({row['figure']}"
         if row.get("stretch"):
             label += ", stretch"
@@ -474,7 +475,8 @@ def rows_table(d):
         if r["3sigma"]:
             tt = ("{} / {}".format(fmt(r["3sigma"]["tt"][0], True), fmt(r["3sigma"]["tt"][1], True))
                   if "tt" in r["3sigma"] else "-")
-            rest = [f"{c} {fmt(lo, True)} / {fmt(hi, True)}" for c, (lo, hi) in r["3sigma"].items() if c != "tt"]
+            rest = [f"{c} {fmt(lo, True)} / {fmt(hi, True)}"
+                    for c, (lo, hi) in r["3sigma"].items() if c != "tt"]
             w = worst(row, d.pairs(run, name))
             wtxt = f"{fmt(w[1], True)} ({w[0]})" + ("; " + "; ".join(rest) if rest else "")
         else:
@@ -530,64 +532,69 @@ def source_words(d):
     return parts
 
 
+# Both ranges side by side: (parameter, conditions, light, heavy[, the row
+# whose limit holds both]), each range a row of the run ("row name") or a
+# bench's figure ("bench.figure") at every corner, or None.
+ELECTRICAL = [
+    ("Phase margin, outer loop", "nominal load: light 20 pF, heavy 100 pF", "pm_light", "pm_heavy"),
+    ("Unity-gain frequency", "nominal load", "loop_light.ugf_mhz", "ugf_heavy"),
+    ("Open-loop DC gain", "nominal load", "loop_light.dc_gain_db", "dc_gain"),
+    ("Phase margin, changeover load", "60 pF", "mid_pm_light", "mid_pm_heavy"),
+    ("Unity-gain frequency, changeover load", "60 pF", "mid_ugf_light", "mid_ugf_heavy"),
+    ("Phase margin, least load", "light 15 pF; heavy 60 pF (the changeover load)", "least_light",
+     "mid_pm_heavy"),
+    ("Unity-gain frequency, least load", "light 15 pF; heavy 60 pF", "loop_least.ugf_mhz", "mid_ugf_heavy"),
+    ("Phase margin, light range on the heavy load", "100 pF, range pin open or 0", "loop_safe", None),
+    ("Unity-gain frequency, light range on the heavy load", "100 pF", "loop_safe.ugf_mhz", None),
+    ("Phase margin, inner Miller loop", "broken at vx, outer loop closed, nominal load", "inner_light",
+     "inner_heavy"),
+    ("Inner loop crossover", "nominal load", "inner_light.ugf_mhz", "inner_heavy.ugf_mhz"),
+    ("Settling, 0.8 to 1.2 V step to 2 mV", "100 pF, 5 kOhm source, 20 ns edge", None, "settle_heavy"),
+    ("Largest |out - in|, 0.8-1.2-0.8 V triangle after a supply ramp",
+     "light 20 pF (range pin open), heavy 100 pF; 10 us and 1 ms ramps", "buffer.err_light_mv",
+     "buffer.err_heavy_mv", "buffer"),
+    ("Output NMOS current, 1.2 V out into 20 kOhm to ground", "100 pF", None, "gnd_nmos"),
+]
+
+
 def electrical_table(d):
-    """Both ranges side by side: (parameter, conditions, light, heavy, limit, unit, netlist, run)."""
     C = d.corners
     L = []
 
-    def rowlim(*names):
-        return "; ".join(f"{limit_text(d.rows[n])} ({n})" for n in names if n in d.rows)
+    def get(what):
+        """({corner: value}, unit, bench, limit words) of a row or a bench's figure."""
+        if "." in what:
+            bench, fig = what.split(".")
+            return d.over(bench, fig), unit_of(fig), bench, None
+        row = d.rows[what]
+        return (d.row_over(what), d.w.values[what]["unit"], row["figure"].split(".")[0],
+                f"{limit_text(row)} ({what})")
 
-    def add(param, cond, light, heavy, lim, unit, run):
-        L.append([param, cond, spread(light, C) if light is not None else "-",
-                  spread(heavy, C) if heavy is not None else "-", lim or "-", unit, d.core_label, run])
-
-    every = "every corner"
-    add("Phase margin, outer loop", "nominal load: light 20 pF, heavy 100 pF",
-        d.row_over("pm_light"), d.row_over("pm_heavy"), rowlim("pm_light", "pm_heavy"), "deg",
-        f"loop_light, loop_heavy; {every}")
-    add("Unity-gain frequency", "nominal load", d.over("loop_light", "ugf_mhz"), d.row_over("ugf_heavy"),
-        rowlim("ugf_heavy"), "MHz", f"loop_light, loop_heavy; {every}")
-    add("Open-loop DC gain", "nominal load", d.over("loop_light", "dc_gain_db"), d.row_over("dc_gain"),
-        rowlim("dc_gain"), "dB", f"loop_light, loop_heavy; {every}")
-    add("Phase margin, changeover load", "60 pF", d.row_over("mid_pm_light"), d.row_over("mid_pm_heavy"),
-        rowlim("mid_pm_light", "mid_pm_heavy"), "deg", f"loop_mid; {every}")
-    add("Unity-gain frequency, changeover load", "60 pF", d.row_over("mid_ugf_light"),
-        d.row_over("mid_ugf_heavy"), rowlim("mid_ugf_light", "mid_ugf_heavy"), "MHz", f"loop_mid; {every}")
-    add("Phase margin, least load", "light 15 pF; heavy 60 pF (the changeover load)",
-        d.row_over("least_light"), d.row_over("mid_pm_heavy"), rowlim("least_light", "mid_pm_heavy"), "deg",
-        f"loop_least, loop_mid; {every}")
-    add("Unity-gain frequency, least load", "light 15 pF; heavy 60 pF", d.over("loop_least", "ugf_mhz"),
-        d.row_over("mid_ugf_heavy"), rowlim("mid_ugf_heavy"), "MHz", f"loop_least, loop_mid; {every}")
-    add("Phase margin, light range on the heavy load", "100 pF, range pin open or 0",
-        d.row_over("loop_safe"), None, rowlim("loop_safe"), "deg", f"loop_safe; {every}")
-    add("Unity-gain frequency, light range on the heavy load", "100 pF", d.over("loop_safe", "ugf_mhz"), None,
-        None, "MHz", f"loop_safe; {every}")
-    add("Phase margin, inner Miller loop", "broken at vx, outer loop closed, nominal load",
-        d.row_over("inner_light"), d.row_over("inner_heavy"), rowlim("inner_light", "inner_heavy"), "deg",
-        f"inner_light, inner_heavy; {every}")
-    add("Inner loop crossover", "nominal load", d.over("inner_light", "ugf_mhz"),
-        d.over("inner_heavy", "ugf_mhz"), None, "MHz", f"inner_light, inner_heavy; {every}")
-    add("Settling, 0.8 to 1.2 V step to 2 mV", "100 pF, 5 kOhm source, 20 ns edge; worse of both returns",
-        None, d.row_over("settle_heavy"), rowlim("settle_heavy"), "us", f"settle; {every}")
-    add("Largest |out - in|, 0.8-1.2-0.8 V triangle from a supply ramp",
-        "light 20 pF (range pin open), heavy 100 pF; 10 us and 1 ms ramps",
-        d.over("buffer", "err_light_mv"), d.over("buffer", "err_heavy_mv"), rowlim("buffer"), "mV",
-        f"buffer; {every}")
-    add("Output NMOS current, 1.2 V out into 20 kOhm to ground", "100 pF", None, d.row_over("gnd_nmos"),
-        rowlim("gnd_nmos"), "uA", f"ledger; {every}")
+    for param, cond, light, heavy, *both in ELECTRICAL:
+        got = [get(x) if x else None for x in (light, heavy)]
+        units = {g[1] for g in got if g}
+        if len(units) != 1:
+            fail(f"{param}: the two ranges' figures are in {', '.join(sorted(units))}")
+        benches = ", ".join(dict.fromkeys(g[2] for g in got if g))
+        lims = "; ".join(g[3] for g in got if g and g[3]) or "-"
+        if both:
+            lims = f"{limit_text(d.rows[both[0]])}, the worse of both ({both[0]})"
+        L.append([param, cond] + [spread(g[0], C) if g else "-" for g in got]
+                 + [lims, units.pop(), d.core_label, f"{benches}; every corner"])
     # mismatch rows: the samples as min / mean / max
-    for name, what in (("mm_pm_heavy", "Phase margin under mismatch"), ("mm_dc_gain", "DC gain under mismatch")):
-        if name in d.w.values and d.w.values[name]["sample"]:
-            for c, s in d.w.values[name]["sample"].items():
-                lo = min(s.items(), key=lambda p: p[1])
-                hi = max(s.items(), key=lambda p: p[1])
-                m, _ = mean_sigma(s.values())
-                L.append([what, f"100 pF, inp 0.8 V, 0.9 V return; {len(s)} samples at {c} (min / mean / max)", "-",
-                          f"{fmt(lo[1])} (sample {lo[0]}) / {fmt(m)} / {fmt(hi[1])} (sample {hi[0]})",
-                          rowlim(name), d.w.values[name]["unit"], d.core_label, f"loop_mm; {c}"])
-    return md_table(["parameter", "conditions", "light: min / typ / max", "heavy: min / typ / max", "limit (row)",
-                     "unit", "netlist", "run (ensmill)"], L)
+    for name, what in (("mm_pm_heavy", "Phase margin under mismatch"),
+                       ("mm_dc_gain", "DC gain under mismatch")):
+        for c, s in d.w.values.get(name, {}).get("sample", {}).items():
+            lo = min(s.items(), key=lambda p: p[1])
+            hi = max(s.items(), key=lambda p: p[1])
+            m, _ = mean_sigma(s.values())
+            L.append([what, f"100 pF, inp 0.8 V, 0.9 V return; {len(s)} samples at {c} (min / mean / max)",
+                      "-",
+                      f"{fmt(lo[1])} (sample {lo[0]}) / {fmt(m)} / {fmt(hi[1])} (sample {hi[0]})",
+                      f"{limit_text(d.rows[name])} ({name})", d.w.values[name]["unit"], d.core_label,
+                      f"loop_mm; {c}"])
+    return md_table(["parameter", "conditions", "light: min / typ / max", "heavy: min / typ / max",
+                     "limit (row)", "unit", "netlist", "run (ensmill)"], L)
 
 
 def offset_stats(d):
@@ -604,7 +611,8 @@ def offset_stats(d):
             out[c][fig] = (m, sg, len(s), s)
         m, sg, n, _ = out[c]["offset_mv"]
         if not (math.isclose(m - 3 * sg, lo, abs_tol=1e-6) and math.isclose(m + 3 * sg, hi, abs_tol=1e-6)):
-            fail(f"{d.w.dir / 'spec' / 'offset'}: the {n} samples at {c} give {m - 3 * sg:g} / {m + 3 * sg:g},"
+            fail(f"{d.w.dir / 'spec' / 'offset'}: the {n} samples at {c} give "
+                 f"{m - 3 * sg:g} / {m + 3 * sg:g},"
                  f" values.csv {lo:g} / {hi:g} (the samples are from another run)")
     return out
 
@@ -615,89 +623,112 @@ def supply_table(d, off):
     tt = ["tt"]
 
     def add(param, cond, vals, lim, unit, netlist, run):
-        L.append([param, cond, spread(vals, C) if isinstance(vals, dict) else vals, lim or "-", unit, netlist, run])
+        L.append([param, cond, spread(vals, C) if isinstance(vals, dict) else vals, lim or "-", unit, netlist,
+                  run])
 
-    lim = lambda n: f"{limit_text(d.rows[n])} ({n})" if n in d.rows else None  # noqa: E731
+    def lim(n):
+        return f"{limit_text(d.rows[n])} ({n})" if n in d.rows else None
+
+    def u(name):
+        """A row's unit as the run gives it, else the figure's by its name."""
+        return d.w.values[name]["unit"] if name in d.w.values else unit_of(name)
+
+    bias = f"{d.nets['ensmill_bias'][0]} bias"
+    whole = "transistors (the model bench's whole-circuit run)"
     add("Supply current, less load current", "heavy; inp 0.9 V, load to 0.9 V; tt",
-        d.row_over("idd"), lim("idd"), "uA", d.core_label, "ensmill: supply; tt")
-    add("of which the bias block", "the same run", d.over("supply", "ibias_ua", tt), None, "uA",
-        f"{d.nets['ensmill_bias'][0]} bias", "ensmill: supply; tt")
+        d.row_over("idd"), lim("idd"), u("idd"), d.core_label, "ensmill: supply; tt")
+    add("of which the bias block", "the same run", d.over("supply", "ibias_ua", tt), None, u("ibias_ua"),
+        bias,
+        "ensmill: supply; tt")
     add("Bias start-up, vdd at 1.62 V to within 2 %", "10 us and 1 ms ramps from 0", d.row_over("startup"),
-        lim("startup"), "us", f"{d.nets['ensmill_bias'][0]} bias", "ensmill: startup; every corner")
-    add("Start-up branch current once running", "", d.over("startup", "startup_ua"), None, "uA",
-        f"{d.nets['ensmill_bias'][0]} bias", "ensmill: startup; every corner")
+        lim("startup"), u("startup"), bias, "ensmill: startup; every corner")
+    add("Start-up branch current once running", "", d.over("startup", "startup_ua"), None, u("startup_ua"),
+        bias,
+        "ensmill: startup; every corner")
     for c, figs in off.items():
         m, s, n, _ = figs["offset_mv"]
         lo, hi = d.w.values["offset"]["3sigma"][c]
         add(f"Offset, out - inp, at {c}", f"inp 1.0 V, heavy, 100 pF to 0.9 V; {n} samples: "
             f"mean {fmt(m, True)}, sigma {fmt(s)}", f"{fmt(lo, True)} / {fmt(hi, True)} (mean -/+ 3 sigma)",
-            lim("offset"), "mV", d.core_label, f"ensmill: offset; {c}, {n} samples")
+            lim("offset"), u("offset"), d.core_label, f"ensmill: offset; {c}, {n} samples")
         m2, s2, n2, _ = figs["offset_1v2_mv"]
         add(f"Offset at inp 1.2 V, at {c}", f"the same samples: mean {fmt(m2, True)}, sigma {fmt(s2)}",
-            f"{fmt(m2 - 3 * s2, True)} / {fmt(m2 + 3 * s2, True)} (mean -/+ 3 sigma)", None, "mV",
+            f"{fmt(m2 - 3 * s2, True)} / {fmt(m2 + 3 * s2, True)} (mean -/+ 3 sigma)", None,
+            u("offset_1v2_mv"),
             d.core_label, f"ensmill: offset; {c}, {n2} samples")
     for c in d.corners:
-        for name, what in (("model_offset_sigma_mv", "Offset sigma, the model's block sum (model_offset_sigma_mv)"),
-                           ("model_offset_mv", "Offset, the model (model_offset_mv)"),
-                           ("whole_offset_mv", "Offset, the whole circuit beside the model (whole_offset_mv)")):
+        for name, what in (("model_offset_sigma_mv", "Offset sigma, the model's block sum"),
+                           ("model_offset_mv", "Offset, the model"),
+                           ("whole_offset_mv", "Offset, the whole circuit beside the model")):
+            what += f" ({name})"
             v = d.model_fig(name, c)
             if c == "tt" or v is not None:
-                add(what, f"{c}", fmt(v), None, "mV", "model" if name.startswith("model") else d.core_label,
+                add(what, c, fmt(v), None, u(name), "model" if name.startswith("model") else whole,
                     f"ensmill: model; {c}")
         figs = d.w.figures("model", c) if (d.w.dir / "spec" / "model" / c).is_dir() else {}
         for name in sorted(f for f in figs if re.match(r"^offset_\w+_sigma_mv$", f)):
-            add(f"Offset sigma, block {name[len('offset_'):-len('_sigma_mv')]}", c, fmt(figs[name]), None, "mV",
+            block = name[len("offset_"):-len("_sigma_mv")]
+            add(f"Offset sigma, block {block}", c, fmt(figs[name]), None, u(name),
                 "model", f"ensmill: model; {c}")
     n_nv = d.row_over("noise")
-    add("Input-referred noise at 100 kHz", "heavy, 100 pF to 0.9 V, inp 1.0 V; .noise; tt", n_nv, lim("noise"),
-        "nV/rtHz", f"schematic core (the bench's deck: \"{d.noise_title}\")" if "schematic" in d.noise_title
+    add("Input-referred noise at 100 kHz", "heavy, 100 pF to 0.9 V, inp 1.0 V; .noise; tt", n_nv,
+        lim("noise"),
+        u("noise"), f"schematic core (the bench's deck: \"{d.noise_title}\")" if "schematic" in d.noise_title
         else d.core_label, "ensmill: noise; tt")
     add("of which the compensation string RSMC", "input-referred", d.over("noise", "noise_rc_nv", tt), None,
-        "nV/rtHz", "schematic core", "ensmill: noise; tt")
-    add("the string's share of the noise power", "", d.over("noise", "noise_rc_pct", tt), None, "%",
+        u("noise_rc_nv"), "schematic core", "ensmill: noise; tt")
+    add("the string's share of the noise power", "", d.over("noise", "noise_rc_pct", tt), None,
+        u("noise_rc_pct"),
         "schematic core", "ensmill: noise; tt")
     figs = d.w.figures("model", "tt") if (d.w.dir / "spec" / "model" / "tt").is_dir() else {}
     add("Input-referred noise, the model", "tt, 100 kHz", fmt(d.model_fig("model_noise_nv", "tt")), None,
-        "nV/rtHz", "model", "ensmill: model; tt")
-    add("Input-referred noise, the whole circuit beside the model", "tt", fmt(d.model_fig("whole_noise_nv", "tt")),
-        None, "nV/rtHz", d.core_label, "ensmill: model; tt")
+        u("model_noise_nv"), "model", "ensmill: model; tt")
+    add("Input-referred noise, the whole circuit beside the model", "tt",
+        fmt(d.model_fig("whole_noise_nv", "tt")),
+        None, u("whole_noise_nv"), whole, "ensmill: model; tt")
     for name in sorted(f for f in figs if re.match(r"^noise_\w+_nv$", f)):
-        add(f"Noise of block {name[len('noise_'):-len('_nv')]}", "tt, model", fmt(figs[name]), None, "nV/rtHz",
+        add(f"Noise of block {name[len('noise_'):-len('_nv')]}", "tt, model", fmt(figs[name]), None, u(name),
             "model", "ensmill: model; tt")
-    add("DC power-supply rejection", "tt", d.row_over("psrr"), lim("psrr"), "dB", d.core_label, "ensmill: psrr; tt")
-    return md_table(["parameter", "conditions", "min / typ / max, or the figure", "limit (row)", "unit", "netlist",
-                     "run"], L)
+    add("DC power-supply rejection", "tt", d.row_over("psrr"), lim("psrr"), u("psrr"), d.core_label,
+        "ensmill: psrr; tt")
+    return md_table(["parameter", "conditions", "min / typ / max, or the figure", "limit (row)", "unit",
+                     "netlist", "run"], L)
 
 
-MODEL_PAIRS = [  # (parameter, model figure, transistors' figure, unit)
-    ("outer PM, heavy", "model_outer_heavy_pm_deg", "tr_outer_heavy_pm_deg", "deg"),
-    ("outer PM, light", "model_outer_light_pm_deg", "tr_outer_light_pm_deg", "deg"),
-    ("UGF, heavy", "model_outer_heavy_ugf_mhz", "tr_outer_heavy_ugf_mhz", "MHz"),
-    ("UGF, light", "model_outer_light_ugf_mhz", "tr_outer_light_ugf_mhz", "MHz"),
-    ("inner PM, heavy", "model_inner_heavy_pm_deg", "tr_inner_heavy_pm_deg", "deg"),
-    ("inner PM, light", "model_inner_light_pm_deg", "tr_inner_light_pm_deg", "deg"),
+MODEL_PAIRS = [  # (parameter, the model's figure, the transistors'), each the worst of its cases
+    ("outer PM, heavy", "model_outer_heavy_pm_deg", "tr_outer_heavy_pm_deg"),
+    ("outer PM, light", "model_outer_light_pm_deg", "tr_outer_light_pm_deg"),
+    ("UGF, heavy", "model_outer_heavy_ugf_mhz", "tr_outer_heavy_ugf_mhz"),
+    ("UGF, light", "model_outer_light_ugf_mhz", "tr_outer_light_ugf_mhz"),
+    ("inner PM, heavy", "model_inner_heavy_pm_deg", "tr_inner_heavy_pm_deg"),
+    ("inner PM, light", "model_inner_light_pm_deg", "tr_inner_light_pm_deg"),
 ]
-MODEL_SETTLE = [  # optional figures of the model's step record
-    ("settling to 2 mV", "settle_2mv_us", "us"),
-    ("settling to 0.1 mV", "settle_01mv_us", "us"),
-    ("doublet pole", "doublet_khz", "kHz"),
-    ("doublet zero", "doublet_zero_khz", "kHz"),
-    ("doublet amplitude", "doublet_mv", "mV"),
+MODEL_ONLY = [  # (parameter, figure): the model's alone
+    ("UGF error, heavy, the model against the transistors (row model_ugf)", "ugf_err_pct"),
+    ("the model's closed loop: the largest real part of its poles, every case and range (negative: stable)",
+     "closed_loop_max_re_mhz"),
+]
+MODEL_SETTLE = [  # (parameter, figure model_<range>_<name>): the step record's, optional
+    ("settling to 2 mV", "settle_2mv_us"),
+    ("settling to 0.1 mV", "settle_01mv_us"),
+    ("doublet frequency", "doublet_khz"),
+    ("doublet zero", "doublet_zero_khz"),
+    ("doublet amplitude", "doublet_mv"),
 ]
 
 
 def model_table(d):
     C = d.corners
     L = []
-    for what, mf, tf, unit in MODEL_PAIRS:
-        L.append([what, unit] + [f"{fmt(d.w.fig('model', mf, c))} / {fmt(d.w.fig('model', tf, c))}" for c in C])
-    L.append(["UGF error, heavy (row model_ugf)", "%"] + [fmt(d.w.fig("model", "ugf_err_pct", c)) for c in C])
-    L.append(["closed loop: the largest real part of its poles, every case and range (model only; negative: "
-              "stable)", "MHz"] + [fmt(d.w.fig("model", "closed_loop_max_re_mhz", c)) for c in C])
-    for what, suffix, unit in MODEL_SETTLE:
+    for what, mf, tf in MODEL_PAIRS:
+        L.append([what, unit_of(mf)]
+                 + [f"{fmt(d.w.fig('model', mf, c))} / {fmt(d.w.fig('model', tf, c))}" for c in C])
+    for what, f in MODEL_ONLY:
+        L.append([what, unit_of(f)] + [fmt(d.w.fig("model", f, c)) for c in C])
+    for what, f in MODEL_SETTLE:
         for rng in ("light", "heavy"):
-            L.append([f"{what}, {rng} (model only)", unit]
-                     + [fmt(d.model_fig(f"model_{rng}_{suffix}", c)) for c in C])
+            L.append([f"{what}, {rng} (model)", unit_of(f)]
+                     + [fmt(d.model_fig(f"model_{rng}_{f}", c)) for c in C])
     return md_table(["figure: model / transistors", "unit"] + C, L)
 
 
@@ -712,7 +743,8 @@ def loads_table(d):
         for r in rows:
             for k in ("cl_pf", "pm_deg", "ugf_mhz"):
                 if not isinstance(r[ix[k]], float):
-                    fail(f"{d.w.dir / 'spec' / 'model' / c / 'model_loads.csv'}: {k} '{r[ix[k]]}' is not a number")
+                    fail(f"{d.w.dir / 'spec' / 'model' / c / 'model_loads.csv'}: {k} '{r[ix[k]]}' "
+                         "is not a number")
             table.setdefault((r[ix["range"]], r[ix["cl_pf"]]), {})[c] = (r[ix["pm_deg"]], r[ix["ugf_mhz"]])
     return table
 
@@ -722,9 +754,11 @@ def transistor_marks(d):
     return {
         "light": {15: (d.row_over("least_light"), d.over("loop_least", "ugf_mhz"), "least_light"),
                   20: (d.row_over("pm_light"), d.over("loop_light", "ugf_mhz"), "pm_light"),
-                  60: (d.row_over("mid_pm_light"), d.row_over("mid_ugf_light"), "mid_pm_light, mid_ugf_light"),
+                  60: (d.row_over("mid_pm_light"), d.row_over("mid_ugf_light"),
+                       "mid_pm_light, mid_ugf_light"),
                   100: (d.row_over("loop_safe"), d.over("loop_safe", "ugf_mhz"), "loop_safe")},
-        "heavy": {60: (d.row_over("mid_pm_heavy"), d.row_over("mid_ugf_heavy"), "mid_pm_heavy, mid_ugf_heavy"),
+        "heavy": {60: (d.row_over("mid_pm_heavy"), d.row_over("mid_ugf_heavy"),
+                       "mid_pm_heavy, mid_ugf_heavy"),
                   100: (d.row_over("pm_heavy"), d.row_over("ugf_heavy"), "pm_heavy, ugf_heavy")},
     }
 
@@ -733,7 +767,7 @@ def loads_md(d, table, marks):
     L = []
     cls = sorted({cl for (_, cl) in table})
     for cl in cls:
-        line = [fmt(cl)]
+        line = [f"{cl:g}"]
         for rng in ("light", "heavy"):
             t = table.get((rng, cl))
             if not t:
@@ -752,8 +786,9 @@ def loads_md(d, table, marks):
                 ugt += f"; transistors {fmt(tu[1])} ({tu[0]})"
             line += [pmt, ugt]
         L.append(line)
-    return md_table(["CL (pF), 20 kOhm in parallel", "light PM: worst (corner) to best, deg", "light UGF: least, MHz",
-                     "heavy PM: worst (corner) to best, deg", "heavy UGF: least, MHz"], L)
+    return md_table(["CL (pF), 20 kOhm in parallel", "light PM: worst (corner) to best, deg",
+                     "light UGF: least, MHz", "heavy PM: worst (corner) to best, deg",
+                     "heavy UGF: least, MHz"], L)
 
 
 # ---------------------------------------------------------------- plots
@@ -777,168 +812,160 @@ def model_offset_samples(d, corner):
     return pick, vals
 
 
-def plots(d, table, marks, off, docdir):
-    """The datasheet's PNGs; returns {name: caption or None} (None: not drawn)."""
+def plots(d, table, marks, off, folder):
+    """The datasheet's PNGs, written in folder; {name: caption, or None where
+    the run holds no record to draw}."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    import numpy as np
     plt.rcParams.update({"font.size": 7, "axes.titlesize": 7, "legend.fontsize": 6, "lines.linewidth": 1.0})
-    size, dpi = (5, 3.2), 100
-    meta = {"Software": None}
-    done = {}
-    colour = {"light": "tab:orange", "heavy": "tab:blue"}
+    out = {}
+    for name, draw in (("loop", plot_loop), ("step", plot_step), ("offset", plot_offset),
+                       ("loads", plot_loads)):
+        fig, caption = draw(plt, d, table, marks, off)
+        if fig is not None:
+            fig.tight_layout()
+            fig.savefig(folder / PLOTS[name], dpi=100, metadata={"Software": None})
+            plt.close(fig)
+        out[name] = caption
+    return out
 
-    # loop gain, model and transistors (tt's record, else the first corner's)
+
+SIZE = (5, 3.2)          # inches, at 100 dpi
+COLOUR = {"light": "tab:orange", "heavy": "tab:blue"}
+
+
+def plot_loop(plt, d, table, marks, off):
+    """The outer loop gain of both ranges, model and transistors (tt's record, else the first corner's)."""
+    import numpy as np
     corner = next((c for c in d.corners if d.model_record(c, "model_loop.csv")), None)
-    if corner:
-        p = d.model_record(corner, "model_loop.csv")
-        comment, hdr, rows = read_csv_record(p, ["freq_hz"] + [f"{s}_{r}_{q}" for s in ("model", "tr")
-                                                               for r in ("heavy", "light") for q in ("db", "deg")])
+    if not corner:
+        return None, None
+    cols = [f"{s}_{r}_{q}" for s in ("model", "tr") for r in ("heavy", "light") for q in ("db", "deg")]
+    comment, hdr, rows = read_csv_record(d.model_record(corner, "model_loop.csv"), ["freq_hz"] + cols)
+    a = np.array(rows, dtype=float)
+    ix = {h: i for i, h in enumerate(hdr)}
+    f = a[:, ix["freq_hz"]]
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for rng in ("heavy", "light"):
+        for src, ls, who in (("model", "-", "model"), ("tr", "--", "transistors")):
+            ax1.semilogx(f, a[:, ix[f"{src}_{rng}_db"]], ls, color=COLOUR[rng], label=f"{rng}, {who}")
+            ax2.semilogx(f, np.degrees(np.unwrap(np.radians(a[:, ix[f"{src}_{rng}_deg"]]))), ls,
+                         color=COLOUR[rng])
+    ax1.axhline(0, color="grey", lw=0.5)
+    ax2.axhline(-180, color="grey", lw=0.5)
+    ax1.set(ylabel="|T| (dB)", ylim=(-60, 100), title=f"outer loop gain, {corner}: {comment}")
+    ax2.set(ylabel="phase of T (deg)", ylim=(-270, 10), xlabel="frequency (Hz)")
+    ax1.legend(loc="lower left", ncol=2)
+    for ax in (ax1, ax2):
+        ax.grid(True, lw=0.3)
+    return fig, (f"The outer loop gain T of both ranges at {corner}, the model (solid) against the transistors "
+                 f"on the {d.core_label} (dashed), from the model bench's record (ensmill: model; {corner}; "
+                 f"model_loop.csv: \"{comment}\").")
+
+
+def plot_step(plt, d, table, marks, off):
+    """The model's step records, |out - final| on a log scale, both ranges, each corner that has one."""
+    import numpy as np
+    have = [c for c in d.corners if d.model_record(c, "model_step.csv")]
+    if not have:
+        return None, None
+    fig, ax = plt.subplots(figsize=SIZE)
+    comments = []
+    for k, c in enumerate(have):
+        comment, hdr, rows = read_csv_record(d.model_record(c, "model_step.csv"),
+                                             ["t_us", "heavy_mv", "light_mv"])
+        comments.append(f"{c}: \"{comment}\"")
         a = np.array(rows, dtype=float)
         ix = {h: i for i, h in enumerate(hdr)}
-        f = a[:, ix["freq_hz"]]
-        fig, (ax1, ax2) = plt.subplots(2, 1, figsize=size, sharex=True)
-        for rng in ("heavy", "light"):
-            for src, ls in (("model", "-"), ("tr", "--")):
-                lab = f"{rng}, {'model' if src == 'model' else 'transistors'}"
-                ax1.semilogx(f, a[:, ix[f"{src}_{rng}_db"]], ls, color=colour[rng], label=lab)
-                ph = np.degrees(np.unwrap(np.radians(a[:, ix[f"{src}_{rng}_deg"]])))
-                ax2.semilogx(f, ph, ls, color=colour[rng])
-        ax1.axhline(0, color="grey", lw=0.5)
-        ax2.axhline(-180, color="grey", lw=0.5)
-        ax1.set_ylabel("|T| (dB)")
-        ax2.set_ylabel("phase of T (deg)")
-        ax2.set_xlabel("frequency (Hz)")
-        ax1.set_ylim(-60, 100)
-        ax2.set_ylim(-270, 10)
-        ax1.legend(loc="lower left", ncol=2)
-        ax1.set_title(f"outer loop gain, {corner}: {comment}")
-        for ax in (ax1, ax2):
-            ax.grid(True, which="major", lw=0.3)
-        fig.tight_layout()
-        fig.savefig(docdir / PLOTS["loop"], dpi=dpi, metadata=meta)
-        plt.close(fig)
-        done["loop"] = (f"The outer loop gain T of both ranges at {corner}, the model (solid) against the "
-                        f"transistors on the {d.core_label} (dashed), from the model bench's record "
-                        f"(ensmill: model; {corner}; model_loop.csv: \"{comment}\").")
-    else:
-        done["loop"] = None
+        for rng, ls in (("heavy", "-"), ("light", "--")):
+            e = np.abs(a[:, ix[f"{rng}_mv"]])
+            ax.semilogy(a[:, ix["t_us"]], np.where(e > 0, e, np.nan), ls, lw=1.2 if c == "tt" else 0.6,
+                        color=COLOUR[rng] if c == "tt" else f"C{k + 2}", label=f"{rng}, {c}")
+    for v, t in ((2, "2 mV"), (0.1, "0.1 mV")):
+        ax.axhline(v, color="grey", lw=0.6, ls=":")
+        ax.text(13.2, v * 1.15, t, fontsize=6, color="grey")
+    ax.set(xlim=(0, 15), ylim=(1e-3, 1e3), xlabel="time after the step (us)", ylabel="|out - final| (mV)",
+           title="0.8 to 1.2 V step, the model's record")
+    ax.legend(loc="upper right", ncol=2)
+    ax.grid(True, lw=0.3)
+    return fig, ("The model's step records, |out - final| on a log scale to show the doublet's slow tail under "
+                 "0.1 mV, heavy (solid) and light (dashed) (ensmill: model; " + ", ".join(have)
+                 + "; model_step.csv: " + "; ".join(comments) + "). A linear model: the transistors' settling, "
+                 "slew included, is row settle_heavy.")
 
-    # step: |out - final| on a log scale, both ranges, every corner with a record
-    have = [c for c in d.corners if d.model_record(c, "model_step.csv")]
-    if have:
-        fig, ax = plt.subplots(figsize=size)
-        comments = []
-        for k, c in enumerate(have):
-            comment, hdr, rows = read_csv_record(d.model_record(c, "model_step.csv"),
-                                                 ["t_us", "heavy_mv", "light_mv"])
-            comments.append(f"{c}: \"{comment}\"")
-            a = np.array(rows, dtype=float)
-            ix = {h: i for i, h in enumerate(hdr)}
-            for rng, ls in (("heavy", "-"), ("light", "--")):
-                e = np.abs(a[:, ix[f"{rng}_mv"]])
-                lw = 1.2 if c == "tt" else 0.6
-                ax.semilogy(a[:, ix["t_us"]], np.where(e > 0, e, np.nan), ls, lw=lw,
-                            color=colour[rng] if c == "tt" else f"C{k + 2}",
-                            label=f"{rng}, {c}")
-        ax.axhline(2, color="grey", lw=0.6, ls=":")
-        ax.axhline(0.1, color="grey", lw=0.6, ls=":")
-        ax.text(0.2, 2.3, "2 mV", fontsize=6, color="grey")
-        ax.text(0.2, 0.115, "0.1 mV", fontsize=6, color="grey")
-        ax.set_xlim(0, 15)
-        ax.set_ylim(1e-3, 1e3)
-        ax.set_xlabel("time after the step (us)")
-        ax.set_ylabel("|out - final| (mV)")
-        ax.set_title("0.8 to 1.2 V step, the model's record")
-        ax.legend(loc="upper right", ncol=2)
-        ax.grid(True, which="major", lw=0.3)
-        fig.tight_layout()
-        fig.savefig(docdir / PLOTS["step"], dpi=dpi, metadata=meta)
-        plt.close(fig)
-        done["step"] = ("The model's step records, |out - final| on a log scale to show the doublet's slow tail "
-                        "under 0.1 mV, heavy (solid) and light (dashed) (ensmill: model; "
-                        + ", ".join(have) + "; model_step.csv: " + "; ".join(comments) + "). A linear model: "
-                        "the transistors' settling, slew included, is row settle_heavy.")
-    else:
-        done["step"] = None
 
-    # offset histogram: the whole circuit's samples, and the model's block sum where recorded
-    fig, ax = plt.subplots(figsize=size)
+def plot_offset(plt, d, table, marks, off):
+    """The whole circuit's offset samples, and the model's block sum where the run holds it."""
+    import numpy as np
+    fig, ax = plt.subplots(figsize=SIZE)
     allv = [v for c in off for v in off[c]["offset_mv"][3].values()]
-    lim = d.rows["offset"]
-    lo_l, hi_l = lim.get("min", -6), lim.get("max", 6)
+    lo_l, hi_l = d.rows["offset"]["min"], d.rows["offset"]["max"]
     bins = np.linspace(min(min(allv), lo_l) - 0.5, max(max(allv), hi_l) + 0.5, 29)
     model_words = []
     for k, (c, figs) in enumerate(off.items()):
         m, s, n, samples = figs["offset_mv"]
-        ax.hist(list(samples.values()), bins=bins, histtype="step" if k else "stepfilled", alpha=1 if k else 0.5,
-                color=f"C{k}", label=f"{c}: {n} samples, mean {fmt(m, True)}, sigma {fmt(s)} mV")
+        ax.hist(list(samples.values()), bins=bins, histtype="step" if k else "stepfilled",
+                alpha=1 if k else 0.5, color=f"C{k}",
+                label=f"{c}: {n} samples, mean {fmt(m, True)}, sigma {fmt(s)} mV")
         rec = model_offset_samples(d, c)
+        ms = d.model_fig("model_offset_sigma_mv", c)
         if rec:
             col, vals = rec
             ax.hist(vals, bins=bins, histtype="step", ls="--", color=f"C{k}",
-                    label=f"{c}: the model's block sum, {len(vals)} lines of model_offset.csv ({col})")
+                    label=f"{c}: the model's block sum, model_offset.csv ({col})")
             model_words.append(f"{c} (model_offset.csv, column {col}, {len(vals)} lines, dashed)")
-            continue
-        ms = d.model_fig("model_offset_sigma_mv", c)
-        if ms is not None:
-            mm = m  # the model gives the spread; drawn about the samples' mean
+        elif ms is not None:
+            # the model gives the spread: its normal density, about the samples' mean
             x = np.linspace(bins[0], bins[-1], 200)
-            ax.plot(x, n * (bins[1] - bins[0]) * np.exp(-0.5 * ((x - mm) / ms) ** 2) / (ms * math.sqrt(2 * math.pi)),
-                    color=f"C{k}", lw=0.8, ls="-.", label=f"{c}: the model's block sum, sigma {fmt(ms)} mV")
-            model_words.append(f"{c} (model_offset_sigma_mv {fmt(ms)} mV, a curve)")
+            dens = np.exp(-0.5 * ((x - m) / ms) ** 2) / (ms * math.sqrt(2 * math.pi))
+            ax.plot(x, n * (bins[1] - bins[0]) * dens, color=f"C{k}", lw=0.8, ls="-.",
+                    label=f"{c}: the model's block sum, sigma {fmt(ms)} mV")
+            model_words.append(f"{c} (model_offset_sigma_mv {fmt(ms)} mV: its normal density about the "
+                               "samples' mean, dash-dotted)")
     for v in (lo_l, hi_l):
         ax.axvline(v, color="red", lw=0.6, ls=":")
-    ax.set_xlabel("offset, out - inp at inp 1.0 V (mV)")
-    ax.set_ylabel("samples")
-    ax.set_title("untrimmed offset, 40 fixed-seed mismatch samples a corner")
+    ax.set(xlabel="offset, out - inp at inp 1.0 V (mV)", ylabel="samples",
+           title="untrimmed offset, fixed-seed mismatch samples")
     ax.legend(loc="upper left")
-    fig.tight_layout()
-    fig.savefig(docdir / PLOTS["offset"], dpi=dpi, metadata=meta)
-    plt.close(fig)
-    done["offset"] = (f"The whole circuit's offset samples on the {d.core_label} (ensmill: offset; "
-                      + ", ".join(f"{c}, {off[c]['offset_mv'][2]} samples" for c in off) + "), the limit dotted. "
-                      + ("The model's block sum: " + ", ".join(model_words) + " (a curve is the normal density of the model's "
-                         "sigma, drawn about the samples' mean)."
-                         if model_words else "The model's block sum is not in this run (no model_offset_sigma_mv "
-                         "in the model bench's log)."))
+    words = (f"The whole circuit's offset samples on the {d.core_label} (ensmill: offset; "
+             + ", ".join(f"{c}, {off[c]['offset_mv'][2]} samples" for c in off) + "), the limit dotted. ")
+    if model_words:
+        words += "The model's block sum: " + "; ".join(model_words) + "."
+    else:
+        words += ("The model's block sum is not in this run (neither model_offset.csv nor model_offset_sigma_mv "
+                  "in the model bench's records).")
+    return fig, words
 
-    # PM and UGF against CL
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=size)
+
+def plot_loads(plt, d, table, marks, off):
+    """PM and UGF against CL: the model's worst corner and spread, the transistor rows at their loads."""
+    import numpy as np
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=SIZE)
     for rng in ("light", "heavy"):
         cls = sorted(cl for (r, cl) in table if r == rng)
         pm = np.array([[table[(rng, cl)][c][0] for c in d.corners] for cl in cls])
         ug = np.array([[table[(rng, cl)][c][1] for c in d.corners] for cl in cls])
-        ax1.fill_between(cls, pm.min(1), pm.max(1), color=colour[rng], alpha=0.25, lw=0)
-        ax1.semilogx(cls, pm.min(1), color=colour[rng], label=f"{rng}, model, worst corner")
-        ax2.fill_between(cls, ug.min(1), ug.max(1), color=colour[rng], alpha=0.25, lw=0)
-        ax2.loglog(cls, ug.min(1), color=colour[rng], label=f"{rng}, model, least")
+        for ax, v, what in ((ax1, pm, "worst corner"), (ax2, ug, "least")):
+            ax.fill_between(cls, v.min(1), v.max(1), color=COLOUR[rng], alpha=0.25, lw=0)
+            ax.plot(cls, v.min(1), color=COLOUR[rng], label=f"{rng}, model, {what}")
         for cl, (p, u, _) in marks[rng].items():
-            ax1.plot(cl, min(p.values()), "o", ms=3.5, mfc="none", color=colour[rng])
-            ax2.plot(cl, min(u.values()), "o", ms=3.5, mfc="none", color=colour[rng])
+            ax1.plot(cl, min(p.values()), "o", ms=3.5, mfc="none", color=COLOUR[rng])
+            ax2.plot(cl, min(u.values()), "o", ms=3.5, mfc="none", color=COLOUR[rng])
     ax1.plot([], [], "o", ms=3.5, mfc="none", color="k", label="transistor rows, worst corner")
-    for v, t in ((55, "55 deg"), (45, "45 deg")):
+    for v in (55, 45):
         ax1.axhline(v, color="grey", lw=0.5, ls=":")
     ax2.axhline(2, color="grey", lw=0.5, ls=":")
-    ax1.set_ylim(-40, 95)
-    ax1.set_xlabel("CL (pF), with 20 kOhm")
-    ax2.set_xlabel("CL (pF), with 20 kOhm")
-    ax1.set_ylabel("phase margin (deg)")
-    ax2.set_ylabel("unity-gain frequency (MHz)")
+    ax1.set(xscale="log", ylim=(-40, 95), xlabel="CL (pF), with 20 kOhm", ylabel="phase margin (deg)")
+    ax2.set(xscale="log", yscale="log", xlabel="CL (pF), with 20 kOhm", ylabel="unity-gain frequency (MHz)")
     ax1.legend(loc="lower right")
     ax2.legend(loc="upper right")
     for ax in (ax1, ax2):
-        ax.grid(True, which="major", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(docdir / PLOTS["loads"], dpi=dpi, metadata=meta)
-    plt.close(fig)
-    done["loads"] = ("PM and UGF against CL, each range: the model's worst corner (line) and the spread of the "
-                     f"corners (band) (ensmill: model; every corner; model_loads.csv), with the transistor rows "
-                     f"at their loads, worst corner (circles: "
-                     + "; ".join(f"{r} " + ", ".join(f"{cl} pF {mk[2]}" for cl, mk in marks[r].items())
-                                 for r in marks) + ").")
-    return done
+        ax.grid(True, lw=0.3)
+    rows = "; ".join(f"{r} " + ", ".join(f"{cl} pF {mk[2]}" for cl, mk in marks[r].items()) for r in marks)
+    return fig, ("PM and UGF against CL, each range: the model's worst corner (line) and the spread of the "
+                 "corners (band) (ensmill: model; every corner; model_loads.csv), with the transistor rows at "
+                 f"their loads, worst corner (circles: {rows}).")
 
 
 # ---------------------------------------------------------------- the documents
@@ -972,14 +999,13 @@ def corners_table(d):
 
 
 def datasheet(d, done, table, marks, off, runs_text):
-    core_kind, core_first, core_path = d.nets["ensmill_core"]
-    cl_max = max(cl for (_, cl) in table)
-    heavy_open = d.over("buffer", "heavy_open_v")
-    sel_open = d.over("buffer", "sel_light_light_v")
-    core_items = {k: {i["name"]: i for i in v.get("items", [])} for k, v in d.c.report.get("checks", {}).items()}
+    """doc/datasheet.md's text."""
+    core_kind = d.nets["ensmill_core"][0]
+    checks = d.c.report.get("checks", {})
+    items = {k: {i["name"]: i for i in v.get("items", [])} for k, v in checks.items()}
 
     def item(check, name):
-        i = core_items.get(check, {}).get(name)
+        i = items.get(check, {}).get(name)
         if i is None:
             fail(f"{d.c.dir / 'report.json'}: no {check} item {name}")
         return f"{i['status']}: {i.get('text', '')}"
@@ -988,108 +1014,124 @@ def datasheet(d, done, table, marks, off, runs_text):
     core_pm = d.c.values.get("core_pm")
     if core_pm is None:
         fail(f"{d.c.dir / 'spec' / 'values.csv'}: no row core_pm")
-    S = []
-    S.append(f"<!-- Generated by doc/datasheet.py from {runs_text} (ensmill and ensmill_core); do not edit -->")
-    S.append("# ensmill: 1.8 V unity-gain output buffer for an analog pin (SKY130)\n")
-    S.append(
-        "ensmill buffers an on-chip signal of 0.8 to 1.2 V onto a chip's analog pin, into 20 kOhm in parallel "
-        "with up to 100 pF off chip, from 1.62 to 1.98 V and -40 to 85 C. Four stages with single Miller "
-        "compensation through an inverting current buffer: CSMC and RSMC run from the third stage's output v3 "
-        "into the input pair's PMOS mirror (node vx), and their left-half-plane zero cancels the output pole. "
-        "A range pin selects the heavy range (100 pF, all five RSMC segments) or the light range (20 pF, four "
-        "segments shorted by a transmission gate). The feedback is taken at out inside the block: ensmill is a "
-        "unity-gain follower with no other pins to set.\n")
-    S.append("## Where the figures come from\n")
-    S.append(
-        f"Every figure below is generated by doc/datasheet.py from the records of two whole runs in "
-        f"`{runs_text}`; each table names its run (configuration: bench; corner) and its netlist.\n")
-    S.append(
-        f"- **ensmill** (`signoff run signoff/ensmill.toml`, kind models; verdict **SIGNOFF {d.w.verdict}**): "
-        f"{netlist_phrase(d)}, as the run's netlists say: "
-        + "; ".join(source_words(d)) + ". signoff's values.csv labels these rows \""
-        + ", ".join(sorted({r["netlist"] for r in d.w.values.values()}))
-        + "\" because the bias and the range logic have no layout. The noise bench builds the core from its "
-        f"blocks' schematics, as the specification asks (its deck: \"{d.noise_title}\").")
-    S.append(
-        f"- **model**: the model bench of the same run (model/, command bench `model`): both loops of both ranges "
-        "rebuilt from block runs at the corner, against the transistors' loop benches on the run's own netlist "
-        f"({core_kind} core). Its figures are marked \"model\".")
-    S.append(
-        f"- **ensmill_core** (`signoff run signoff/ensmill_core.toml`, kind analog, the drawn core alone; verdict "
-        f"**SIGNOFF {d.c.verdict}**): netlist \"{d.core_nets[1]}\"; DRC {item('drc', 'ensmill_core')}; "
-        f"LVS {item('lvs', 'ensmill_core')}{faults_words(d.c)}.\n")
-    S.append("Min / typ / max are over the lock's corners (typ: tt), each loop and settling figure the worst of "
-             "inp = 0.8, 1.0 and 1.2 V and of the load returned to 0.9 V and to ground.\n")
-
-    S.append("## Pins\n")
-    S.append(md_table(["pin", "what"], [
-        ["vdd, vss", f"supply, 1.62 to 1.98 V; {fmt(d.row_over('idd')['tt'])} uA at tt (row idd, ensmill: supply; tt)"],
-        ["inp", "the signal, 0.8 to 1.2 V, high impedance (the pair's gates); the benches drive it through 5 kOhm"],
-        ["out", "the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken at "
-                "out inside the block, so a resistance between out and the load adds load current x R to the "
-                "offset"],
-        ["heavy", "range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy "
-                  "range; 0 or open selects the light range (default). Left open it read "
-                  f"{fmt(max(heavy_open.values()))} V at most and sel_light {fmt(min(sel_open.values()))} V at "
-                  "least (light selected) at the end of a supply ramp (ensmill: buffer; every corner)"],
-    ]))
-    S.append("")
-    S.append("## Ranges and loads\n")
-    S.append(md_table(["range", "pin heavy", "nominal load (rows)", "loads", "least load"], [
-        ["light (default)", "0 or open", "20 kOhm // 20 pF (pm_light)",
-         "15 to 60 pF; stable on any load from 15 pF up (loop_safe: 100 pF)",
-         "15 pF (row least_light, PM >= 45 deg)"],
-        ["heavy", "vdd", "20 kOhm // 100 pF (pm_heavy, ugf_heavy, settle_heavy)",
-         f"60 pF and up (rows at 60 and 100 pF, the model to {fmt(cl_max)} pF)",
-         "60 pF, the changeover load (rows mid_pm_heavy, mid_ugf_heavy)"],
-    ]))
-    S.append("\nThe changeover load is 60 pF: both ranges hold 55 deg and 2 MHz there (rows mid_*). "
-             "Below 15 pF (a bare pad) neither range is supported; the heavy range under its least load loses "
-             "its margin (section Loads). A third range is later work.\n")
-    S.append("## Conditions\n")
-    S.append(corners_table(d))
-    S.append("\nLoads 20 kOhm // CL, returned to 0.9 V and to ground, the worse printed (the supply row's load "
-             "to 0.9 V alone); inp 0.8, 1.0 and 1.2 V, the worst printed.\n")
-    S.append("## Electrical characteristics, both ranges\n")
-    S.append(electrical_table(d))
-    S.append("")
-    S.append("## Supply, offset and noise\n")
-    S.append(supply_table(d, off))
-    S.append("")
-    nz = d.row_over("noise")["tt"]
-    nrow = d.rows["noise"]
-    S.append(f"The noise is missed: {fmt(nz)} nV/rtHz at 100 kHz, tt, against the stretch row's "
-             f"{limit_text(nrow)} (it gates nothing){pending_note(d, 'noise')}.\n")
-    S.append(optional_records(d) + "\n")
-    S.append("## The loop model against the transistors\n")
-    S.append("The model (model/) beside the transistors of the same run, each the worst of its cases "
-             "(ensmill: model; each corner; netlist: model, and the " + d.core_label + " for the transistors). "
-             "Figures the run does not hold read \"not in this run\".\n")
-    S.append(model_table(d))
-    S.append("")
-    S.append("## Loads\n")
-    S.append(loads_md(d, table, marks))
-    S.append("")
-    S.append("## Plots\n")
+    labels = ", ".join(sorted({r["netlist"] for r in d.w.values.values()}))
+    S = [f"<!-- Generated by doc/datasheet.py from {runs_text} (ensmill and ensmill_core); do not edit -->",
+         "# ensmill: 1.8 V unity-gain output buffer for an analog pin (SKY130)\n", WHAT_IT_IS + "\n",
+         "## Where the figures come from\n",
+         f"Every figure below is generated by doc/datasheet.py from the records of two whole runs in "
+         f"`{runs_text}`; each table names its run (configuration: bench; corner) and its netlist.\n",
+         f"- **ensmill** (`signoff run signoff/ensmill.toml`, kind models; verdict **SIGNOFF {d.w.verdict}**): "
+         f"{netlist_phrase(d)}, as the run's netlists say: " + "; ".join(source_words(d))
+         + f". signoff's values.csv labels these rows \"{labels}\" because the bias and the range logic have "
+         "no layout. The noise bench builds the core from its blocks' schematics, as the specification asks "
+         f"(its deck: \"{d.noise_title}\").",
+         "- **model**: the model bench of the same run (model/, command bench `model`): both loops of both "
+         "ranges rebuilt from block runs at the corner, against the transistors' loop benches on the run's own "
+         f"netlist ({core_kind} core). Its figures are marked \"model\".",
+         f"- **ensmill_core** (`signoff run signoff/ensmill_core.toml`, kind analog, the drawn core alone; "
+         f"verdict **SIGNOFF {d.c.verdict}**): netlist \"{d.core_nets[1]}\"; "
+         f"DRC {item('drc', 'ensmill_core')}; "
+         f"LVS {item('lvs', 'ensmill_core')}{faults_words(d.c)}.\n",
+         "Min / typ / max are over the lock's corners (typ: tt), each loop and settling figure the worst of "
+         "inp = 0.8, 1.0 and 1.2 V and of the load returned to 0.9 V and to ground.\n",
+         "## Pins\n", pins_table(d), "",
+         "## Ranges and loads\n", ranges_table(d, table), "",
+         "## Conditions\n", corners_table(d),
+         "\nLoads 20 kOhm // CL, returned to 0.9 V and to ground, the worse printed (the supply row's load to "
+         "0.9 V alone); inp 0.8, 1.0 and 1.2 V, the worst printed.\n",
+         "## Electrical characteristics, both ranges\n", electrical_table(d), "",
+         "## Supply, offset and noise\n", supply_table(d, off), ""]
+    for name in ("idd", "offset", "noise", "psrr"):
+        st = d.status.get(name, ("not in report.json", ""))[0]
+        if st != "pass":
+            r = d.w.values.get(name)
+            got = f"{spread(r['corner'], d.corners)} {r['unit']}" if r and r["corner"] else "no value"
+            row = d.rows[name]
+            stretch = " (a stretch row: it gates nothing)" if row.get("stretch") else ""
+            S.append(f"Row {name} ({row['about']}) is {'missed' if st == 'fail' else st}: {got} against "
+                     f"{limit_text(row)}{stretch}{pending_note(d, name)}.\n")
+    S += [optional_records(d) + "\n",
+          "## The loop model against the transistors\n",
+          "The model (model/) beside the transistors of the same run, each the worst of its cases (ensmill: "
+          f"model; each corner; netlist: model, and the {d.core_label} for the transistors). Figures the run "
+          "does not hold read \"not in this run\".\n", model_table(d), "",
+          "## Loads\n",
+          "PM and UGF against CL, 20 kOhm in parallel: the model (ensmill: model; every corner; "
+          "model_loads.csv, each corner the worst of the six cases), beside the transistors' rows on the "
+          f"{d.core_label} where a row holds that load (the worst corner; ensmill: loop_least, loop_light, "
+          "loop_mid, loop_safe, loop_heavy).\n", loads_md(d, table, marks), "",
+          "## Plots\n"]
     for name, title in (("loop", "Loop gain"), ("step", "Step and its doublet tail"),
                         ("offset", "Offset"), ("loads", "PM and UGF against the load")):
         S.append(f"### {title}\n")
         if done.get(name):
-            S.append(f"![{title}]({PLOTS[name]})\n")
-            S.append(done[name] + "\n")
+            S += [f"![{title}]({PLOTS[name]})\n", done[name] + "\n"]
         else:
             rec = {"loop": "model_loop.csv", "step": "model_step.csv"}.get(name, "")
             S.append(f"Not drawn: the model bench's {rec} is not in this run.\n")
-    S.append("### Layout\n")
-    S.append(f"![ensmill_core layout]({LAYOUT_PNG})\n")
-    S.append(f"The drawn core (layout/ensmill_core.tcl, Magic from the kit's device generators); "
-             f"{'area ' + fmt(area) + ' um2, ' if area else ''}row core_pm "
-             f"{spread(core_pm['corner'], d.core_cfg['corners'])} deg ({limit_text(d.core_rows['core_pm'])}; "
-             f"ensmill_core: core_loop; {', '.join(d.core_cfg['corners'])}; {d.core_nets[0]} core alone).\n")
-    S.append("## The rows\n")
-    S.append(rows_table(d))
-    S.append("")
+    S += ["### Layout\n", f"![ensmill_core layout]({LAYOUT_PNG})\n",
+          "The drawn core (layout/ensmill_core.tcl, Magic from the kit's device generators); "
+          f"{'area ' + fmt(area) + ' um2, ' if area else ''}row core_pm "
+          f"{spread(core_pm['corner'], d.core_cfg['corners'])} {core_pm['unit']} "
+          f"({limit_text(d.core_rows['core_pm'])}; ensmill_core: core_loop; {', '.join(d.core_cfg['corners'])}; "
+          f"{d.core_nets[0]} core alone).\n",
+          "## The rows\n",
+          "Each row of signoff/ensmill.toml (and core_pm of signoff/ensmill_core.toml) as its whole run judged "
+          "it: bench and figure in the first column, the corner or sample in \"worst (where)\", the status from "
+          "the run's report.json.\n", rows_table(d), ""]
     return "\n".join(S)
+
+
+WHAT_IT_IS = (
+    "ensmill buffers an on-chip signal of 0.8 to 1.2 V onto a chip's analog pin, into 20 kOhm in parallel with "
+    "up to 100 pF off chip, from 1.62 to 1.98 V and -40 to 85 C. Four stages with single Miller compensation "
+    "through an inverting current buffer: CSMC and RSMC run from the third stage's output v3 into the input "
+    "pair's PMOS mirror (node vx), and their left-half-plane zero cancels the output pole. A range pin selects "
+    "the heavy range (100 pF, all five RSMC segments) or the light range (20 pF, four segments shorted by a "
+    "transmission gate). The feedback is taken at out inside the block: ensmill is a unity-gain follower with "
+    "no other pins to set.")
+
+
+def pins_table(d):
+    heavy_open = d.over("buffer", "heavy_open_v")
+    sel_open = d.over("buffer", "sel_light_light_v")
+    idd = d.w.values["idd"]
+    return md_table(["pin", "what"], [
+        ["vdd, vss", f"supply, 1.62 to 1.98 V; {fmt(idd['corner']['tt'])} {idd['unit']} at tt (row idd, "
+                     "ensmill: supply; tt)"],
+        ["inp", "the signal, 0.8 to 1.2 V, high impedance (the pair's gates); the benches drive it through "
+                "5 kOhm"],
+        ["out", "the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken "
+                "at out inside the block, so a resistance between out and the load adds load current x R to the "
+                "offset"],
+        ["heavy", "range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy "
+                  "range; 0 or open selects the light range (the default). Left open it read "
+                  f"{fmt(max(heavy_open.values()))} V at most, and sel_light {fmt(min(sel_open.values()))} V at "
+                  "least (light selected), at the end of a supply ramp (ensmill: buffer; every corner)"],
+    ])
+
+
+LOAD_ROWS = ("least_light", "loop_safe", "mid_pm_light", "mid_pm_heavy", "mid_ugf_light", "mid_ugf_heavy")
+
+
+def ranges_table(d, table):
+    cl_max = max(cl for (_, cl) in table)
+    t = md_table(["range", "pin heavy", "nominal load (rows)", "loads", "least load"], [
+        ["light (the default)", "0 or open", "20 kOhm // 20 pF (pm_light)",
+         "15 to 60 pF; stable on any load from 15 pF up (loop_safe: 100 pF)",
+         "15 pF (row least_light, PM >= 45 deg)"],
+        ["heavy", "vdd", "20 kOhm // 100 pF (pm_heavy, ugf_heavy, settle_heavy)",
+         f"60 pF and up (rows at 60 and 100 pF, the model to {cl_max:g} pF)",
+         "60 pF, the changeover load (rows mid_pm_heavy, mid_ugf_heavy)"],
+    ])
+    t += ("\n\nThe changeover load is 60 pF: both ranges hold 55 deg and 2 MHz there (rows mid_*). Below 15 pF "
+          "(a bare pad) neither range is supported, and the heavy range under its least load loses its margin "
+          "(section Loads). A third range is later work.")
+    missed = [n for n in LOAD_ROWS if d.status.get(n, ("",))[0] != "pass"]
+    if missed:
+        t += (f" In this run the rows {', '.join(missed)} are not met (section The rows): the loads above are "
+              "the design's, not this run's.")
+    return t
 
 
 def readme_block(d, runs_text):
@@ -1097,16 +1139,19 @@ def readme_block(d, runs_text):
     lvs = {i["name"]: i for i in d.c.report.get("checks", {}).get("lvs", {}).get("items", [])}
     drc_t = core_items.get("ensmill_core", {}).get("text", "not in report.json")
     lvs_t = lvs.get("ensmill_core", {}).get("text", "not in report.json")
-    core_kind, core_first, _ = d.nets["ensmill_core"]
+    core_first = d.nets["ensmill_core"][1]
     B = [README_BEGIN, ""]
+    labels = ", ".join(sorted({r["netlist"] for r in d.w.values.values()}))
     B.append(
         f"From the whole runs in `{runs_text}`: `signoff run signoff/ensmill.toml` (kind models), the core "
-        f"simulated from its netlist \"{core_first}\": {netlist_phrase(d)} (" + ", ".join(
-            f"netlists/{d.nets[c][2].name}" for c in d.nets) + f"); verdict **SIGNOFF {d.w.verdict}**. "
-        f"`signoff run signoff/ensmill_core.toml` (kind analog, the drawn core alone): **SIGNOFF {d.c.verdict}**, "
-        f"DRC: {drc_t}; LVS: {lvs_t}" + faults_words(d.c) + f". Corners: {', '.join(d.corners)}; each loop and settling figure is the worst "
-        "over inp = 0.8, 1.0 and 1.2 V and the load returned to 0.9 V and to ground. Both ranges, the model's "
-        "figures and each figure's run: doc/datasheet.md.")
+        f"simulated from its netlist \"{core_first}\": {netlist_phrase(d)} ("
+        + ", ".join(f"netlists/{d.nets[c][2].name}" for c in d.nets)
+        + f"; signoff labels the rows \"{labels}\", as the bias and the range logic have no layout); verdict "
+        f"**SIGNOFF {d.w.verdict}**. `signoff run signoff/ensmill_core.toml` (kind analog, the drawn core "
+        f"alone): **SIGNOFF {d.c.verdict}**, DRC: {drc_t}; LVS: {lvs_t}" + faults_words(d.c)
+        + f". Corners: {', '.join(d.corners)}; each loop and settling figure is the worst over inp = 0.8, "
+        "1.0 and 1.2 V and the load returned to 0.9 V and to ground. Both ranges, the model's figures and "
+        "each figure's run: doc/datasheet.md.")
     B.append("")
     B.append(rows_table(d))
     B.append("")
@@ -1136,7 +1181,8 @@ def readme_with(path, block):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--runs", default="build/signoff", help="the folder of the whole runs (default build/signoff)")
+    ap.add_argument("--runs", default="build/signoff",
+                    help="the folder of the whole runs (default build/signoff)")
     ap.add_argument("--doc", default=str(ROOT / "doc"), help="where datasheet.md and its PNGs go")
     ap.add_argument("--readme", default=str(ROOT / "README.md"), help="README to write the results block in")
     ap.add_argument("--no-readme", action="store_true", help="leave the README alone")

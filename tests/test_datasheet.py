@@ -153,7 +153,7 @@ def fake_runs(root):
                           "sel_light_light_v": 1.62})
         log("startup", c, {"start_us": 0, "startup_ua": 0.05})
         log("ledger", c, {"core_ino_12_gnd_ua": 40 - k}, "command.log")
-        mfig = {f: 60.0 + k for _, m, t, _ in ds.MODEL_PAIRS for f in (m, t)}
+        mfig = {f: 60.0 + k for _, m, t in ds.MODEL_PAIRS for f in (m, t)}
         mfig.update(ugf_err_pct=3 + k, closed_loop_max_re_mhz=-0.1)
         log("model", c, mfig, "command.log")
         with open(spec / "model" / c / "model_loads.csv", "w") as f:
@@ -164,7 +164,8 @@ def fake_runs(root):
     log("supply", "tt", {"idd_ua": 285, "ibias_ua": 16.8})
     log("psrr", "tt", {"psrr_db": 69})
     log("noise", "tt", {"noise_nv": 169, "noise_rc_nv": 2.9, "noise_rc_pct": 0.03}, "command.log")
-    (spec / "noise" / "tt" / "noise.sp").write_text("noise: ensmill at 100 kHz, core from its blocks' schematics\n")
+    (spec / "noise" / "tt" / "noise.sp").write_text(
+        "noise: ensmill at 100 kHz, core from its blocks' schematics\n")
     for c in ("tt", "ss_cold"):
         s = [0.1 * ((n * 7) % 11 - 5) for n in range(1, 41)]
         for n, v in enumerate(s, 1):
@@ -178,7 +179,8 @@ def fake_runs(root):
             items.append({"name": "offset", "status": "pass", "text": ""})
             continue
         if r["figure"].startswith("range_"):
-            items.append({"name": r["name"], "status": "fail", "text": "there is no [[bench]] named range_x yet"})
+            items.append({"name": r["name"], "status": "fail",
+                          "text": "there is no [[bench]] named range_x yet"})
             continue
         mid = (r.get("min", 0) + r.get("max", 2 * r.get("min", 0) + 100)) / 2
         if r.get("samples"):
@@ -196,7 +198,8 @@ def fake_runs(root):
     (w / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {},
                                                "checks": {"spec": {"items": items, "notes": notes}}}))
     (w / "netlists").mkdir()
-    (w / "netlists" / "ensmill_core.spice").write_text("* ensmill_core, extracted by Magic\n.subckt ensmill_core\n")
+    (w / "netlists" / "ensmill_core.spice").write_text(
+        "* ensmill_core, extracted by Magic\n.subckt ensmill_core\n")
     for cell in ("ensmill_bias", "ensmill_range"):
         (w / "netlists" / f"{cell}.schematic.spice").write_text(f"* {cell}\n")
     c = root / "ensmill_core"
@@ -259,21 +262,21 @@ def test_model_records_drawn(runs, tmp_path, capsys):
     text = (doc / "datasheet.md").read_text()
     assert (doc / "datasheet_step.png").is_file() and (doc / "datasheet_loop.png").is_file()
     assert "a test record" in text
-    assert re.search(r"settling to 2 mV, heavy \(model only\) \| us \| 2.50 \|", text)
+    assert re.search(r"settling to 2 mV, heavy \(model\) \| us \| 2.50 \|", text)
 
 
 @pytest.mark.parametrize("spoil,says", [
     (lambda r: (r / "ensmill/spec/loop_least/ss_hot/post.log").write_text("pm_deg = 55\n"),
      "no figure ugf_mhz"),
     (lambda r: shutil.rmtree(r / "ensmill/spec/loop_safe/sf_cold"), "loop_safe at sf_cold not in this run"),
-    (lambda r: (r / "ensmill/spec/offset/tt_sample_3/run.log").write_text("offset_mv = 9\noffset_1v2_mv = 0\n"),
-     "the samples are from another run"),
+    (lambda r: (r / "ensmill/spec/offset/tt_sample_3/run.log").write_text(
+        "offset_mv = 9\noffset_1v2_mv = 0\n"), "the samples are from another run"),
     (lambda r: (r / "ensmill_core/report.json").write_text(
         (r / "ensmill_core/report.json").read_text().replace('"spec.core_pm": 70.0', '"spec.core_pm": 69.0')),
      "from different runs"),
     (lambda r: (r / "ensmill/report.json").unlink(), "report.json: missing"),
-    (lambda r: (r / "ensmill/spec/model/ff_cold/model_loads.csv").write_text("range,cl_pf,pm_deg\nlight,2,3\n"),
-     "no column ugf_mhz"),
+    (lambda r: (r / "ensmill/spec/model/ff_cold/model_loads.csv").write_text(
+        "range,cl_pf,pm_deg\nlight,2,3\n"), "no column ugf_mhz"),
     (lambda r: (r / "ensmill/spec/loop_light/tt/post.log").write_text("pm_deg = 74.8 deg\n"),
      "is not a number"),
 ])

@@ -20,16 +20,16 @@ Min / typ / max are over the lock's corners (typ: tt), each loop and settling fi
 | vdd, vss | supply, 1.62 to 1.98 V; 285 uA at tt (row idd, ensmill: supply; tt) |
 | inp | the signal, 0.8 to 1.2 V, high impedance (the pair's gates); the benches drive it through 5 kOhm |
 | out | the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken at out inside the block, so a resistance between out and the load adds load current x R to the offset |
-| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy range; 0 or open selects the light range (default). Left open it read 1.46e-12 V at most and sel_light 1.62 V at least (light selected) at the end of a supply ramp (ensmill: buffer; every corner) |
+| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy range; 0 or open selects the light range (the default). Left open it read 1.46e-12 V at most, and sel_light 1.62 V at least (light selected), at the end of a supply ramp (ensmill: buffer; every corner) |
 
 ## Ranges and loads
 
 | range | pin heavy | nominal load (rows) | loads | least load |
 |---|---|---|---|---|
-| light (default) | 0 or open | 20 kOhm // 20 pF (pm_light) | 15 to 60 pF; stable on any load from 15 pF up (loop_safe: 100 pF) | 15 pF (row least_light, PM >= 45 deg) |
+| light (the default) | 0 or open | 20 kOhm // 20 pF (pm_light) | 15 to 60 pF; stable on any load from 15 pF up (loop_safe: 100 pF) | 15 pF (row least_light, PM >= 45 deg) |
 | heavy | vdd | 20 kOhm // 100 pF (pm_heavy, ugf_heavy, settle_heavy) | 60 pF and up (rows at 60 and 100 pF, the model to 150 pF) | 60 pF, the changeover load (rows mid_pm_heavy, mid_ugf_heavy) |
 
-The changeover load is 60 pF: both ranges hold 55 deg and 2 MHz there (rows mid_*). Below 15 pF (a bare pad) neither range is supported; the heavy range under its least load loses its margin (section Loads). A third range is later work.
+The changeover load is 60 pF: both ranges hold 55 deg and 2 MHz there (rows mid_*). Below 15 pF (a bare pad) neither range is supported, and the heavy range under its least load loses its margin (section Loads). A third range is later work.
 
 ## Conditions
 
@@ -58,8 +58,8 @@ Loads 20 kOhm // CL, returned to 0.9 V and to ground, the worse printed (the sup
 | Unity-gain frequency, light range on the heavy load | 100 pF | 1.29 (ss_hot) / 1.51 / 1.75 (ff_cold) | - | - | MHz | extracted core | loop_safe; every corner |
 | Phase margin, inner Miller loop | broken at vx, outer loop closed, nominal load | 46.3 (ss_cold) / 47.9 / 48.5 (ss_hot) | 60.3 (ff_cold) / 60.6 / 61.1 (ss_hot) | >= 45 deg (inner_light); >= 45 deg (inner_heavy) | deg | extracted core | inner_light, inner_heavy; every corner |
 | Inner loop crossover | nominal load | 28.5 (ss_hot) / 33.6 / 39.5 (ff_cold) | 15.0 (ss_hot) / 17.6 / 20.6 (ff_cold) | - | MHz | extracted core | inner_light, inner_heavy; every corner |
-| Settling, 0.8 to 1.2 V step to 2 mV | 100 pF, 5 kOhm source, 20 ns edge; worse of both returns | - | 1.46 (ss_hot) / 2.11 / 2.82 (sf_cold) | <= 3 us (settle_heavy) | us | extracted core | settle; every corner |
-| Largest \|out - in\|, 0.8-1.2-0.8 V triangle from a supply ramp | light 20 pF (range pin open), heavy 100 pF; 10 us and 1 ms ramps | 1.19 (ff_cold) / 1.68 / 2.60 (ss_hot) | 1.39 (ff_cold) / 1.70 / 2.55 (ss_hot) | <= 6 mV (buffer) | mV | extracted core | buffer; every corner |
+| Settling, 0.8 to 1.2 V step to 2 mV | 100 pF, 5 kOhm source, 20 ns edge | - | 1.46 (ss_hot) / 2.11 / 2.82 (sf_cold) | <= 3 us (settle_heavy) | us | extracted core | settle; every corner |
+| Largest \|out - in\|, 0.8-1.2-0.8 V triangle after a supply ramp | light 20 pF (range pin open), heavy 100 pF; 10 us and 1 ms ramps | 1.19 (ff_cold) / 1.68 / 2.60 (ss_hot) | 1.39 (ff_cold) / 1.70 / 2.55 (ss_hot) | <= 6 mV, the worse of both (buffer) | mV | extracted core | buffer; every corner |
 | Output NMOS current, 1.2 V out into 20 kOhm to ground | 100 pF | - | 18.7 (ss_cold) / 50.1 / 50.1 (ss_hot) | >= 10 uA (gnd_nmos) | uA | extracted core | ledger; every corner |
 | Phase margin under mismatch | 100 pF, inp 0.8 V, 0.9 V return; 40 samples at ss_cold (min / mean / max) | - | 67.2 (sample 22) / 71.2 / 76.3 (sample 36) | >= 55 deg (mm_pm_heavy) | deg | extracted core | loop_mm; ss_cold |
 | DC gain under mismatch | 100 pF, inp 0.8 V, 0.9 V return; 40 samples at ss_cold (min / mean / max) | - | 83.4 (sample 2) / 86.8 / 88.9 (sample 24) | >= 80 dB (mm_dc_gain) | dB | extracted core | loop_mm; ss_cold |
@@ -78,15 +78,15 @@ Loads 20 kOhm // CL, returned to 0.9 V and to ground, the worse printed (the sup
 | Offset at inp 1.2 V, at ss_cold | the same samples: mean -0.095, sigma 1.49 | -4.55 / +4.36 (mean -/+ 3 sigma) | - | mV | extracted core | ensmill: offset; ss_cold, 40 samples |
 | Offset sigma, the model's block sum (model_offset_sigma_mv) | tt | not in this run | - | mV | model | ensmill: model; tt |
 | Offset, the model (model_offset_mv) | tt | not in this run | - | mV | model | ensmill: model; tt |
-| Offset, the whole circuit beside the model (whole_offset_mv) | tt | not in this run | - | mV | extracted core | ensmill: model; tt |
+| Offset, the whole circuit beside the model (whole_offset_mv) | tt | not in this run | - | mV | transistors (the model bench's whole-circuit run) | ensmill: model; tt |
 | Input-referred noise at 100 kHz | heavy, 100 pF to 0.9 V, inp 1.0 V; .noise; tt | 169 | <= 40 nV/rtHz (noise) | nV/rtHz | schematic core (the bench's deck: "noise: ensmill at 100 kHz, core from its blocks' schematics") | ensmill: noise; tt |
 | of which the compensation string RSMC | input-referred | 2.95 | - | nV/rtHz | schematic core | ensmill: noise; tt |
 | the string's share of the noise power |  | 0.030 | - | % | schematic core | ensmill: noise; tt |
 | Input-referred noise, the model | tt, 100 kHz | not in this run | - | nV/rtHz | model | ensmill: model; tt |
-| Input-referred noise, the whole circuit beside the model | tt | not in this run | - | nV/rtHz | extracted core | ensmill: model; tt |
+| Input-referred noise, the whole circuit beside the model | tt | not in this run | - | nV/rtHz | transistors (the model bench's whole-circuit run) | ensmill: model; tt |
 | DC power-supply rejection | tt | 69.3 | >= 60 dB (psrr) | dB | extracted core | ensmill: psrr; tt |
 
-The noise is missed: 169 nV/rtHz at 100 kHz, tt, against the stretch row's <= 40 nV/rtHz (it gates nothing), listed on signoff/pending (noise_stretch).
+Row noise (Input-referred noise at 100 kHz, .noise) is missed: 169 nV/rtHz against <= 40 nV/rtHz (a stretch row: it gates nothing), listed on signoff/pending (noise_stretch).
 
 The model's offset record (model_offset.csv) is not in this run.
 
@@ -104,35 +104,37 @@ The model (model/) beside the transistors of the same run, each the worst of its
 | UGF, light | MHz | 7.95 / 7.78 | 7.52 / 7.28 | 6.97 / 6.99 | 6.93 / 6.62 | 9.07 / 9.11 |
 | inner PM, heavy | deg | 61.8 / 60.6 | 62.1 / 60.8 | 61.6 / 60.6 | 62.4 / 61.1 | 61.5 / 60.3 |
 | inner PM, light | deg | 47.4 / 47.9 | 45.8 / 46.3 | 47.1 / 47.6 | 47.8 / 48.5 | 47.4 / 47.7 |
-| UGF error, heavy (row model_ugf) | % | 4.25 | 4.92 | 1.15 | 6.78 | 1.49 |
-| closed loop: the largest real part of its poles, every case and range (model only; negative: stable) | MHz | -0.148 | -0.122 | -0.151 | -0.114 | -0.196 |
-| settling to 2 mV, light (model only) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
-| settling to 2 mV, heavy (model only) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
-| settling to 0.1 mV, light (model only) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
-| settling to 0.1 mV, heavy (model only) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
-| doublet pole, light (model only) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
-| doublet pole, heavy (model only) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
-| doublet zero, light (model only) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
-| doublet zero, heavy (model only) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
-| doublet amplitude, light (model only) | mV | not in this run | not in this run | not in this run | not in this run | not in this run |
-| doublet amplitude, heavy (model only) | mV | not in this run | not in this run | not in this run | not in this run | not in this run |
+| UGF error, heavy, the model against the transistors (row model_ugf) | % | 4.25 | 4.92 | 1.15 | 6.78 | 1.49 |
+| the model's closed loop: the largest real part of its poles, every case and range (negative: stable) | MHz | -0.148 | -0.122 | -0.151 | -0.114 | -0.196 |
+| settling to 2 mV, light (model) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
+| settling to 2 mV, heavy (model) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
+| settling to 0.1 mV, light (model) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
+| settling to 0.1 mV, heavy (model) | us | not in this run | not in this run | not in this run | not in this run | not in this run |
+| doublet frequency, light (model) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
+| doublet frequency, heavy (model) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
+| doublet zero, light (model) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
+| doublet zero, heavy (model) | kHz | not in this run | not in this run | not in this run | not in this run | not in this run |
+| doublet amplitude, light (model) | mV | not in this run | not in this run | not in this run | not in this run | not in this run |
+| doublet amplitude, heavy (model) | mV | not in this run | not in this run | not in this run | not in this run | not in this run |
 
 ## Loads
 
+PM and UGF against CL, 20 kOhm in parallel: the model (ensmill: model; every corner; model_loads.csv, each corner the worst of the six cases), beside the transistors' rows on the extracted core where a row holds that load (the worst corner; ensmill: loop_least, loop_light, loop_mid, loop_safe, loop_heavy).
+
 | CL (pF), 20 kOhm in parallel | light PM: worst (corner) to best, deg | light UGF: least, MHz | heavy PM: worst (corner) to best, deg | heavy UGF: least, MHz |
 |---|---|---|---|---|
-| 2.00 | -40.2 (ss_cold) to -29.1 | 55.4 (ss_hot) | -51.9 (sf_cold) to -46.1 | 54.1 (ss_hot) |
-| 5.00 | 2.52 (ss_cold) to 22.9 | 27.4 (ss_hot) | -24.7 (ss_cold) to -19.1 | 35.7 (ss_hot) |
-| 8.00 | 25.9 (ss_cold) to 46.6 | 17.3 (ss_hot) | -9.96 (ss_cold) to -3.93 | 27.6 (ss_hot) |
-| 10.0 | 36.3 (ss_cold) to 55.5 | 13.8 (ss_hot) | -2.73 (ss_cold) to 3.59 | 24.1 (ss_hot) |
-| 12.0 | 44.1 (ss_cold) to 61.6 | 11.5 (ss_hot) | 3.28 (ss_cold) to 9.86 | 21.5 (ss_hot) |
-| 15.0 | 52.6 (ss_cold) to 67.9; transistors 55.4 (ss_cold) | 9.23 (ss_hot); transistors 8.83 (ss_hot) | 10.8 (ss_cold) to 17.7 | 18.4 (ss_hot) |
-| 20.0 | 61.8 (ss_cold) to 74.2; transistors 64.3 (ss_cold) | 6.93 (ss_hot); transistors 6.62 (ss_hot) | 20.5 (ss_cold) to 27.8 | 14.7 (ss_cold) |
-| 30.0 | 71.6 (ss_cold) to 80.5 | 4.62 (ss_hot) | 34.4 (ss_cold) to 41.9 | 10.2 (ss_cold) |
-| 40.0 | 76.6 (ss_cold) to 83.6 | 3.46 (ss_hot) | 43.9 (ss_cold) to 51.2 | 7.80 (ss_cold) |
-| 50.0 | 79.7 (ss_cold) to 85.4 | 2.75 (sf_cold) | 50.9 (ss_cold) to 57.9 | 6.29 (ss_cold) |
-| 60.0 | 81.7 (ss_cold) to 86.5; transistors 82.7 (ss_cold) | 2.27 (sf_cold); transistors 2.19 (ss_hot) | 56.3 (ss_cold) to 62.9; transistors 58.6 (ss_cold) | 5.26 (ss_cold); transistors 5.11 (ss_cold) |
-| 70.0 | 83.1 (ss_cold) to 87.2 | 1.93 (sf_cold) | 60.6 (ss_cold) to 66.8 | 4.52 (ss_cold) |
+| 2 | -40.2 (ss_cold) to -29.1 | 55.4 (ss_hot) | -51.9 (sf_cold) to -46.1 | 54.1 (ss_hot) |
+| 5 | 2.52 (ss_cold) to 22.9 | 27.4 (ss_hot) | -24.7 (ss_cold) to -19.1 | 35.7 (ss_hot) |
+| 8 | 25.9 (ss_cold) to 46.6 | 17.3 (ss_hot) | -9.96 (ss_cold) to -3.93 | 27.6 (ss_hot) |
+| 10 | 36.3 (ss_cold) to 55.5 | 13.8 (ss_hot) | -2.73 (ss_cold) to 3.59 | 24.1 (ss_hot) |
+| 12 | 44.1 (ss_cold) to 61.6 | 11.5 (ss_hot) | 3.28 (ss_cold) to 9.86 | 21.5 (ss_hot) |
+| 15 | 52.6 (ss_cold) to 67.9; transistors 55.4 (ss_cold) | 9.23 (ss_hot); transistors 8.83 (ss_hot) | 10.8 (ss_cold) to 17.7 | 18.4 (ss_hot) |
+| 20 | 61.8 (ss_cold) to 74.2; transistors 64.3 (ss_cold) | 6.93 (ss_hot); transistors 6.62 (ss_hot) | 20.5 (ss_cold) to 27.8 | 14.7 (ss_cold) |
+| 30 | 71.6 (ss_cold) to 80.5 | 4.62 (ss_hot) | 34.4 (ss_cold) to 41.9 | 10.2 (ss_cold) |
+| 40 | 76.6 (ss_cold) to 83.6 | 3.46 (ss_hot) | 43.9 (ss_cold) to 51.2 | 7.80 (ss_cold) |
+| 50 | 79.7 (ss_cold) to 85.4 | 2.75 (sf_cold) | 50.9 (ss_cold) to 57.9 | 6.29 (ss_cold) |
+| 60 | 81.7 (ss_cold) to 86.5; transistors 82.7 (ss_cold) | 2.27 (sf_cold); transistors 2.19 (ss_hot) | 56.3 (ss_cold) to 62.9; transistors 58.6 (ss_cold) | 5.26 (ss_cold); transistors 5.11 (ss_cold) |
+| 70 | 83.1 (ss_cold) to 87.2 | 1.93 (sf_cold) | 60.6 (ss_cold) to 66.8 | 4.52 (ss_cold) |
 | 100 | 85.3 (ff_cold) to 88.0; transistors 85.2 (ff_cold) | 1.31 (sf_cold); transistors 1.29 (ss_hot) | 69.2 (ss_cold) to 74.4; transistors 71.3 (ss_cold) | 3.15 (ss_cold); transistors 3.06 (ss_cold) |
 | 150 | 82.4 (ff_cold) to 87.2 | 0.832 (sf_cold) | 77.0 (ss_cold) to 81.2 | 2.07 (ss_cold) |
 
@@ -154,7 +156,7 @@ The model's step records, |out - final| on a log scale to show the doublet's slo
 
 ![Offset](datasheet_offset.png)
 
-The whole circuit's offset samples on the extracted core (ensmill: offset; tt, 40 samples, ss_cold, 40 samples), the limit dotted. The model's block sum is not in this run (no model_offset_sigma_mv in the model bench's log).
+The whole circuit's offset samples on the extracted core (ensmill: offset; tt, 40 samples, ss_cold, 40 samples), the limit dotted. The model's block sum is not in this run (neither model_offset.csv nor model_offset_sigma_mv in the model bench's records).
 
 ### PM and UGF against the load
 
@@ -169,6 +171,8 @@ PM and UGF against CL, each range: the model's worst corner (line) and the sprea
 The drawn core (layout/ensmill_core.tcl, Magic from the kit's device generators); area 28197 um2, row core_pm 64.3 (ss_cold) / 74.4 / 74.4 (tt) deg (>= 55 deg; ensmill_core: core_loop; tt, ss_cold, ff_cold; extracted core alone).
 
 ## The rows
+
+Each row of signoff/ensmill.toml (and core_pm of signoff/ensmill_core.toml) as its whole run judged it: bench and figure in the first column, the corner or sample in "worst (where)", the status from the run's report.json.
 
 | row (bench.figure) | limit | tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
