@@ -1105,7 +1105,7 @@ def pins_table(d):
                 "at out inside the block, so a resistance between out and the load adds load current x R to the "
                 "offset"],
         ["heavy", "range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy "
-                  "range; 0 or open selects the light range (the default). Left open it read "
+                  "range; 0 or open selects the light range (the default). Left open, the pin read "
                   f"{fmt(max(heavy_open.values()))} V at most, and sel_light {fmt(min(sel_open.values()))} V at "
                   "least (light selected), at the end of a supply ramp (ensmill: buffer; every corner)"],
     ])

@@ -265,6 +265,28 @@ def test_model_records_drawn(runs, tmp_path, capsys):
     assert re.search(r"settling to 2 mV, heavy \(model\) \| us \| 2.50 \|", text)
 
 
+def test_model_offset_and_noise_records(runs, tmp_path, capsys):
+    """The model's offset and noise records, whatever their columns: a short
+    one is tabled by its header, a long one of samples in mV is drawn in the
+    histogram; the offset figures where the model bench prints them."""
+    for c in ("tt", "ss_cold"):
+        rec = runs / "ensmill" / "spec" / "model" / c / "model_offset.csv"
+        rec.write_text("# model_offset: a test record\nsample,sum_mv\n"
+                       + "".join(f"{n},{0.1 * (n % 7 - 3)}\n" for n in range(1, 41)))
+    (runs / "ensmill" / "spec" / "model" / "tt" / "model_noise.csv").write_text(
+        "block,noise_nv\npair,12.5\nbias,150.1\n")
+    (runs / "ensmill" / "spec" / "model" / "tt" / "command.log").open("a").write(
+        "model_offset_sigma_mv = 1.4\noffset_pair_sigma_mv = 0.9\nmodel_noise_nv = 151\n")
+    rc, doc, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 0, capsys.readouterr().err
+    text = (doc / "datasheet.md").read_text()
+    assert "model_offset.csv, column sum_mv, 40 lines, dashed" in text
+    assert "| block | noise_nv |" in text and "| bias | 150 |" in text
+    assert re.search(r"Offset sigma, the model's block sum \(model_offset_sigma_mv\) \| tt \| 1.40 \|", text)
+    assert re.search(r"Offset sigma, block pair \| tt \| 0.900 \|", text)
+    assert re.search(r"Input-referred noise, the model \| tt, 100 kHz \| 151 \|", text)
+
+
 @pytest.mark.parametrize("spoil,says", [
     (lambda r: (r / "ensmill/spec/loop_least/ss_hot/post.log").write_text("pm_deg = 55\n"),
      "no figure ugf_mhz"),

@@ -20,7 +20,7 @@ Min / typ / max are over the lock's corners (typ: tt), each loop and settling fi
 | vdd, vss | supply, 1.62 to 1.98 V; 285 uA at tt (row idd, ensmill: supply; tt) |
 | inp | the signal, 0.8 to 1.2 V, high impedance (the pair's gates); the benches drive it through 5 kOhm |
 | out | the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken at out inside the block, so a resistance between out and the load adds load current x R to the offset |
-| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy range; 0 or open selects the light range (the default). Left open it read 1.46e-12 V at most, and sel_light 1.62 V at least (light selected), at the end of a supply ramp (ensmill: buffer; every corner) |
+| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy range; 0 or open selects the light range (the default). Left open, the pin read 1.46e-12 V at most, and sel_light 1.62 V at least (light selected), at the end of a supply ramp (ensmill: buffer; every corner) |
 
 ## Ranges and loads
 
