@@ -23,7 +23,8 @@ $SIGNOFF_DIR. It
    model_{heavy,light}_settle_2mv_us and _settle_01mv_us (to 2 mV and to
    0.1 mV of the final value), and the compensation's doublet, its zero
    against RL' CL: model_*_doublet_khz (the closed-loop pole),
-   _doublet_zero_khz and _doublet_mv (its tail's amplitude at t = 0).
+   _doublet_zero_khz and _doublet_mv (its tail in out - final at t = 0:
+   negative, the output creeps up; positive, it comes down).
 It writes in $SIGNOFF_DIR: model_poles.txt (the heavy outer loop's poles and
 zeros at each case), model_loads.csv (PM and UGF against CL from 2 to
 150 pF, each range, worst of the six cases), model_step.csv (each range's

@@ -405,14 +405,17 @@ def settle_time(t, err, band):
 
 def doublets(modes, fmax=2e6):
     """The closed loop's slow real poles (under fmax), each beside its
-    nearest zero: a pole-zero doublet leaves a tail of time constant
-    -1/p and amplitude -r/(p h0) of the step (its share at t = 0). The
-    one of the compensation's zero against RL' CL is among them. Slowest
-    first: [{f_pole_hz, f_zero_hz, tau_s, amp}]."""
+    nearest zero: a pole-zero doublet leaves in out - final a tail
+    (r/p) e^{pt} of the unit step, of time constant -1/p; amp is its value
+    at t = 0 as a share of the step, r/(p h0): negative when the zero
+    sits above the pole (the output creeps up to its final value),
+    positive when below (it comes down to it). The compensation's zero
+    against RL' CL is among them. Slowest first:
+    [{f_pole_hz, f_zero_hz, tau_s, amp}]."""
     p, r, h0, z = modes["p"], modes["r"], modes["h0"], modes["z"]
     out = []
     for k in np.argsort(np.abs(p)):
-        amp = float((-r[k] / p[k]).real / h0)
+        amp = float((r[k] / p[k]).real / h0)
         if abs(p[k]) > 2 * math.pi * fmax or abs(amp) < 1e-6 or abs(p[k].imag) > 1e-3 * abs(p[k]):
             continue
         zk = z[np.argmin(np.abs(np.abs(z) - abs(p[k])))] if len(z) else math.nan
