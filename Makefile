@@ -6,6 +6,7 @@
 #   make model  the model of errors and noise at tt (the command bench model:
 #               block runs, both loops, offset, noise, settling records), its
 #               figures printed; its CSV records in build/model/spec/model/tt
+#   make flow   the range logic through the stock OpenROAD flow (build/flow), its figures
 #   make crossings  outside CI: the shortest benches at the crossings of the
 #               specification's ranges (the ledger's table)
 
@@ -23,6 +24,7 @@ BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
 .DEFAULT_GOAL := all
 
 include rtl/range.mk
+include flow/flow.mk
 include layout/layout.mk
 
 .PHONY: all build typical test crossings model clean
