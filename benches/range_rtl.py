@@ -49,13 +49,14 @@ def run(cmd, cwd, what):
     return out
 
 
-def simulate(mode, sources, defines, work):
+def simulate(tools, mode, sources, defines, work):
+    iverilog, vvp = tools
     image = work / ("range_%s.vvp" % mode)
-    cmd = [IVERILOG, "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+    cmd = [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
            "-s", "ensmill_range_tb"] + ["-D" + d for d in defines] \
         + [str(s) for s in sources]
     log = run(cmd, work, "iverilog (%s)" % mode)
-    log += run([VVP, "-n", str(image)], work, "vvp (%s)" % mode)
+    log += run([vvp, "-n", str(image)], work, "vvp (%s)" % mode)
     (work / ("range_%s.log" % mode)).write_text(log)
     print(log.rstrip())
     found = SUMMARY.findall(log)
@@ -68,9 +69,8 @@ def simulate(mode, sources, defines, work):
 
 
 def main():
-    global IVERILOG, VVP
-    IVERILOG, VVP = shutil.which("iverilog"), shutil.which("vvp")
-    if not IVERILOG or not VVP:
+    tools = (shutil.which("iverilog"), shutil.which("vvp"))
+    if not all(tools):
         die("iverilog or vvp is not on PATH")
     for path in (TB, RTL):
         if not path.is_file():
@@ -88,9 +88,9 @@ def main():
     else:
         work = Path(tempfile.mkdtemp(prefix="range_rtl_"))
 
-    fail_rtl, unknown = simulate("rtl", [TB, RTL], [], work)
+    fail_rtl, unknown = simulate(tools, "rtl", [TB, RTL], [], work)
     # FUNCTIONAL: the models without timing; UNIT_DELAY: 1 ns a cell.
-    fail_gl, _ = simulate("gate_level", [TB, NETLIST] + models,
+    fail_gl, _ = simulate(tools, "gate_level", [TB, NETLIST] + models,
                           ["GATE_LEVEL", "FUNCTIONAL", "UNIT_DELAY=#1"], work)
     print("failures = %d" % (fail_rtl + fail_gl))
     print("unknown_outputs = %d" % unknown)

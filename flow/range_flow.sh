@@ -10,7 +10,8 @@
 # $SIGNOFF_DIR/orfs under signoff, else build/flow; it is emptied first.
 # Never writes under $FLOW_HOME. Any failed step, missing report or
 # unparsed line exits non-zero. NUM_CORES (default 2) sets the flow's threads.
-# Run time: about 50 s on 2 cores (run build/hl/flow1, make finish 45 s).
+# Run time: about 1 minute on 2 cores (54 to 60 s here: runs build/hl/flow2,
+# signoff sim range_flow into build/hl/flow, make flow), the flow 45 to 50 s.
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -25,9 +26,12 @@ if [ $# -ge 1 ]; then WORK=$1
 elif [ -n "${SIGNOFF_DIR:-}" ]; then WORK=$SIGNOFF_DIR/orfs
 else WORK=$ROOT/build/flow
 fi
+case "$WORK" in /*) ;; *) WORK=$PWD/$WORK;; esac
+FLOW_REAL=$(cd "$FLOW_HOME" && pwd -P)
+case "$(realpath -m "$WORK")/" in "$FLOW_REAL"/*)
+  die "work folder $WORK is inside FLOW_HOME";; esac
 mkdir -p "$WORK"
 WORK=$(cd "$WORK" && pwd)
-case "$WORK/" in "$FLOW_HOME"/*) die "work folder $WORK is inside FLOW_HOME";; esac
 rm -rf "${WORK:?}"/*
 
 ORFS=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk"
