@@ -58,7 +58,7 @@ def simulate(tools, mode, sources, defines, work):
     log = run(cmd, work, "iverilog (%s)" % mode)
     log += run([vvp, "-n", str(image)], work, "vvp (%s)" % mode)
     (work / ("range_%s.log" % mode)).write_text(log)
-    print(log.rstrip())
+    print(log.rstrip(), file=sys.stderr)  # stdout holds the figures alone
     found = SUMMARY.findall(log)
     if len(found) != 1 or found[0][0] != mode:
         die("no summary line of the %s run" % mode)

@@ -37,7 +37,9 @@ module ensmill_range_tb;
   wire  sel_light_b;
   assign heavy = drive ? level : 1'bz;
 
-  // vdd and vss are left out: the logic does not use them.
+  // vdd and vss are left out: the logic does not use them. Icarus warns
+  // that heavy is coerced to inout: the tb drives a net that the RTL's tri0
+  // also pulls, as the pin and the pull-down share it in silicon.
   ensmill_range dut (
     .heavy      (heavy),
     .sel_light  (sel_light),
