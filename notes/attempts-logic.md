@@ -10,4 +10,4 @@ OpenSTA on 6_final.odb and 6_final.spef, one Liberty at a time, 5 % derate.
 - F3 (build/hl/flow2, flow/range_flow.sh): slow ss_n40C_1v60, fast ff_n40C_1v95: violations = 0, setup_slack_ns = 2.8527 (slow), hold_slack_ns = 0.2299 (fast), 54 s wall.
 - F4 (build/hl/flow, signoff sim signoff/ensmill.toml range_flow --corner tt): the same figures, rows flow_violations, flow_setup, flow_hold met, 60 s; make flow (build/flow): the same, 59 s.
 
-Bench range_rtl (signoff sim signoff/ensmill.toml range_rtl --corner tt --out build/hl/rtl): failures = 0 (14 RTL checks, 8 gate-level checks), unknown_outputs = 0, 1 s. Fault logic_sel_light_b (signoff run signoff/ensmill.toml --only faults): caught by spec:logic_bench, 22 failures (all 14 RTL and 8 gate-level checks), 62 s. Bench checked by hand against two more slips, not kept as faults (build/hl/tb): heavy as a plain wire (no tri0) gave failures 6, unknown_outputs 26; sel_light_b's buffer swapped for an inverter in the gate-level netlist gave 8 failures.
+Bench range_rtl (signoff sim signoff/ensmill.toml range_rtl --corner tt --out build/hl/rtl): failures = 0 (14 RTL checks, 8 gate-level checks), unknown_outputs = 0, 1 s. Fault logic_sel_light_b (signoff run signoff/ensmill.toml --only faults): caught by spec:logic_bench, 22 failures (all 14 RTL and 8 gate-level checks), 62 s; again on the final state, 52 s. Bench checked by hand against two more slips, not kept as faults (build/hl/tb): heavy as a plain wire (no tri0) gave failures 6, unknown_outputs 26; sel_light_b's buffer swapped for an inverter in the gate-level netlist gave 8 failures.
