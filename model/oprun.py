@@ -39,7 +39,9 @@ RAW = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "cgso", "cgdo", "cgbo",
 VIN = (0.8, 1.0, 1.2)
 RETURNS = {"v09": 0.9, "gnd": 0.0}
 CASES = [(ret, vin) for ret in RETURNS for vin in VIN]     # as the loop benches
-NODES = ("v1", "v2", "v3", "vx", "out", "tail")
+# nbias and pbias: the bias lines, for fixtures that hold the core's gates
+# at their operating point (model/errors.py)
+NODES = ("v1", "v2", "v3", "vx", "out", "tail", "nbias", "pbias")
 # the passives measured alone: name -> (block, instance, kind)
 PASSIVES = {"rseg": ("ensmill_comp", "XR1", "res"), "rkept": ("ensmill_comp", "XR5", "res"),
             "rz": ("ensmill_gain", "XRZ", "res"),

@@ -1,0 +1,684 @@
+#!/usr/bin/env python3
+"""errors: the model's offset and noise parts, at one corner.
+
+Both parts work at the model's operating point (model/oprun.py): heavy
+range, inp = 1.0 V, the 20 kOhm load returned to 0.9 V (case v09_1v0).
+
+Offset (`offset`). Each block alone, in a fixture of ideal sources set from
+the op run (its node voltages and currents), with mismatch switched on
+(a copy of $SIGNOFF_HEADER with MC_MM_SWITCH=1 and a fixed `.option seed`),
+`samples` copies of the fixture in one deck (the copies draw independently:
+notes/errors-draws-in-one-deck.md). Each block's error is a current at v1,
+the node where the loop balances the input stage (I3 = I1 at DC), referred
+to the input by the op run's gm's (no servo):
+
+    pair     d  = (I1 - I2) - (I1 - I2)_op, drains held at v1 and vx
+             vos = + d / gm1
+    buffer   e3 = I3 - I3_op, M4's diode fed I2_op, M3's drain held at v1
+             vos = - e3 / gm1              (= dVt / (Z gm1) for the devices)
+    stage 2  e2 = (I_P2 - I_N2L) - (...)_op, v1 and v2 held
+             dv1 = e2 / (gm_P2 + g2 gm_PO / (gm4 A3))     (v1 that nulls it;
+                   g2 = gds_P2 + gds_N2L, A3 = gm3 / gm_d: v2 follows v3)
+             vos = dv1 / A1,  A1 = gm1 / g1,  g1 = gds1 + gds3 / (1 + gm3 Rs3)
+
+with gm1 the pair's (gm_M1 + gm_M2) / 2 and vos = out - inp. The model's
+offset: mean = the op run's systematic offset (out - inp) + the sum of the
+blocks' sample means; sigma = the root-sum-square of the blocks' sigmas
+(sample sigmas, n - 1). Beside it, 40 copies of the whole buffer (the core
+as $SIGNOFF_NETLIST holds it, extracted when signoff gives the extraction)
+in one op, with a seed of their own.
+
+Noise (`noise`). .noise at 100 kHz (the default sparse solver, not KLU) of
+    input stage  pair, tail and the degenerated current buffer (XM1..XM4,
+                 XR3, XR4), gates on ideal sources, vx loaded by the heavy
+                 compensation branch (CSMC in series with Rc_h, noiseless)
+                 to AC ground, v1 held: the short-circuit noise current at v1;
+    stage 2      P2 and N2L, v1 and nbias on ideal sources, v2 held: the
+                 short-circuit noise current at v2;
+    bias         ensmill_bias of the netlist, alone: its noise voltage on
+                 nbias and on pbias, and on their sum (for the correlation).
+Each is referred to the input through the loop model's nodal equations at
+the same op (model/ensmill_model.py, heavy range, 20 kOhm // 100 pF, loop
+closed): input-referred = |H(x -> out)| / |H(inp -> out)| times the noise
+at x, where x is a current into v1 or v2, or for the bias lines the
+currents that their noise drives in the core's devices on them (the
+transfer used: nbias a = (gm_MT H_tail + gm_N2L H_v2) / H_inp, pbias
+b = (gm_P3 H_v3 + gm_PCL H_vb) / H_inp):
+
+    nbias: gm_MT v_nb drawn from the tail node, gm_N2L v_nb from v2;
+    pbias: gm_P3 v_pb and gm_PCL v_pb less into v3 and the clamp's vb.
+
+The shares add as powers; the bias's two lines share their sources (mostly
+xb.xmn1), so their cross term is added too:
+    e_bias^2 = |a|^2 N + |b|^2 P + 2 Re(a b*) X,  X = (S - N - P) / 2,
+with a, b the transfers of nbias and pbias, N, P, S the noise powers on
+nbias, pbias and nbias + pbias. Beside it, .noise of the whole buffer on
+the deck of benches/noise.py (the core from its blocks' schematics).
+
+Run alone: SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=...
+build/venv/bin/python model/errors.py  (prints `name = number` lines).
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import ensmill_meas as em        # noqa: E402
+import ensmill_model as mdl      # noqa: E402
+import oprun                     # noqa: E402
+from oprun import OpError        # noqa: E402
+
+RANGE, CASE = "heavy", "v09_1v0"   # inp = 1.0 V, 0.9 V return, heavy range
+VIN, VRET = 1.0, 0.9
+SEEDS = {"pair": 11, "buffer": 12, "stage2": 13, "whole": 14}
+BLOCKS = ("pair", "buffer", "stage2")
+F_NOISE = 100e3
+CL_HEAVY = 100e-12
+
+
+# ---------------------------------------------------------------------------
+# Statistics (the offset row's arithmetic)
+
+def rss(values):
+    """Root-sum-square."""
+    return math.sqrt(sum(v * v for v in values))
+
+
+def row_figure(mean, sigma):
+    """The offset row: |mean| + 3 sigma."""
+    return abs(mean) + 3 * sigma
+
+
+def sample_stats(x):
+    """(mean, sigma) of a sample, sigma with n - 1."""
+    x = np.asarray(x, dtype=float)
+    if x.size < 2 or not np.all(np.isfinite(x)):
+        raise OpError(f"sample of {x.size} values, or not finite: no sigma")
+    return float(np.mean(x)), float(np.std(x, ddof=1))
+
+
+# ---------------------------------------------------------------------------
+# Decks
+
+def mismatch_header(header, work, seed):
+    """A copy of the header with mismatch on (MC_MM_SWITCH=1) and a fixed
+    seed; returns its path."""
+    with open(header) as f:
+        text = f.read()
+    text, n = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1",
+                      text, flags=re.M | re.I)
+    if n != 1:
+        raise OpError(f"{header}: {n} lines set MC_MM_SWITCH (one expected)")
+    text, n = re.subn(r"^\.option\s+seed\s*=\s*\S+", f".option seed={seed}",
+                      text, flags=re.M | re.I)
+    if n == 0:
+        text += f"\n.option seed={seed}\n"
+    path = os.path.join(work, f"errors_mm_seed{seed}.spice")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def schematic_line(block, inst):
+    """The instance line `inst` of cells/BLOCK.spice, as fields."""
+    path = os.path.join(ROOT, "cells", block + ".spice")
+    with open(path) as f:
+        for line in f:
+            fields = line.split()
+            if fields and fields[0].lower() == inst.lower():
+                return fields
+    raise OpError(f"{inst} not found in {path}")
+
+
+def placed(fields, nets, tag):
+    """The schematic's instance with its nets renamed (nets: schematic net
+    -> fixture net) and its name suffixed with `tag`."""
+    pins, rest = [], []
+    for x in fields[1:]:
+        (rest if rest or "=" in x or x.startswith("sky130_fd_pr__") else pins).append(x)
+    return " ".join([fields[0] + tag] + [nets[p] for p in pins] + rest)
+
+
+def _echo(label, expr):
+    """Print expr as `LABEL value`; a vector of its own name, so that a
+    failed `let` prints no stale value (the literal then fails the parse)."""
+    name = "q_" + re.sub(r"\W", "_", label)
+    return [f"let {name} = {expr}", f'echo "{label} $&{name}"']
+
+
+def _op_values(op, nodes):
+    try:
+        return op[RANGE][CASE], nodes[RANGE][CASE]
+    except KeyError as e:
+        raise OpError(f"the op run has no {RANGE} {CASE} ({e})") from None
+
+
+def pair_deck(hdr, v, n):
+    """XMT, XM1, XM2 from the schematic; gates inp = 1.0 V, inn = out and
+    nbias from the op run; drains held at v1 and vx."""
+    lines = ["errors: pair fixtures", f".include {hdr}",
+             f"vinp pinp 0 {VIN}", f"vinn pinn 0 {v['out']}", f"vnb pnb 0 {v['nbias']}"]
+    for k in range(n):
+        t = f"_{k}"
+        nets = {"vss": "0", "inp": "pinp", "inn": "pinn", "nbias": "pnb", "tail": "tail" + t,
+                "v1": "d1" + t, "vx": "d2" + t}
+        lines += [placed(schematic_line("ensmill_input", i), nets, t) for i in ("XMT", "XM1", "XM2")]
+        lines += [f"vd1{t} d1{t} 0 {v['v1']}", f"vd2{t} d2{t} 0 {v['vx']}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for k in range(n):
+        lines += _echo(f"E pair {k}", f"i(vd2_{k}) - i(vd1_{k})")   # I1 - I2
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def buffer_deck(hdr, v, i2, vdd, n):
+    """XR3, XR4, XM3, XM4 from the schematic; M4's diode at vx fed the op
+    run's I2, M3's drain held at v1."""
+    lines = ["errors: current buffer fixtures", f".include {hdr}", f"vdd pvdd 0 {vdd}"]
+    for k in range(n):
+        t = f"_{k}"
+        nets = {"vss": "0", "vdd": "pvdd", "vx": "vx" + t, "v1": "d3" + t,
+                "s3": "s3" + t, "s4": "s4" + t}
+        lines += [placed(schematic_line("ensmill_input", i), nets, t)
+                  for i in ("XR4", "XR3", "XM4", "XM3")]
+        lines += [f"i2{t} vx{t} 0 {i2}", f"vd3{t} d3{t} 0 {v['v1']}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for k in range(n):
+        lines += _echo(f"E buffer {k}", f"i(vd3_{k})")               # I3
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def stage2_deck(hdr, v, vdd, n):
+    """XP2 and XN2L from the schematic; v1 and nbias from the op run, v2 held."""
+    lines = ["errors: stage 2 fixtures", f".include {hdr}", f"vdd pvdd 0 {vdd}",
+             f"vv1 pv1 0 {v['v1']}", f"vnb pnb 0 {v['nbias']}"]
+    for k in range(n):
+        t = f"_{k}"
+        nets = {"vss": "0", "vdd": "pvdd", "v1": "pv1", "nbias": "pnb", "v2": "d" + t}
+        lines += [placed(schematic_line("ensmill_gain", i), nets, t) for i in ("XP2", "XN2L")]
+        lines += [f"vd{t} d{t} 0 {v['v2']}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for k in range(n):
+        lines += _echo(f"E stage2 {k}", f"i(vd_{k})")                # I_P2 - I_N2L
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def whole_deck(hdr, netlist, n, nodeset=None):
+    """n copies of the whole buffer (cells/ensmill_amp.spice, ensmill.spice
+    over the netlist's cells), heavy range, inp = 1.0 V, 20 kOhm to 0.9 V.
+    nodeset: {net of copy 0: volts}, given to every copy (the nominal op:
+    from it Newton converges at once, where from zero it needs gmin
+    stepping, slow on 40 copies); without it, copy 0's op is written to
+    errors_whole_nominal.raw."""
+    lines = ["errors: whole buffers", f".include {hdr}", f".include {netlist}",
+             f".include {ROOT}/cells/ensmill_amp.spice", f".include {ROOT}/cells/ensmill.spice",
+             "vdd vdd 0 {vdd}", f"vinp inp 0 {VIN}", f"vret ret 0 {VRET}"]
+    for k in range(n):
+        lines += [f"xdut_{k} vdd 0 inp out_{k} vdd ensmill", f"rl_{k} out_{k} ret 20k"]
+        for net, volts in (nodeset or {}).items():
+            lines.append(f".nodeset v({copy_net(net, k)})={volts:.6g}")
+    lines += [".control", "set num_threads=1", "op"]
+    if nodeset is None:
+        lines.append("write errors_whole_nominal.raw")
+    for k in range(n):
+        lines += _echo(f"E whole {k}", f"v(out_{k}) - v(inp)")
+        lines += _echo(f"E nbias {k}", f"v(xdut_{k}.xamp.nbias)")
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def copy_net(net, k):
+    """Copy 0's net name in copy k."""
+    return re.sub(r"^(xdut|out)_0\b", rf"\1_{k}", net)
+
+
+def nominal_nodes(path):
+    """{net: volts} of copy 0 in the nominal op's raw file (its own nets and
+    those below it; device-internal nodes, named with '#', left out)."""
+    try:
+        plot = em.read_raw(path)
+    except em.RawError as e:
+        raise OpError(str(e)) from None
+    out = {}
+    for name, vec in plot.items():
+        m = re.fullmatch(r"v\(((?:xdut_0\.|out_0$)[^#]*)\)", name)
+        if m:
+            out[m.group(1)] = float(np.real(vec[0]))
+    if "xdut_0.xamp.nbias" not in out or not all(map(math.isfinite, out.values())):
+        raise OpError(f"{path}: no nominal op of copy 0")
+    return out
+
+
+def parse_draws(stdout, label, n):
+    """The n values printed as `E LABEL k value` (k = 0 .. n-1), as an array;
+    a missing, repeated, garbled or non-finite value raises OpError."""
+    got = {}
+    for line in stdout.splitlines():
+        f = line.split()
+        if len(f) < 2 or f[0] != "E" or f[1] != label:
+            continue
+        if len(f) != 4:
+            raise OpError(f"unparsed line: {line!r}")
+        try:
+            k, val = int(f[2]), float(f[3])
+        except ValueError:
+            raise OpError(f"unparsed line: {line!r}") from None
+        if k in got or not 0 <= k < n or not math.isfinite(val):
+            raise OpError(f"bad or repeated value: {line!r}")
+        got[k] = val
+    if len(got) != n:
+        raise OpError(f"{len(got)} of {n} values of {label} printed")
+    return np.array([got[k] for k in range(n)])
+
+
+# ---------------------------------------------------------------------------
+# Offset
+
+def referral(p, v, vdd):
+    """The op run's gains that refer each block's error current to the input
+    (see the module's equations): volts of input per ampere. Rs3 from the
+    op run: its drop over I3, Rs3 = (vdd - v1 - Vsd3) / I3."""
+    gm1 = (p["m1"]["gm"] + p["m2"]["gm"]) / 2
+    rs3 = (vdd - v["v1"] - p["m3"]["vds"]) / p["m3"]["id"]
+    g1 = p["m1"]["gds"] + p["m3"]["gds"] / (1 + p["m3"]["gm"] * rs3)
+    a3 = p["n3"]["gm"] / p["nd"]["gm"]
+    g2 = p["p2"]["gds"] + p["n2l"]["gds"]
+    gm2_eff = p["p2"]["gm"] + g2 * p["po"]["gm"] / (p["no"]["gm"] * a3)
+    return {"pair": 1 / gm1, "buffer": -1 / gm1, "stage2": g1 / (gm1 * gm2_eff),
+            "a1": gm1 / g1}
+
+
+def offset(header, netlist, work, op, nodes, samples=40):
+    """The model's offset from the block mismatch runs, beside the whole
+    buffer's 40 copies; writes work/model_offset.csv; returns the figures."""
+    p, v = _op_values(op, nodes)
+    for key in ("v1", "v2", "vx", "out", "nbias"):
+        if key not in v:
+            raise OpError(f"the op run has no node {key} (oprun.NODES)")
+    vdd = _vdd(header)
+    gain = referral(p, v, vdd)
+    base = {"pair": p["m1"]["id"] - p["m2"]["id"], "buffer": p["m3"]["id"],
+            "stage2": p["p2"]["id"] - p["n2l"]["id"]}
+    decks = {
+        "pair": pair_deck(mismatch_header(header, work, SEEDS["pair"]), v, samples),
+        "buffer": buffer_deck(mismatch_header(header, work, SEEDS["buffer"]), v,
+                              p["m2"]["id"], vdd, samples),
+        "stage2": stage2_deck(mismatch_header(header, work, SEEDS["stage2"]), v, vdd, samples),
+    }
+    draws = {}
+    for block, text in decks.items():
+        out = oprun.ngspice(text, work, f"errors_offset_{block}")
+        draws[block] = (parse_draws(out, block, samples) - base[block]) * gain[block] * 1e3
+    whole, seeds = whole_offsets(header, netlist, work)
+    n_whole = len(whole)
+
+    systematic = (v["out"] - VIN) * 1e3
+    stats = {b: sample_stats(draws[b]) for b in BLOCKS}
+    mean = systematic + sum(m for m, _ in stats.values())
+    sigma = rss([s for _, s in stats.values()])
+    w_mean, w_sigma = sample_stats(whole)
+    fig = {
+        "model_offset_mv": row_figure(mean, sigma),
+        "model_offset_sigma_mv": sigma,
+        "model_offset_mean_mv": mean,
+        "offset_systematic_mv": systematic,
+        "offset_pair_sigma_mv": stats["pair"][1],
+        "offset_buffer_sigma_mv": stats["buffer"][1],
+        "offset_stage2_sigma_mv": stats["stage2"][1],
+        "offset_a1": gain["a1"],
+        "whole_offset_mv": row_figure(w_mean, w_sigma),
+        "whole_offset_sigma_mv": w_sigma,
+        "whole_offset_mean_mv": w_mean,
+    }
+    fig["offset_sigma_res_pct"] = (sigma - w_sigma) / w_sigma * 100
+    _check(fig)
+    with open(os.path.join(work, "model_offset.csv"), "w") as f:
+        f.write("# model_offset: written by model/errors.py. Input-referred offset (out - inp, mV), "
+                f"heavy range, inp {VIN} V, 20 kOhm to {VRET} V. Each block's draw from its own "
+                f"mismatch run (seeds {SEEDS['pair']}, {SEEDS['buffer']}, {SEEDS['stage2']}), "
+                f"the model's sum with the systematic offset {systematic:.4f} mV, and the whole "
+                f"buffer's copy k (decks of {WHOLE_BATCH} copies, seeds {seeds[0]} to {seeds[-1]}): "
+                "independent draws, so a row's model "
+                "and whole values are not the same sample.\n")
+        f.write("sample,pair_mv,buffer_mv,stage2_mv,model_mv,whole_mv\n")
+        for k in range(max(samples, n_whole)):
+            cells = [draws[b][k] if k < samples else math.nan for b in BLOCKS]
+            model = systematic + sum(cells)
+            wv = whole[k] if k < n_whole else math.nan
+            f.write(f"{k}," + ",".join(f"{x:.5f}" for x in cells + [model, wv]) + "\n")
+    return fig
+
+
+WHOLE_COPIES, WHOLE_BATCH = 40, 4
+
+
+def whole_offsets(header, netlist, work):
+    """out - inp (mV) of WHOLE_COPIES whole buffers with mismatch, in decks
+    of WHOLE_BATCH copies (ngspice's subcircuit expansion grows faster than
+    the copies: 4 copies take 0.6 s each at tt, 40 in one deck 5 s each),
+    each deck its own seed; every copy's op starts from the nominal op
+    (nodesets). Returns (values, seeds)."""
+    out = oprun.ngspice(whole_deck(header, netlist, 1), work, "errors_offset_nominal")
+    if parse_draws(out, "nbias", 1)[0] < 0.4:
+        raise OpError(f"bias off in the nominal whole op; see {work}/errors_offset_nominal.log")
+    nodeset = nominal_nodes(os.path.join(work, "errors_whole_nominal.raw"))
+    values, seeds = [], []
+    for b in range(0, WHOLE_COPIES, WHOLE_BATCH):
+        n = min(WHOLE_BATCH, WHOLE_COPIES - b)
+        seed = SEEDS["whole"] * 100 + b // WHOLE_BATCH
+        name = f"errors_offset_whole{b // WHOLE_BATCH}"
+        out = oprun.ngspice(whole_deck(mismatch_header(header, work, seed), netlist, n, nodeset),
+                            work, name)
+        nb = parse_draws(out, "nbias", n)
+        if np.any(nb < 0.4):
+            raise OpError(f"bias off in {int(np.sum(nb < 0.4))} whole copies (nbias < 0.4 V); "
+                          f"see {work}/{name}.log")
+        values += list(parse_draws(out, "whole", n) * 1e3)
+        seeds.append(seed)
+    return np.array(values), seeds
+
+
+def _vdd(header):
+    with open(header) as f:
+        m = re.search(r"^\.param\s+vdd\s*=\s*([\d.eE+-]+)", f.read(), re.M | re.I)
+    if not m:
+        raise OpError(f"{header}: no .param vdd")
+    return float(m.group(1))
+
+
+def _check(fig):
+    for name, value in fig.items():
+        if not math.isfinite(value):
+            raise OpError(f"{name} is not finite")
+
+
+# ---------------------------------------------------------------------------
+# Noise
+
+def transfers(op, pas, wires, f=F_NOISE, cl=CL_HEAVY):
+    """The loop model's closed-loop transfers to out at f (heavy range,
+    inn = out, nothing broken): 'inp' the input's (V/V, through M1's gm);
+    'v1', 'v2', 'v3', 'vb', 'tail' a current of 1 A into that node (V/A)."""
+    p = op[RANGE][CASE]
+    net = mdl.core(p, pas, wires, cl, inn="out", end="vx")
+    # inp is an AC ground of the model: its drive is M1's gm from a source
+    net.vccs("v1", "tail", "vin", "0", p["m1"]["gm"])
+    net.vsource("vs", "vin", "0")
+    G, C = net.matrices()
+    A = G + 2j * math.pi * f * C
+    out = {}
+    b = np.zeros(G.shape[0])
+    b[net.source_index("vs")] = 1.0
+    out["inp"] = np.linalg.solve(A, b)[net.index("out")]
+    for node in ("v1", "v2", "v3", "vb", "tail"):
+        b = np.zeros(G.shape[0])
+        b[net.index(node)] = 1.0          # 1 A into the node
+        out[node] = np.linalg.solve(A, b)[net.index("out")]
+    return out
+
+
+def refer(h_node, h_inp):
+    """Input-referred V per unit of the source at a node: |h_node / h_inp|."""
+    if h_inp == 0 or not np.isfinite(h_inp):
+        raise OpError("the model's gain from inp to out is zero or not finite")
+    return abs(h_node / h_inp)
+
+
+def bias_power(a, b, n2, p2, s2):
+    """Input-referred power of the bias from its two lines' powers on nbias
+    (n2), pbias (p2) and nbias + pbias (s2): a and b are the lines' complex
+    transfers to the input; the cross power X = (s2 - n2 - p2) / 2."""
+    x = (s2 - n2 - p2) / 2
+    return abs(a) ** 2 * n2 + abs(b) ** 2 * p2 + 2 * (a * np.conj(b)).real * x
+
+
+NOISE_CONTROL = """.control
+set num_threads=1
+op
+* default solver (sparse): not KLU for .noise
+{runs}
+.endc
+.end
+"""
+
+
+def _noise_runs(outputs, source):
+    """A .noise at F_NOISE for each output, each written to NAME.raw."""
+    out = []
+    for k, (name, expr) in enumerate(outputs):
+        # pts_per_summary 1: each device's share is kept in the plot
+        out += [f"noise {expr} {source} lin 1 {F_NOISE:g} {F_NOISE:g} 1",
+                f"setplot noise{2 * k + 1}", f"write {name}.raw"]
+    return "\n".join(out)
+
+
+def input_stage_noise_deck(hdr, v, pas, vdd):
+    """The input stage (XMT, XM1..XM4, XR3, XR4) on ideal sources; vx loaded
+    by the heavy branch CSMC + Rc_h (noiseless) to AC ground; v1 held by vd1,
+    whose current is the output (h1: 1 V per A)."""
+    nets = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "nbias": "nb",
+            "v1": "d1", "vx": "vx", "tail": "tail", "s3": "s3", "s4": "s4"}
+    lines = ["errors: input stage noise", f".include {hdr}", f"vdd vdd 0 {vdd}",
+             f"vinp inp 0 dc {VIN} ac 1", f"vinn inn 0 {v['out']}", f"vnb nb 0 {v['nbias']}"]
+    lines += [placed(schematic_line("ensmill_input", i), nets, "")
+              for i in ("XMT", "XM1", "XM2", "XR4", "XR3", "XM4", "XM3")]
+    rc_h = 4 * pas["rseg"] + pas["rkept"]
+    lines += [f"vd1 d1 0 {v['v1']}", "h1 isc 0 vd1 1",
+              f"rch vx vc {rc_h:.6g} noisy=0", f"cch vc vcg {pas['csmc1'] + pas['csmc2']:.6g}",
+              f"vcg vcg 0 {v['v3']}"]
+    return "\n".join(lines) + "\n" + NOISE_CONTROL.format(
+        runs=_noise_runs([("errors_noise_input", "v(isc)")], "vinp"))
+
+
+def stage2_noise_deck(hdr, v, vdd):
+    """XP2 and XN2L on ideal sources (v1, nbias); v2 held by vd2, whose current
+    is the output."""
+    nets = {"vdd": "vdd", "vss": "0", "v1": "pv1", "nbias": "nb", "v2": "d2"}
+    lines = ["errors: stage 2 noise", f".include {hdr}", f"vdd vdd 0 {vdd}",
+             f"vv1 pv1 0 dc {v['v1']} ac 1", f"vnb nb 0 {v['nbias']}"]
+    lines += [placed(schematic_line("ensmill_gain", i), nets, "") for i in ("XP2", "XN2L")]
+    lines += [f"vd2 d2 0 {v['v2']}", "h2 isc 0 vd2 1"]
+    return "\n".join(lines) + "\n" + NOISE_CONTROL.format(
+        runs=_noise_runs([("errors_noise_stage2", "v(isc)")], "vv1"))
+
+
+def bias_noise_deck(header, netlist, vdd):
+    """ensmill_bias of the netlist alone; its noise on nbias, pbias and their
+    sum (es = v(nbias) + v(pbias))."""
+    lines = ["errors: bias noise", f".include {header}", f".include {netlist}",
+             f"vdd vdd 0 dc {vdd} ac 1", "xb vdd 0 nbias pbias ensmill_bias",
+             "es sum 0 nbias 0 1", "es2 sumb sum pbias 0 1"]
+    runs = _noise_runs([("errors_noise_nbias", "v(nbias)"), ("errors_noise_pbias", "v(pbias)"),
+                        ("errors_noise_bsum", "v(sumb)")], "vdd")
+    runs = "let nb = v(nbias)\necho \"E nbias 0 $&nb\"\n" + runs
+    return "\n".join(lines) + "\n" + NOISE_CONTROL.format(runs=runs)
+
+
+def whole_noise_deck(header, netlist, vdd_param="{vdd}"):
+    """The deck of benches/noise.py: the core from its blocks' schematics,
+    heavy range, 20 kOhm // 100 pF to 0.9 V, inp = 1.0 V."""
+    lines = ["errors: whole buffer noise", f".include {header}", f".include {netlist}"]
+    lines += oprun.buffer_from_blocks(netlist)
+    lines += [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param}", f"vinp inp 0 dc {VIN} ac 1",
+              "rl out ret 20k", "cl out ret 100p", f"vret ret 0 {VRET}"]
+    runs = ("let nb = v(nbias)\necho \"E nbias 0 $&nb\"\n"
+            + _noise_runs([("errors_noise_whole", "v(out)")], "vinp"))
+    return "\n".join(lines) + "\n" + NOISE_CONTROL.format(runs=runs)
+
+
+def read_spectrum(path, names):
+    """{name: value at F_NOISE} of the vectors `names` in a noise raw file;
+    a missing, empty or non-finite vector raises OpError."""
+    try:
+        plot = em.read_raw(path)
+    except em.RawError as e:
+        raise OpError(str(e)) from None
+    out = {}
+    for name in names:
+        if name not in plot or len(plot[name]) != 1:
+            raise OpError(f"{path}: no one-point vector {name}")
+        val = float(np.real(plot[name][0]))
+        if not math.isfinite(val):
+            raise OpError(f"{path}: {name} is not finite")
+        out[name] = val
+    if "frequency" in plot and abs(plot["frequency"][0].real - F_NOISE) > 1:
+        raise OpError(f"{path}: not at {F_NOISE:g} Hz")
+    return out
+
+
+def device_powers(path):
+    """{device: output noise power} of a noise raw file written with
+    pts_per_summary: a MOS's total is onoise.m.<path>.m<model> (device
+    'xg.xp2'), a poly resistor's the sum of onoise_r.<path>.rbody and .rhead
+    (device 'xb.xrb')."""
+    try:
+        plot = em.read_raw(path)
+    except em.RawError as e:
+        raise OpError(str(e)) from None
+    out = {}
+    for name, vec in plot.items():
+        parts = name.split(".")
+        if parts[:2] == ["onoise", "m"] and len(parts) >= 4 and parts[-1].startswith("m") \
+                and parts[-1][1:].startswith("sky130_fd_pr__"):
+            dev = ".".join(parts[2:-1])
+        elif parts[0] == "onoise_r" and len(parts) >= 3 and parts[-1] in ("rbody", "rhead"):
+            dev = ".".join(parts[1:-1])
+        else:
+            continue
+        out[dev] = out.get(dev, 0.0) + float(np.real(vec[0])) ** 2
+    if not out:
+        raise OpError(f"{path}: no device's noise (pts_per_summary missing?)")
+    return out
+
+
+def power_under(powers, prefixes):
+    """Sum of the devices' powers whose path starts with one of prefixes."""
+    return sum(v for d, v in powers.items()
+               if any(d == p or d.startswith(p + ".") for p in prefixes))
+
+
+def noise(header, netlist, work, op, nodes, pas, wires):
+    """The model's input noise at 100 kHz from the blocks' .noise, referred
+    through the loop model; beside it, the whole buffer's .noise. Writes
+    work/model_noise.csv; returns the figures (nV/rtHz, %). op, nodes, pas,
+    wires: oprun.run's (the fixtures' sources, and the loop model)."""
+    p, v = _op_values(op, nodes)
+    for key in ("v1", "v2", "v3", "out", "nbias"):
+        if key not in v:
+            raise OpError(f"the op run has no node {key} (oprun.NODES)")
+    vdd = _vdd(header)
+    try:
+        h = transfers(op, pas, wires)
+    except (np.linalg.LinAlgError, KeyError) as e:
+        raise OpError(f"the loop model's transfers at {F_NOISE:g} Hz: {e!r}") from None
+    runs = {
+        "input": input_stage_noise_deck(header, v, pas, vdd),
+        "stage2": stage2_noise_deck(header, v, vdd),
+        "bias": bias_noise_deck(header, netlist, vdd),
+        "whole": whole_noise_deck(header, netlist),
+    }
+    for name, text in runs.items():
+        out = oprun.ngspice(text, work, f"errors_noise_{name}")
+        if name in ("bias", "whole"):
+            nb = parse_draws(out, "nbias", 1)[0]
+            if nb < 0.4:
+                raise OpError(f"bias off in the {name} noise run (nbias {nb:.3f} V)")
+    spec = "onoise_spectrum"
+    i_in = read_spectrum(os.path.join(work, "errors_noise_input.raw"), [spec])[spec]
+    i_2 = read_spectrum(os.path.join(work, "errors_noise_stage2.raw"), [spec])[spec]
+    n2 = read_spectrum(os.path.join(work, "errors_noise_nbias.raw"), [spec])[spec] ** 2
+    p2 = read_spectrum(os.path.join(work, "errors_noise_pbias.raw"), [spec])[spec] ** 2
+    s2 = read_spectrum(os.path.join(work, "errors_noise_bsum.raw"), [spec])[spec] ** 2
+    whole_path = os.path.join(work, "errors_noise_whole.raw")
+    whole = read_spectrum(whole_path, ["inoise_spectrum", spec])
+
+    dev2 = device_powers(whole_path)
+    gain = whole[spec] / whole["inoise_spectrum"]      # |out / inp| of the whole buffer
+    hin = h["inp"]
+    # the bias lines' transfers to the input (complex, V/V)
+    a = (p["mt"]["gm"] * h["tail"] + p["n2l"]["gm"] * h["v2"]) / hin
+    b = (p["p3"]["gm"] * h["v3"] + p["pcl"]["gm"] * h["vb"]) / hin
+    share2 = {
+        "input": (i_in * refer(h["v1"], hin)) ** 2,
+        "stage2": (i_2 * refer(h["v2"], hin)) ** 2,
+        "nbias": abs(a) ** 2 * n2,
+        "pbias": abs(b) ** 2 * p2,
+    }
+    bias2 = bias_power(a, b, n2, p2, s2)
+    share2["bias_cross"] = bias2 - share2["nbias"] - share2["pbias"]
+    total2 = sum(share2.values())
+    if not total2 > 0:
+        raise OpError(f"model noise power {total2} is not positive")
+    whole_nv = whole["inoise_spectrum"] * 1e9
+    fig = {
+        "model_noise_nv": math.sqrt(total2) * 1e9,
+        "noise_input_nv": math.sqrt(share2["input"]) * 1e9,
+        "noise_stage2_nv": math.sqrt(share2["stage2"]) * 1e9,
+        "noise_nbias_nv": math.sqrt(share2["nbias"]) * 1e9,
+        "noise_pbias_nv": math.sqrt(share2["pbias"]) * 1e9,
+        "noise_bias_nv": math.sqrt(max(bias2, 0.0)) * 1e9,
+        "noise_bias_pct": float(bias2 / total2 * 100),
+        "whole_noise_nv": whole_nv,
+        "whole_noise_input_nv": math.sqrt(power_under(dev2, ["xin"])) / gain * 1e9,
+        "whole_noise_stage2_nv": math.sqrt(power_under(dev2, ["xg.xp2", "xg.xn2l"])) / gain * 1e9,
+        "whole_noise_bias_nv": math.sqrt(power_under(dev2, ["xb"])) / gain * 1e9,
+        "whole_noise_bias_pct": power_under(dev2, ["xb"]) / whole[spec] ** 2 * 100,
+        "noise_nbias_line_nv": math.sqrt(n2) * 1e9,
+        "noise_pbias_line_nv": math.sqrt(p2) * 1e9,
+    }
+    fig["noise_res_pct"] = (fig["model_noise_nv"] - whole_nv) / whole_nv * 100
+    _check(fig)
+    with open(os.path.join(work, "model_noise.csv"), "w") as f:
+        f.write(f"# model_noise: written by model/errors.py. Input-referred noise at {F_NOISE:g} Hz, "
+                "heavy range, inp 1.0 V, 20 kOhm // 100 pF to 0.9 V: each block's share, "
+                "its source and the loop model's referral to the input; the whole buffer's "
+                ".noise last.\n")
+        f.write("share,source,source_value,referral,nv_rthz,power_pct\n")
+        rows = [
+            ("input", "i(v1) A/rtHz", i_in, refer(h["v1"], hin), "V/A"),
+            ("stage2", "i(v2) A/rtHz", i_2, refer(h["v2"], hin), "V/A"),
+            ("nbias", "v(nbias) V/rtHz", math.sqrt(n2), abs(a), "V/V"),
+            ("pbias", "v(pbias) V/rtHz", math.sqrt(p2), abs(b), "V/V"),
+        ]
+        # the bias lines' paths, each alone (V/V to the input)
+        for name, g, node, line in (("nbias_tail", p["mt"]["gm"], "tail", "nbias"),
+                                    ("nbias_n2l", p["n2l"]["gm"], "v2", "nbias"),
+                                    ("pbias_p3", p["p3"]["gm"], "v3", "pbias"),
+                                    ("pbias_clamp", p["pcl"]["gm"], "vb", "pbias")):
+            ref = refer(g * h[node], hin)
+            val = math.sqrt(n2 if line == "nbias" else p2)
+            rows.append((name, f"v({line}) V/rtHz", val, ref, "V/V (path alone)"))
+        for name, src, val, ref, unit in rows:
+            alone = share2.get(name, (val * ref) ** 2)
+            pct = f"{share2[name] / total2 * 100:.3f}" if name in share2 else ""
+            f.write(f"{name},{src},{val:.5g},{ref:.5g} {unit},{math.sqrt(alone) * 1e9:.4f},{pct}\n")
+        f.write(f"bias_cross,2 Re(a b*) X,{(s2 - n2 - p2) / 2:.5g},,"
+                f"{math.copysign(math.sqrt(abs(share2['bias_cross'])), share2['bias_cross']) * 1e9:.4f},"
+                f"{share2['bias_cross'] / total2 * 100:.3f}\n")
+        f.write(f"model,,,,{fig['model_noise_nv']:.4f},100\n")
+        f.write(f"whole,inoise_spectrum,,,{whole_nv:.4f},\n")
+    return fig
+
+
+# ---------------------------------------------------------------------------
+
+def main():
+    header, netlist, work = oprun.signoff_env("errors")
+    try:
+        op, pas, wires, nodes = oprun.run(header, netlist, work)
+        fig = offset(header, netlist, work, op, nodes)
+        fig.update(noise(header, netlist, work, op, nodes, pas, wires))
+    except (OpError, em.RawError, ArithmeticError, np.linalg.LinAlgError) as e:
+        sys.exit(f"errors: {e}")
+    for name, value in fig.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
