@@ -296,7 +296,8 @@ def referral(p, v, vdd):
 
 def offset(header, netlist, work, op, nodes, samples=40):
     """The model's offset from the block mismatch runs, beside the whole
-    buffer's 40 copies; writes work/model_offset.csv; returns the figures."""
+    buffer's 40 copies; writes work/model_offset.csv (per sample) and
+    work/model_offset_hist.csv (the histograms); returns the figures."""
     p, v = _op_values(op, nodes)
     for key in ("v1", "v2", "vx", "out", "nbias"):
         if key not in v:
@@ -315,7 +316,7 @@ def offset(header, netlist, work, op, nodes, samples=40):
     for block, text in decks.items():
         out = oprun.ngspice(text, work, f"errors_offset_{block}")
         draws[block] = (parse_draws(out, block, samples) - base[block]) * gain[block] * 1e3
-    whole, seeds = whole_offsets(header, netlist, work)
+    whole, seeds, whole_nominal = whole_offsets(header, netlist, work)
     n_whole = len(whole)
 
     systematic = (v["out"] - VIN) * 1e3
@@ -335,6 +336,7 @@ def offset(header, netlist, work, op, nodes, samples=40):
         "whole_offset_mv": row_figure(w_mean, w_sigma),
         "whole_offset_sigma_mv": w_sigma,
         "whole_offset_mean_mv": w_mean,
+        "whole_offset_systematic_mv": whole_nominal,
     }
     fig["offset_sigma_res_pct"] = (sigma - w_sigma) / w_sigma * 100
     _check(fig)
@@ -352,7 +354,25 @@ def offset(header, netlist, work, op, nodes, samples=40):
             model = systematic + sum(cells)
             wv = whole[k] if k < n_whole else math.nan
             f.write(f"{k}," + ",".join(f"{x:.5f}" for x in cells + [model, wv]) + "\n")
+    model_values = systematic + sum(draws[b] for b in BLOCKS)
+    write_histogram(os.path.join(work, "model_offset_hist.csv"), model_values, whole)
     return fig
+
+
+def write_histogram(path, model, whole, width=0.5):
+    """The offset histograms: counts of the model's per-sample sums and of
+    the whole buffers in bins of `width` mV, over both samples' span."""
+    lo = math.floor(min(np.min(model), np.min(whole)) / width) * width
+    hi = math.ceil(max(np.max(model), np.max(whole)) / width) * width
+    edges = np.arange(lo, hi + width / 2, width)
+    cm, _ = np.histogram(model, edges)
+    cw, _ = np.histogram(whole, edges)
+    with open(path, "w") as f:
+        f.write("# model_offset_hist: written by model/errors.py. Offset histograms (mV): the model's "
+                "per-sample sums (block draws + systematic) and the whole buffers.\n")
+        f.write("bin_lo_mv,bin_hi_mv,model_count,whole_count\n")
+        for a, b, m, w in zip(edges[:-1], edges[1:], cm, cw):
+            f.write(f"{a:.2f},{b:.2f},{m},{w}\n")
 
 
 WHOLE_COPIES, WHOLE_BATCH = 40, 4
@@ -363,8 +383,9 @@ def whole_offsets(header, netlist, work):
     of WHOLE_BATCH copies (ngspice's subcircuit expansion grows faster than
     the copies: 4 copies take 0.6 s each at tt, 40 in one deck 5 s each),
     each deck its own seed; every copy's op starts from the nominal op
-    (nodesets). Returns (values, seeds)."""
+    (nodesets). Returns (values, seeds, the nominal copy's value)."""
     out = oprun.ngspice(whole_deck(header, netlist, 1), work, "errors_offset_nominal")
+    nominal = parse_draws(out, "whole", 1)[0] * 1e3
     if parse_draws(out, "nbias", 1)[0] < 0.4:
         raise OpError(f"bias off in the nominal whole op; see {work}/errors_offset_nominal.log")
     nodeset = nominal_nodes(os.path.join(work, "errors_whole_nominal.raw"))
@@ -381,7 +402,7 @@ def whole_offsets(header, netlist, work):
                           f"see {work}/{name}.log")
         values += list(parse_draws(out, "whole", n) * 1e3)
         seeds.append(seed)
-    return np.array(values), seeds
+    return np.array(values), seeds, nominal
 
 
 def _vdd(header):

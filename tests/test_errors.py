@@ -217,3 +217,13 @@ def test_device_powers_sum_each_device_once(tmp_path):
     path.write_text(RAW)                                      # no device vectors
     with pytest.raises(OpError):
         errors.device_powers(str(path))
+
+
+def test_histogram_counts_every_sample(tmp_path):
+    path = tmp_path / "h.csv"
+    model = np.array([-1.2, -0.1, 0.2, 0.3, 1.9])
+    whole = np.array([-0.4, 0.0, 0.6])
+    errors.write_histogram(str(path), model, whole)
+    rows = [line.split(",") for line in path.read_text().splitlines()[2:]]
+    assert sum(int(r[2]) for r in rows) == 5 and sum(int(r[3]) for r in rows) == 3
+    assert float(rows[0][0]) == -1.5 and float(rows[-1][1]) == 2.0

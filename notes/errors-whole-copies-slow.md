@@ -16,6 +16,7 @@ Fix: a nominal op of one copy first (mismatch off), whose every node
 (v(...) in its raw file, device-internal '#' nodes left out) is a
 .nodeset for every copy: the op then converges in 11 iterations without
 stepping. The 40 copies run as 10 decks of 4 (seeds 1400 to 1409): 0.6 s
-a copy. The whole reference still costs about 25 s of the part's 31 s
-CPU at tt; the model's own runs (op run, three block decks, four noise
-decks) about 6 s.
+a copy. The whole reference still costs about 28 s of the script's
+33 s of user CPU at tt (run alone); the model's own runs (op run 2 s,
+three block decks 2.5 s, four noise decks 2 s) about 6 s. Not mended: the
+budget of about 20 s a corner is missed by the whole circuit's 40 copies.
