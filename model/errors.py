@@ -25,8 +25,10 @@ with gm1 the pair's (gm_M1 + gm_M2) / 2 and vos = out - inp. The model's
 offset: mean = the op run's systematic offset (out - inp) + the sum of the
 blocks' sample means; sigma = the root-sum-square of the blocks' sigmas
 (sample sigmas, n - 1). Beside it, 40 copies of the whole buffer (the core
-as $SIGNOFF_NETLIST holds it, extracted when signoff gives the extraction)
-in one op, with a seed of their own.
+as $SIGNOFF_NETLIST holds it, extracted when signoff gives the extraction),
+each deck of 4 copies one op with a seed of its own (40 in one deck took
+218 s at tt: notes/errors-whole-copies-slow.md). Writes model_offset.csv
+(per sample) and model_offset_hist.csv (the histograms).
 
 Noise (`noise`). .noise at 100 kHz (the default sparse solver, not KLU) of
     input stage  pair, tail and the degenerated current buffer (XM1..XM4,
