@@ -25,11 +25,20 @@ $SIGNOFF_DIR. It
    against RL' CL: model_*_doublet_khz (the closed-loop pole),
    _doublet_zero_khz and _doublet_mv (its tail in out - final at t = 0:
    negative, the output creeps up; positive, it comes down).
+5. prints the offset and noise of model/errors.py: the model's offset
+   spread from the block mismatch runs (input stage, current buffer,
+   stage 2) beside the whole circuit's 40 samples (model_offset_*,
+   whole_offset_*, offset_sigma_res_pct), and the noise at 100 kHz from
+   the blocks' .noise, the bias's share through nbias and pbias named,
+   beside the whole circuit's .noise (model_noise_nv, noise_*_nv,
+   whole_noise_*, noise_res_pct).
 It writes in $SIGNOFF_DIR: model_poles.txt (the heavy outer loop's poles and
 zeros at each case), model_loads.csv (PM and UGF against CL from 2 to
 150 pF, each range, worst of the six cases), model_step.csv (each range's
 worst step record) and model_loop.csv (both ranges' outer loop gain, model
-and transistors, inp = 1.0 V, 0.9 V return). It exits non-zero when a run
+and transistors, inp = 1.0 V, 0.9 V return), model_offset.csv and
+model_offset_hist.csv (the offset of each sample, model and whole
+circuit) and model_noise.csv (each block's noise share). It exits non-zero when a run
 fails or a figure cannot be made.
 """
 
@@ -47,6 +56,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import ensmill_meas as em        # noqa: E402
 import ensmill_model as mdl      # noqa: E402
+import errors                    # noqa: E402
 import oprun                     # noqa: E402
 
 FREQ = np.logspace(0, 9, 9 * 40 + 1)          # as the benches: 40 a decade, 1 Hz to 1 GHz
@@ -201,7 +211,7 @@ def write_poles(op, pas, wires, work):
 def main():
     header, netlist, work = oprun.signoff_env("model")
     try:
-        op, pas, wires, _ = oprun.run(header, netlist, work)
+        op, pas, wires, nodes = oprun.run(header, netlist, work)
         mod = model_margins(op, pas, wires)
         tr = transistor_margins(header, netlist, work)
         write_poles(op, pas, wires, work)
@@ -211,7 +221,10 @@ def main():
         poles = [mdl.closed_loop_poles(op[r][c], pas, wires, cl)
                  for r, cl in RANGES.items() for c in op[r]]
         settle = settling(op, pas, wires, work)
-    except (oprun.OpError, em.MeasError, em.RawError, ArithmeticError) as e:
+        err = errors.offset(header, netlist, work, op, nodes)
+        err.update(errors.noise(header, netlist, work, op, nodes, pas, wires))
+    except (oprun.OpError, em.MeasError, em.RawError, ArithmeticError,
+            np.linalg.LinAlgError) as e:
         fail(str(e))
 
     figures = {}
@@ -232,6 +245,7 @@ def main():
     figures["ugf_err_pct"] = max(errs)
     figures["closed_loop_max_re_mhz"] = max(float(np.max(p.real)) for p in poles) / 1e6
     figures.update(settle)
+    figures.update(err)
     for name, value in figures.items():
         if not math.isfinite(value):
             fail(f"{name} is not finite")

@@ -27,3 +27,18 @@ signoff/ensmill.toml offset --corner tt --out build/he/off_tt`): sigma
 1.54 mV, row -4.84 mV; the same deck by hand with seeds 41 to 120: sigma
 1.48 (41 to 80) and 1.84 (81 to 120), 1.64 over all 120
 (notes/errors-offset-relation.md).
+
+E7, the design of record: model/errors.py called from the bench model
+(model/bench.py, step 5), run by signoff: `make model` (`signoff sim
+signoff/ensmill.toml model --corner tt --out build/model`, extracted core,
+schematic bias and range logic). Same seeds and decks as E6. At tt: model
+offset 5.94 mV (sigma 1.70), whole 6.60 mV (sigma 1.98), res -14.1 %;
+noise 173.3 / 169.4 nV/rtHz (+2.3 %); the whole bench model took 64 s user,
+6 s sys. The same decks run alone as E1 to E6 were (build/det, the same
+header and netlist) give E6's 6.03 (1.84) and 5.19 (1.63): the decks are
+identical but for their folder; the ngspice logs differ in their first line
+('Compatibility modes selected: hs a' under signoff, 'No compatibility mode
+selected!' alone), and the mismatch draws differ with it. The noise, which
+draws nothing, is the same in both. E1 to E6 were therefore run without the
+compatibility mode the benches run under; the figures of record are E7's,
+from signoff's runs.

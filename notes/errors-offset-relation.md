@@ -20,7 +20,14 @@ V, 20 kOhm to 0.9 V):
 | model (root-sum-square), 400 samples, two seed sets | 1.79, 1.73 | 1.75 |
 | whole buffer, 200 copies (decks of 4; seeds 1400..., 2400...) | 1.64, 1.69 | 1.60 |
 | whole buffer, signoff's offset deck, seeds 1 to 40 / 41 to 80 / 81 to 120 | 1.54 / 1.48 / 1.84 (120 together: 1.64) | - |
-| model / whole, 40 samples (errors.py as in CI) | 1.84 / 1.63 (+12.8 %) | 1.79 / 1.60 (+12.3 %) |
+| model / whole, 40 samples (errors.py run alone) | 1.84 / 1.63 (+12.8 %) | 1.79 / 1.60 (+12.3 %) |
+| model / whole, 40 samples (bench model under signoff, `make model`) | 1.70 / 1.98 (-14.1 %) | - |
+
+All rows but the last and signoff's offset deck were run by errors.py
+alone, whose ngspice runs without the compatibility mode ('hs a') that
+the runs under signoff have; the same decks draw other samples there
+(notes/attempts-errors.md, E7). The block relations above were not re-run
+under signoff.
 
 Found:
 - Each block reads its relation within 6 % once the devices' own
