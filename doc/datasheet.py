@@ -656,20 +656,11 @@ def supply_table(d, off):
             f"{fmt(m2 - 3 * s2, True)} / {fmt(m2 + 3 * s2, True)} (mean -/+ 3 sigma)", None,
             u("offset_1v2_mv"),
             d.core_label, f"ensmill: offset; {c}, {n2} samples")
-    for c in d.corners:
-        for name, what in (("model_offset_sigma_mv", "Offset sigma, the model's block sum"),
-                           ("model_offset_mv", "Offset, the model"),
-                           ("whole_offset_mv", "Offset, the whole circuit beside the model")):
-            what += f" ({name})"
-            v = d.model_fig(name, c)
-            if c == "tt" or v is not None:
-                add(what, c, fmt(v), None, u(name), "model" if name.startswith("model") else whole,
-                    f"ensmill: model; {c}")
-        figs = d.w.figures("model", c) if (d.w.dir / "spec" / "model" / c).is_dir() else {}
-        for name in sorted(f for f in figs if re.match(r"^offset_\w+_sigma_mv$", f)):
-            block = name[len("offset_"):-len("_sigma_mv")]
-            add(f"Offset sigma, block {block}", c, fmt(figs[name]), None, u(name),
-                "model", f"ensmill: model; {c}")
+    for name, what in (("model_offset_sigma_mv", "Offset sigma, the model's block sum"),
+                       ("model_offset_mv", "Offset, the model"),
+                       ("whole_offset_mv", "Offset, the whole circuit beside the model")):
+        add(f"{what} ({name})", "tt", fmt(d.model_fig(name, "tt")), None, u(name),
+            "model" if name.startswith("model") else whole, "ensmill: model; tt")
     n_nv = d.row_over("noise")
     add("Input-referred noise at 100 kHz", "heavy, 100 pF to 0.9 V, inp 1.0 V; .noise; tt", n_nv,
         lim("noise"),
@@ -680,19 +671,51 @@ def supply_table(d, off):
     add("the string's share of the noise power", "", d.over("noise", "noise_rc_pct", tt), None,
         u("noise_rc_pct"),
         "schematic core", "ensmill: noise; tt")
-    figs = d.w.figures("model", "tt") if (d.w.dir / "spec" / "model" / "tt").is_dir() else {}
     add("Input-referred noise, the model", "tt, 100 kHz", fmt(d.model_fig("model_noise_nv", "tt")), None,
         u("model_noise_nv"), "model", "ensmill: model; tt")
     add("Input-referred noise, the whole circuit beside the model", "tt",
         fmt(d.model_fig("whole_noise_nv", "tt")),
         None, u("whole_noise_nv"), whole, "ensmill: model; tt")
-    for name in sorted(f for f in figs if re.match(r"^noise_\w+_nv$", f)):
-        add(f"Noise of block {name[len('noise_'):-len('_nv')]}", "tt, model", fmt(figs[name]), None, u(name),
-            "model", "ensmill: model; tt")
     add("DC power-supply rejection", "tt", d.row_over("psrr"), lim("psrr"), u("psrr"), d.core_label,
         "ensmill: psrr; tt")
     return md_table(["parameter", "conditions", "min / typ / max, or the figure", "limit (row)", "unit",
                      "netlist", "run"], L)
+
+
+ERRORS = [  # (parameter, the model's figure, the whole circuit's or None), model/errors.py's names
+    ("offset sigma: the blocks' sum / the whole circuit, 40 copies each", "model_offset_sigma_mv",
+     "whole_offset_sigma_mv"),
+    ("offset, |mean| + 3 sigma", "model_offset_mv", "whole_offset_mv"),
+    ("systematic offset (nominal run)", "offset_systematic_mv", "whole_offset_systematic_mv"),
+    ("offset sigma, input pair (its block's mismatch run)", "offset_pair_sigma_mv", None),
+    ("offset sigma, current buffer (the PMOS mirror over Rs)", "offset_buffer_sigma_mv", None),
+    ("offset sigma, stage 2", "offset_stage2_sigma_mv", None),
+    ("offset sigma, the model against the whole circuit", "offset_sigma_res_pct", None),
+    ("noise at 100 kHz, input-referred", "model_noise_nv", "whole_noise_nv"),
+    ("of which the input stage", "noise_input_nv", "whole_noise_input_nv"),
+    ("of which stage 2", "noise_stage2_nv", "whole_noise_stage2_nv"),
+    ("of which the bias (nbias and pbias)", "noise_bias_nv", "whole_noise_bias_nv"),
+    ("the bias through nbias (tail and stage 2's N)", "noise_nbias_nv", None),
+    ("the bias through pbias (stage 3's P)", "noise_pbias_nv", None),
+    ("the bias's share of the noise power", "noise_bias_pct", "whole_noise_bias_pct"),
+    ("noise, the model against the whole circuit", "noise_res_pct", None),
+    ("noise voltage on the nbias line itself (not input-referred)", "noise_nbias_line_nv", None),
+    ("noise voltage on the pbias line itself (not input-referred)", "noise_pbias_line_nv", None),
+]
+
+
+def errors_table(d):
+    """The model's offset and noise (model/errors.py) beside the whole circuit's, every corner."""
+    C = d.corners
+    L = []
+    for what, mf, wf in ERRORS:
+        cells = []
+        for c in C:
+            m = d.model_fig(mf, c)
+            cells.append(fmt(m) if wf is None else f"{fmt(m)} / {fmt(d.model_fig(wf, c))}")
+        unit = "%" if mf.endswith("_pct") else unit_of(mf)
+        L.append([what, "model" if wf is None else "model / whole", unit] + cells)
+    return md_table(["figure", "source", "unit"] + C, L)
 
 
 MODEL_PAIRS = [  # (parameter, the model's figure, the transistors'), each the worst of its cases
@@ -971,22 +994,26 @@ def plot_loads(plt, d, table, marks, off):
 # ---------------------------------------------------------------- the documents
 
 def optional_records(d):
-    """The model's offset and noise records, tabled by their header where present."""
+    """The model's offset and noise records: tt's short ones tabled by their
+    header, the rest named with their corners."""
     out = []
     for file, what in (("model_offset.csv", "offset"), ("model_noise.csv", "noise")):
         found = [(c, d.model_record(c, file)) for c in d.corners if d.model_record(c, file)]
         if not found:
             out.append(f"The model's {what} record ({file}) is not in this run.")
             continue
-        for c, p in found:
-            comment, hdr, rows = read_csv_record(p)
-            head = f"The model's {what} record at {c} (ensmill: model; {c}; {file}"
-            head += f": \"{comment}\")" if comment else ")"
-            if len(rows) <= 30:
-                out.append(head + ":\n\n" + md_table(hdr, [[fmt(x) if isinstance(x, float) else x for x in r]
-                                                           for r in rows]))
-            else:
-                out.append(head + f": {len(rows)} lines of {', '.join(hdr)}, too long to table here.")
+        c, p = found[0]
+        comment, hdr, rows = read_csv_record(p)
+        head = f"The model's {what} record at {c} (ensmill: model; {c}; {file}"
+        head += f": \"{comment}\")" if comment else ")"
+        if len(rows) <= 30:
+            out.append(head + ":\n\n" + md_table(hdr, [[fmt(x) if isinstance(x, float) else x for x in r]
+                                                       for r in rows]))
+        else:
+            out.append(head + f": {len(rows)} lines of {', '.join(hdr)}, too long to table here.")
+        if len(found) > 1:
+            out.append(f"The same record ({file}) at {', '.join(c for c, _ in found[1:])}: in the run's "
+                       f"spec/model/<corner> folders.")
     return "\n\n".join(out)
 
 
@@ -1050,7 +1077,17 @@ def datasheet(d, done, table, marks, off, runs_text):
             stretch = " (a stretch row: it gates nothing)" if row.get("stretch") else ""
             S.append(f"Row {name} ({row['about']}) is {'missed' if st == 'fail' else st}: {got} against "
                      f"{limit_text(row)}{stretch}{pending_note(d, name)}.\n")
-    S += [optional_records(d) + "\n",
+    S.append("The offset row is the specification's: 40 fixed seeds. A larger sample of the same deck reads a "
+             "larger sigma, and at 300 samples mean - 3 sigma sits at the limit at tt; the figures, their runs "
+             "and the later work are in doc/design_review.rst (finding N10).\n")
+    S += ["### The model's offset and noise against the whole circuit\n",
+          "model/errors.py in the model bench (ensmill: model; each corner): the offset from each block's "
+          "mismatch run (40 samples: input pair, current buffer, stage 2) summed through the loop model, "
+          "beside 40 whole buffers on the run's netlist; the noise from each block's .noise referred to the "
+          "input by the loop model, beside the whole buffer's .noise (heavy range, inp 1.0 V, 20 kOhm to "
+          "0.9 V). The model's and the whole circuit's samples are independent draws.\n",
+          errors_table(d), "",
+          optional_records(d) + "\n",
           "## The loop model against the transistors\n",
           "The model (model/) beside the transistors of the same run, each the worst of its cases (ensmill: "
           f"model; each corner; netlist: model, and the {d.core_label} for the transistors). Figures the run "

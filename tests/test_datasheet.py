@@ -283,7 +283,7 @@ def test_model_offset_and_noise_records(runs, tmp_path, capsys):
     assert "model_offset.csv, column sum_mv, 40 lines, dashed" in text
     assert "| block | noise_nv |" in text and "| bias | 150 |" in text
     assert re.search(r"Offset sigma, the model's block sum \(model_offset_sigma_mv\) \| tt \| 1.40 \|", text)
-    assert re.search(r"Offset sigma, block pair \| tt \| 0.900 \|", text)
+    assert re.search(r"offset sigma, input pair \(its block's mismatch run\) \| model \| mV \| 0.900 \|", text)
     assert re.search(r"Input-referred noise, the model \| tt, 100 kHz \| 151 \|", text)
 
 

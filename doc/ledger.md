@@ -162,6 +162,16 @@ extracted devices, so the same 40 seeds fall on them differently: the
 figure moved from 4.8 to 6.1 mV between drawings that changed the tail
 alone (notes/attempts-loops.md, L19 to L23).
 
+The row's 40 seeds read low. The same deck at 300 samples
+(`signoff sim signoff/ensmill.toml offset --corner tt --samples 300`,
+extracted): mean -0.67 mV, sigma 1.78 mV, mean - 3 sigma -6.00 mV at tt;
+-0.54, 1.74 and -5.75 mV at ss_cold. The model's block shares at tt
+(`make model`, model/errors.py): current buffer 1.33 mV, pair 1.06 mV,
+stage 2 0.06 mV, summed 1.70 mV, against 1.98 mV for the model bench's own
+40 whole copies; systematic -0.57 mV (model), -0.67 mV (whole). The margin
+is therefore in the sampling: notes/offset-300-samples.md, design review
+N10.
+
 ## Loads
 
 PM and UGF against CL: the model bench's model_loads.csv of the whole run
