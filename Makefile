@@ -1,7 +1,8 @@
 # ensmill: build from source, run the whole circuit at typical, and the CI check.
-#   make        build, then every bench at tt (signoff sim), with its results table
+#   make        build, then the benches of the rows judged at tt (signoff sim), with its results table
 #   make test   the CI check: build, signoff run on each configuration, the pending
-#               list, and the pytest tests (measurement code, loop model, range netlist levels)
+#               list, and the pytest tests (measurement code, loop model, the model's offset and
+#               noise, the datasheet generator, range netlist levels)
 #   make range  the range logic's SPICE only (RTL -> sky130_fd_sc_hd -> build/range)
 #   make model  the model of errors and noise at tt (the command bench model:
 #               block runs, both loops, offset, noise, settling records), its
@@ -17,8 +18,12 @@ PYTHON3 ?= python3
 VENV    := build/venv
 PYPKGS  := numpy scipy control matplotlib pytest
 CONFIGS := $(wildcard signoff/*.toml)
+# The bench of every row that is judged at tt: the circuit's, the model's and
+# the range logic's (range_rtl and range_flow simulate no corner; signoff runs
+# them once). loop_mm's rows are judged at ss_cold alone: `make test` runs them.
 BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
-           loop_least settle offset supply buffer startup psrr noise ledger model
+           loop_least settle offset supply buffer startup psrr noise ledger model \
+           range_rtl range_flow
 
 # `make` alone runs the main job; set before the include, whose first
 # target would otherwise be the default.
@@ -34,7 +39,7 @@ all: typical
 
 build: range
 
-# The whole circuit at typical: one signoff sim over every bench at tt (the
+# The whole circuit at typical: one signoff sim over the benches at tt (the
 # model bench runs the venv's Python, hence its install first), then
 # its results table. A row missed at tt is a result (signoff/pending holds
 # it), though signoff sim may exit 1 on one (it does on the offset's

@@ -106,7 +106,8 @@ under PDK_ROOT; ngspice, Yosys, Magic, Netgen, KLayout, Icarus Verilog,
 OpenROAD and signoff on PATH; the OpenROAD flow under FLOW_HOME):
 
     make          # builds everything (the range logic, the drawn core), then
-                  # the whole circuit at typical: every bench at tt through
+                  # the whole circuit at typical: the bench of every row judged
+                  # at tt (the range logic's bench and flow too) through
                   # signoff sim on the extracted core, and its results table
     make test     # the CI check: build, signoff run on each configuration,
                   # the pending list, and the pytest tests
