@@ -115,7 +115,7 @@ RANGES = {"heavy": 100e-12, "light": 20e-12}
 # about the final operating point (inp = 1.2 V), both returns; fine over the
 # loop's own time constants, then long enough for the doublets' tails.
 STEP_T = np.concatenate([np.linspace(0, 5e-6, 5001)[:-1], np.linspace(5e-6, 60e-6, 5501)])
-STEP_CASES = [c for c in (oprun.case_name(r, 1.2) for r in oprun.RETURNS)]
+STEP_CASES = [oprun.case_name(r, 1.2) for r in oprun.RETURNS]
 
 
 def settling(op, pas, wires, work):
@@ -126,7 +126,7 @@ def settling(op, pas, wires, work):
     worst case of each range) and returns the figures."""
     figures, records = {}, {}
     for rng, cl in RANGES.items():
-        worst = None
+        worst, t2_max = None, 0.0
         for case in STEP_CASES:
             o = op[rng][case]
             modes = mdl.closed_loop_modes(o, pas, wires, cl)
@@ -136,17 +136,16 @@ def settling(op, pas, wires, work):
             f_comp = 1 / (2 * math.pi * mdl.ledger_forms(o, pas, wires, cl, rng == "heavy")["tau_us"] * 1e-6)
             pairs = mdl.doublets(modes)
             comp = min(pairs, key=lambda d: abs(math.log(d["f_zero_hz"] / f_comp)))
-            if worst is None or t01 > worst[1]:
-                worst = (t2, t01, comp, case, err)
-            figures[f"{rng}_settle_2mv_us"] = max(figures.get(f"{rng}_settle_2mv_us", 0), t2 * 1e6)
-        t2, t01, comp, case, err = worst
+            t2_max = max(t2_max, t2)
+            if worst is None or t01 > worst[0]:
+                worst = (t01, comp, case, err)
+        t01, comp, case, err = worst
+        figures[f"model_{rng}_settle_2mv_us"] = t2_max * 1e6
         figures[f"model_{rng}_settle_01mv_us"] = t01 * 1e6
         figures[f"model_{rng}_doublet_khz"] = comp["f_pole_hz"] / 1e3
         figures[f"model_{rng}_doublet_zero_khz"] = comp["f_zero_hz"] / 1e3
         figures[f"model_{rng}_doublet_mv"] = comp["amp"] * 0.4 * 1e3
         records[rng] = (case, err)
-    for rng in RANGES:
-        figures[f"model_{rng}_settle_2mv_us"] = figures.pop(f"{rng}_settle_2mv_us")
     with open(os.path.join(work, "model_step.csv"), "w") as f:
         f.write("# model_step: written by model/bench.py; out - final (mV) after the 0.8 to "
                 "1.2 V step (20 ns edge), small signal about inp = 1.2 V; "

@@ -240,13 +240,19 @@ def copy_net(net, k):
     return re.sub(r"^(xdut|out)_0\b", rf"\1_{k}", net)
 
 
+def read_raw(path):
+    """em.read_raw, its RawError (a truncated or garbled file) raised as
+    OpError, as every other failed run here."""
+    try:
+        return em.read_raw(path)
+    except em.RawError as e:
+        raise OpError(str(e)) from None
+
+
 def nominal_nodes(path):
     """{net: volts} of copy 0 in the nominal op's raw file (its own nets and
     those below it; device-internal nodes, named with '#', left out)."""
-    try:
-        plot = em.read_raw(path)
-    except em.RawError as e:
-        raise OpError(str(e)) from None
+    plot = read_raw(path)
     out = {}
     for name, vec in plot.items():
         m = re.fullmatch(r"v\(((?:xdut_0\.|out_0$)[^#]*)\)", name)
@@ -538,10 +544,7 @@ def whole_noise_deck(header, netlist, vdd_param="{vdd}"):
 def read_spectrum(path, names):
     """{name: value at F_NOISE} of the vectors `names` in a noise raw file;
     a missing, empty or non-finite vector raises OpError."""
-    try:
-        plot = em.read_raw(path)
-    except em.RawError as e:
-        raise OpError(str(e)) from None
+    plot = read_raw(path)
     out = {}
     for name in names:
         if name not in plot or len(plot[name]) != 1:
@@ -560,10 +563,7 @@ def device_powers(path):
     pts_per_summary: a MOS's total is onoise.m.<path>.m<model> (device
     'xg.xp2'), a poly resistor's the sum of onoise_r.<path>.rbody and .rhead
     (device 'xb.xrb')."""
-    try:
-        plot = em.read_raw(path)
-    except em.RawError as e:
-        raise OpError(str(e)) from None
+    plot = read_raw(path)
     out = {}
     for name, vec in plot.items():
         parts = name.split(".")
