@@ -240,11 +240,8 @@ def outer_net(op, pas, wires, cl):
 def outer_loop(op, pas, wires, cl, f):
     """T = -v(out)/v(inn), inn driven by 1 V."""
     net = outer_net(op, pas, wires, cl)
-    G, C = net.matrices()
-    b = np.zeros(G.shape[0])
-    b[net.source_index("vt")] = 1.0
-    x = _solve(G, C, b, f)
-    return -x[net.index("out")]
+    G, C, b, _ = _pencil(net, "vt", -1.0)
+    return -_solve(G, C, b, f)[net.index("out")]
 
 
 def inner_net(op, pas, wires, cl):
@@ -298,21 +295,34 @@ def _finite_eig(G, C, fmax=1e13):
     return np.sort_complex(s / (2 * math.pi))
 
 
+def _pencil(net, source, out_sign):
+    """The net's G and C, b: its source `source` driven with 1, e: out read
+    with `out_sign` (the loop gain T = -v(out) / v(vt) at the break)."""
+    G, C = net.matrices()
+    b = np.zeros(G.shape[0])
+    b[net.source_index(source)] = 1.0
+    e = np.zeros(G.shape[0])
+    e[net.index("out")] = out_sign
+    return G, C, b, e
+
+
+def _bordered_zeros(G, C, b, e):
+    """Zeros (Hz) of e (G + sC)^-1 b: the finite eigenvalues of the bordered
+    pencil [[G + sC, b], [e, 0]]."""
+    n = G.shape[0]
+    Gb = np.block([[G, b[:, None]], [e[None, :], np.zeros((1, 1))]])
+    Cb = np.block([[C, np.zeros((n, 1))], [np.zeros((1, n + 1))]])
+    return _finite_eig(Gb, Cb)
+
+
 def pole_zero(op, pas, wires, cl, f):
     """Outer loop T(s) as zeros, poles (Hz) and gain: the zeros are those of
     the bordered pencil [[G + sC, b], [e_out, 0]]. Checked against the nodal
     solve over f (a zpk that misses it by more than 1 % raises)."""
     net = outer_net(op, pas, wires, cl)
-    G, C = net.matrices()
-    n = G.shape[0]
-    b = np.zeros(n)
-    b[net.source_index("vt")] = 1.0
-    e = np.zeros(n)
-    e[net.index("out")] = -1.0
+    G, C, b, e = _pencil(net, "vt", -1.0)
     poles = _finite_eig(G, C)
-    Gb = np.block([[G, b[:, None]], [e[None, :], np.zeros((1, 1))]])
-    Cb = np.block([[C, np.zeros((n, 1))], [np.zeros((1, n + 1))]])
-    zeros = _finite_eig(Gb, Cb)
+    zeros = _bordered_zeros(G, C, b, e)
     T = outer_loop(op, pas, wires, cl, f)
     zpk = _zpk_response(zeros, poles, 1.0, f)
     k = T[0] / zpk[0]
@@ -349,12 +359,7 @@ def closed_loop_modes(op, pas, wires, cl):
     bordered pencil as in pole_zero). Returns {p, r, d, h0, z}, h0 = H(0).
     Checked against the nodal solve from 1 Hz to 1 GHz (1 %)."""
     net = closed_net(op, pas, wires, cl)
-    G, C = net.matrices()
-    n = G.shape[0]
-    b = np.zeros(n)
-    b[net.source_index("vi")] = 1.0
-    e = np.zeros(n)
-    e[net.index("out")] = 1.0
+    G, C, b, e = _pencil(net, "vi", 1.0)
     lam, wl, vr = scipy.linalg.eig(-G, C, left=True, right=True)
     keep = np.flatnonzero(np.isfinite(lam) & (np.abs(lam) < 2 * math.pi * 1e13))
     p = lam[keep]
@@ -368,9 +373,7 @@ def closed_loop_modes(op, pas, wires, cl):
     err = np.max(np.abs(fit - h) / np.abs(h))
     if not err < 0.01:
         raise ArithmeticError(f"modal form misses the closed loop's nodal solve by {err:.2%}")
-    Gb = np.block([[G, b[:, None]], [e[None, :], np.zeros((1, 1))]])
-    Cb = np.block([[C, np.zeros((n, 1))], [np.zeros((1, n + 1))]])
-    z = 2 * math.pi * _finite_eig(Gb, Cb)
+    z = 2 * math.pi * _bordered_zeros(G, C, b, e)
     return {"p": p, "r": r, "d": float(d.real), "h0": h0, "z": z}
 
 
