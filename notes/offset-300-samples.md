@@ -21,6 +21,7 @@ buffer (PMOS mirror 24/1 over Rs) 1.33 mV, input pair 1.06 mV, stage 2
 Fix: none in this issue; the row as the specification defines it is met.
 A core revision that keeps its margin at 300 samples needs about 10 %
 off the sigma or the systematic -0.6 mV taken out (for example the
-mirror's area doubled: its share falls by sqrt(2), 1.33 to 0.94 mV, the
-sum from 1.70 to 1.42 mV in the model). That is later work, with the
-loops, the layout and every row run again (doc/design_review.rst, N10).
+mirror's area doubled: its share falls by sqrt(2), 1.33 to 0.94 mV,
+and the sum of the model's shares from 1.70 to 1.42 mV, by arithmetic,
+not a run). That is later work, with the loops, the layout and every row
+run again (doc/design_review.rst, N10).
