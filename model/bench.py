@@ -31,14 +31,22 @@ $SIGNOFF_DIR. It
    whole_offset_*, offset_sigma_res_pct), and the noise at 100 kHz from
    the blocks' .noise, the bias's share through nbias and pbias named,
    beside the whole circuit's .noise (model_noise_nv, noise_*_nv,
-   whole_noise_*, noise_res_pct).
+   whole_noise_*, noise_res_pct); the gain from each bias line's gate to
+   the input at 100 kHz, the model's path beside the transistors' .ac with
+   that gate alone driven (model_gain_{tail,n2l,p3}_vv, tr_gain_*_vv); and
+   the output noise, rms over 1 kHz to 10 MHz, of both ranges (heavy
+   20 kOhm // 100 pF, light // 20 pF): the transistors' .noise
+   (noise_out_rms_{heavy,light}_uv) beside the model's closed loop with the
+   blocks' swept noises (model_noise_out_rms_*_uv, noise_out_res_*_pct).
 It writes in $SIGNOFF_DIR: model_poles.txt (the heavy outer loop's poles and
 zeros at each case), model_loads.csv (PM and UGF against CL from 2 to
 150 pF, each range, worst of the six cases), model_step.csv (each range's
 worst step record) and model_loop.csv (both ranges' outer loop gain, model
 and transistors, inp = 1.0 V, 0.9 V return), model_offset.csv and
 model_offset_hist.csv (the offset of each sample, model and whole
-circuit) and model_noise.csv (each block's noise share). It exits non-zero when a run
+circuit), model_noise.csv (each block's noise share), model_bias_gains.csv
+(each bias line's gain, model and transistors) and model_noise_out.csv (the
+output noise spectra of both ranges, model and transistors). It exits non-zero when a run
 fails or a figure cannot be made.
 """
 
@@ -222,6 +230,7 @@ def main():
         settle = settling(op, pas, wires, work)
         err = errors.offset(header, netlist, work, op, nodes)
         err.update(errors.noise(header, netlist, work, op, nodes, pas, wires))
+        err.update(errors.output_noise(header, netlist, work, op, nodes, pas, wires))
     except (oprun.OpError, em.MeasError, em.RawError, ArithmeticError,
             np.linalg.LinAlgError) as e:
         fail(str(e))

@@ -57,6 +57,35 @@ with a, b the transfers of nbias and pbias, N, P, S the noise powers on
 nbias, pbias and nbias + pbias. Beside it, .noise of the whole buffer on
 the deck of benches/noise.py (the core from its blocks' schematics).
 
+Each bias line's gate alone (in `noise`): the model's path to the input,
+
+    tail  |gm_MT H_tail / H_inp|,  N2L  |gm_N2L H_v2 / H_inp|,
+    P3    |gm_P3 H_v3 / H_inp|,
+
+beside the transistors: the whole deck with the gates of XMT, XN2L and XP3
+each on a net of its own (scratch copies of the blocks' subckts,
+split_block), fed from its line through a series source of dc 0, and .ac
+at 100 kHz from inp, then from each gate's source alone:
+|v(out)/v(gate)| / |v(out)/v(inp)|. Writes model_bias_gains.csv.
+
+Output noise (`output_noise`): the rms over 1 kHz to 10 MHz of the output
+noise of the whole buffer, both ranges (heavy: 20 kOhm // 100 pF, the pin
+heavy at vdd; light: // 20 pF, heavy at 0), to 0.9 V, inp 1.0 V. The
+transistors': the deck of benches/noise.py swept 20 points a decade, the
+density's square integrated in ln f (band_rms), held to ngspice's own
+onoise_total within 2 %. The model's: the same blocks' .noise swept (the
+input stage's vx loaded by each range's Rc: the light range's is the kept
+segment and the four shorted by the TG, from its op), through the model's
+closed loop of that range (out per unit of each source),
+
+    S_out^2 = |H_v1|^2 i1^2 + |H_v2|^2 i2^2 + |A|^2 N + |B|^2 P + 2 Re(A B*) X,
+    A = gm_MT H_tail + gm_N2L H_v2,  B = gm_P3 H_v3 + gm_PCL H_vb,
+
+the devices of stages 3 and out and the compensation string left out (in
+the whole buffer's .noise at 100 kHz, tt, all devices but the input stage,
+P2, N2L and the bias hold under 1 % of the power). Writes
+model_noise_out.csv.
+
 Run alone: SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=...
 build/venv/bin/python model/errors.py  (prints `name = number` lines).
 """
@@ -84,6 +113,14 @@ SEEDS = {"pair": 11, "buffer": 12, "stage2": 13, "whole": 14}
 BLOCKS = ("pair", "buffer", "stage2")
 F_NOISE = 100e3
 CL_HEAVY = 100e-12
+RANGE_CL = {"heavy": CL_HEAVY, "light": 20e-12}
+# The output noise's band and sweep: 1 kHz to 10 MHz, 20 points a decade
+BAND = (1e3, 10e6)
+PER_DECADE = 20
+SWEEP = f"dec {PER_DECADE} {BAND[0]:g} {BAND[1]:g}"
+# The bias lines' gates in the core: line -> (block, instance, the line's net)
+GATES = {"tail": ("ensmill_input", "XMT", "nbias"), "n2l": ("ensmill_gain", "XN2L", "nbias"),
+         "p3": ("ensmill_gain", "XP3", "pbias")}
 
 
 # ---------------------------------------------------------------------------
@@ -430,11 +467,12 @@ def _check(fig):
 # ---------------------------------------------------------------------------
 # Noise
 
-def transfers(op, pas, wires, f=F_NOISE, cl=CL_HEAVY):
-    """The loop model's closed-loop transfers to out at f (heavy range,
-    inn = out, nothing broken): 'inp' the input's (V/V, through M1's gm);
-    'v1', 'v2', 'v3', 'vb', 'tail' a current of 1 A into that node (V/A)."""
-    p = op[RANGE][CASE]
+def transfers(op, pas, wires, f=F_NOISE, cl=CL_HEAVY, rng=RANGE):
+    """The loop model's closed-loop transfers to out at f (range rng, heavy
+    by default, inn = out, nothing broken): 'inp' the input's (V/V, through
+    M1's gm); 'v1', 'v2', 'v3', 'vb', 'tail' a current of 1 A into that node
+    (V/A)."""
+    p = op[rng][CASE]
     net = mdl.core(p, pas, wires, cl, inn="out", end="vx")
     # inp is an AC ground of the model: its drive is M1's gm from a source
     net.vccs("v1", "tail", "vin", "0", p["m1"]["gm"])
@@ -477,35 +515,44 @@ op
 """
 
 
-def _noise_runs(outputs, source):
-    """A .noise at F_NOISE for each output, each written to NAME.raw."""
+def _noise_runs(outputs, source, sweep=None):
+    """A .noise for each output, each written to NAME.raw: at F_NOISE alone
+    (sweep None), or over `sweep` (e.g. SWEEP), whose integrated noise
+    (onoise_total of the second plot) is printed as `E total_NAME 0 value`."""
     out = []
     for k, (name, expr) in enumerate(outputs):
-        # pts_per_summary 1: each device's share is kept in the plot
-        out += [f"noise {expr} {source} lin 1 {F_NOISE:g} {F_NOISE:g} 1",
-                f"setplot noise{2 * k + 1}", f"write {name}.raw"]
+        if sweep is None:
+            # pts_per_summary 1: each device's share is kept in the plot
+            out += [f"noise {expr} {source} lin 1 {F_NOISE:g} {F_NOISE:g} 1",
+                    f"setplot noise{2 * k + 1}", f"write {name}.raw"]
+        else:
+            out += [f"noise {expr} {source} {sweep}", f"setplot noise{2 * k + 1}",
+                    f"write {name}.raw", f"setplot noise{2 * k + 2}"]
+            out += _echo(f"E total_{name} 0", "onoise_total")
     return "\n".join(out)
 
 
-def input_stage_noise_deck(hdr, v, pas, vdd):
+def input_stage_noise_deck(hdr, v, pas, vdd, rc=None, sweep=None, name="errors_noise_input"):
     """The input stage (XMT, XM1..XM4, XR3, XR4) on ideal sources; vx loaded
-    by the heavy branch CSMC + Rc_h (noiseless) to AC ground; v1 held by vd1,
-    whose current is the output (h1: 1 V per A)."""
+    by the compensation branch CSMC + rc (noiseless; default the heavy
+    range's Rc_h) to AC ground; v1 held by vd1, whose current is the output
+    (h1: 1 V per A)."""
     nets = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "nbias": "nb",
             "v1": "d1", "vx": "vx", "tail": "tail", "s3": "s3", "s4": "s4"}
     lines = ["errors: input stage noise", f".include {hdr}", f"vdd vdd 0 {vdd}",
              f"vinp inp 0 dc {VIN} ac 1", f"vinn inn 0 {v['out']}", f"vnb nb 0 {v['nbias']}"]
     lines += [placed(schematic_line("ensmill_input", i), nets, "")
               for i in ("XMT", "XM1", "XM2", "XR4", "XR3", "XM4", "XM3")]
-    rc_h = 4 * pas["rseg"] + pas["rkept"]
+    if rc is None:
+        rc = 4 * pas["rseg"] + pas["rkept"]
     lines += [f"vd1 d1 0 {v['v1']}", "h1 isc 0 vd1 1",
-              f"rch vx vc {rc_h:.6g} noisy=0", f"cch vc vcg {pas['csmc1'] + pas['csmc2']:.6g}",
+              f"rch vx vc {rc:.6g} noisy=0", f"cch vc vcg {pas['csmc1'] + pas['csmc2']:.6g}",
               f"vcg vcg 0 {v['v3']}"]
     return "\n".join(lines) + "\n" + NOISE_CONTROL.format(
-        runs=_noise_runs([("errors_noise_input", "v(isc)")], "vinp"))
+        runs=_noise_runs([(name, "v(isc)")], "vinp", sweep))
 
 
-def stage2_noise_deck(hdr, v, vdd):
+def stage2_noise_deck(hdr, v, vdd, sweep=None, name="errors_noise_stage2"):
     """XP2 and XN2L on ideal sources (v1, nbias); v2 held by vd2, whose current
     is the output."""
     nets = {"vdd": "vdd", "vss": "0", "v1": "pv1", "nbias": "nb", "v2": "d2"}
@@ -514,30 +561,33 @@ def stage2_noise_deck(hdr, v, vdd):
     lines += [placed(schematic_line("ensmill_gain", i), nets, "") for i in ("XP2", "XN2L")]
     lines += [f"vd2 d2 0 {v['v2']}", "h2 isc 0 vd2 1"]
     return "\n".join(lines) + "\n" + NOISE_CONTROL.format(
-        runs=_noise_runs([("errors_noise_stage2", "v(isc)")], "vv1"))
+        runs=_noise_runs([(name, "v(isc)")], "vv1", sweep))
 
 
-def bias_noise_deck(header, netlist, vdd):
+def bias_noise_deck(header, netlist, vdd, sweep=None, prefix="errors_noise_"):
     """ensmill_bias of the netlist alone; its noise on nbias, pbias and their
-    sum (es = v(nbias) + v(pbias))."""
+    sum (es = v(nbias) + v(pbias)), written to PREFIX{nbias,pbias,bsum}.raw."""
     lines = ["errors: bias noise", f".include {header}", f".include {netlist}",
              f"vdd vdd 0 dc {vdd} ac 1", "xb vdd 0 nbias pbias ensmill_bias",
              "es sum 0 nbias 0 1", "es2 sumb sum pbias 0 1"]
-    runs = _noise_runs([("errors_noise_nbias", "v(nbias)"), ("errors_noise_pbias", "v(pbias)"),
-                        ("errors_noise_bsum", "v(sumb)")], "vdd")
+    runs = _noise_runs([(prefix + "nbias", "v(nbias)"), (prefix + "pbias", "v(pbias)"),
+                        (prefix + "bsum", "v(sumb)")], "vdd", sweep)
     runs = "let nb = v(nbias)\necho \"E nbias 0 $&nb\"\n" + runs
     return "\n".join(lines) + "\n" + NOISE_CONTROL.format(runs=runs)
 
 
-def whole_noise_deck(header, netlist, vdd_param="{vdd}"):
+def whole_noise_deck(header, netlist, vdd_param="{vdd}", rng=RANGE, sweep=None,
+                     name="errors_noise_whole"):
     """The deck of benches/noise.py: the core from its blocks' schematics,
-    heavy range, 20 kOhm // 100 pF to 0.9 V, inp = 1.0 V."""
+    20 kOhm // CL to 0.9 V, inp = 1.0 V; heavy range on 100 pF (the pin
+    heavy at vdd) or light on 20 pF (heavy at 0)."""
     lines = ["errors: whole buffer noise", f".include {header}", f".include {netlist}"]
     lines += oprun.buffer_from_blocks(netlist)
-    lines += [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param}", f"vinp inp 0 dc {VIN} ac 1",
-              "rl out ret 20k", "cl out ret 100p", f"vret ret 0 {VRET}"]
+    lines += [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param if rng == 'heavy' else 0}",
+              f"vinp inp 0 dc {VIN} ac 1", "rl out ret 20k",
+              f"cl out ret {RANGE_CL[rng] * 1e12:g}p", f"vret ret 0 {VRET}"]
     runs = ("let nb = v(nbias)\necho \"E nbias 0 $&nb\"\n"
-            + _noise_runs([("errors_noise_whole", "v(out)")], "vinp"))
+            + _noise_runs([(name, "v(out)")], "vinp", sweep))
     return "\n".join(lines) + "\n" + NOISE_CONTROL.format(runs=runs)
 
 
@@ -655,6 +705,15 @@ def noise(header, netlist, work, op, nodes, pas, wires):
         "noise_nbias_line_nv": math.sqrt(n2) * 1e9,
         "noise_pbias_line_nv": math.sqrt(p2) * 1e9,
     }
+    # each bias line's gate alone, to the input (V/V): the model's paths
+    # beside the transistors' .ac with the gates split
+    model_gain = {"tail": refer(p["mt"]["gm"] * h["tail"], hin),
+                  "n2l": refer(p["n2l"]["gm"] * h["v2"], hin),
+                  "p3": refer(p["p3"]["gm"] * h["v3"], hin)}
+    tr_gain, tr_out = line_gains(header, netlist, work)
+    for line in GATES:
+        fig[f"model_gain_{line}_vv"] = model_gain[line]
+        fig[f"tr_gain_{line}_vv"] = tr_gain[line]
     fig["noise_res_pct"] = (fig["model_noise_nv"] - whole_nv) / whole_nv * 100
     _check(fig)
     with open(os.path.join(work, "model_noise.csv"), "w") as f:
@@ -686,6 +745,259 @@ def noise(header, netlist, work, op, nodes, pas, wires):
                 f"{share2['bias_cross'] / total2 * 100:.3f}\n")
         f.write(f"model,,,,{fig['model_noise_nv']:.4f},100\n")
         f.write(f"whole,inoise_spectrum,,,{whole_nv:.4f},\n")
+    with open(os.path.join(work, "model_bias_gains.csv"), "w") as f:
+        f.write(f"# model_bias_gains: written by model/errors.py. The gain from each bias line's gate "
+                f"to the input at {F_NOISE:g} Hz, heavy range, inp {VIN} V, 20 kOhm // 100 pF to "
+                f"{VRET} V: the model's path (gm H_node / H_inp) beside the transistors' .ac of the "
+                "whole buffer (core from its blocks' schematics) with that gate alone driven "
+                "(errors_gains.sp); tr_out_vv is the transistors' gain to out, |v(out) / v(gate)|.\n")
+        f.write("line,gate,net,model_vv,tr_vv,tr_out_vv\n")
+        for line, (block, inst, net) in GATES.items():
+            f.write(f"{line},{block}.{inst},{net},{model_gain[line]:.5g},{tr_gain[line]:.5g},"
+                    f"{tr_out[line]:.5g}\n")
+    return fig
+
+
+# ---------------------------------------------------------------------------
+# The bias lines' gains on the transistors
+
+def split_block(block, gates):
+    """The subckt of cells/BLOCK.spice renamed BLOCK_gates, each instance of
+    gates (instance -> net) with its gate on that net, appended to the
+    subckt's ports: a scratch copy for a deck, the cell left as it is."""
+    path = os.path.join(ROOT, "cells", block + ".spice")
+    want = {k.lower(): v for k, v in gates.items()}
+    out, inside, done = [], False, set()
+    with open(path) as f:
+        for line in f:
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            key = fields[0].lower()
+            if key == ".subckt" and len(fields) > 1 and fields[1].lower() == block:
+                inside = True
+                out.append(" ".join([".subckt", block + "_gates"] + fields[2:] + list(gates.values())))
+            elif inside and key == ".ends":
+                out.append(f".ends {block}_gates")
+                break
+            elif inside:
+                if key in want:
+                    if not any("fet" in x.lower() for x in fields if x.startswith("sky130_fd_pr__")):
+                        raise OpError(f"{path}: {fields[0]} is not a MOS; its gate cannot be split")
+                    fields[2] = want[key]           # d g s b: the gate
+                    done.add(key)
+                out.append(" ".join(fields))
+    if not out or not out[-1].startswith(".ends"):
+        raise OpError(f"{path}: no whole subckt {block}")
+    missing = [k for k in gates if k.lower() not in done]
+    if missing:
+        raise OpError(f"{path}: {', '.join(missing)} not found in {block}")
+    return out
+
+
+# the tail device's drain current in the whole deck (its op, after each .ac)
+TAIL_ID = "@m.xin.xmt.msky130_fd_pr__nfet_01v8[id]"
+
+
+def gates_deck(header, netlist, vdd_param="{vdd}"):
+    """The whole buffer of whole_noise_deck (heavy range, 20 kOhm // 100 pF to
+    0.9 V, inp 1.0 V), with the gates of XMT, XN2L and XP3 each on a net of
+    its own, driven from its bias line through a series source vg_LINE (dc 0,
+    so the operating point is the buffer's). .ac at F_NOISE from inp alone,
+    then from each vg_LINE alone; prints |v(out)| of each (`E out_LINE 0`)
+    and the tail's current after each (`E tail_LINE 0`), which must stay the
+    op's: each .ac solves its op again."""
+    blocks = {}
+    for line, (block, inst, _) in GATES.items():
+        blocks.setdefault(block, {})[inst] = "g_" + line
+    lines = ["errors: whole buffer, the bias lines' gates split", f".include {header}",
+             f".include {netlist}"]
+    for block, gates in blocks.items():
+        lines += split_block(block, gates)
+    port = {b: " ".join(g.values()) for b, g in blocks.items()}
+    for line in oprun.buffer_from_blocks(netlist):
+        name = line.split()[0]
+        if name == "xin":
+            line = f"xin vdd 0 inp out v1 vx nbias {port['ensmill_input']} ensmill_input_gates"
+        elif name == "xg":
+            line = f"xg vdd 0 v1 v2 v3 nbias pbias {port['ensmill_gain']} ensmill_gain_gates"
+        lines.append(line)
+    lines += [f"vg_{line} g_{line} {net} dc 0 ac 0" for line, (_, _, net) in GATES.items()]
+    lines += [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param}", f"vinp inp 0 dc {VIN} ac 1",
+              "rl out ret 20k", "cl out ret 100p", f"vret ret 0 {VRET}"]
+    ctl = [".control", "set num_threads=1", "op"]
+    ctl += _echo("E nbias 0", "v(nbias)") + _echo("E tail_op 0", TAIL_ID)
+    ac = f"ac lin 1 {F_NOISE:g} {F_NOISE:g}"
+    ctl += [ac] + _echo("E out_inp 0", "mag(v(out))") + _echo("E tail_inp 0", TAIL_ID)
+    ctl.append("alter @vinp[acmag] = 0")
+    prev = None
+    for line in GATES:
+        if prev:
+            ctl.append(f"alter @vg_{prev}[acmag] = 0")
+        ctl += [f"alter @vg_{line}[acmag] = 1", ac]
+        ctl += _echo(f"E out_{line} 0", "mag(v(out))") + _echo(f"E tail_{line} 0", TAIL_ID)
+        prev = line
+    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
+
+
+def line_gains(header, netlist, work):
+    """The transistors' gain from each bias line's gate to the input,
+    |v(out) / v(gate)| / |v(out) / v(inp)| at F_NOISE (gates_deck), and to
+    out alone; ({line: V/V to the input}, {line: V/V to out})."""
+    out = oprun.ngspice(gates_deck(header, netlist), work, "errors_gains")
+    if parse_draws(out, "nbias", 1)[0] < 0.4:
+        raise OpError(f"bias off in the gates' run; see {work}/errors_gains.log")
+    tail = parse_draws(out, "tail_op", 1)[0]
+    for run in ("inp",) + tuple(GATES):
+        t = parse_draws(out, f"tail_{run}", 1)[0]
+        if not abs(t - tail) <= 1e-3 * abs(tail):
+            raise OpError(f"the tail's current moved from {tail:.4g} to {t:.4g} A in the .ac "
+                          f"from {run}; see {work}/errors_gains.log")
+    h_inp = parse_draws(out, "out_inp", 1)[0]
+    if not h_inp > 0:
+        raise OpError(f"the whole buffer's gain from inp is {h_inp}; see {work}/errors_gains.log")
+    to_out = {line: parse_draws(out, f"out_{line}", 1)[0] for line in GATES}
+    return {line: g / h_inp for line, g in to_out.items()}, to_out
+
+
+# ---------------------------------------------------------------------------
+# The output noise over the band, both ranges
+
+def read_sweep(path, names):
+    """(frequency, {name: array}) of the vectors `names` in a swept noise
+    raw file; a missing, empty or non-finite vector raises OpError."""
+    plot = read_raw(path)
+    if "frequency" not in plot or len(plot["frequency"]) < 2:
+        raise OpError(f"{path}: no frequency sweep")
+    f = np.real(plot["frequency"])
+    out = {}
+    for name in names:
+        if name not in plot or len(plot[name]) != len(f):
+            raise OpError(f"{path}: no vector {name} over the sweep")
+        out[name] = np.real(plot[name])
+        if not np.all(np.isfinite(out[name])):
+            raise OpError(f"{path}: {name} is not finite")
+    return f, out
+
+
+def band_rms(f, density):
+    """The rms of a noise density (units/rtHz) over the sweep f: the
+    integral of density^2 df, by the trapezoid rule in ln f (density^2 f
+    against ln f), which follows a log sweep's power laws closely."""
+    f = np.asarray(f, dtype=float)
+    d2 = np.asarray(density, dtype=float) ** 2
+    if f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise OpError("the sweep is not a rising set of positive frequencies")
+    y = d2 * f
+    return math.sqrt(float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(np.log(f)))))
+
+
+def model_output_density(op, pas, wires, f, rng, i_in, i_2, n2, p2, s2):
+    """The model's output noise density (V/rtHz) at each f of the range rng:
+    the block noises (i_in at v1, i_2 at v2, A/rtHz; the bias lines' powers
+    n2, p2, s2, V^2/Hz) through the closed loop's transfers to out."""
+    p = op[rng][CASE]
+    out = np.empty(len(f))
+    for k, fk in enumerate(f):
+        h = transfers(op, pas, wires, fk, RANGE_CL[rng], rng)
+        a = p["mt"]["gm"] * h["tail"] + p["n2l"]["gm"] * h["v2"]
+        b = p["p3"]["gm"] * h["v3"] + p["pcl"]["gm"] * h["vb"]
+        pw = (abs(h["v1"]) * i_in[k]) ** 2 + (abs(h["v2"]) * i_2[k]) ** 2 \
+            + bias_power(a, b, n2[k], p2[k], s2[k])
+        if not pw > 0:
+            raise OpError(f"the model's output noise power at {fk:g} Hz ({rng}) is {pw}")
+        out[k] = math.sqrt(pw)
+    return out
+
+
+def light_rc(op, pas):
+    """The light range's compensation resistance: the kept segment and the
+    four shorted by the TG (its channel conductance from the op run)."""
+    p = op["light"][CASE]
+    g_tg = p["tn"]["gds"] + p["tp"]["gds"]
+    return pas["rkept"] + 1 / (1 / (4 * pas["rseg"]) + g_tg)
+
+
+def output_noise(header, netlist, work, op, nodes, pas, wires):
+    """The output noise of the whole buffer over BAND, rms, both ranges
+    (20 kOhm // 100 pF heavy, // 20 pF light, to 0.9 V, inp 1.0 V): .noise of
+    the transistors (the deck of benches/noise.py, swept), beside the model's
+    closed loop with the blocks' noises swept as in noise(). Writes
+    work/model_noise_out.csv (the spectra); returns the figures (uV rms)."""
+    vdd = _vdd(header)
+    fig, spectra, freq = {}, {}, None
+    totals = {}
+    for rng in RANGE_CL:
+        name = f"errors_noise_out_{rng}"
+        out = oprun.ngspice(whole_noise_deck(header, netlist, rng=rng, sweep=SWEEP, name=name),
+                            work, name)
+        nb = parse_draws(out, "nbias", 1)[0]
+        if nb < 0.4:
+            raise OpError(f"bias off in the {rng} output noise run (nbias {nb:.3f} V)")
+        f, vec = read_sweep(os.path.join(work, name + ".raw"), ["onoise_spectrum"])
+        if freq is None:
+            freq = f
+        elif len(f) != len(freq) or not np.allclose(f, freq, rtol=1e-9):
+            raise OpError(f"{name}.raw: its frequencies are not the heavy run's")
+        if abs(f[0] - BAND[0]) > 1e-6 * BAND[0] or abs(f[-1] - BAND[1]) > 1e-6 * BAND[1]:
+            raise OpError(f"{name}.raw: the sweep runs {f[0]:g} to {f[-1]:g} Hz, not the band")
+        spectra[f"tr_{rng}"] = vec["onoise_spectrum"]
+        rms = band_rms(f, vec["onoise_spectrum"])
+        total = parse_draws(out, f"total_{name}", 1)[0]
+        totals[rng] = total
+        if not math.isclose(rms, total, rel_tol=0.02):
+            raise OpError(f"{name}: the band's rms {rms:.4g} V is not ngspice's onoise_total "
+                          f"{total:.4g} V (2 %)")
+        fig[f"noise_out_rms_{rng}_uv"] = rms * 1e6
+
+    # the model: the blocks' noises over the same sweep, each range's fixture
+    bias = oprun.ngspice(bias_noise_deck(header, netlist, vdd, SWEEP, "errors_noise_sweep_"),
+                         work, "errors_noise_sweep_bias")
+    if parse_draws(bias, "nbias", 1)[0] < 0.4:
+        raise OpError(f"bias off in the swept bias noise run; see {work}/errors_noise_sweep_bias.log")
+    lines = {}
+    for key in ("nbias", "pbias", "bsum"):
+        f, vec = read_sweep(os.path.join(work, f"errors_noise_sweep_{key}.raw"), ["onoise_spectrum"])
+        if len(f) != len(freq) or not np.allclose(f, freq, rtol=1e-9):
+            raise OpError(f"errors_noise_sweep_{key}.raw: its frequencies are not the whole run's")
+        lines[key] = vec["onoise_spectrum"] ** 2
+    for rng in RANGE_CL:
+        p, v = op[rng][CASE], nodes[rng][CASE]
+        rc = None if rng == "heavy" else light_rc(op, pas)
+        cur = {}
+        for block, text in (
+                ("input", input_stage_noise_deck(header, v, pas, vdd, rc, SWEEP,
+                                                 f"errors_noise_sweep_input_{rng}")),
+                ("stage2", stage2_noise_deck(header, v, vdd, SWEEP, f"errors_noise_sweep_stage2_{rng}"))):
+            name = f"errors_noise_sweep_{block}_{rng}"
+            oprun.ngspice(text, work, name)
+            f, vec = read_sweep(os.path.join(work, name + ".raw"), ["onoise_spectrum"])
+            if len(f) != len(freq) or not np.allclose(f, freq, rtol=1e-9):
+                raise OpError(f"{name}.raw: its frequencies are not the whole run's")
+            cur[block] = vec["onoise_spectrum"]
+        try:
+            dens = model_output_density(op, pas, wires, freq, rng, cur["input"], cur["stage2"],
+                                        lines["nbias"], lines["pbias"], lines["bsum"])
+        except (np.linalg.LinAlgError, KeyError) as e:
+            raise OpError(f"the loop model's transfers over the band ({rng}): {e!r}") from None
+        spectra[f"model_{rng}"] = dens
+        fig[f"model_noise_out_rms_{rng}_uv"] = band_rms(freq, dens) * 1e6
+        fig[f"noise_out_res_{rng}_pct"] = (fig[f"model_noise_out_rms_{rng}_uv"]
+                                           / fig[f"noise_out_rms_{rng}_uv"] - 1) * 100
+    _check(fig)
+    cols = ["tr_heavy", "tr_light", "model_heavy", "model_light"]
+    with open(os.path.join(work, "model_noise_out.csv"), "w") as f:
+        f.write(f"# model_noise_out: written by model/errors.py. Output noise density (nV/rtHz) of the "
+                f"whole buffer, inp {VIN} V, 20 kOhm // CL to {VRET} V, heavy 100 pF and light 20 pF: "
+                "the transistors' .noise (core from its blocks' schematics; errors_noise_out_*.sp) and "
+                "the model's closed loop with the blocks' swept noises. rms over "
+                f"{BAND[0]:g} to {BAND[1]:g} Hz: transistors heavy {fig['noise_out_rms_heavy_uv']:.4g}, "
+                f"light {fig['noise_out_rms_light_uv']:.4g} uV (ngspice's onoise_total "
+                f"{totals['heavy'] * 1e6:.4g}, {totals['light'] * 1e6:.4g}); model heavy "
+                f"{fig['model_noise_out_rms_heavy_uv']:.4g}, light {fig['model_noise_out_rms_light_uv']:.4g} uV.\n")
+        f.write("freq_hz," + ",".join(c + "_nv" for c in cols) + "\n")
+        for k, fk in enumerate(freq):
+            f.write(f"{fk:.6g}," + ",".join(f"{spectra[c][k] * 1e9:.5g}" for c in cols) + "\n")
     return fig
 
 
@@ -697,6 +1009,7 @@ def main():
         op, pas, wires, nodes = oprun.run(header, netlist, work)
         fig = offset(header, netlist, work, op, nodes)
         fig.update(noise(header, netlist, work, op, nodes, pas, wires))
+        fig.update(output_noise(header, netlist, work, op, nodes, pas, wires))
     except (OpError, em.RawError, ArithmeticError, np.linalg.LinAlgError) as e:
         sys.exit(f"errors: {e}")
     for name, value in fig.items():

@@ -227,3 +227,91 @@ def test_histogram_counts_every_sample(tmp_path):
     rows = [line.split(",") for line in path.read_text().splitlines()[2:]]
     assert sum(int(r[2]) for r in rows) == 5 and sum(int(r[3]) for r in rows) == 3
     assert float(rows[0][0]) == -1.5 and float(rows[-1][1]) == 2.0
+
+
+# ---------------------------------------------------------------------------
+# the bias lines' gates split, the output noise's band
+
+def test_split_block_puts_each_gate_on_a_port_of_its_own():
+    lines = errors.split_block("ensmill_gain", {"XN2L": "g_n2l", "XP3": "g_p3"})
+    assert lines[0] == ".subckt ensmill_gain_gates vdd vss v1 v2 v3 nbias pbias g_n2l g_p3"
+    assert lines[-1] == ".ends ensmill_gain_gates"
+    by_name = {ln.split()[0]: ln.split() for ln in lines[1:-1]}
+    assert by_name["XN2L"][1:5] == ["v2", "g_n2l", "vss", "vss"]
+    assert by_name["XP3"][1:5] == ["v3", "g_p3", "vdd", "vdd"]
+    # every other device as the schematic has it, pbias still on the clamp's P
+    assert by_name["XPCL"][2] == "pbias" and by_name["XP2"][2] == "v1"
+    assert len(by_name) == len([ln for ln in (ROOT / "cells" / "ensmill_gain.spice").read_text().splitlines()
+                                if ln[:1] == "X"])
+
+
+def test_split_block_refuses_a_missing_device_or_a_resistor():
+    with pytest.raises(OpError, match="XNONE not found"):
+        errors.split_block("ensmill_input", {"XNONE": "g"})
+    with pytest.raises(OpError, match="not a MOS"):
+        errors.split_block("ensmill_input", {"XR3": "g"})
+
+
+def test_gates_deck_drives_each_gate_alone():
+    text = errors.gates_deck("h.spice", str(ROOT / "cells" / "ensmill_bias.spice"))
+    assert "xin vdd 0 inp out v1 vx nbias g_tail ensmill_input_gates" in text
+    assert "xg vdd 0 v1 v2 v3 nbias pbias g_n2l g_p3 ensmill_gain_gates" in text
+    for line, net in (("tail", "nbias"), ("n2l", "nbias"), ("p3", "pbias")):
+        assert f"vg_{line} g_{line} {net} dc 0 ac 0" in text
+    ctl = text[text.index(".control"):].splitlines()
+    # the .ac runs in order: inp alone, then each gate alone (the one before switched off)
+    on = [ln for ln in ctl if ln.startswith("alter")]
+    assert on == ["alter @vinp[acmag] = 0", "alter @vg_tail[acmag] = 1",
+                  "alter @vg_tail[acmag] = 0", "alter @vg_n2l[acmag] = 1",
+                  "alter @vg_n2l[acmag] = 0", "alter @vg_p3[acmag] = 1"]
+    assert sum(ln.startswith("ac lin 1 100000 100000") for ln in ctl) == 4
+
+
+def test_band_rms_of_white_and_flicker_noise():
+    f = np.logspace(3, 7, 81)                       # 1 kHz to 10 MHz, 20 a decade
+    # white 100 nV/rtHz: 100n * sqrt(10 MHz - 1 kHz)
+    assert errors.band_rms(f, np.full(f.size, 100e-9)) == \
+        pytest.approx(100e-9 * math.sqrt(1e7 - 1e3), rel=1e-3)
+    # 1/f, 1 uV/rtHz at 1 Hz: exact in ln f, sqrt(1e-12 ln(1e4))
+    assert errors.band_rms(f, 1e-6 / np.sqrt(f)) == pytest.approx(math.sqrt(1e-12 * math.log(1e4)), rel=1e-9)
+    with pytest.raises(OpError):
+        errors.band_rms(f[::-1], np.ones(f.size))
+
+
+SWEEP_RAW = """Title: noise sweep case
+Date: Fri Dec 25 11:00:00  2026
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 2
+No. Points: 3
+Variables:
+	0	frequency	frequency
+	1	onoise_spectrum	voltage-density
+Values:
+ 0	1.0e+03
+	1.08e-07
+ 1	1.0e+04
+	6.5e-08
+ 2	1.0e+05
+	1.7e-07
+"""
+
+
+def test_read_sweep_reads_and_refuses(tmp_path):
+    path = tmp_path / "s.raw"
+    path.write_text(SWEEP_RAW)
+    f, v = errors.read_sweep(str(path), ["onoise_spectrum"])
+    np.testing.assert_allclose(f, [1e3, 1e4, 1e5])
+    np.testing.assert_allclose(v["onoise_spectrum"], [1.08e-7, 6.5e-8, 1.7e-7])
+    with pytest.raises(OpError):
+        errors.read_sweep(str(path), ["inoise_spectrum"])
+    path.write_text(SWEEP_RAW[: SWEEP_RAW.index(" 2\t1.0e+05")])   # cut in the values
+    with pytest.raises(OpError):
+        errors.read_sweep(str(path), ["onoise_spectrum"])
+
+
+def test_light_rc_is_the_kept_segment_and_the_shorted_four():
+    op = {"light": {errors.CASE: {"tn": {"gds": 1e-3}, "tp": {"gds": 1e-3}}}}
+    pas = {"rseg": 10e3, "rkept": 11e3}
+    # 40 kOhm in parallel with the TG's 500 Ohm
+    assert errors.light_rc(op, pas) == pytest.approx(11e3 + 1 / (1 / 40e3 + 2e-3))
