@@ -9,7 +9,8 @@ Reads the whole runs (default build/signoff, or --runs DIR):
   (spec/offset/<corner>_sample_<n>/run.log), the netlists' first lines
   (extracted or schematic) and the model bench's records
   (spec/model/<corner>/: command.log, model_loads.csv, and where present
-  model_step.csv, model_loop.csv, model_offset.csv, model_noise.csv);
+  model_step.csv, model_loop.csv, model_offset.csv, model_noise.csv,
+  model_bias_gains.csv, model_noise_out.csv);
 - ensmill_core/: `signoff run signoff/ensmill_core.toml` (kind analog, the
   drawn core alone): report.json and spec/values.csv (row core_pm).
 Rows, limits, units and corners come from signoff/*.toml, the open items
@@ -20,8 +21,14 @@ block between the two marker lines of README.md's Results section. Every
 number written comes from those inputs; the words around them are fixed
 here. A missing input or a line that does not parse stops it with a message
 (exit 1), except the model's records that a run may not hold yet
-(model_step, model_loop, model_offset, model_noise and the model's
-settling, offset and noise figures): those read "not in this run".
+(model_step, model_loop, model_offset, model_noise, model_bias_gains,
+model_noise_out and the model's settling, offset and noise figures, the
+bias lines' gains and the output noise among them): those read "not in this
+run".
+
+The rows' table (in the datasheet and the README) gives each row's margin:
+its worst figure against its limit in per cent of the limit (margin_pct),
+and under it the thinnest binding row.
 """
 
 import argparse
@@ -53,7 +60,7 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 UNITS = {  # a figure's unit from its name's suffix (figures that are no row)
     "deg": "deg", "mhz": "MHz", "khz": "kHz", "db": "dB", "us": "us", "mv": "mV",
-    "ua": "uA", "v": "V", "pct": "%", "nv": "nV/rtHz",
+    "ua": "uA", "v": "V", "pct": "%", "nv": "nV/rtHz", "uv": "uV rms", "vv": "V/V",
 }
 
 
@@ -302,8 +309,10 @@ def fmt(v, signed=False):
         s = f"{v:.1f}"
     elif a >= 1:
         s = f"{v:.2f}"
-    elif a >= 0.01:
+    elif a >= 0.1:
         s = f"{v:.3f}"
+    elif a >= 0.01:
+        s = f"{v:.4f}"
     else:
         s = f"{v:.2e}"
     return ("+" + s) if signed and v > 0 else s
@@ -347,6 +356,65 @@ def worst(row, pairs):
             ms.append(hi - v)
         return min(ms) if ms else v
     return min(pairs, key=lambda p: margin(p[1]))
+
+
+def margin_pct(row, value):
+    """The figure's margin against the row's limit, in per cent of the limit:
+    a min (value - min) / |min|, a max (max - value) / |max|, both (a window
+    such as within +-6: (6 - |value|) / 6) the lesser of the two; negative
+    where missed. None where the row has no limit, or a limit of 0 (no per
+    cent of it: see margin_cell)."""
+    lo, hi = row.get("min"), row.get("max")
+    if lo is None and hi is None:
+        return None
+    ms = []
+    for bound, dist in ((lo, None if lo is None else value - lo),
+                        (hi, None if hi is None else hi - value)):
+        if bound is None:
+            continue
+        if bound == 0:
+            return None
+        ms.append(dist / abs(bound) * 100)
+    return min(ms)
+
+
+def margin_cell(row, value):
+    """The margin column's text: the per cent of margin_pct, '-' where the
+    row has no limit, and for a limit of 0 the figure's distance from it in
+    the row's unit (a per cent of 0 is no number)."""
+    pct = margin_pct(row, value)
+    if pct is not None:
+        return fmt(pct)
+    lo, hi = row.get("min"), row.get("max")
+    if lo is None and hi is None:
+        return "-"
+    dist = min(x for x in (None if lo is None else value - lo, None if hi is None else hi - value)
+               if x is not None)
+    unit = row.get("unit", "")
+    return f"limit 0: {fmt(dist, True)}{' ' + unit if unit else ''}"
+
+
+def thinnest_line(margins):
+    """The line under the rows' table: the binding row with the least
+    per-cent margin, and the stretch rows' (which gate nothing).
+    margins: [{"name", "pct" (None: no per cent), "worst" (value and unit),
+    "where", "limit" (its text), "stretch", "zero" (a limit of 0)}]."""
+    binding = [m for m in margins if m["pct"] is not None and not m["stretch"]]
+    if not binding:
+        return "No binding row has a per-cent margin in this run."
+    m = min(binding, key=lambda m: m["pct"])
+    verb = "missed by" if m["pct"] < 0 else "its margin"
+    text = (f"Thinnest row: **{m['name']}**, {verb} {fmt(abs(m['pct']))} % of its limit ({m['worst']} "
+            f"against {m['limit']}, {m['where']}).")
+    stretch = [m for m in margins if m["pct"] is not None and m["stretch"]]
+    if stretch:
+        text += " Stretch rows (they gate nothing): " + ", ".join(
+            f"{m['name']} {fmt(m['pct'])} %" for m in stretch) + "."
+    zero = [m["name"] for m in margins if m["zero"]]
+    if zero:
+        text += (f" Rows with a limit of 0 ({', '.join(zero)}) give the figure's distance from it in "
+                 "place of a per cent.")
+    return text
 
 
 # ---------------------------------------------------------------- the design's data
@@ -448,8 +516,9 @@ def md_table(header, rows):
 
 
 def rows_table(d):
-    """The rows of both configurations: limit, tt, worst, netlist, status."""
-    out = []
+    """The rows of both configurations: limit, tt, worst, its margin in per
+    cent of the limit, netlist, status; under the table, the thinnest row."""
+    out, margins = [], []
     core_row = next(iter(d.core_rows))
     for name, row in list(d.rows.items()) + [(core_row, d.core_rows[core_row])]:
         run = d.c if name in d.core_rows else d.w
@@ -469,7 +538,7 @@ def rows_table(d):
         if name not in run.values:
             text = status[1] if status else "no status in report.json"
             st = "not built" if "no [[bench]]" in text else "not measured"
-            out.append([label, limit_text(row), "-", "-", "-", f"{st}: {text}{pending_note(d, name)}"])
+            out.append([label, limit_text(row), "-", "-", "-", "-", f"{st}: {text}{pending_note(d, name)}"])
             continue
         r = run.values[name]
         if r["3sigma"]:
@@ -479,18 +548,28 @@ def rows_table(d):
                     for c, (lo, hi) in r["3sigma"].items() if c != "tt"]
             w = worst(row, d.pairs(run, name))
             wtxt = f"{fmt(w[1], True)} ({w[0]})" + ("; " + "; ".join(rest) if rest else "")
+            wv = fmt(w[1], True)
         else:
             tt = fmt(r["corner"]["tt"]) if "tt" in r["corner"] else "-"
             w = worst(row, d.pairs(run, name))
             wtxt = f"{fmt(w[1])} ({w[0]})"
+            wv = fmt(w[1])
         if status is None:
             fail(f"{run.dir / 'report.json'}: no status of row {name}")
         st = {"pass": "met", "fail": "missed"}.get(status[0], status[0])
         if row.get("stretch"):
             st += " (stretch, gates nothing)"
         st += pending_note(d, name)
-        out.append([label, limit_text(row), tt, wtxt, row_netlist(d, name, row, run), st])
-    return md_table(["row (bench.figure)", "limit", "tt", "worst (where)", "netlist", "status"], out)
+        unit = row.get("unit", "")
+        pct = margin_pct(row, w[1])
+        margins.append({"name": name, "pct": pct, "worst": f"{wv} {unit}".strip(), "where": w[0],
+                        "limit": limit_text(row), "stretch": bool(row.get("stretch")),
+                        "zero": pct is None and (row.get("min") is not None or row.get("max") is not None)})
+        out.append([label, limit_text(row), tt, wtxt, margin_cell(row, w[1]), row_netlist(d, name, row, run),
+                    st])
+    return (md_table(["row (bench.figure)", "limit", "tt", "worst (where)", "margin (% of limit)", "netlist",
+                      "status"], out)
+            + "\n\n" + thinnest_line(margins))
 
 
 def pending_note(d, name):
@@ -676,11 +755,27 @@ def supply_table(d, off):
     add("Input-referred noise, the whole circuit beside the model", "tt",
         fmt(d.model_fig("whole_noise_nv", "tt")),
         None, u("whole_noise_nv"), whole, "ensmill: model; tt")
+    noise_whole = "schematic core (the model bench's whole-circuit runs)"
+    for rng, cl in (("heavy", 100), ("light", 20)):
+        add(f"Output noise, {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz, rms, {rng} range",
+            f"20 kOhm // {cl} pF to 0.9 V, inp 1.0 V; .noise, 20 points a decade; tt; the model "
+            f"{fmt(d.model_fig(f'model_noise_out_rms_{rng}_uv', 'tt'))}",
+            fmt(d.model_fig(f"noise_out_rms_{rng}_uv", "tt")), None, unit_of(f"noise_out_rms_{rng}_uv"),
+            noise_whole, "ensmill: model; tt")
+    add("Gain to the input from a bias line's gate at 100 kHz: " + " / ".join(w for _, w in GAIN_LINES),
+        "heavy, 100 pF to 0.9 V, inp 1.0 V; .ac, each gate alone on a net of its own; tt; the model "
+        + " / ".join(fmt(d.model_fig(f"model_gain_{g}_vv", "tt")) for g, _ in GAIN_LINES),
+        " / ".join(fmt(d.model_fig(f"tr_gain_{g}_vv", "tt")) for g, _ in GAIN_LINES), None, "V/V",
+        noise_whole, "ensmill: model; tt")
     add("DC power-supply rejection", "tt", d.row_over("psrr"), lim("psrr"), u("psrr"), d.core_label,
         "ensmill: psrr; tt")
     return md_table(["parameter", "conditions", "min / typ / max, or the figure", "limit (row)", "unit",
                      "netlist", "run"], L)
 
+
+# The output noise's band (model/errors.py, BAND) and the bias lines' gates
+BAND_HZ = (1e3, 10e6)
+GAIN_LINES = [("tail", "the tail, XMT (nbias)"), ("n2l", "N2L, XN2L (nbias)"), ("p3", "P3, XP3 (pbias)")]
 
 ERRORS = [  # (parameter, the model's figure, the whole circuit's or None), model/errors.py's names
     ("offset sigma: the blocks' sum / the whole circuit, 40 copies each", "model_offset_sigma_mv",
@@ -699,6 +794,11 @@ ERRORS = [  # (parameter, the model's figure, the whole circuit's or None), mode
     ("the bias through pbias (stage 3's P)", "noise_pbias_nv", None),
     ("the bias's share of the noise power", "noise_bias_pct", "whole_noise_bias_pct"),
     ("noise, the model against the whole circuit", "noise_res_pct", None),
+] + [(f"gain to the input from the gate of {w}, 100 kHz", f"model_gain_{g}_vv", f"tr_gain_{g}_vv")
+     for g, w in GAIN_LINES] + [
+    (f"output noise, {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz, rms, {rng} (20 kOhm // {cl} pF)",
+     f"model_noise_out_rms_{rng}_uv",
+     f"noise_out_rms_{rng}_uv") for rng, cl in (("heavy", 100), ("light", 20))] + [
     ("noise voltage on the nbias line itself (not input-referred)", "noise_nbias_line_nv", None),
     ("noise voltage on the pbias line itself (not input-referred)", "noise_pbias_line_nv", None),
 ]
@@ -997,7 +1097,9 @@ def optional_records(d):
     """The model's offset and noise records: tt's short ones tabled by their
     header, the rest named with their corners."""
     out = []
-    for file, what in (("model_offset.csv", "offset"), ("model_noise.csv", "noise")):
+    for file, what in (("model_offset.csv", "offset"), ("model_noise.csv", "noise"),
+                       ("model_bias_gains.csv", "bias lines' gain"),
+                       ("model_noise_out.csv", "output noise spectrum")):
         found = [(c, d.model_record(c, file)) for c in d.corners if d.model_record(c, file)]
         if not found:
             out.append(f"The model's {what} record ({file}) is not in this run.")
@@ -1085,7 +1187,11 @@ def datasheet(d, done, table, marks, off, runs_text):
           "mismatch run (40 samples: input pair, current buffer, stage 2) summed through the loop model, "
           "beside 40 whole buffers on the run's netlist; the noise from each block's .noise referred to the "
           "input by the loop model, beside the whole buffer's .noise (heavy range, inp 1.0 V, 20 kOhm to "
-          "0.9 V). The model's and the whole circuit's samples are independent draws.\n",
+          "0.9 V). The gain from each bias line's gate to the input: the model's path beside an .ac of the "
+          "whole buffer with that gate alone on a net of its own, driven through a series source. The "
+          "output noise, rms over 1 kHz to 10 MHz, both ranges: the whole buffer's .noise beside the "
+          "model's closed loop with the blocks' noises swept (the whole-circuit runs on the core from its "
+          "blocks' schematics). The model's and the whole circuit's samples are independent draws.\n",
           errors_table(d), "",
           optional_records(d) + "\n",
           "## The loop model against the transistors\n",
@@ -1114,8 +1220,10 @@ def datasheet(d, done, table, marks, off, runs_text):
           f"{d.core_nets[0]} core alone).\n",
           "## The rows\n",
           "Each row of signoff/ensmill.toml (and core_pm of signoff/ensmill_core.toml) as its whole run judged "
-          "it: bench and figure in the first column, the corner or sample in \"worst (where)\", the status from "
-          "the run's report.json.\n", rows_table(d), ""]
+          "it: bench and figure in the first column, the corner or sample in \"worst (where)\", that figure's "
+          "margin in per cent of the limit (a min: (worst - min) / |min|; a max: (max - worst) / |max|; within "
+          "+-L: (L - |worst|) / L; negative where missed), the status from the run's report.json; under the "
+          "table, the thinnest binding row.\n", rows_table(d), ""]
     return "\n".join(S)
 
 

@@ -324,3 +324,114 @@ def test_limits_read_from_the_lock():
         lock = {s["name"]: s for s in tomllib.load(f)["spec"]}
     assert ds.limit_text(lock["pm_heavy"]) == f">= {lock['pm_heavy']['min']:g} deg"
     assert ds.limit_text(lock["offset"]) == f"within +-{lock['offset']['max']:g} mV"
+
+
+# ---------------------------------------------------------------- margins
+
+@pytest.mark.parametrize("row,value,pct", [
+    ({"min": 55}, 71.3, (71.3 - 55) / 55 * 100),            # a min
+    ({"max": 3}, 2.82, (3 - 2.82) / 3 * 100),               # a max
+    ({"min": -6, "max": 6}, -4.84, (6 - 4.84) / 6 * 100),   # a window, below its middle
+    ({"min": -6, "max": 6}, 4.38, (6 - 4.38) / 6 * 100),    # and above
+    ({"min": 55}, 50.0, -5 / 55 * 100),                     # a min missed
+    ({"max": 40}, 169.4, -(169.4 - 40) / 40 * 100),         # a max missed
+    ({"min": -6, "max": 6}, -6.6, -10.0),                   # a window missed
+    ({"min": -20}, -15.0, 25.0),                            # a negative min: per cent of |min|
+])
+def test_margin_pct(row, value, pct):
+    assert ds.margin_pct(row, value) == pytest.approx(pct)
+    assert ds.margin_cell(row, value) == ds.fmt(ds.margin_pct(row, value))
+
+
+def test_margin_without_a_per_cent():
+    # no limit: no margin; a limit of 0: the distance from it, with the unit
+    assert ds.margin_pct({"unit": "deg"}, 70) is None and ds.margin_cell({"unit": "deg"}, 70) == "-"
+    assert ds.margin_pct({"min": 0, "unit": "ns"}, 2.85) is None
+    assert ds.margin_cell({"min": 0, "unit": "ns"}, 2.85) == "limit 0: +2.85 ns"
+    assert ds.margin_cell({"max": 0}, 0) == "limit 0: 0"
+    assert ds.margin_cell({"max": 0}, 2) == "limit 0: -2.00"
+
+
+def mrow(name, pct, stretch=False, zero=False):
+    return {"name": name, "pct": pct, "worst": "1.00 x", "where": "tt", "limit": ">= 1 x",
+            "stretch": stretch, "zero": zero}
+
+
+def test_thinnest_line_names_the_least_binding_margin():
+    line = ds.thinnest_line([mrow("pm_heavy", 29.6), mrow("inner_light", 2.89), mrow("noise", -323, True),
+                             mrow("flow_hold", None, zero=True), mrow("idd", 18.6)])
+    assert line.startswith("Thinnest row: **inner_light**, its margin 2.89 % of its limit")
+    assert "Stretch rows (they gate nothing): noise -323 %." in line
+    assert "Rows with a limit of 0 (flow_hold)" in line
+    line = ds.thinnest_line([mrow("pm_heavy", 29.6), mrow("settle_heavy", -6.0)])
+    assert line.startswith("Thinnest row: **settle_heavy**, missed by 6.00 % of its limit")
+    assert ds.thinnest_line([mrow("noise", -323, True)]).startswith("No binding row")
+
+
+def test_rows_table_margin_column(runs, tmp_path, capsys):
+    """The results table's margin column and the line under it, on the runs
+    folder's made-up values (pm_heavy 132.5 deg at tt, its worst; settle_heavy
+    5.5 us at ff_cold, over its 3 us)."""
+    rc, doc, me = generate(runs, tmp_path)
+    assert rc == 0, capsys.readouterr().err
+    readme = me.read_text()
+    assert "| row (bench.figure) | limit | tt | worst (where) | margin (% of limit) | netlist | status |" in readme
+    assert re.search(r"\| pm_heavy \(loop_heavy.pm_deg\) \| >= 55 deg \| 132 \| 132 \(tt\) \| 141 \|", readme)
+    # the offset's window: the worst of its 3 sigma lines (+0.963 mV) against +-6
+    off = re.search(r"\| offset \(offset.offset_mv[^\n]*", readme).group(0)
+    assert off.split(" | ")[4] == "83.9"
+    assert re.search(r"\| logic_bench \(range_rtl.failures, tt\) \| <= 0 \| - \| - \| - \| - \| not built", readme)
+    assert "Thinnest row: **settle_heavy**, missed by 83.3 % of its limit (5.50 us against <= 3 us, ff_cold)." \
+        in readme
+    assert "Thinnest row: **settle_heavy**" in (doc / "datasheet.md").read_text()
+
+
+# ---------------------------------------------------------------- the model's new noise figures
+
+def add_noise_case(runs):
+    """The model bench's tt figures of the bias lines' gains and the output
+    noise (tests/cases/datasheet_model_noise.log) and its gains record
+    (datasheet_model_bias_gains.csv), in the runs folder."""
+    tt = runs / "ensmill" / "spec" / "model" / "tt"
+    with open(tt / "command.log", "a") as f:
+        f.write((CASES / "datasheet_model_noise.log").read_text())
+    shutil.copy(CASES / "datasheet_model_bias_gains.csv", tt / "model_bias_gains.csv")
+
+
+def test_model_noise_figures_in_the_datasheet(runs, tmp_path, capsys):
+    add_noise_case(runs)
+    figs = ds.read_figures(runs / "ensmill" / "spec" / "model" / "tt")
+    assert figs["tr_gain_tail_vv"] == 0.248203 and figs["noise_out_rms_light_uv"] == 556.945
+    rc, doc, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 0, capsys.readouterr().err
+    text = (doc / "datasheet.md").read_text()
+    # the model / whole table, tt's column (the other corners have no such figure)
+    assert re.search(r"\| gain to the input from the gate of the tail, XMT \(nbias\), 100 kHz \| model / whole "
+                     r"\| V/V \| 0.257 / 0.248 \| not in this run / not in this run \|", text)
+    assert re.search(r"\| gain to the input from the gate of P3, XP3 \(pbias\), 100 kHz \| model / whole \| V/V "
+                     r"\| 0.0218 / 0.0211 \|", text)   # three significant figures
+    assert re.search(r"\| output noise, 1 kHz to 10 MHz, rms, light \(20 kOhm // 20 pF\) \| model / whole "
+                     r"\| uV rms \| 571 / 557 \|", text)
+    # the noise rows of the supply section: the transistors' figure, the model's in the conditions
+    assert re.search(r"\| Output noise, 1 kHz to 10 MHz, rms, heavy range \| 20 kOhm // 100 pF to 0.9 V, "
+                     r"inp 1.0 V; .noise, 20 points a decade; tt; the model 256 \| 250 \| - \| uV rms \|", text)
+    assert re.search(r"tt; the model 0.257 / 0.338 / 0.0218 \| 0.248 / 0.332 / 0.0211 \| - \| V/V \|", text)
+    # the gains record, tabled by its header
+    assert "| tail | ensmill_input.XMT | nbias | 0.257 | 0.248 | 0.249 |" in text
+
+
+def test_model_noise_figures_absent_read_not_in_this_run(runs, tmp_path, capsys):
+    rc, doc, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 0, capsys.readouterr().err
+    text = (doc / "datasheet.md").read_text()
+    assert re.search(r"\| Output noise, 1 kHz to 10 MHz, rms, light range \| [^|]*the model not in this run "
+                     r"\| not in this run \|", text)
+    assert "The model's bias lines' gain record (model_bias_gains.csv) is not in this run." in text
+
+
+def test_model_noise_figure_garbled_fails(runs, tmp_path, capsys):
+    add_noise_case(runs)
+    log = runs / "ensmill" / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("tr_gain_tail_vv = 0.248203", "tr_gain_tail_vv = 0.248 V/V"))
+    rc, _, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 1 and "figure tr_gain_tail_vv" in capsys.readouterr().err

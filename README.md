@@ -116,8 +116,11 @@ Also:
 - `make model`: the model of errors and noise at tt (the command bench
   `model` through signoff sim): both loops of both ranges from block runs
   beside the transistors, the offset spread and the noise from block runs
-  beside the whole circuit, and the settling records; its CSV records in
-  build/model/spec/model/tt.
+  beside the whole circuit, each bias line's gain to the input beside the
+  transistors' (the gates of XMT, XN2L and XP3 driven one at a time), the
+  output noise of both ranges (rms, 1 kHz to 10 MHz) from the transistors'
+  .noise beside the model's closed loop, and the settling records; its CSV
+  records in build/model/spec/model/tt.
 - `make flow`: the range logic through the kit's stock OpenROAD flow
   (sky130hd, FLOW_HOME), routed and timed at the slow and fast corners; its
   figures printed, its run in build/flow.
