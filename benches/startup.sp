@@ -1,6 +1,7 @@
 * startup: ensmill_bias alone, from a supply ramp from 0 V (10 us, then 1 ms)
-* to the corner's vdd. Loads as the core: an NMOS copy of 6 units of gate on
-* nbias and a PMOS copy of 12 units on pbias (the stage-3 source's gate).
+* to the corner's vdd. Loads as the core: an NMOS copy of 6 units
+* (nfet_01v8 4/2, the unit of the core's sinks) on the filtered nbias and a
+* PMOS copy of 12 units on pbias (the stage-3 source's gate).
 * Figures: start_us (worst of both ramps and both outputs; 1000 where a ramp
 * leaves the bias in its zero-current state), inbias_ua and ipbias_ua (unit
 * currents, the lower of the two ramps), ibias_ua (the bias's supply current)
@@ -17,7 +18,7 @@ XDUT vb 0 nbias pbias ensmill_bias
 * fixed, so that the figures are the bias's, not the copies' output conductance
 Bnd dn0 0 V=min(v(vdd), 0.6)
 Bpd dp0 0 V=max(v(vdd) - 0.6, 0)
-XLN dn nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLN dn nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vin dn0 dn 0
 XLP dp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vip dp dp0 0
