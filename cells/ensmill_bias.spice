@@ -10,7 +10,7 @@
 * Loop: MN1 (the diode of nl, one unit) and MN2 (4 units) with RB in MN2's
 * source, closed by the pfet_01v8_lvt mirror MP3/MP4;
 * I = 2/(k'n (W/L) RB^2) (1 - 1/2)^2. Every NMOS on nl or nbias is the unit
-* or m= copies of it, as the core's sinks are (MT 10/2, N2L 8/2).
+* or m= copies of it, as the core's sinks are (MT 10/2, N2L 8.5/2).
 * Every device whose Vds follows vdd is cascoded (MC2, MC3, MC5): the start-up
 * row wants the unit current within 2 % of final 10 us after vdd crosses
 * 1.62 V on a 1 ms ramp, so it may move under 2 % from 1.62 to 1.98 V. It
@@ -25,6 +25,14 @@
 * five corners; --at vdd=1.62,1.98), supply and noise benches at tt, with the
 * core's sinks at L = 2: run N11 in notes/attempts-noise.md.
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
+* Operating point: this cell has a second, zero-current state and a hold
+* of weak devices. In decks of six whole copies ngspice's Newton, gmin and
+* source stepping can all fail; its last resort, the transient op, steps
+* the supplies on and by default runs 10 us, less than this cell takes to
+* start from a step (up to 17.9 us at ff_cold), and then keeps the zero
+* state. Give it 100 us: the command `optran 1 1 1 100n 100u 0` in
+* .spiceinit, as the project's configuration does for every deck
+* (notes/bias-op-transient.md).
 .subckt ensmill_bias vdd vss nbias pbias
 * nl diode MN1: the unit. Behind the filter its input share is 6.4 nV/rtHz
 * at 100 kHz, tt (noise bench's deck with each device's part printed, N11)

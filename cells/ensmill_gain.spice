@@ -16,42 +16,60 @@
 * signoff corner headers), heavy range, 20 kOhm // 100 pF.
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt ensmill_gain vdd vss v1 v2 v3 nbias pbias
-* stage 2: P2 sets v1's DC level against its 11.5 uA load (tt). W/L = 6.7
-* (5/0.75): Vsg 0.68 V at tt, so v1 sits 44 mV above vx. The lower Vsg
-* lifts v1 and gives the v1-side pair device its Vds at 1.2 V in, 1.62 V,
-* sf_cold (at 4/1, v1 44 mV under vx, the margin was 0.02 V and dc_gain
-* 71 dB there; now 82.3 dB); more (6/0.75: v1 64 mV above vx) raised the
-* systematic offset to 1.07 mV at tt, here 0.72 mV (closed-loop op,
-* inp 1.0 V; about 16.5 uV per mV of v1 - vx). The output PMOS is 10
+* stage 2: P2 sets v1's DC level against its load N2L (11.9 uA at tt, 8.0
+* at ss_cold; ledger bench of the whole run, `signoff run
+* signoff/ensmill.toml`). W/L = 8.7 (6.5/0.75; 5/0.75 before): the lower Vsg lifts v1,
+* which sits 30 to 33 mV under vx over the five corners (ledger bench); R3
+* trims the rest of the systematic offset (ensmill_input). The wider finger
+* also shortened the settling (2.88 -> 2.44 us at sf_cold) and raised
+* mid_pm_heavy 1.9 deg, at 2.4 deg of inner_light (ss_cold, edits of one
+* extraction, notes/loops-inner-light-levers.md). The output PMOS is 10
 * copies of this finger: Iq = 10 x I2.
-XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* C1 trim: 0.26 pF MIM from v1 to vdd (11.5 x 11.5 um) with the gates on
-* v1 (about 0.2 pF) sets the inner crossover A2 A3 / (Rc C1), chosen on the
-* drawn core with the loop model (extraction, ss_cold): it trades the light
-* inner loop against the heavy range at the changeover load; 12.5 um gave
-* inner_light 48.6 deg but mid_pm_heavy 55.9 deg (notes/attempts-loops.md)
-XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 m=1
-* stage 2 load: two bias units (nfet_01v8 2/1 at 5 uA each), 10 uA
-XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.75 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* C1 trim: 0.30 pF MIM from v1 to vdd (12.3 x 12.3 um) with the gates on
+* v1 (C1 in all 616 fF at tt, ledger bench) sets the inner crossover
+* A2 A3 / (Rc C1): it trades the light inner loop against the heavy range at
+* the changeover load, about 2 deg of each per 50 fF at ss_cold
+* (notes/loops-inner-light-levers.md); 12.3 um with N3 2/0.25 and the
+* shorted segments at 7.3 um (ensmill_comp) gave inner_light 46.1 and
+* mid_pm_heavy 59.9 deg at ss_cold (five corners, extracted core, run P of
+* notes/attempts-offset300.md)
+XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 m=1
+* stage 2 load: 2.125 units of the nbias unit (nfet_01v8 4/2), two fingers
+* of 4.25/2 as drawn (one 8.5/2 carries 13 % more per um at ss_cold), 11.9
+* uA at tt. L = 2 for its flicker (4/1 gave 23 nV/rtHz of the input noise at
+* 100 kHz, 8/2 12.7 on the filtered line; the noise bench's deck with each
+* device's share, tt). At 8/2 (two
+* units) the output NMOS kept only 10.1 uA at 1.2 V into ground, ss_cold
+* (project row gnd_nmos, limit 10): the L = 2 sink carries less against
+* P2's Vsd than the 4/1 did; 9/2 gave 20.8 uA but inner_light 45.1 deg;
+* 8.5/2 gives 15.5 uA (run P).
+XN2L v2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=2 m=2 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 * shunt: Rz about 79 kOhm (0.35 x 74 um res_high_po) to v3 through Cz:
-* R2 = Rz/(1 + A3) is 40 to 23 kOhm, as the 40 kOhm to vss was, so v2's
-* pole stays near 400 MHz. Cz 2.6 pF MIM, 4 units of 18 x 18 um (the kit
+* R2 = Rz/(1 + A3) is 40 to 23 kOhm, as the 40 kOhm to vss was: v2's
+* pole 345 MHz at tt, 296 MHz at ss_cold (ledger bench). Cz 2.6 pF MIM, 4 units of 18 x 18 um (the kit
 * draws at most 30 x 30), bottom plate on z2: zero 1/(2 pi Rz Cz) about
-* 0.8 MHz, under the outer UGF (3.7 to 5.3 MHz), so A2 has little lag there
+* 0.8 MHz, under the outer UGF (2.7 to 4.5 MHz, loop_heavy, run P), so A2
+* has little lag there
 XRZ  v2 z2 vss sky130_fd_pr__res_high_po w=0.35 l=74
 XCZ  v3 z2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=4
-* stage 3: P3, 25 pbias units (114 uA at tt, 75 uA at ss_cold). The diode
-* ND takes half the output NMOS's current (62 uA at tt, 46 uA at ss_cold,
-* 0.8 V out, 0.9 V return), N3 the rest: 52 uA at tt and 29 uA at ss_cold
-* (7 uA with P3 at 70 um: A3 fell from 0.84 to 0.51, the heavy inner
-* crossover with it, while the output PMOS's feedforward gm_PO/(A2 A3)
-* raised the UGF: the ss_cold outer margins, notes/loops-n3-starved-ss.md).
-* Over 40 mismatch samples at ss_cold, 0.8 V out, 0.9 V return, N3 keeps
-* at least 9.2 uA and the heavy loop at least 61.8 deg (R1).
+* stage 3: P3, 25 pbias units (114 uA at tt, 72 uA at ss_cold). The diode
+* ND takes half the output NMOS's current, N3 the rest: at 1.0 V out, 0.9 V
+* return, ND 56 uA and N3 58 uA at tt, 37 and 35 uA at ss_cold; at 0.8 V
+* out N3 50 uA at tt and 28 uA at ss_cold, its least (ledger bench of the
+* whole run). (7 uA with P3 at 70 um: A3 fell from
+* 0.84 to 0.51, the heavy inner crossover with it, while the output PMOS's
+* feedforward gm_PO/(A2 A3) raised the UGF: the ss_cold outer margins,
+* notes/loops-n3-starved-ss.md.) N3 under mismatch at ss_cold, 0.8 V out,
+* 0.9 V return: the project rows of R1 (bench loop_mm, 40 samples).
 XP3  v3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-* N3 W/L = 8 (4/0.5): at 1.2 V into ground it carries 90 uA; W/L = 4 put
-* v2 at 1.12 V and left P2 0.5 V of Vsd (ss_hot, dc_gain 77 dB)
-XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* N3 W/L = 8 (2/0.25; 4/0.5 before): its gate is most of v2's capacitance,
+* and v2's pole sits near the light inner crossover: the quarter area gave
+* inner_light 3.9 deg at ss_cold for 1.9 of mid_pm_heavy (edits of one
+* extraction, notes/loops-inner-light-levers.md); 1.5/0.18 settled in
+* 19.8 us once at sf_cold and was dropped. At W/L = 4 v2 sat at 1.12 V and
+* left P2 0.5 V of Vsd (ss_hot, dc_gain 77 dB)
+XN3  v3 v2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode: two fingers of 1/1; the output NMOS is four of the same finger.
 * gm_d 140 to 210 uS (1.2 V into ground to 0.8 V, tt) against C3 (bottom
 * plate estimate, gates, P3's drain) about 0.1 pF

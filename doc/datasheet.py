@@ -677,15 +677,20 @@ def electrical_table(d):
 
 
 def offset_stats(d):
-    """{corner: {figure: (mean, sigma, n)}} of the offset bench's samples."""
+    """{corner: {figure: (mean, sigma, n)}} of the offset row's samples: the
+    first `samples` of the row (seeds 1 to n); the bench's folder may hold
+    more, drawn for the rows at 300 samples (offset300_*)."""
     out = {}
     r = d.w.values.get("offset")
     if r is None or not r["3sigma"]:
         fail(f"{d.w.dir / 'spec' / 'values.csv'}: no offset 3sigma lines")
+    n_row = d.rows["offset"].get("samples")
     for c, (lo, hi) in r["3sigma"].items():
         out[c] = {}
         for fig in ("offset_mv", "offset_1v2_mv"):
             s = d.w.samples("offset", c, fig)
+            if n_row:
+                s = {k: v for k, v in s.items() if k <= n_row}
             m, sg = mean_sigma(s.values())
             out[c][fig] = (m, sg, len(s), s)
         m, sg, n, _ = out[c]["offset_mv"]

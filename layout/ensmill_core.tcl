@@ -25,27 +25,27 @@ file mkdir $OUT/cells
 # script stops on a net without one), a new device a place in a row. LVS
 # (signoff extract signoff/ensmill_core.toml ensmill_core) checks the
 # table against the schematic in seconds.
-#   XMT   tail 5/1: 2 fingers of 2.5, drains out, source on the ring
+#   XMT   tail 10/2: 2 fingers of 5, drains out, source on the ring
 #   XM1*, XM2*  pair 10/4 a side: two 5/4 units each, A B B A
 #   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
 #               every terminal on the ring's net (dropped by LVS)
-#   XM4*, XM3*  mirror 24/1 a side: two 12/1 units each, A B B A (diode
+#   XM4*, XM3*  mirror 32/1 a side: two 16/1 units each, A B B A (diode
 #               A), each unit in its own n-well on its source (s4, s3), the
 #               ring strapped to the source and dropped to its track; one
 #               finger a unit (two of 6 put vx's drain strap over the
 #               source: inner_light 40.04 against 41.70 deg, L20, L21)
 #   XRM4*, XRM3*  the input's XR4, XR3 (vdd to s4, s3; renamed here apart
-#               from the string's XR1..XR5), 68 and 67.8 um: each folded
+#               from the string's XR1..XR5), 68 and 68.7 um: each folded
 #               in two segments joined at their far ends (LVS merges the
 #               series pair), the four side by side, same way up, 1 um
 #               apart, next to the mirror; vdd ends in the middle, s4 next
 #               to the mirror (four of 17 um made the row 35 um longer and
 #               v2 12.5 fF, L19)
-#   XN3   4/0.5; XND, XNO diode 1/1 m=2 and output NMOS 1/1 m=4: fingers
+#   XN3   2/0.25; XND, XNO diode 1/1 m=2 and output NMOS 1/1 m=4: fingers
 #   XMCL, XNCL  v3 clamp follower and its replica 8/0.5: two fingers of 4
 #   XNDR  the clamp's replica diode 1/1 m=8: eight fingers
 #   XPCL  the replica's feed 4/1 (gate pbias), beside stage 3's source
-#   XP2   5/0.75; XPO 5/0.75 m=10: ten fingers, beside P2 (gate v1)
+#   XP2   6.5/0.75; XPO 6.5/0.75 m=10: ten fingers, beside P2 (gate v1)
 #   XP3   stage 3's source 100/1: ten fingers of 10 (a row's height)
 #   XTN, XTP    the range's TG, single fingers, at the string's vc end
 # ---------------------------------------------------------------------------
@@ -56,15 +56,15 @@ set PR sky130_fd_pr__pfet_01v8
 
 #        inst  gen  w    l    nf  d     g          s     b
 set mos {
-  XMT    NR    2.5  1    2   tail  nbias      vss   vss
+  XMT    NR    5    2    2   tail  nbias      vss   vss
   XDN1   NL    5    4    1   vss   vss        vss   vss
   XM1a   NL    5    4    1   v1    inp        tail  vss
   XM2a   NL    5    4    1   vx    inn        tail  vss
   XM2b   NL    5    4    1   vx    inn        tail  vss
   XM1b   NL    5    4    1   v1    inp        tail  vss
   XDN2   NL    5    4    1   vss   vss        vss   vss
-  XN2L   NR    4    1    1   v2    nbias      vss   vss
-  XN3    NR    4    0.5  1   v3    v2         vss   vss
+  XN2L   NR    4.25 2    2   v2    nbias      vss   vss
+  XN3    NR    2    0.25 1   v3    v2         vss   vss
   XMCL   NL    4    0.5  2   vdd   vb         v3    vss
   XNCL   NL    4    0.5  2   vb    vb         vm    vss
   XNDR   NR    1    1    8   vm    vm         vss   vss
@@ -72,14 +72,14 @@ set mos {
   XNO    NR    1    1    4   out   v3         vss   vss
   XTN    NR    4    0.15 1   vc    sel_light  r4    vss
   XTP    PL    8    0.35 1   vc    sel_light_b r4   vdd
-  XDP1   PL    12   1    1   vdd   vdd        vdd   vdd
-  XM4a   PL    12   1    1   vx    vx         s4    s4
-  XM3a   PL    12   1    1   v1    vx         s3    s3
-  XM3b   PL    12   1    1   v1    vx         s3    s3
-  XM4b   PL    12   1    1   vx    vx         s4    s4
-  XDP2   PL    12   1    1   vdd   vdd        vdd   vdd
-  XP2    PL    5    0.75 1   v2    v1         vdd   vdd
-  XPO    PL    5    0.75 10  out   v1         vdd   vdd
+  XDP1   PL    16   1    1   vdd   vdd        vdd   vdd
+  XM4a   PL    16   1    1   vx    vx         s4    s4
+  XM3a   PL    16   1    1   v1    vx         s3    s3
+  XM3b   PL    16   1    1   v1    vx         s3    s3
+  XM4b   PL    16   1    1   vx    vx         s4    s4
+  XDP2   PL    16   1    1   vdd   vdd        vdd   vdd
+  XP2    PL    6.5    0.75 1   v2    v1         vdd   vdd
+  XPO    PL    6.5    0.75 10  out   v1         vdd   vdd
   XP3    PR    10   1    10  v3    pbias      vdd   vdd
   XPCL   PR    4    1    1   vb    pbias      vdd   vdd
 }
@@ -95,12 +95,12 @@ set mos {
 set res {
   XRM4b 1.41 34    rm4  s4
   XRM4a 1.41 34    rm4  vdd
-  XRM3a 1.41 33.9  rm3  vdd
-  XRM3b 1.41 33.9  rm3  s3
-  XR1  0.35  8.5  vc   r1
-  XR2  0.35  8.5  r2   r1
-  XR3  0.35  8.5  r2   r3
-  XR4  0.35  8.5  r4   r3
+  XRM3a 1.41 34.35 rm3  vdd
+  XRM3b 1.41 34.35 rm3  s3
+  XR1  0.35  7.3  vc   r1
+  XR2  0.35  7.3  r2   r1
+  XR3  0.35  7.3  r2   r3
+  XR4  0.35  7.3  r4   r3
   XR5  0.35  9    r4   vxc
   XRZa 0.35  37   rz   v2
   XRZb 0.35  37   rz   z2
@@ -112,7 +112,7 @@ set res {
 set mim {
   XC   29   29    5 1  vc   v3   XC2
   XCZ  18   18    2 2  v3   z2   -
-  XC1  11.5 11.5  1 1  vdd  v1   -
+  XC1  12.3 12.3  1 1  vdd  v1   -
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
 # ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,

@@ -185,7 +185,7 @@ def fake_runs(root):
         mid = (r.get("min", 0) + r.get("max", 2 * r.get("min", 0) + 100)) / 2
         if r.get("samples"):
             for c in r.get("corners", CORNERS):
-                values += [f"{r['name']},{c} sample {n},{mid + n / 10},{r.get('unit', '')},schematic"
+                values += [f"{r['name']},{c} sample {n},{mid + ((n * 7) % 11 - 5) / 10},{r.get('unit', '')},schematic"
                            for n in range(1, r["samples"] + 1)]
         else:
             values += [f"{r['name']},{c},{mid + k},{r.get('unit', '')},schematic"
@@ -435,3 +435,16 @@ def test_model_noise_figure_garbled_fails(runs, tmp_path, capsys):
     log.write_text(log.read_text().replace("tr_gain_tail_vv = 0.248203", "tr_gain_tail_vv = 0.248 V/V"))
     rc, _, _ = generate(runs, tmp_path, readme=False)
     assert rc == 1 and "figure tr_gain_tail_vv" in capsys.readouterr().err
+
+
+def test_offset_row_takes_its_own_samples(runs, tmp_path, capsys):
+    """The offset bench's folder holds the 300 samples of the offset300_*
+    rows as well; the offset row's statistic is of its first 40 (seeds 1 to
+    40), so samples 41 and on (here far off) must not move it."""
+    for c in ("tt", "ss_cold"):
+        for n in range(41, 46):
+            d = runs / "ensmill" / "spec" / "offset" / f"{c}_sample_{n}"
+            d.mkdir(parents=True)
+            (d / "run.log").write_text("offset_mv = 50\noffset_1v2_mv = 50\n")
+    rc, doc, me = generate(runs, tmp_path)
+    assert rc == 0, capsys.readouterr().err

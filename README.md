@@ -17,13 +17,14 @@ SystemVerilog range decoder mapped onto sky130_fd_sc_hd cells.
                  +------------------- ensmill_core (drawn) ----------------------------+
  inp ----------->| ensmill_input          ensmill_gain                ensmill_output   |
                  | nfet_lvt pair 10/4 v1 [CS P; Rz-Cz to v3] v2 [CS N] v3  P out, gate v1|--> out
- inn (=out) ---->| PMOS mirror 24/1 --+--> stage 2 -------> stage 3 --+-> N out, gate v3|
+ inn (=out) ---->| PMOS mirror 32/1 --+--> stage 2 -------> stage 3 --+-> N out, gate v3|
                  | on Rs 15.9 kOhm    |  (C1: gates on v1 + trim)     |  v3 clamp (off) |
                  |   vx (diode)       +--> P out (10 copies of stage 2's PMOS)          |
                  |    ^ vxc  ensmill_comp: vx <- Rseg x5 <- CSMC (stacked MIM) <- v3    |
                  |    |      TG across four segments (on in the light range)           |
                  +----|----------------------------------------------------------------+
-   ensmill_bias --> nbias, pbias  (constant-gm, res_high_po RB, cascoded, start-up; schematic)
+   ensmill_bias --> nbias (RC-filtered, 9.3 kHz), pbias  (constant-gm, res_high_po RB, cascoded,
+                    start-up, a replica that charges the filter at power-up; schematic)
    heavy (weak pull-down) --> ensmill_range (SystemVerilog -> kit cells) --> sel_light, sel_light_b
 ```
 
@@ -33,38 +34,46 @@ SystemVerilog range decoder mapped onto sky130_fd_sc_hd cells.
 
 From the whole runs in `build/signoff`: `signoff run signoff/ensmill.toml` (kind models), the core simulated from its netlist "ensmill_core, extracted by Magic": extracted core, schematic bias and range logic (netlists/ensmill_core.spice, netlists/ensmill_bias.schematic.spice, netlists/ensmill_range.schematic.spice; signoff labels the rows "configured, schematic", as the bias and the range logic have no layout); verdict **SIGNOFF PASS**. `signoff run signoff/ensmill_core.toml` (kind analog, the drawn core alone): **SIGNOFF PASS**, DRC: no violation; LVS: 30 devices and 11 ports match; planted faults: layout_dummy_gate caught. Corners: tt, ss_cold, sf_cold, ss_hot, ff_cold; each loop and settling figure is the worst over inp = 0.8, 1.0 and 1.2 V and the load returned to 0.9 V and to ground. Both ranges, the model's figures and each figure's run: doc/datasheet.md.
 
-| row (bench.figure) | limit | tt | worst (where) | netlist | status |
-|---|---|---|---|---|---|
-| pm_heavy (loop_heavy.pm_deg) | >= 55 deg | 74.8 | 71.3 (ss_cold) | extracted core | met |
-| pm_light (loop_light.pm_deg) | >= 55 deg | 74.4 | 64.3 (ss_cold) | extracted core | met |
-| ugf_heavy (loop_heavy.ugf_mhz) | >= 2 MHz | 3.85 | 3.06 (ss_cold) | extracted core | met |
-| dc_gain (loop_heavy.dc_gain_db) | >= 80 dB | 87.3 | 83.8 (sf_cold) | extracted core | met |
-| settle_heavy (settle.settle_us) | <= 3 us | 2.11 | 2.82 (sf_cold) | extracted core | met |
-| offset (offset.offset_mv, tt, ss_cold, 40 samples) | within +-6 mV | -4.84 / +4.38 | -4.84 (tt, mean - 3 sigma); ss_cold -4.61 / +4.40 | extracted core | met |
-| idd (supply.idd_ua, tt) | <= 350 uA | 285 | 285 (tt) | extracted core | met |
-| buffer (buffer.err_mv) | <= 6 mV | 1.70 | 2.60 (ss_hot) | extracted core | met |
-| startup (startup.start_us) | <= 10 us | 0 | 0 (tt) | schematic bias | met |
-| model_ugf (model.ugf_err_pct) | <= 15 % | 4.25 | 6.78 (ss_hot) | model against the extracted core | met |
-| logic_bench (range_rtl.failures, tt) | <= 0 | 0 | 0 (tt) | range logic | met |
-| logic_reset (range_rtl.unknown_outputs, tt) | <= 0 | 0 | 0 (tt) | range logic | met |
-| flow_violations (range_flow.violations, tt) | <= 0 | 0 | 0 (tt) | range logic | met |
-| flow_setup (range_flow.setup_slack_ns, tt) | >= 0 ns | 2.85 | 2.85 (tt) | range logic | met |
-| flow_hold (range_flow.hold_slack_ns, tt) | >= 0 ns | 0.230 | 0.230 (tt) | range logic | met |
-| psrr (psrr.psrr_db, stretch, tt) | >= 60 dB | 69.3 | 69.3 (tt) | extracted core | met (stretch, gates nothing) |
-| noise (noise.noise_nv, stretch, tt) | <= 40 nV/rtHz | 169 | 169 (tt) | schematic core | missed (stretch, gates nothing), listed on signoff/pending (noise_stretch) |
-| inner_heavy (inner_heavy.pm_deg, project) | >= 45 deg | 60.6 | 60.3 (ff_cold) | extracted core | met |
-| inner_light (inner_light.pm_deg, project) | >= 45 deg | 47.9 | 46.3 (ss_cold) | extracted core | met |
-| loop_safe (loop_safe.pm_deg, project) | >= 55 deg | 86.6 | 85.2 (ff_cold) | extracted core | met |
-| mid_pm_heavy (loop_mid.heavy_pm_deg, project) | >= 55 deg | 63.2 | 58.6 (ss_cold) | extracted core | met |
-| mid_pm_light (loop_mid.light_pm_deg, project) | >= 55 deg | 85.7 | 82.7 (ss_cold) | extracted core | met |
-| mid_ugf_heavy (loop_mid.heavy_ugf_mhz, project) | >= 2 MHz | 6.39 | 5.11 (ss_cold) | extracted core | met |
-| mid_ugf_light (loop_mid.light_ugf_mhz, project) | >= 2 MHz | 2.57 | 2.19 (ss_hot) | extracted core | met |
-| buffer_typical (buffer.err_mv, project, tt) | <= 6 mV | 1.70 | 1.70 (tt) | extracted core | met |
-| gnd_nmos (ledger.core_ino_12_gnd_ua, project) | >= 10 uA | 50.1 | 18.7 (ss_cold) | extracted core | met |
-| mm_pm_heavy (loop_mm.pm_deg, project, ss_cold, 40 samples) | >= 55 deg | - | 67.2 (ss_cold sample 22) | extracted core | met |
-| mm_dc_gain (loop_mm.dc_gain_db, project, ss_cold, 40 samples) | >= 80 dB | - | 83.4 (ss_cold sample 2) | extracted core | met |
-| least_light (loop_least.pm_deg, project) | >= 45 deg | 68.1 | 55.4 (ss_cold) | extracted core | met |
-| core_pm (core_loop.pm_deg, ensmill_core.toml) | >= 55 deg | 74.4 | 64.3 (ss_cold) | extracted core alone | met |
+| row (bench.figure) | limit | tt | worst (where) | margin (% of limit) | netlist | status |
+|---|---|---|---|---|---|---|
+| pm_heavy (loop_heavy.pm_deg) | >= 55 deg | 76.0 | 72.5 (ss_cold) | 31.7 | extracted core | met |
+| pm_light (loop_light.pm_deg) | >= 55 deg | 72.9 | 62.5 (ss_cold) | 13.6 | extracted core | met |
+| ugf_heavy (loop_heavy.ugf_mhz) | >= 2 MHz | 3.79 | 2.67 (ss_cold) | 33.4 | extracted core | met |
+| dc_gain (loop_heavy.dc_gain_db) | >= 80 dB | 86.9 | 84.4 (sf_cold) | 5.53 | extracted core | met |
+| settle_heavy (settle.settle_us) | <= 3 us | 2.15 | 2.66 (ss_cold) | 11.3 | extracted core | met |
+| offset (offset.offset_mv, tt, ss_cold, 40 samples) | within +-6 mV | -5.06 / +4.54 | -5.11 (ss_cold, mean - 3 sigma); ss_cold -5.11 / +4.36 | 14.9 | extracted core | met |
+| idd (supply.idd_ua, tt) | <= 350 uA | 290 | 290 (tt) | 17.0 | extracted core | met |
+| buffer (buffer.err_mv) | <= 6 mV | 1.37 | 1.99 (ss_cold) | 66.8 | extracted core | met |
+| startup (startup.start_us) | <= 10 us | 0.840 | 3.07 (sf_cold) | 69.3 | schematic bias | met |
+| model_ugf (model.ugf_err_pct) | <= 15 % | 0.929 | 1.88 (ss_hot) | 87.5 | model against the extracted core | met |
+| logic_bench (range_rtl.failures, tt) | <= 0 | 0 | 0 (tt) | limit 0: 0 | range logic | met |
+| logic_reset (range_rtl.unknown_outputs, tt) | <= 0 | 0 | 0 (tt) | limit 0: 0 | range logic | met |
+| flow_violations (range_flow.violations, tt) | <= 0 | 0 | 0 (tt) | limit 0: 0 | range logic | met |
+| flow_setup (range_flow.setup_slack_ns, tt) | >= 0 ns | 2.85 | 2.85 (tt) | limit 0: +2.85 ns | range logic | met |
+| flow_hold (range_flow.hold_slack_ns, tt) | >= 0 ns | 0.230 | 0.230 (tt) | limit 0: +0.230 ns | range logic | met |
+| psrr (psrr.psrr_db, stretch, tt) | >= 60 dB | 69.3 | 69.3 (tt) | 15.5 | extracted core | met (stretch, gates nothing) |
+| noise (noise.noise_nv, stretch, tt) | <= 40 nV/rtHz | 37.1 | 37.1 (tt) | 7.15 | schematic core | met (stretch, gates nothing) |
+| inner_heavy (inner_heavy.pm_deg, project) | >= 45 deg | 59.2 | 59.0 (ff_cold) | 31.2 | extracted core | met |
+| inner_light (inner_light.pm_deg, project) | >= 45 deg | 46.7 | 46.1 (ss_cold) | 2.53 | extracted core | met |
+| loop_safe (loop_safe.pm_deg, project) | >= 55 deg | 86.9 | 85.5 (ff_cold) | 55.5 | extracted core | met |
+| mid_pm_heavy (loop_mid.heavy_pm_deg, project) | >= 55 deg | 64.5 | 59.9 (ss_cold) | 8.85 | extracted core | met |
+| mid_pm_light (loop_mid.light_pm_deg, project) | >= 55 deg | 85.7 | 82.5 (ss_cold) | 50.0 | extracted core | met |
+| mid_ugf_heavy (loop_mid.heavy_ugf_mhz, project) | >= 2 MHz | 6.33 | 4.50 (ss_cold) | 125 | extracted core | met |
+| mid_ugf_light (loop_mid.light_ugf_mhz, project) | >= 2 MHz | 2.71 | 2.21 (ss_cold) | 10.4 | extracted core | met |
+| buffer_typical (buffer.err_mv, project, tt) | <= 6 mV | 1.37 | 1.37 (tt) | 77.2 | extracted core | met |
+| gnd_nmos (ledger.core_ino_12_gnd_ua, project) | >= 10 uA | 54.1 | 15.5 (ss_cold) | 54.6 | extracted core | met |
+| mm_pm_heavy (loop_mm.pm_deg, project, ss_cold, 40 samples) | >= 55 deg | - | 68.9 (ss_cold sample 37) | 25.3 | extracted core | met |
+| mm_dc_gain (loop_mm.dc_gain_db, project, ss_cold, 40 samples) | >= 80 dB | - | 84.0 (ss_cold sample 11) | 5.04 | extracted core | met |
+| offset300_0v8_v09 (offset.off_0v8_v09_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.67 / +4.75 | +4.87 (ss_hot, mean + 3 sigma); ss_cold -4.67 / +4.58; ss_hot -4.68 / +4.87 | 18.9 | extracted core | met |
+| offset300_0v8_gnd (offset.off_0v8_gnd_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.69 / +4.73 | +4.84 (ss_hot, mean + 3 sigma); ss_cold -4.70 / +4.55; ss_hot -4.71 / +4.84 | 19.4 | extracted core | met |
+| offset300_1v0_v09 (offset.off_1v0_v09_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.55 / +4.81 | +4.97 (ss_hot, mean + 3 sigma); ss_cold -4.58 / +4.60; ss_hot -4.51 / +4.97 | 17.2 | extracted core | met |
+| offset300_1v0_gnd (offset.off_1v0_gnd_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.57 / +4.79 | +4.94 (ss_hot, mean + 3 sigma); ss_cold -4.61 / +4.58; ss_hot -4.53 / +4.94 | 17.6 | extracted core | met |
+| offset300_1v2_v09 (offset.off_1v2_v09_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.51 / +4.83 | +4.98 (ss_hot, mean + 3 sigma); ss_cold -4.56 / +4.59; ss_hot -4.48 / +4.98 | 17.0 | extracted core | met |
+| offset300_1v2_gnd (offset.off_1v2_gnd_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.53 / +4.81 | +4.95 (ss_hot, mean + 3 sigma); ss_cold -4.60 / +4.57; ss_hot -4.51 / +4.95 | 17.4 | extracted core | met |
+| least_light (loop_least.pm_deg, project) | >= 45 deg | 65.9 | 53.2 (ss_cold) | 18.1 | extracted core | met |
+| core_pm (core_loop.pm_deg, ensmill_core.toml) | >= 55 deg | 72.9 | 62.5 (ss_cold) | 13.6 | extracted core alone | met |
+
+Thinnest row: **inner_light**, its margin 2.53 % of its limit (46.1 deg against >= 45 deg, ss_cold). Stretch rows (they gate nothing): psrr 15.5 %, noise 7.15 %. Rows with a limit of 0 (logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) give the figure's distance from it in place of a per cent.
 
 <!-- results: end -->
 

@@ -17,10 +17,10 @@ Min / typ / max are over the lock's corners (typ: tt), each loop and settling fi
 
 | pin | what |
 |---|---|
-| vdd, vss | supply, 1.62 to 1.98 V; 285 uA at tt (row idd, ensmill: supply; tt) |
+| vdd, vss | supply, 1.62 to 1.98 V; 290 uA at tt (row idd, ensmill: supply; tt) |
 | inp | the signal, 0.8 to 1.2 V, high impedance (the pair's gates); the benches drive it through 5 kOhm |
 | out | the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken at out inside the block, so a resistance between out and the load adds load current x R to the offset |
-| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy range; 0 or open selects the light range (the default). Left open, the pin read 1.46e-12 V at most, and sel_light 1.62 V at least (light selected), at the end of a supply ramp (ensmill: buffer; every corner) |
+| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy range; 0 or open selects the light range (the default). Left open, the pin read 1.63e-12 V at most, and sel_light 1.62 V at least (light selected), at the end of a supply ramp (ensmill: buffer; every corner) |
 
 ## Ranges and loads
 
@@ -47,74 +47,80 @@ Loads 20 kOhm // CL, returned to 0.9 V and to ground, the worse printed (the sup
 
 | parameter | conditions | light: min / typ / max | heavy: min / typ / max | limit (row) | unit | netlist | run (ensmill) |
 |---|---|---|---|---|---|---|---|
-| Phase margin, outer loop | nominal load: light 20 pF, heavy 100 pF | 64.3 (ss_cold) / 74.4 / 75.9 (ss_hot) | 71.3 (ss_cold) / 74.8 / 76.2 (ss_hot) | >= 55 deg (pm_light); >= 55 deg (pm_heavy) | deg | extracted core | loop_light, loop_heavy; every corner |
-| Unity-gain frequency | nominal load | 6.62 (ss_hot) / 7.78 / 9.11 (ff_cold) | 3.06 (ss_cold) / 3.85 / 4.56 (ff_cold) | >= 2 MHz (ugf_heavy) | MHz | extracted core | loop_light, loop_heavy; every corner |
-| Open-loop DC gain | nominal load | 83.8 (sf_cold) / 87.3 / 89.3 (ff_cold) | 83.8 (sf_cold) / 87.3 / 89.3 (ff_cold) | >= 80 dB (dc_gain) | dB | extracted core | loop_light, loop_heavy; every corner |
-| Phase margin, changeover load | 60 pF | 82.7 (ss_cold) / 85.7 / 87.0 (ss_hot) | 58.6 (ss_cold) / 63.2 / 65.0 (ss_hot) | >= 55 deg (mid_pm_light); >= 55 deg (mid_pm_heavy) | deg | extracted core | loop_mid; every corner |
-| Unity-gain frequency, changeover load | 60 pF | 2.19 (ss_hot) / 2.57 / 2.99 (ff_cold) | 5.11 (ss_cold) / 6.39 / 7.58 (ff_cold) | >= 2 MHz (mid_ugf_light); >= 2 MHz (mid_ugf_heavy) | MHz | extracted core | loop_mid; every corner |
-| Phase margin, least load | light 15 pF; heavy 60 pF (the changeover load) | 55.4 (ss_cold) / 68.1 / 69.8 (ss_hot) | 58.6 (ss_cold) / 63.2 / 65.0 (ss_hot) | >= 45 deg (least_light); >= 55 deg (mid_pm_heavy) | deg | extracted core | loop_least, loop_mid; every corner |
-| Unity-gain frequency, least load | light 15 pF; heavy 60 pF | 8.83 (ss_hot) / 10.4 / 12.2 (ff_cold) | 5.11 (ss_cold) / 6.39 / 7.58 (ff_cold) | >= 2 MHz (mid_ugf_heavy) | MHz | extracted core | loop_least, loop_mid; every corner |
-| Phase margin, light range on the heavy load | 100 pF, range pin open or 0 | 85.2 (ff_cold) / 86.6 / 88.1 (ss_hot) | - | >= 55 deg (loop_safe) | deg | extracted core | loop_safe; every corner |
-| Unity-gain frequency, light range on the heavy load | 100 pF | 1.29 (ss_hot) / 1.51 / 1.75 (ff_cold) | - | - | MHz | extracted core | loop_safe; every corner |
-| Phase margin, inner Miller loop | broken at vx, outer loop closed, nominal load | 46.3 (ss_cold) / 47.9 / 48.5 (ss_hot) | 60.3 (ff_cold) / 60.6 / 61.1 (ss_hot) | >= 45 deg (inner_light); >= 45 deg (inner_heavy) | deg | extracted core | inner_light, inner_heavy; every corner |
-| Inner loop crossover | nominal load | 28.5 (ss_hot) / 33.6 / 39.5 (ff_cold) | 15.0 (ss_hot) / 17.6 / 20.6 (ff_cold) | - | MHz | extracted core | inner_light, inner_heavy; every corner |
-| Settling, 0.8 to 1.2 V step to 2 mV | 100 pF, 5 kOhm source, 20 ns edge | - | 1.46 (ss_hot) / 2.11 / 2.82 (sf_cold) | <= 3 us (settle_heavy) | us | extracted core | settle; every corner |
-| Largest \|out - in\|, 0.8-1.2-0.8 V triangle after a supply ramp | light 20 pF (range pin open), heavy 100 pF; 10 us and 1 ms ramps | 1.19 (ff_cold) / 1.68 / 2.60 (ss_hot) | 1.39 (ff_cold) / 1.70 / 2.55 (ss_hot) | <= 6 mV, the worse of both (buffer) | mV | extracted core | buffer; every corner |
-| Output NMOS current, 1.2 V out into 20 kOhm to ground | 100 pF | - | 18.7 (ss_cold) / 50.1 / 50.1 (ss_hot) | >= 10 uA (gnd_nmos) | uA | extracted core | ledger; every corner |
-| Phase margin under mismatch | 100 pF, inp 0.8 V, 0.9 V return; 40 samples at ss_cold (min / mean / max) | - | 67.2 (sample 22) / 71.2 / 76.3 (sample 36) | >= 55 deg (mm_pm_heavy) | deg | extracted core | loop_mm; ss_cold |
-| DC gain under mismatch | 100 pF, inp 0.8 V, 0.9 V return; 40 samples at ss_cold (min / mean / max) | - | 83.4 (sample 2) / 86.8 / 88.9 (sample 24) | >= 80 dB (mm_dc_gain) | dB | extracted core | loop_mm; ss_cold |
+| Phase margin, outer loop | nominal load: light 20 pF, heavy 100 pF | 62.5 (ss_cold) / 72.9 / 74.4 (ss_hot) | 72.5 (ss_cold) / 76.0 / 77.2 (ss_hot) | >= 55 deg (pm_light); >= 55 deg (pm_heavy) | deg | extracted core | loop_light, loop_heavy; every corner |
+| Unity-gain frequency | nominal load | 6.79 (ss_cold) / 8.30 / 9.76 (ff_cold) | 2.67 (ss_cold) / 3.79 / 4.50 (ff_cold) | >= 2 MHz (ugf_heavy) | MHz | extracted core | loop_light, loop_heavy; every corner |
+| Open-loop DC gain | nominal load | 84.4 (sf_cold) / 86.9 / 88.6 (ff_cold) | 84.4 (sf_cold) / 86.9 / 88.6 (ff_cold) | >= 80 dB (dc_gain) | dB | extracted core | loop_light, loop_heavy; every corner |
+| Phase margin, changeover load | 60 pF | 82.5 (ss_cold) / 85.7 / 86.9 (ss_hot) | 59.9 (ss_cold) / 64.5 / 66.2 (ss_hot) | >= 55 deg (mid_pm_light); >= 55 deg (mid_pm_heavy) | deg | extracted core | loop_mid; every corner |
+| Unity-gain frequency, changeover load | 60 pF | 2.21 (ss_cold) / 2.71 / 3.18 (ff_cold) | 4.50 (ss_cold) / 6.33 / 7.54 (ff_cold) | >= 2 MHz (mid_ugf_light); >= 2 MHz (mid_ugf_heavy) | MHz | extracted core | loop_mid; every corner |
+| Phase margin, least load | light 15 pF; heavy 60 pF (the changeover load) | 53.2 (ss_cold) / 65.9 / 67.6 (ss_hot) | 59.9 (ss_cold) / 64.5 / 66.2 (ss_hot) | >= 45 deg (least_light); >= 55 deg (mid_pm_heavy) | deg | extracted core | loop_least, loop_mid; every corner |
+| Unity-gain frequency, least load | light 15 pF; heavy 60 pF | 9.08 (ss_cold) / 11.1 / 13.1 (ff_cold) | 4.50 (ss_cold) / 6.33 / 7.54 (ff_cold) | >= 2 MHz (mid_ugf_heavy) | MHz | extracted core | loop_least, loop_mid; every corner |
+| Phase margin, light range on the heavy load | 100 pF, range pin open or 0 | 85.5 (ff_cold) / 86.9 / 88.3 (ss_hot) | - | >= 55 deg (loop_safe) | deg | extracted core | loop_safe; every corner |
+| Unity-gain frequency, light range on the heavy load | 100 pF | 1.28 (ss_cold) / 1.59 / 1.86 (ff_cold) | - | - | MHz | extracted core | loop_safe; every corner |
+| Phase margin, inner Miller loop | broken at vx, outer loop closed, nominal load | 46.1 (ss_cold) / 46.7 / 47.0 (ss_hot) | 59.0 (ff_cold) / 59.2 / 60.3 (ss_cold) | >= 45 deg (inner_light); >= 45 deg (inner_heavy) | deg | extracted core | inner_light, inner_heavy; every corner |
+| Inner loop crossover | nominal load | 28.1 (ss_hot) / 33.0 / 38.9 (ff_cold) | 15.3 (ss_hot) / 17.8 / 20.9 (ff_cold) | - | MHz | extracted core | inner_light, inner_heavy; every corner |
+| Settling, 0.8 to 1.2 V step to 2 mV | 100 pF, 5 kOhm source, 20 ns edge | - | 1.52 (ss_hot) / 2.15 / 2.66 (ss_cold) | <= 3 us (settle_heavy) | us | extracted core | settle; every corner |
+| Largest \|out - in\|, 0.8-1.2-0.8 V triangle after a supply ramp | light 20 pF (range pin open), heavy 100 pF; 10 us and 1 ms ramps | 0.680 (ff_cold) / 1.08 / 1.95 (ss_cold) | 1.17 (ff_cold) / 1.37 / 1.99 (ss_cold) | <= 6 mV, the worse of both (buffer) | mV | extracted core | buffer; every corner |
+| Output NMOS current, 1.2 V out into 20 kOhm to ground | 100 pF | - | 15.5 (ss_cold) / 54.1 / 55.2 (ss_hot) | >= 10 uA (gnd_nmos) | uA | extracted core | ledger; every corner |
+| Phase margin under mismatch | 100 pF, inp 0.8 V, 0.9 V return; 40 samples at ss_cold (min / mean / max) | - | 68.9 (sample 37) / 72.2 / 75.4 (sample 12) | >= 55 deg (mm_pm_heavy) | deg | extracted core | loop_mm; ss_cold |
+| DC gain under mismatch | 100 pF, inp 0.8 V, 0.9 V return; 40 samples at ss_cold (min / mean / max) | - | 84.0 (sample 11) / 86.1 / 87.6 (sample 27) | >= 80 dB (mm_dc_gain) | dB | extracted core | loop_mm; ss_cold |
 
 ## Supply, offset and noise
 
 | parameter | conditions | min / typ / max, or the figure | limit (row) | unit | netlist | run |
 |---|---|---|---|---|---|---|
-| Supply current, less load current | heavy; inp 0.9 V, load to 0.9 V; tt | 285 | <= 350 uA (idd) | uA | extracted core | ensmill: supply; tt |
-| of which the bias block | the same run | 16.8 | - | uA | schematic bias | ensmill: supply; tt |
-| Bias start-up, vdd at 1.62 V to within 2 % | 10 us and 1 ms ramps from 0 | 0 at every corner | <= 10 us (startup) | us | schematic bias | ensmill: startup; every corner |
-| Start-up branch current once running |  | 2.99e-04 (sf_cold) / 0.050 / 0.129 (ff_cold) | - | uA | schematic bias | ensmill: startup; every corner |
-| Offset, out - inp, at tt | inp 1.0 V, heavy, 100 pF to 0.9 V; 40 samples: mean -0.230, sigma 1.54 | -4.84 / +4.38 (mean -/+ 3 sigma) | within +-6 mV (offset) | mV | extracted core | ensmill: offset; tt, 40 samples |
-| Offset at inp 1.2 V, at tt | the same samples: mean -0.184, sigma 1.53 | -4.76 / +4.39 (mean -/+ 3 sigma) | - | mV | extracted core | ensmill: offset; tt, 40 samples |
-| Offset, out - inp, at ss_cold | inp 1.0 V, heavy, 100 pF to 0.9 V; 40 samples: mean -0.107, sigma 1.50 | -4.61 / +4.40 (mean -/+ 3 sigma) | within +-6 mV (offset) | mV | extracted core | ensmill: offset; ss_cold, 40 samples |
-| Offset at inp 1.2 V, at ss_cold | the same samples: mean -0.095, sigma 1.49 | -4.55 / +4.36 (mean -/+ 3 sigma) | - | mV | extracted core | ensmill: offset; ss_cold, 40 samples |
-| Offset sigma, the model's block sum (model_offset_sigma_mv) | tt | 1.70 | - | mV | model | ensmill: model; tt |
-| Offset, the model (model_offset_mv) | tt | 5.94 | - | mV | model | ensmill: model; tt |
-| Offset, the whole circuit beside the model (whole_offset_mv) | tt | 6.60 | - | mV | transistors (the model bench's whole-circuit run) | ensmill: model; tt |
-| Input-referred noise at 100 kHz | heavy, 100 pF to 0.9 V, inp 1.0 V; .noise; tt | 169 | <= 40 nV/rtHz (noise) | nV/rtHz | schematic core (the bench's deck: "noise: ensmill at 100 kHz, core from its blocks' schematics") | ensmill: noise; tt |
-| of which the compensation string RSMC | input-referred | 2.95 | - | nV/rtHz | schematic core | ensmill: noise; tt |
-| the string's share of the noise power |  | 0.030 | - | % | schematic core | ensmill: noise; tt |
-| Input-referred noise, the model | tt, 100 kHz | 173 | - | nV/rtHz | model | ensmill: model; tt |
-| Input-referred noise, the whole circuit beside the model | tt | 169 | - | nV/rtHz | transistors (the model bench's whole-circuit run) | ensmill: model; tt |
+| Supply current, less load current | heavy; inp 0.9 V, load to 0.9 V; tt | 290 | <= 350 uA (idd) | uA | extracted core | ensmill: supply; tt |
+| of which the bias block | the same run | 16.9 | - | uA | schematic bias | ensmill: supply; tt |
+| Bias start-up, vdd at 1.62 V to within 2 % | 10 us and 1 ms ramps from 0 | 0 (ss_hot) / 0.840 / 3.07 (sf_cold) | <= 10 us (startup) | us | schematic bias | ensmill: startup; every corner |
+| Start-up branch current once running |  | 4.75e-04 (sf_cold) / 0.0632 / 0.151 (ff_cold) | - | uA | schematic bias | ensmill: startup; every corner |
+| Offset, out - inp, at tt | inp 1.0 V, heavy, 100 pF to 0.9 V; 40 samples: mean -0.255, sigma 1.60 | -5.06 / +4.54 (mean -/+ 3 sigma) | within +-6 mV (offset) | mV | extracted core | ensmill: offset; tt, 40 samples |
+| Offset at inp 1.2 V, at tt | the same samples: mean -0.223, sigma 1.60 | -5.01 / +4.57 (mean -/+ 3 sigma) | - | mV | extracted core | ensmill: offset; tt, 40 samples |
+| Offset, out - inp, at ss_cold | inp 1.0 V, heavy, 100 pF to 0.9 V; 40 samples: mean -0.376, sigma 1.58 | -5.11 / +4.36 (mean -/+ 3 sigma) | within +-6 mV (offset) | mV | extracted core | ensmill: offset; ss_cold, 40 samples |
+| Offset at inp 1.2 V, at ss_cold | the same samples: mean -0.368, sigma 1.57 | -5.09 / +4.35 (mean -/+ 3 sigma) | - | mV | extracted core | ensmill: offset; ss_cold, 40 samples |
+| Offset sigma, the model's block sum (model_offset_sigma_mv) | tt | 1.59 | - | mV | model | ensmill: model; tt |
+| Offset, the model (model_offset_mv) | tt | 4.88 | - | mV | model | ensmill: model; tt |
+| Offset, the whole circuit beside the model (whole_offset_mv) | tt | 5.68 | - | mV | transistors (the model bench's whole-circuit run) | ensmill: model; tt |
+| Input-referred noise at 100 kHz | heavy, 100 pF to 0.9 V, inp 1.0 V; .noise; tt | 37.1 | <= 40 nV/rtHz (noise) | nV/rtHz | schematic core (the bench's deck: "noise: ensmill at 100 kHz, core from its blocks' schematics") | ensmill: noise; tt |
+| of which the compensation string RSMC | input-referred | 2.85 | - | nV/rtHz | schematic core | ensmill: noise; tt |
+| the string's share of the noise power |  | 0.590 | - | % | schematic core | ensmill: noise; tt |
+| Input-referred noise, the model | tt, 100 kHz | 36.9 | - | nV/rtHz | model | ensmill: model; tt |
+| Input-referred noise, the whole circuit beside the model | tt | 37.1 | - | nV/rtHz | transistors (the model bench's whole-circuit run) | ensmill: model; tt |
+| Output noise, 1 kHz to 10 MHz, rms, heavy range | 20 kOhm // 100 pF to 0.9 V, inp 1.0 V; .noise, 20 points a decade; tt; the model 89.5 | 89.5 | - | uV rms | schematic core (the model bench's whole-circuit runs) | ensmill: model; tt |
+| Output noise, 1 kHz to 10 MHz, rms, light range | 20 kOhm // 20 pF to 0.9 V, inp 1.0 V; .noise, 20 points a decade; tt; the model 144 | 145 | - | uV rms | schematic core (the model bench's whole-circuit runs) | ensmill: model; tt |
+| Gain to the input from a bias line's gate at 100 kHz: the tail, XMT (nbias) / N2L, XN2L (nbias) / P3, XP3 (pbias) | heavy, 100 pF to 0.9 V, inp 1.0 V; .ac, each gate alone on a net of its own; tt; the model 0.275 / 0.372 / 0.0244 | 0.262 / 0.361 / 0.0240 | - | V/V | schematic core (the model bench's whole-circuit runs) | ensmill: model; tt |
 | DC power-supply rejection | tt | 69.3 | >= 60 dB (psrr) | dB | extracted core | ensmill: psrr; tt |
-
-Row noise (Input-referred noise at 100 kHz, .noise) is missed: 169 nV/rtHz against <= 40 nV/rtHz (a stretch row: it gates nothing), listed on signoff/pending (noise_stretch).
 
 The offset row is the specification's: 40 fixed seeds. A larger sample of the same deck reads a larger sigma, and at 300 samples mean - 3 sigma sits at the limit at tt; the figures, their runs and the later work are in doc/design_review.rst (finding N10).
 
 ### The model's offset and noise against the whole circuit
 
-model/errors.py in the model bench (ensmill: model; each corner): the offset from each block's mismatch run (40 samples: input pair, current buffer, stage 2) summed through the loop model, beside 40 whole buffers on the run's netlist; the noise from each block's .noise referred to the input by the loop model, beside the whole buffer's .noise (heavy range, inp 1.0 V, 20 kOhm to 0.9 V). The model's and the whole circuit's samples are independent draws.
+model/errors.py in the model bench (ensmill: model; each corner): the offset from each block's mismatch run (40 samples: input pair, current buffer, stage 2) summed through the loop model, beside 40 whole buffers on the run's netlist; the noise from each block's .noise referred to the input by the loop model, beside the whole buffer's .noise (heavy range, inp 1.0 V, 20 kOhm to 0.9 V). The gain from each bias line's gate to the input: the model's path beside an .ac of the whole buffer with that gate alone on a net of its own, driven through a series source. The output noise, rms over 1 kHz to 10 MHz, both ranges: the whole buffer's .noise beside the model's closed loop with the blocks' noises swept (the whole-circuit runs on the core from its blocks' schematics). The model's and the whole circuit's samples are independent draws.
 
 | figure | source | unit | tt | ss_cold | sf_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| offset sigma: the blocks' sum / the whole circuit, 40 copies each | model / whole | mV | 1.70 / 1.98 | 1.65 / 1.94 | 1.71 / 1.99 | 1.72 / 2.02 | 1.69 / 1.95 |
-| offset, \|mean\| + 3 sigma | model / whole | mV | 5.94 / 6.60 | 5.61 / 6.31 | 5.92 / 6.44 | 5.97 / 6.76 | 5.83 / 6.37 |
-| systematic offset (nominal run) | model / whole | mV | -0.573 / -0.669 | -0.426 / -0.539 | -0.518 / -0.522 | -0.559 / -0.738 | -0.522 / -0.550 |
-| offset sigma, input pair (its block's mismatch run) | model | mV | 1.06 | 1.06 | 1.05 | 1.08 | 1.05 |
-| offset sigma, current buffer (the PMOS mirror over Rs) | model | mV | 1.33 | 1.27 | 1.35 | 1.34 | 1.32 |
-| offset sigma, stage 2 | model | mV | 0.058 | 0.059 | 0.065 | 0.060 | 0.057 |
-| offset sigma, the model against the whole circuit | model | % | -14.1 | -14.8 | -13.7 | -14.8 | -13.4 |
-| noise at 100 kHz, input-referred | model / whole | nV/rtHz | 173 / 169 | 164 / 161 | 147 / 144 | 218 / 215 | 124 / 120 |
-| of which the input stage | model / whole | nV/rtHz | 33.9 / 33.8 | 30.3 / 30.2 | 29.3 / 29.2 | 39.9 / 39.8 | 27.0 / 26.9 |
-| of which stage 2 | model / whole | nV/rtHz | 24.3 / 23.9 | 22.5 / 22.3 | 20.4 / 20.1 | 31.1 / 30.7 | 17.4 / 17.0 |
-| of which the bias (nbias and pbias) | model / whole | nV/rtHz | 168 / 164 | 160 / 157 | 143 / 139 | 212 / 209 | 120 / 116 |
-| the bias through nbias (tail and stage 2's N) | model | nV/rtHz | 162 | 153 | 137 | 203 | 116 |
-| the bias through pbias (stage 3's P) | model | nV/rtHz | 8.01 | 7.88 | 6.65 | 11.8 | 5.01 |
-| the bias's share of the noise power | model / whole | % | 94.2 / 93.8 | 94.7 / 94.3 | 94.1 / 93.6 | 94.6 / 94.3 | 93.3 / 92.7 |
-| noise, the model against the whole circuit | model | % | 2.30 | 1.68 | 2.31 | 1.63 | 3.05 |
-| noise voltage on the nbias line itself (not input-referred) | model | nV/rtHz | 272 | 251 | 251 | 282 | 251 |
-| noise voltage on the pbias line itself (not input-referred) | model | nV/rtHz | 368 | 342 | 345 | 376 | 350 |
+| offset sigma: the blocks' sum / the whole circuit, 40 copies each | model / whole | mV | 1.59 / 1.88 | 1.55 / 1.84 | 1.58 / 1.86 | 1.61 / 1.90 | 1.57 / 1.85 |
+| offset, \|mean\| + 3 sigma | model / whole | mV | 4.88 / 5.68 | 4.88 / 5.59 | 5.01 / 5.68 | 4.84 / 5.86 | 4.87 / 5.56 |
+| systematic offset (nominal run) | model / whole | mV | 0.100 / 0.0815 | -0.0200 / -0.0455 | -0.0480 / -0.0683 | 0.190 / 0.185 | 0.0500 / 0.0219 |
+| offset sigma, input pair (its block's mismatch run) | model | mV | 1.06 | 1.05 | 1.05 | 1.07 | 1.05 |
+| offset sigma, current buffer (the PMOS mirror over Rs) | model | mV | 1.18 | 1.14 | 1.19 | 1.19 | 1.17 |
+| offset sigma, stage 2 | model | mV | 0.0503 | 0.0523 | 0.0558 | 0.0517 | 0.0485 |
+| offset sigma, the model against the whole circuit | model | % | -15.2 | -15.4 | -14.8 | -15.3 | -15.2 |
+| noise at 100 kHz, input-referred | model / whole | nV/rtHz | 36.9 / 37.1 | 33.5 / 34.0 | 31.3 / 31.7 | 44.6 / 45.1 | 28.6 / 28.7 |
+| of which the input stage | model / whole | nV/rtHz | 31.5 / 31.4 | 28.2 / 28.1 | 26.9 / 26.8 | 37.2 / 37.1 | 25.1 / 25.0 |
+| of which stage 2 | model / whole | nV/rtHz | 14.6 / 14.3 | 13.9 / 13.7 | 12.1 / 11.9 | 19.4 / 19.1 | 9.99 / 9.75 |
+| of which the bias (nbias and pbias) | model / whole | nV/rtHz | 12.3 / 10.4 | 11.6 / 9.46 | 10.6 / 8.89 | 15.2 / 12.6 | 9.36 / 7.99 |
+| the bias through nbias (tail and stage 2's N) | model | nV/rtHz | 11.0 | 9.97 | 9.38 | 12.9 | 8.57 |
+| the bias through pbias (stage 3's P) | model | nV/rtHz | 4.99 | 5.37 | 4.38 | 7.31 | 3.19 |
+| the bias's share of the noise power | model / whole | % | 11.2 / 7.79 | 11.9 / 7.75 | 11.4 / 7.88 | 11.5 / 7.78 | 10.7 / 7.74 |
+| noise, the model against the whole circuit | model | % | -0.737 | -1.48 | -1.00 | -1.00 | -0.426 |
+| gain to the input from the gate of the tail, XMT (nbias), 100 kHz | model / whole | V/V | 0.275 / 0.262 | 0.314 / 0.302 | 0.269 / 0.257 | 0.321 / 0.308 | 0.218 / 0.206 |
+| gain to the input from the gate of N2L, XN2L (nbias), 100 kHz | model / whole | V/V | 0.372 / 0.361 | 0.380 / 0.371 | 0.330 / 0.321 | 0.463 / 0.453 | 0.276 / 0.266 |
+| gain to the input from the gate of P3, XP3 (pbias), 100 kHz | model / whole | V/V | 0.0244 / 0.0240 | 0.0277 / 0.0273 | 0.0224 / 0.0221 | 0.0351 / 0.0346 | 0.0162 / 0.0159 |
+| output noise, 1 kHz to 10 MHz, rms, heavy (20 kOhm // 100 pF) | model / whole | uV rms | 89.5 / 89.5 | 79.1 / 79.0 | 76.1 / 76.3 | 100 / 100 | 74.9 / 75.1 |
+| output noise, 1 kHz to 10 MHz, rms, light (20 kOhm // 20 pF) | model / whole | uV rms | 144 / 145 | 120 / 121 | 116 / 118 | 165 / 166 | 116 / 117 |
+| noise voltage on the nbias line itself (not input-referred) | model | nV/rtHz | 17.0 | 14.4 | 15.7 | 16.5 | 17.4 |
+| noise voltage on the pbias line itself (not input-referred) | model | nV/rtHz | 205 | 194 | 196 | 208 | 197 |
 
-The model's offset record at tt (ensmill: model; tt; model_offset.csv: "model_offset: written by model/errors.py. Input-referred offset (out - inp, mV), heavy range, inp 1.0 V, 20 kOhm to 0.9 V. Each block's draw from its own mismatch run (seeds 11, 12, 13), the model's sum with the systematic offset -0.5730 mV, and the whole buffer's copy k (decks of 4 copies, seeds 1400 to 1409): independent draws, so a row's model and whole values are not the same sample."): 40 lines of sample, pair_mv, buffer_mv, stage2_mv, model_mv, whole_mv, too long to table here.
+The model's offset record at tt (ensmill: model; tt; model_offset.csv: "model_offset: written by model/errors.py. Input-referred offset (out - inp, mV), heavy range, inp 1.0 V, 20 kOhm to 0.9 V. Each block's draw from its own mismatch run (seeds 11, 12, 13), the model's sum with the systematic offset 0.1000 mV, and the whole buffer's copy k (decks of 4 copies, seeds 1400 to 1409): independent draws, so a row's model and whole values are not the same sample."): 40 lines of sample, pair_mv, buffer_mv, stage2_mv, model_mv, whole_mv, too long to table here.
 
 The same record (model_offset.csv) at ss_cold, sf_cold, ss_hot, ff_cold: in the run's spec/model/<corner> folders.
 
@@ -122,19 +128,33 @@ The model's noise record at tt (ensmill: model; tt; model_noise.csv: "model_nois
 
 | share | source | source_value | referral | nv_rthz | power_pct |
 |---|---|---|---|---|---|
-| input | i(v1) A/rtHz | 2.63e-12 | 12877 V/A | 33.9 | 3.82 |
-| stage2 | i(v2) A/rtHz | 9.99e-12 | 2428.8 V/A | 24.3 | 1.96 |
-| nbias | v(nbias) V/rtHz | 2.72e-07 | 0.59461 V/V | 162 | 86.9 |
-| pbias | v(pbias) V/rtHz | 3.68e-07 | 0.021752 V/V | 8.01 | 0.214 |
-| nbias_tail | v(nbias) V/rtHz | 2.72e-07 | 0.25654 V/V (path alone) | 69.7 |  |
-| nbias_n2l | v(nbias) V/rtHz | 2.72e-07 | 0.33827 V/V (path alone) | 91.9 |  |
-| pbias_p3 | v(pbias) V/rtHz | 3.68e-07 | 0.021753 V/V (path alone) | 8.01 |  |
-| pbias_clamp | v(pbias) V/rtHz | 3.68e-07 | 1.8024e-06 V/V (path alone) | 7.00e-04 |  |
-| bias_cross | 2 Re(a b*) X | -9.55e-14 |  | 46.2 | 7.11 |
-| model |  |  |  | 173 | 100 |
-| whole | inoise_spectrum |  |  | 169 |  |
+| input | i(v1) A/rtHz | 2.44e-12 | 12910 V/A | 31.5 | 73.2 |
+| stage2 | i(v2) A/rtHz | 5.92e-12 | 2458.3 V/A | 14.6 | 15.6 |
+| nbias | v(nbias) V/rtHz | 1.70e-08 | 0.64637 V/V | 11.0 | 8.87 |
+| pbias | v(pbias) V/rtHz | 2.05e-07 | 0.024375 V/V | 4.99 | 1.83 |
+| nbias_tail | v(nbias) V/rtHz | 1.70e-08 | 0.27502 V/V (path alone) | 4.67 |  |
+| nbias_n2l | v(nbias) V/rtHz | 1.70e-08 | 0.37171 V/V (path alone) | 6.31 |  |
+| pbias_p3 | v(pbias) V/rtHz | 2.05e-07 | 0.024376 V/V (path alone) | 4.99 |  |
+| pbias_clamp | v(pbias) V/rtHz | 2.05e-07 | 1.8056e-06 V/V (path alone) | 4.00e-04 |  |
+| bias_cross | 2 Re(a b*) X | -2.38e-16 |  | 2.56 | 0.482 |
+| model |  |  |  | 36.9 | 100 |
+| whole | inoise_spectrum |  |  | 37.1 |  |
 
 The same record (model_noise.csv) at ss_cold, sf_cold, ss_hot, ff_cold: in the run's spec/model/<corner> folders.
+
+The model's bias lines' gain record at tt (ensmill: model; tt; model_bias_gains.csv: "model_bias_gains: written by model/errors.py. The gain from each bias line's gate to the input at 100000 Hz, heavy range, inp 1.0 V, 20 kOhm // 100 pF to 0.9 V: the model's path (gm H_node / H_inp) beside the transistors' .ac of the whole buffer (core from its blocks' schematics) with that gate alone driven (errors_gains.sp); tr_out_vv is the transistors' gain to out, |v(out) / v(gate)|."):
+
+| line | gate | net | model_vv | tr_vv | tr_out_vv |
+|---|---|---|---|---|---|
+| tail | ensmill_input.XMT | nbias | 0.275 | 0.262 | 0.263 |
+| n2l | ensmill_gain.XN2L | nbias | 0.372 | 0.361 | 0.362 |
+| p3 | ensmill_gain.XP3 | pbias | 0.0244 | 0.0240 | 0.0240 |
+
+The same record (model_bias_gains.csv) at ss_cold, sf_cold, ss_hot, ff_cold: in the run's spec/model/<corner> folders.
+
+The model's output noise spectrum record at tt (ensmill: model; tt; model_noise_out.csv: "model_noise_out: written by model/errors.py. Output noise density (nV/rtHz) of the whole buffer, inp 1.0 V, 20 kOhm // CL to 0.9 V, heavy 100 pF and light 20 pF: the transistors' .noise (core from its blocks' schematics; errors_noise_out_*.sp) and the model's closed loop with the blocks' swept noises. rms over 1000 to 1e+07 Hz: transistors heavy 89.54, light 144.9 uV (ngspice's onoise_total 89.52, 144.9); model heavy 89.51, light 143.7 uV."): 81 lines of freq_hz, tr_heavy_nv, tr_light_nv, model_heavy_nv, model_light_nv, too long to table here.
+
+The same record (model_noise_out.csv) at ss_cold, sf_cold, ss_hot, ff_cold: in the run's spec/model/<corner> folders.
 
 ## The loop model against the transistors
 
@@ -142,24 +162,24 @@ The model (model/) beside the transistors of the same run, each the worst of its
 
 | figure: model / transistors | unit | tt | ss_cold | sf_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| outer PM, heavy | deg | 73.4 / 74.8 | 69.2 / 71.3 | 73.0 / 74.0 | 74.4 / 76.2 | 71.7 / 72.9 |
-| outer PM, light | deg | 73.0 / 74.4 | 61.8 / 64.3 | 69.7 / 70.8 | 74.2 / 75.9 | 70.8 / 72.0 |
-| UGF, heavy | MHz | 3.95 / 3.85 | 3.15 / 3.06 | 3.23 / 3.25 | 3.38 / 3.22 | 4.55 / 4.56 |
-| UGF, light | MHz | 7.95 / 7.78 | 7.52 / 7.28 | 6.97 / 6.99 | 6.93 / 6.62 | 9.07 / 9.11 |
-| inner PM, heavy | deg | 61.8 / 60.6 | 62.1 / 60.8 | 61.6 / 60.6 | 62.4 / 61.1 | 61.5 / 60.3 |
-| inner PM, light | deg | 47.4 / 47.9 | 45.8 / 46.3 | 47.1 / 47.6 | 47.8 / 48.5 | 47.4 / 47.7 |
-| UGF error, heavy, the model against the transistors (row model_ugf) | % | 4.25 | 4.92 | 1.15 | 6.78 | 1.49 |
-| the model's closed loop: the largest real part of its poles, every case and range (negative: stable) | MHz | -0.148 | -0.122 | -0.151 | -0.114 | -0.196 |
-| settling to 2 mV, light (model) | us | 1.30 | 2.21 | 1.59 | 2.18 | 0.760 |
-| settling to 2 mV, heavy (model) | us | 0.696 | 1.37 | 0.870 | 1.94 | 1.60 |
-| settling to 0.1 mV, light (model) | us | 2.71 | 4.30 | 3.11 | 4.14 | 1.71 |
-| settling to 0.1 mV, heavy (model) | us | 4.46 | 2.81 | 4.51 | 5.88 | 4.06 |
-| doublet frequency, light (model) | kHz | 350 | 231 | 321 | 247 | 498 |
-| doublet frequency, heavy (model) | kHz | 149 | 122 | 153 | 114 | 199 |
-| doublet zero, light (model) | kHz | 394 | 268 | 380 | 302 | 522 |
-| doublet zero, heavy (model) | kHz | 147 | 122 | 150 | 116 | 192 |
-| doublet amplitude, light (model) | mV | -39.3 | -50.8 | -53.0 | -61.2 | -20.2 |
-| doublet amplitude, heavy (model) | mV | 6.46 | -0.151 | 7.63 | -6.72 | 15.7 |
+| outer PM, heavy | deg | 75.2 / 76.0 | 71.3 / 72.5 | 74.1 / 74.8 | 76.3 / 77.2 | 73.2 / 74.1 |
+| outer PM, light | deg | 72.2 / 72.9 | 61.9 / 62.5 | 67.1 / 67.7 | 73.7 / 74.4 | 69.7 / 70.4 |
+| UGF, heavy | MHz | 3.80 / 3.79 | 2.64 / 2.67 | 3.19 / 3.22 | 3.28 / 3.23 | 4.47 / 4.50 |
+| UGF, light | MHz | 8.25 / 8.30 | 6.65 / 6.79 | 7.57 / 7.69 | 7.23 / 7.21 | 9.59 / 9.76 |
+| inner PM, heavy | deg | 60.4 / 59.2 | 61.3 / 60.3 | 60.2 / 59.2 | 60.9 / 59.6 | 60.2 / 59.0 |
+| inner PM, light | deg | 46.4 / 46.7 | 46.4 / 46.1 | 46.2 / 46.2 | 46.7 / 47.0 | 46.4 / 46.7 |
+| UGF error, heavy, the model against the transistors (row model_ugf) | % | 0.929 | 0.873 | 0.952 | 1.88 | 0.743 |
+| the model's closed loop: the largest real part of its poles, every case and range (negative: stable) | MHz | -0.162 | -0.133 | -0.165 | -0.125 | -0.215 |
+| settling to 2 mV, light (model) | us | 1.30 | 2.35 | 1.57 | 2.09 | 0.772 |
+| settling to 2 mV, heavy (model) | us | 0.654 | 1.37 | 0.786 | 1.54 | 1.61 |
+| settling to 0.1 mV, light (model) | us | 2.70 | 4.44 | 3.10 | 4.01 | 1.73 |
+| settling to 0.1 mV, heavy (model) | us | 4.43 | 4.47 | 4.54 | 4.54 | 3.85 |
+| doublet frequency, light (model) | kHz | 354 | 231 | 319 | 253 | 504 |
+| doublet frequency, heavy (model) | kHz | 164 | 134 | 168 | 125 | 219 |
+| doublet zero, light (model) | kHz | 403 | 284 | 372 | 309 | 537 |
+| doublet zero, heavy (model) | kHz | 160 | 132 | 163 | 126 | 209 |
+| doublet amplitude, light (model) | mV | -41.1 | -62.4 | -50.0 | -58.7 | -24.4 |
+| doublet amplitude, heavy (model) | mV | 9.37 | 4.52 | 12.0 | -3.49 | 19.4 |
 
 ## Loads
 
@@ -167,20 +187,20 @@ PM and UGF against CL, 20 kOhm in parallel: the model (ensmill: model; every cor
 
 | CL (pF), 20 kOhm in parallel | light PM: worst (corner) to best, deg | light UGF: least, MHz | heavy PM: worst (corner) to best, deg | heavy UGF: least, MHz |
 |---|---|---|---|---|
-| 2 | -40.2 (ss_cold) to -29.1 | 55.4 (ss_hot) | -51.9 (sf_cold) to -46.1 | 54.1 (ss_hot) |
-| 5 | 2.52 (ss_cold) to 22.9 | 27.4 (ss_hot) | -24.7 (ss_cold) to -19.1 | 35.7 (ss_hot) |
-| 8 | 25.9 (ss_cold) to 46.6 | 17.3 (ss_hot) | -9.96 (ss_cold) to -3.93 | 27.6 (ss_hot) |
-| 10 | 36.3 (ss_cold) to 55.5 | 13.8 (ss_hot) | -2.73 (ss_cold) to 3.59 | 24.1 (ss_hot) |
-| 12 | 44.1 (ss_cold) to 61.6 | 11.5 (ss_hot) | 3.28 (ss_cold) to 9.86 | 21.5 (ss_hot) |
-| 15 | 52.6 (ss_cold) to 67.9; transistors 55.4 (ss_cold) | 9.23 (ss_hot); transistors 8.83 (ss_hot) | 10.8 (ss_cold) to 17.7 | 18.4 (ss_hot) |
-| 20 | 61.8 (ss_cold) to 74.2; transistors 64.3 (ss_cold) | 6.93 (ss_hot); transistors 6.62 (ss_hot) | 20.5 (ss_cold) to 27.8 | 14.7 (ss_cold) |
-| 30 | 71.6 (ss_cold) to 80.5 | 4.62 (ss_hot) | 34.4 (ss_cold) to 41.9 | 10.2 (ss_cold) |
-| 40 | 76.6 (ss_cold) to 83.6 | 3.46 (ss_hot) | 43.9 (ss_cold) to 51.2 | 7.80 (ss_cold) |
-| 50 | 79.7 (ss_cold) to 85.4 | 2.75 (sf_cold) | 50.9 (ss_cold) to 57.9 | 6.29 (ss_cold) |
-| 60 | 81.7 (ss_cold) to 86.5; transistors 82.7 (ss_cold) | 2.27 (sf_cold); transistors 2.19 (ss_hot) | 56.3 (ss_cold) to 62.9; transistors 58.6 (ss_cold) | 5.26 (ss_cold); transistors 5.11 (ss_cold) |
-| 70 | 83.1 (ss_cold) to 87.2 | 1.93 (sf_cold) | 60.6 (ss_cold) to 66.8 | 4.52 (ss_cold) |
-| 100 | 85.3 (ff_cold) to 88.0; transistors 85.2 (ff_cold) | 1.31 (sf_cold); transistors 1.29 (ss_hot) | 69.2 (ss_cold) to 74.4; transistors 71.3 (ss_cold) | 3.15 (ss_cold); transistors 3.06 (ss_cold) |
-| 150 | 82.4 (ff_cold) to 87.2 | 0.832 (sf_cold) | 77.0 (ss_cold) to 81.2 | 2.07 (ss_cold) |
+| 2 | -35.9 (sf_cold) to -29.5 | 55.0 (ss_hot) | -49.7 (ff_cold) to -45.4 | 53.6 (ss_hot) |
+| 5 | 4.40 (ss_cold) to 20.6 | 26.7 (ss_cold) | -23.3 (ff_cold) to -19.0 | 35.5 (ss_cold) |
+| 8 | 26.8 (ss_cold) to 45.0 | 16.7 (ss_cold) | -8.00 (ff_cold) to -3.35 | 26.6 (ss_cold) |
+| 10 | 36.8 (ss_cold) to 54.2 | 13.3 (ss_cold) | -0.460 (ss_cold) to 4.52 | 22.7 (ss_cold) |
+| 12 | 44.4 (ss_cold) to 60.6 | 11.1 (ss_cold) | 5.61 (ss_cold) to 11.1 | 19.8 (ss_cold) |
+| 15 | 52.8 (ss_cold) to 67.1; transistors 53.2 (ss_cold) | 8.87 (ss_cold); transistors 9.08 (ss_cold) | 13.2 (ss_cold) to 19.4 | 16.5 (ss_cold) |
+| 20 | 61.9 (ss_cold) to 73.7; transistors 62.5 (ss_cold) | 6.65 (ss_cold); transistors 6.79 (ss_cold) | 23.1 (ss_cold) to 30.0 | 12.8 (ss_cold) |
+| 30 | 71.6 (ss_cold) to 80.2 | 4.42 (ss_cold) | 37.1 (ss_cold) to 44.6 | 8.77 (ss_cold) |
+| 40 | 76.7 (ss_cold) to 83.4 | 3.31 (ss_cold) | 46.7 (ss_cold) to 54.0 | 6.64 (ss_cold) |
+| 50 | 79.8 (ss_cold) to 85.3 | 2.63 (ss_cold) | 53.6 (ss_cold) to 60.6 | 5.33 (ss_cold) |
+| 60 | 81.8 (ss_cold) to 86.4; transistors 82.5 (ss_cold) | 2.18 (ss_cold); transistors 2.21 (ss_cold) | 58.9 (ss_cold) to 65.5; transistors 59.9 (ss_cold) | 4.44 (ss_cold); transistors 4.50 (ss_cold) |
+| 70 | 83.3 (ss_cold) to 87.2 | 1.85 (ss_cold) | 63.0 (ss_cold) to 69.1 | 3.81 (ss_cold) |
+| 100 | 85.3 (ff_cold) to 88.0; transistors 85.5 (ff_cold) | 1.26 (ss_cold); transistors 1.28 (ss_cold) | 71.3 (ss_cold) to 76.3; transistors 72.5 (ss_cold) | 2.64 (ss_cold); transistors 2.67 (ss_cold) |
+| 150 | 82.9 (ff_cold) to 87.3 | 0.790 (ss_cold) | 78.7 (ss_cold) to 82.6 | 1.72 (ss_cold) |
 
 ## Plots
 
@@ -212,41 +232,49 @@ PM and UGF against CL, each range: the model's worst corner (line) and the sprea
 
 ![ensmill_core layout](ensmill_core_layout.png)
 
-The drawn core (layout/ensmill_core.tcl, Magic from the kit's device generators); area 28197 um2, row core_pm 64.3 (ss_cold) / 74.4 / 74.4 (tt) deg (>= 55 deg; ensmill_core: core_loop; tt, ss_cold, ff_cold; extracted core alone).
+The drawn core (layout/ensmill_core.tcl, Magic from the kit's device generators); area 28720 um2, row core_pm 62.5 (ss_cold) / 72.9 / 72.9 (tt) deg (>= 55 deg; ensmill_core: core_loop; tt, ss_cold, ff_cold; extracted core alone).
 
 ## The rows
 
-Each row of signoff/ensmill.toml (and core_pm of signoff/ensmill_core.toml) as its whole run judged it: bench and figure in the first column, the corner or sample in "worst (where)", the status from the run's report.json.
+Each row of signoff/ensmill.toml (and core_pm of signoff/ensmill_core.toml) as its whole run judged it: bench and figure in the first column, the corner or sample in "worst (where)", that figure's margin in per cent of the limit (a min: (worst - min) / |min|; a max: (max - worst) / |max|; within +-L: (L - |worst|) / L; negative where missed), the status from the run's report.json; under the table, the thinnest binding row.
 
-| row (bench.figure) | limit | tt | worst (where) | netlist | status |
-|---|---|---|---|---|---|
-| pm_heavy (loop_heavy.pm_deg) | >= 55 deg | 74.8 | 71.3 (ss_cold) | extracted core | met |
-| pm_light (loop_light.pm_deg) | >= 55 deg | 74.4 | 64.3 (ss_cold) | extracted core | met |
-| ugf_heavy (loop_heavy.ugf_mhz) | >= 2 MHz | 3.85 | 3.06 (ss_cold) | extracted core | met |
-| dc_gain (loop_heavy.dc_gain_db) | >= 80 dB | 87.3 | 83.8 (sf_cold) | extracted core | met |
-| settle_heavy (settle.settle_us) | <= 3 us | 2.11 | 2.82 (sf_cold) | extracted core | met |
-| offset (offset.offset_mv, tt, ss_cold, 40 samples) | within +-6 mV | -4.84 / +4.38 | -4.84 (tt, mean - 3 sigma); ss_cold -4.61 / +4.40 | extracted core | met |
-| idd (supply.idd_ua, tt) | <= 350 uA | 285 | 285 (tt) | extracted core | met |
-| buffer (buffer.err_mv) | <= 6 mV | 1.70 | 2.60 (ss_hot) | extracted core | met |
-| startup (startup.start_us) | <= 10 us | 0 | 0 (tt) | schematic bias | met |
-| model_ugf (model.ugf_err_pct) | <= 15 % | 4.25 | 6.78 (ss_hot) | model against the extracted core | met |
-| logic_bench (range_rtl.failures, tt) | <= 0 | 0 | 0 (tt) | range logic | met |
-| logic_reset (range_rtl.unknown_outputs, tt) | <= 0 | 0 | 0 (tt) | range logic | met |
-| flow_violations (range_flow.violations, tt) | <= 0 | 0 | 0 (tt) | range logic | met |
-| flow_setup (range_flow.setup_slack_ns, tt) | >= 0 ns | 2.85 | 2.85 (tt) | range logic | met |
-| flow_hold (range_flow.hold_slack_ns, tt) | >= 0 ns | 0.230 | 0.230 (tt) | range logic | met |
-| psrr (psrr.psrr_db, stretch, tt) | >= 60 dB | 69.3 | 69.3 (tt) | extracted core | met (stretch, gates nothing) |
-| noise (noise.noise_nv, stretch, tt) | <= 40 nV/rtHz | 169 | 169 (tt) | schematic core | missed (stretch, gates nothing), listed on signoff/pending (noise_stretch) |
-| inner_heavy (inner_heavy.pm_deg, project) | >= 45 deg | 60.6 | 60.3 (ff_cold) | extracted core | met |
-| inner_light (inner_light.pm_deg, project) | >= 45 deg | 47.9 | 46.3 (ss_cold) | extracted core | met |
-| loop_safe (loop_safe.pm_deg, project) | >= 55 deg | 86.6 | 85.2 (ff_cold) | extracted core | met |
-| mid_pm_heavy (loop_mid.heavy_pm_deg, project) | >= 55 deg | 63.2 | 58.6 (ss_cold) | extracted core | met |
-| mid_pm_light (loop_mid.light_pm_deg, project) | >= 55 deg | 85.7 | 82.7 (ss_cold) | extracted core | met |
-| mid_ugf_heavy (loop_mid.heavy_ugf_mhz, project) | >= 2 MHz | 6.39 | 5.11 (ss_cold) | extracted core | met |
-| mid_ugf_light (loop_mid.light_ugf_mhz, project) | >= 2 MHz | 2.57 | 2.19 (ss_hot) | extracted core | met |
-| buffer_typical (buffer.err_mv, project, tt) | <= 6 mV | 1.70 | 1.70 (tt) | extracted core | met |
-| gnd_nmos (ledger.core_ino_12_gnd_ua, project) | >= 10 uA | 50.1 | 18.7 (ss_cold) | extracted core | met |
-| mm_pm_heavy (loop_mm.pm_deg, project, ss_cold, 40 samples) | >= 55 deg | - | 67.2 (ss_cold sample 22) | extracted core | met |
-| mm_dc_gain (loop_mm.dc_gain_db, project, ss_cold, 40 samples) | >= 80 dB | - | 83.4 (ss_cold sample 2) | extracted core | met |
-| least_light (loop_least.pm_deg, project) | >= 45 deg | 68.1 | 55.4 (ss_cold) | extracted core | met |
-| core_pm (core_loop.pm_deg, ensmill_core.toml) | >= 55 deg | 74.4 | 64.3 (ss_cold) | extracted core alone | met |
+| row (bench.figure) | limit | tt | worst (where) | margin (% of limit) | netlist | status |
+|---|---|---|---|---|---|---|
+| pm_heavy (loop_heavy.pm_deg) | >= 55 deg | 76.0 | 72.5 (ss_cold) | 31.7 | extracted core | met |
+| pm_light (loop_light.pm_deg) | >= 55 deg | 72.9 | 62.5 (ss_cold) | 13.6 | extracted core | met |
+| ugf_heavy (loop_heavy.ugf_mhz) | >= 2 MHz | 3.79 | 2.67 (ss_cold) | 33.4 | extracted core | met |
+| dc_gain (loop_heavy.dc_gain_db) | >= 80 dB | 86.9 | 84.4 (sf_cold) | 5.53 | extracted core | met |
+| settle_heavy (settle.settle_us) | <= 3 us | 2.15 | 2.66 (ss_cold) | 11.3 | extracted core | met |
+| offset (offset.offset_mv, tt, ss_cold, 40 samples) | within +-6 mV | -5.06 / +4.54 | -5.11 (ss_cold, mean - 3 sigma); ss_cold -5.11 / +4.36 | 14.9 | extracted core | met |
+| idd (supply.idd_ua, tt) | <= 350 uA | 290 | 290 (tt) | 17.0 | extracted core | met |
+| buffer (buffer.err_mv) | <= 6 mV | 1.37 | 1.99 (ss_cold) | 66.8 | extracted core | met |
+| startup (startup.start_us) | <= 10 us | 0.840 | 3.07 (sf_cold) | 69.3 | schematic bias | met |
+| model_ugf (model.ugf_err_pct) | <= 15 % | 0.929 | 1.88 (ss_hot) | 87.5 | model against the extracted core | met |
+| logic_bench (range_rtl.failures, tt) | <= 0 | 0 | 0 (tt) | limit 0: 0 | range logic | met |
+| logic_reset (range_rtl.unknown_outputs, tt) | <= 0 | 0 | 0 (tt) | limit 0: 0 | range logic | met |
+| flow_violations (range_flow.violations, tt) | <= 0 | 0 | 0 (tt) | limit 0: 0 | range logic | met |
+| flow_setup (range_flow.setup_slack_ns, tt) | >= 0 ns | 2.85 | 2.85 (tt) | limit 0: +2.85 ns | range logic | met |
+| flow_hold (range_flow.hold_slack_ns, tt) | >= 0 ns | 0.230 | 0.230 (tt) | limit 0: +0.230 ns | range logic | met |
+| psrr (psrr.psrr_db, stretch, tt) | >= 60 dB | 69.3 | 69.3 (tt) | 15.5 | extracted core | met (stretch, gates nothing) |
+| noise (noise.noise_nv, stretch, tt) | <= 40 nV/rtHz | 37.1 | 37.1 (tt) | 7.15 | schematic core | met (stretch, gates nothing) |
+| inner_heavy (inner_heavy.pm_deg, project) | >= 45 deg | 59.2 | 59.0 (ff_cold) | 31.2 | extracted core | met |
+| inner_light (inner_light.pm_deg, project) | >= 45 deg | 46.7 | 46.1 (ss_cold) | 2.53 | extracted core | met |
+| loop_safe (loop_safe.pm_deg, project) | >= 55 deg | 86.9 | 85.5 (ff_cold) | 55.5 | extracted core | met |
+| mid_pm_heavy (loop_mid.heavy_pm_deg, project) | >= 55 deg | 64.5 | 59.9 (ss_cold) | 8.85 | extracted core | met |
+| mid_pm_light (loop_mid.light_pm_deg, project) | >= 55 deg | 85.7 | 82.5 (ss_cold) | 50.0 | extracted core | met |
+| mid_ugf_heavy (loop_mid.heavy_ugf_mhz, project) | >= 2 MHz | 6.33 | 4.50 (ss_cold) | 125 | extracted core | met |
+| mid_ugf_light (loop_mid.light_ugf_mhz, project) | >= 2 MHz | 2.71 | 2.21 (ss_cold) | 10.4 | extracted core | met |
+| buffer_typical (buffer.err_mv, project, tt) | <= 6 mV | 1.37 | 1.37 (tt) | 77.2 | extracted core | met |
+| gnd_nmos (ledger.core_ino_12_gnd_ua, project) | >= 10 uA | 54.1 | 15.5 (ss_cold) | 54.6 | extracted core | met |
+| mm_pm_heavy (loop_mm.pm_deg, project, ss_cold, 40 samples) | >= 55 deg | - | 68.9 (ss_cold sample 37) | 25.3 | extracted core | met |
+| mm_dc_gain (loop_mm.dc_gain_db, project, ss_cold, 40 samples) | >= 80 dB | - | 84.0 (ss_cold sample 11) | 5.04 | extracted core | met |
+| offset300_0v8_v09 (offset.off_0v8_v09_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.67 / +4.75 | +4.87 (ss_hot, mean + 3 sigma); ss_cold -4.67 / +4.58; ss_hot -4.68 / +4.87 | 18.9 | extracted core | met |
+| offset300_0v8_gnd (offset.off_0v8_gnd_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.69 / +4.73 | +4.84 (ss_hot, mean + 3 sigma); ss_cold -4.70 / +4.55; ss_hot -4.71 / +4.84 | 19.4 | extracted core | met |
+| offset300_1v0_v09 (offset.off_1v0_v09_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.55 / +4.81 | +4.97 (ss_hot, mean + 3 sigma); ss_cold -4.58 / +4.60; ss_hot -4.51 / +4.97 | 17.2 | extracted core | met |
+| offset300_1v0_gnd (offset.off_1v0_gnd_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.57 / +4.79 | +4.94 (ss_hot, mean + 3 sigma); ss_cold -4.61 / +4.58; ss_hot -4.53 / +4.94 | 17.6 | extracted core | met |
+| offset300_1v2_v09 (offset.off_1v2_v09_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.51 / +4.83 | +4.98 (ss_hot, mean + 3 sigma); ss_cold -4.56 / +4.59; ss_hot -4.48 / +4.98 | 17.0 | extracted core | met |
+| offset300_1v2_gnd (offset.off_1v2_gnd_mv, project, tt, ss_cold, ss_hot, 300 samples) | within +-6 mV | -4.53 / +4.81 | +4.95 (ss_hot, mean + 3 sigma); ss_cold -4.60 / +4.57; ss_hot -4.51 / +4.95 | 17.4 | extracted core | met |
+| least_light (loop_least.pm_deg, project) | >= 45 deg | 65.9 | 53.2 (ss_cold) | 18.1 | extracted core | met |
+| core_pm (core_loop.pm_deg, ensmill_core.toml) | >= 55 deg | 72.9 | 62.5 (ss_cold) | 13.6 | extracted core alone | met |
+
+Thinnest row: **inner_light**, its margin 2.53 % of its limit (46.1 deg against >= 45 deg, ss_cold). Stretch rows (they gate nothing): psrr 15.5 %, noise 7.15 %. Rows with a limit of 0 (logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) give the figure's distance from it in place of a per cent.

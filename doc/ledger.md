@@ -4,14 +4,81 @@ The ledger of the revised core: each stage's gm, R, C and current, the
 loops' relations and their figures, the loop model's residuals, the offset
 relation, the loads, the headroom and the crossings. Every figure is
 simulated unless the line says "estimate"; each table names its run.
+Since run P the schematic draws the tail XMT and stage 2's load XN2L as
+the layout does, two fingers each (XMT nfet_01v8 5/2 m=2, XN2L nfet_01v8
+4.25/2 m=2, for one 10/2 and one 8.5/2): narrow fingers carry less per um
+than one wide device (notes/schematic-fingers-narrow-width.md), so every
+figure of the ledger bench, which builds the core from its blocks'
+schematics, moved; the transistor rows, simulated on the unchanged
+extraction, did not.
+
+This revision answers Design review, third round, S1 (the offset counted
+at 300 samples, |mean| + 3 sigma in each of six conditions) and S2 (the
+input noise). For S1 the mirror XM3/XM4 grew from 24/1 to 32/1 (the
+spread), and R3 at 68.7 um against R4's 68 with the P2 / output PMOS
+finger at 6.5/0.75 (was 5/0.75; v1 up) null the systematic offset; the
+light inner loop that the larger mirror and finger cost is taken back by
+N3 2/0.25 (was 4/0.5), the C1 trim 12.3 x 12.3 um (was 11.5) and the
+shorted segments XR1..XR4 0.35 x 7.3 um (was 8.5). For S2 the core's two
+NMOS sinks went to L = 2 for their flicker, the tail XMT nfet_01v8 10/2
+(was 5/1) and stage 2's load XN2L 8.5/2 (was 4/1), each drawn as two
+fingers (5/2 and 4.25/2, m=2), on a filtered nbias line of the bias (RF
+0.35 x 860 um into CF, nfet_01v8 gate 7 x 20/20 um, corner about 9.3 kHz
+at tt), whose NMOS unit is nfet_01v8 4/2. The pair (10/4) and the kept
+segment XR5 (9 um) are unchanged. Attempts and levers:
+notes/attempts-offset300.md, notes/loops-inner-light-levers.md,
+notes/attempts-noise.md (N4 to N11); the decks' operating point with the
+filtered bias: notes/bias-op-transient.md.
+
+In short (the whole run below): |mean| + 3 sigma of 300 samples 4.98 mV
+at worst (the earlier core: 6.00 mV at tt); systematic offset -0.22 to
++0.20 mV over five corners and six conditions (run P's offset bench
+without samples); input noise 37.1 nV/rtHz at 100 kHz, tt (noise bench,
+the core from its blocks' schematics as the row asks; run P, with the
+sinks as one device each: 36.6; the earlier core's whole run: 169);
+supply 290 uA at tt; the output's Iq 116.6 uA at tt, 1.0 V in (ledger
+bench; run P: 126.4).
+
+"The earlier core" below is the design before this revision (mirror
+24/1, tail 5/1, N2L 4/1, P2 5/0.75, N3 4/0.5, C1 trim 11.5 um, shorted
+segments 8.5 um); its figures stay only as comparison lines, each naming
+its run.
 
 Runs (each in a folder of its own; the netlist is named with each):
-- **whole run**: `signoff run signoff/ensmill.toml` (what CI runs): every
-  bench at its rows' corners, the core simulated from its Magic extraction
-  (layout/ensmill_core.tcl; build/signoff/ensmill/netlists/ensmill_core.spice),
-  the bias and range logic from their schematics. Its figures are the
-  README's results table; the ledger and model figures below are the same
-  run's ledger and model benches.
+- **whole run** (this ledger's figures unless a section says otherwise):
+  `signoff run signoff/ensmill.toml`, as `make test` runs it (verdict
+  PASS): every bench at its rows' corners, the core simulated from its
+  Magic extraction (layout/ensmill_core.tcl;
+  build/signoff/ensmill/netlists/ensmill_core.spice) for the transistor
+  rows, the bias and range logic from their schematics; the ledger bench's
+  and the model's blocks from their schematics, the tail and N2L in two
+  fingers each. It holds the model bench at the five corners, the loop_mm
+  bench (40 mismatch samples at ss_cold), the offset row at 40 samples and
+  the rows offset300_* at 300. Its transistor rows equal run P's except
+  the noise row (37.1 against 36.6 nV/rtHz), whose bench builds the core
+  from its blocks' schematics. signoff labels its rows "met on the
+  schematic", as the bias and the range logic have no layout.
+- **run P** (before the sinks were drawn in fingers in the schematic; the
+  systematic offset and the crossings' netlists): `signoff sim
+  signoff/ensmill.toml inner_light inner_heavy loop_mid loop_light
+  loop_heavy loop_safe loop_least settle supply psrr buffer ledger offset
+  startup noise --samples 0` at tt, ss_cold, sf_cold, ss_hot and ff_cold
+  (each bench at its rows' corners: supply, psrr and noise at tt). The
+  same benches at the same corners on the same extracted netlist as the
+  whole run: the core simulated from its Magic extraction
+  (layout/ensmill_core.tcl), the bias and range logic from their
+  schematics; the offset bench without mismatch samples. signoff labels
+  its rows "met on the schematic", as the bias and the range logic have no
+  layout. Its transistor rows equal the whole run's (noise aside); its
+  ledger bench (the sinks as one device each) is replaced here by the
+  whole run's.
+- **run P, 300 samples**: `signoff sim signoff/ensmill.toml offset
+  --corner tt,ss_cold,ss_hot --samples 300`, the same netlist: the rows
+  offset and offset300_* (design review S1); the whole run's rows
+  offset300_* read the same figures.
+- **the earlier core's whole run**: `signoff run signoff/ensmill.toml` on
+  the design before this revision; the comparison lines below that name
+  the earlier core are its figures.
 - **ledger bench** (benches/ledger.py): the block runs of the loop model
   (model/oprun.py): the core's blocks from their schematics, wired as the
   core, with the bias and range logic; BSIM4's operating point of each
@@ -25,42 +92,64 @@ Runs (each in a folder of its own; the netlist is named with each):
 
 | stage | devices (cells/) | current tt / ss_cold | gm (tt) | R (tt) | C (tt, with wiring to ground) | pole 1/(2 pi R C), tt / ss_cold |
 |---|---|---|---|---|---|---|
-| input pair | XM1, XM2 nfet_01v8_lvt 10/4; tail XMT nfet_01v8 5/1 | 6.9 / 5.0 uA a side (tail 13.8 / 10.0) | gm1 84.4 uS | R1 = 1/(gds1 + gds3) = 0.54 MOhm, A1 = 45.3 | C1 = 534 fF: gates of P2 and the output PMOS, the C1 trim 11.5 x 11.5 um, wiring | inside the Miller loop |
-| mirror (current buffer) | XM3, XM4 pfet_01v8_lvt 24/1, wells on their sources; Rs XR3, XR4 res_high_po 1.41 x 67.8 / 68 | 6.9 / 5.0 uA | gm_m 92 uS | face Z = 1/gm_m + Rs = 26.8 kOhm (Rs 15.9), 29.1 at ss_cold | C_vx 172 fF | vx 54 / 57 MHz heavy, 120 / 102 MHz light |
-| stage 2 | XP2 pfet_01v8_lvt 5/0.75; load XN2L nfet_01v8 4/1; shunt Rz 0.35 x 74 (74.6 kOhm) and Cz 4 x 18 x 18 um (2.64 pF) from v2 to v3 | 11.5 / 8.5 uA | gm2 85.4 uS | above the shunt's zero R2 = Rz/(1 + A3): A2 = 1.88 | C2 24 fF | v2 300 / 261 MHz |
-| stage 3 | XN3 nfet_01v8 4/0.5; diode XND 1/1 m=2; source XP3 pfet_01v8 100/1; clamp XPCL, XNCL, XNDR, XMCL (off) | P3 113.7 = N3 59.7 + ND 54.1 uA (ss_cold 75.0 = 36.7 + 38.4) | gm3 462 uS, gm_d 201 uS | 1/(gm_d + gds) about 4.6 kOhm, A3 = 2.17 | C3 234 fF (CSMC's bottom plates and the route in it) | v3 145 / 143 MHz |
-| output | XPO pfet_01v8_lvt 5/0.75 m=10; XNO nfet_01v8 1/1 m=4 | Iq 112.5 uA (PO), 107.5 uA (NO); ss_cold 81.6 / 76.6 | gm_PO 840 uS, gm4 399 uS | rout 35 kOhm, RL' 12.7 kOhm | CL 100 pF | RL' CL = 1.28 us |
-| comp | CSMC stacked cap_mim_m3_1 + cap_mim_m3_2, 5 + 5 units of 29 x 29 um; XR1..XR4 0.35 x 8.5 um, XR5 0.35 x 9 um; TG nfet 4/0.15 + pfet_01v8_lvt 8/0.35 | - | - | Rseg 9.4 kOhm, Rkept 9.9 kOhm, R_TG 0.91 kOhm (6.5 at ss_cold); Rc_h 74.4, Rc_l 37.6 kOhm (80.1, 45.3 at ss_cold) | CSMC 17.0 pF (19.1 ss_cold) | tau_h 1.26 us, tau_l 0.64 us (1.53 / 0.86 at ss_cold) |
-| bias | ensmill_bias (schematic, unchanged) | 16.8 uA in all | - | - | - | start-up 0 us |
+| input pair | XM1, XM2 nfet_01v8_lvt 10/4; tail XMT nfet_01v8 5/2 m=2 on nbias | 6.9 / 4.6 uA a side (tail 13.7 / 9.2) | gm1 84.1 uS (78.3 ss_cold) | R1 = 1/(gds1 + gds3) = 0.50 MOhm, A1 = 41.9 | C1 = 616 fF: gates of P2 and the output PMOS, the C1 trim 12.3 x 12.3 um, wiring | inside the Miller loop |
+| mirror (current buffer) | XM3, XM4 pfet_01v8_lvt 32/1, wells on their sources; Rs XR3, XR4 res_high_po 1.41 x 68.7 / 68 | 6.9 / 4.6 uA | gm_m 97.7 uS | face Z = 1/gm_m + Rs = 26.2 kOhm (Rs 15.9), 29.4 at ss_cold | C_vx 214 fF | vx 46 / 48 MHz heavy, 97 / 86 MHz light |
+| stage 2 | XP2 pfet_01v8_lvt 6.5/0.75; load XN2L nfet_01v8 4.25/2 m=2 on nbias; shunt Rz 0.35 x 74 (74.6 kOhm) and Cz 4 x 18 x 18 um (2.64 pF) from v2 to v3 | 11.9 / 8.0 uA | gm2 99.4 uS | above the shunt's zero R2 = Rz/(1 + A3): A2 = 2.31 (2.48 ss_cold) | C2 19.9 fF | v2 345 / 296 MHz |
+| stage 3 | XN3 nfet_01v8 2/0.25; diode XND 1/1 m=2; source XP3 pfet_01v8 100/1; clamp XPCL, XNCL, XNDR, XMCL (off) | P3 114.1 = N3 57.9 + ND 56.1 uA (ss_cold 72.0 = 35.4 + 36.6) | gm3 434 uS, gm_d 204 uS | 1/(gm_d + gds) 4.6 kOhm, A3 = 1.98 (1.81 ss_cold) | C3 233 fF (CSMC's bottom plates and the route in it) | v3 150 / 142 MHz |
+| output | XPO pfet_01v8_lvt 6.5/0.75 m=10; XNO nfet_01v8 1/1 m=4 | Iq 116.6 uA (PO), 111.6 uA (NO); ss_cold 78.05 / 73.05 | gm_PO 982 uS, gm4 405 uS | rout 32.0 kOhm, RL' 12.3 kOhm | CL 100 pF | RL' CL = 1.23 us |
+| comp | CSMC stacked cap_mim_m3_1 + cap_mim_m3_2, 5 + 5 units of 29 x 29 um; XR1..XR4 0.35 x 7.3 um, XR5 0.35 x 9 um; TG nfet 4/0.15 + pfet_01v8_lvt 8/0.35 | - | - | Rseg 8.2 kOhm, Rkept 9.9 kOhm, R_TG 0.88 kOhm (5.1 at ss_cold); Rc_h 69.0, Rc_l 37.0 kOhm (75.3, 44.5 at ss_cold) | CSMC 17.0 pF (19.1 ss_cold) | tau_h 1.17 us, tau_l 0.63 us (1.44 / 0.85 at ss_cold) |
+| bias | ensmill_bias (schematic): constant-gm loop on the nfet_01v8 4/2 unit; nbias (XMT, XN2L) through RF 0.35 x 860 um into CF, nfet_01v8 gate 7 x 20/20 um; pbias unfiltered | 16.9 uA in all at tt (supply bench); nbias unit 5.41 / 3.63 uA (startup bench) | - | RF 857 kOhm at tt (the filter's ac run, N11 of notes/attempts-noise.md, not the whole run) | CF 19.7 pF at tt (the same ac run) | filter corner 9.3 kHz at tt (the same ac run); start-up 0.84 us at tt, 3.07 us at worst (sf_cold; row startup, whole run) |
 
-Supply (supply bench, whole run): 285 uA at tt against 350 uA (the first
-cut: 243 uA; P3 30 uA more, the clamp's replica 5.5 uA). R_TG reaches
-6.5 kOhm at ss_cold against the plan's 3 kOhm: at vx's level (about
-0.85 V there) the TG's NMOS is nearly off at 1.62 V, cold, and its PMOS
-carries it; in parallel with the four shorted segments (37.6 kOhm) it moves
-Rc_l by 13 %, which the light rows carry (tau_l 0.86 us against the plan's
-0.40 to 0.60: a low light zero only adds phase lead).
+Run P's ledger bench, with the sinks as one device each, read for
+comparison: the tail 14.6 / 10.2 uA, gm1 87.1 uS, A2 2.53, A3 1.85, Iq
+126.4 uA (PO) and 121.4 uA (NO) at tt; the fingers' lower current took
+about 6 % off the tail at tt and 8 % off the output's Iq.
 
-## Loops (whole run, extracted core)
+Supply (supply bench, whole run): 290 uA at tt against 350 uA (the
+earlier core's whole run: 285 uA; the first cut: 243 uA), of it the bias
+16.9 uA and the clamp's replica 5.5 uA (XPCL, ledger bench). R_TG reaches
+5.1 kOhm at ss_cold against the plan's 3 kOhm: at vx's level the TG's
+NMOS is nearly off at 1.62 V, cold, and its PMOS carries it; in parallel
+with the four shorted segments (35.3 kOhm there) it moves Rc_l by 11 %
+(44.5 kOhm against 40.0 with Rkept and Z alone), which the light rows
+carry (tau_l 0.85 us against the plan's 0.40 to 0.60: a low light zero
+only adds phase lead).
+
+## Loops (whole run: the extracted core; the relations from its ledger bench)
 
 | quantity | relation | tt | ss_cold | worst corner |
 |---|---|---|---|---|
-| inner crossover, heavy | w_c = A2 A3 / (Rc_h C1) (ledger bench) | 16.4 MHz | 15.4 MHz | - |
-| inner crossover, light | the same with Rc_l | 32.3 MHz | 27.3 MHz | - |
-| outer UGF, heavy | gm1 G_out Rc_h / (2 pi CL), G_out = gm4 + gm_PO / (A2 A3) | 3.85 MHz (loop_heavy) | 3.06 MHz | 3.06 ss_cold |
-| pm_heavy | loop_heavy | 74.8 deg | 71.3 deg | 71.3 ss_cold |
-| pm_light | loop_light | 74.4 deg | 64.3 deg | 64.3 ss_cold |
-| inner_heavy | inner_heavy (break at vx, outer loop closed) | 60.6 deg | - | 60.3 ff_cold |
-| inner_light | inner_light | 47.9 deg | 46.3 deg | 46.3 ss_cold |
-| dc_gain | loop_heavy at 1 Hz | 87.3 dB | - | 83.8 sf_cold |
-| settle_heavy | settle (5 kOhm source, 20 ns edge) | 2.11 us | - | 2.82 sf_cold |
+| inner crossover, heavy | w_c = A2 A3 / (Rc_h C1) (ledger bench) | 17.1 MHz (inner_heavy's crossing 17.8) | 15.4 MHz (15.9) | - |
+| inner crossover, light | the same with Rc_l | 32.0 MHz (inner_light's crossing 33.0) | 26.0 MHz (28.3) | - |
+| outer UGF, heavy | gm1 G_out Rc_h / (2 pi CL), G_out = gm4 + gm_PO / (A2 A3) | 3.79 MHz (loop_heavy; ground return, 4.61 to 0.9 V) | 2.67 MHz | 2.67 ss_cold |
+| pm_heavy | loop_heavy | 76.0 deg | 72.5 deg | 72.5 ss_cold |
+| pm_light | loop_light | 72.9 deg | 62.5 deg | 62.5 ss_cold |
+| inner_heavy | inner_heavy (break at vx, outer loop closed) | 59.2 deg | 60.3 deg | 59.0 ff_cold |
+| inner_light | inner_light | 46.7 deg | 46.1 deg | 46.1 ss_cold |
+| dc_gain | loop_heavy at 1 Hz | 86.9 dB | 86.4 dB | 84.4 sf_cold |
+| settle_heavy | settle (5 kOhm source, 20 ns edge) | 2.15 us | 2.66 us | 2.66 ss_cold |
 
-The drawing costs the inner loops most: on the offset revision's cells,
-inner_light read 54.1 deg at ss_cold on the schematic and 42.7 deg on the
-first extraction (notes/layout-offset-inner-light.md: v2 about 0.6 deg per
-fF, vx about 0.18). The tail (2.5 units) and the C1 trim (11.5 um) were then
-chosen with the loop model on the extraction (notes/attempts-loops.md,
-L19 to L23).
+The earlier core's whole run, for comparison: pm_heavy 71.3, pm_light
+64.3, inner_light 46.3 deg and ugf_heavy 3.06 MHz at ss_cold, inner_heavy
+60.3 deg (ff_cold), dc_gain 83.8 dB and settle_heavy 2.82 us (sf_cold).
+
+The revision's mirror and wider P2 finger cost the light inner loop
+most. What moves it at ss_cold, measured by edits of one extraction
+(notes/loops-inner-light-levers.md): each 20 fF on vx about 2.3 deg, the
+mirror 24/1 -> 32/1 -2.2 deg, the P2/PO finger 5 -> 6.5 um -2.4 deg, N3
+4/0.5 -> 2/0.25 +3.9 deg (less gate on v2), C1 +50 fF +2.0 deg for -2.2
+deg of mid_pm_heavy. N3 2/0.25, the C1 trim at 12.3 um and the shorted
+segments at 7.3 um (for mid_pm_heavy) leave inner_light 46.1 deg at
+ss_cold and mid_pm_heavy 59.9 deg in the whole run (as in run P). The
+note's 50 deg aim is not reached; its remaining lever, less wiring on vx
+and v2, is not drawn in this revision. Aims missed, each on
+signoff/pending (aim_*), the rows' limits met: inner_light 46.1 against
+50 deg, mid_pm_heavy 59.9 against 60 deg, settle_heavy 2.66 against 2.6
+us, all at ss_cold. On the earlier core the drawing had cost the inner
+loops most (inner_light 54.1 deg at ss_cold on the schematic, 42.7 on
+the first extraction: notes/layout-offset-inner-light.md), and its tail
+and C1 trim were chosen with the loop model on the extraction
+(notes/attempts-loops.md, L19 to L23).
 
 ### What made ss_cold's outer margins fall (the model, pole by pole)
 
@@ -68,41 +157,51 @@ Run: the model bench on the first cut's schematic (`signoff sim
 signoff/ensmill.toml model --corner tt`, then `--corner ss_cold`, at commit
 0b707a8, where the model was added), with its block runs' operating points.
 On the first cut at ss_cold, 0.8 V out with the 0.9 V return, the diode took
-45.4 uA of P3's 52.4 uA: N3 carried 7.0 uA (18.2 uA at tt), gm3 fell to
-112 uS against gm_d 218 uS, and A3 = gm3 / gm_d fell from 0.81 to 0.50. The
-model's pole list (model bench, model_poles.txt) shows both consequences: the
-outer loop's second pole, which is the inner crossover w_c = A2 A3/(Rc C1),
-fell from 9.3 MHz (tt) to 5.2 MHz, and the output PMOS's feedforward share of
-G_out, gm_PO / (A2 A3), rose (G_out 764 to 961 uS), lifting the UGF toward
-it. The UGF and the second pole closed from both sides, which put the margin
-on the steep part of its curve in C1. N3's current is the difference of two
-others (P3 against half the output NMOS's), and P3 is a pfet_01v8 copy of
-pbias while the diode follows the lvt output PMOS: the two track badly at
-ss_cold. The revision gives N3 its margin (P3 100 um: N3 28.95 uA at
-ss_cold, 0.8 V out) and held under 40 mismatch samples at ss_cold (rows
-mm_pm_heavy and mm_dc_gain, bench loop_mm: least 67.2 deg and 83.4 dB, whole run).
+45.4 uA of P3's 52.4 uA: N3 carried 7.0 uA (18.2 uA at tt), gm3 fell to 112
+uS against gm_d 218 uS, and A3 = gm3 / gm_d fell from 0.81 to 0.50. The
+model's pole list (model bench, model_poles.txt) shows both consequences:
+the outer loop's second pole, which is the inner crossover w_c = A2 A3/(Rc
+C1), fell from 9.3 MHz (tt) to 5.2 MHz, and the output PMOS's feedforward
+share of G_out, gm_PO / (A2 A3), rose (G_out 764 to 961 uS), lifting the UGF
+toward it. The UGF and the second pole closed from both sides, which put the
+margin on the steep part of its curve in C1. N3's current is the difference
+of two others (P3 against half the output NMOS's), and P3 is a pfet_01v8
+copy of pbias while the diode follows the lvt output PMOS: the two track
+badly at ss_cold. The earlier core gave N3 its margin (P3 100 um: N3 28.95
+uA at ss_cold, 0.8 V out) and held under 40 mismatch samples at ss_cold
+(rows mm_pm_heavy and mm_dc_gain, bench loop_mm: least 67.2 deg and 83.4 dB,
+the earlier core's whole run). In the whole run N3 carries 27.6 uA there
+(ledger bench; run P, with the sinks as one device each: 22.5), and
+loop_mm holds over its 40 samples at ss_cold with at least 68.9 deg
+(sample 37) and 84.0 dB (sample 11), against the rows' 55 deg and 80 dB.
 
 ### The loop model's residual
 
-The model (model/, `signoff sim signoff/ensmill.toml model --corner C`)
-rebuilds both loops of both ranges from the block runs at the corner, as
-nodal equations with BSIM4's capacitance matrix per device and the
-extraction's wiring, and runs the transistors' own loop benches beside
-them. Residual, model minus transistors, worst case of six (whole run):
+The model (model/, `signoff sim signoff/ensmill.toml model --corner C`,
+here the whole run's model bench at the five corners) rebuilds both loops
+of both ranges from the block runs at the corner, as nodal equations with
+BSIM4's capacitance matrix per device and the extraction's wiring, and
+runs the transistors' own loop benches beside them. Residual, model minus
+transistors, each side's worst case of six (spec/model/CORNER, the
+*_res_* figures and ugf_err_pct; row model_ugf):
 
 | corner | outer heavy PM | outer light PM | inner heavy PM | inner light PM | heavy UGF (ugf_err_pct) |
 |---|---|---|---|---|---|
-| tt | -1.43 deg | -1.39 deg | +1.20 deg | -0.54 deg | 4.2 % |
-| ss_cold | -2.04 deg | -2.49 deg | +1.27 deg | -0.51 deg | 4.9 % |
-| sf_cold | -0.98 deg | -1.11 deg | +1.03 deg | -0.42 deg | 1.1 % |
-| ss_hot | -1.73 deg | -1.66 deg | +1.37 deg | -0.77 deg | 6.8 % |
-| ff_cold | -1.21 deg | -1.23 deg | +1.21 deg | -0.30 deg | 1.5 % |
+| tt | -0.83 deg | -0.64 deg | +1.22 deg | -0.31 deg | 0.9 % |
+| ss_cold | -1.10 deg | -0.63 deg | +0.98 deg | +0.27 deg | 0.9 % |
+| sf_cold | -0.78 deg | -0.58 deg | +0.98 deg | -0.03 deg | 1.0 % |
+| ss_hot | -0.92 deg | -0.74 deg | +1.32 deg | -0.35 deg | 1.9 % |
+| ff_cold | -0.88 deg | -0.66 deg | +1.19 deg | -0.21 deg | 0.7 % |
 
+The earlier core's whole run, for comparison: outer heavy -0.98 to
+-2.04 deg, outer light -1.11 to -2.49 deg, inner heavy +1.03 to
++1.37 deg, inner light -0.30 to -0.77 deg, ugf_err_pct 1.1 to 6.8 %.
 On the schematic (no wiring) the residual was within 1.5 deg and 0.3 %;
-the extraction's devices differ from the schematic's (fingers, drain
-areas) and the model takes the blocks' devices from their schematics,
-which leaves the few degrees above. Before the capacitance matrix
-(two-terminal gate capacitors) the model read 2 to 5 deg optimistic.
+the extraction's devices differ from the schematic's (drain areas, and
+before this refresh the sinks' fingers) and the model takes the blocks'
+devices from their schematics, which leaves the degree or so above.
+Before the capacitance matrix (two-terminal gate capacitors) the model
+read 2 to 5 deg optimistic.
 
 ### Settling records (the model) beside the transistors
 
@@ -115,125 +214,228 @@ circuit cannot afford at every corner. Its slow end is the doublet of the
 compensation's zero (ledger: 1/(2 pi Rc CSMC)) against the load's pole
 RL' CL: the closed loop's pole beside that zero, and the tail it leaves in
 out - final at t = 0 (positive: the output comes down to its final value;
-negative: it creeps up). A second doublet, of the stage-2 shunt Rz-Cz, sits
-at 450 to 520 kHz in both ranges. Runs: `signoff sim signoff/ensmill.toml
-model --corner tt,ss_cold,sf_cold,ss_hot,ff_cold` (extracted core) and the
-settle bench on the same netlist, whose light-range copies (20 pF, heavy
-tied low) print settle_light_us beside the row's figure.
+negative: it creeps up). A second doublet, of the stage-2 shunt Rz-Cz, sat
+at 450 to 520 kHz in both ranges on the earlier core (the whole run's
+model bench does not print it). Runs: the whole run's model bench
+(spec/model/CORNER: model_*_settle_*, model_*_doublet_*, model_step.csv)
+and its settle bench on the extracted core, whose light-range copies
+(20 pF, heavy tied low) print settle_light_us beside the row's figure.
 
 | corner | heavy: transistors to 2 mV (us) | model to 2 mV | model to 0.1 mV | heavy doublet: pole / zero, tail | light: transistors to 2 mV | model to 2 mV | model to 0.1 mV | light doublet: pole / zero, tail |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.11 | 0.70 | 4.46 | 149 / 147 kHz, +6.5 mV | 1.00 | 1.30 | 2.71 | 350 / 394 kHz, -39.3 mV |
-| ss_cold | 2.59 | 1.37 | 2.81 | 122 / 122 kHz, -0.2 mV | 1.65 | 2.21 | 4.30 | 231 / 268 kHz, -50.8 mV |
-| sf_cold | 2.82 | 0.87 | 4.51 | 153 / 150 kHz, +7.6 mV | 1.05 | 1.59 | 3.11 | 321 / 380 kHz, -53.0 mV |
-| ss_hot | 1.46 | 1.94 | 5.88 | 114 / 116 kHz, -6.7 mV | 1.82 | 2.18 | 4.14 | 247 / 302 kHz, -61.2 mV |
-| ff_cold | 2.23 | 1.60 | 4.06 | 199 / 192 kHz, +15.7 mV | 0.38 | 0.76 | 1.71 | 498 / 522 kHz, -20.2 mV |
+| tt | 2.15 | 0.65 | 4.43 | 164 / 160 kHz, +9.4 mV | 1.06 | 1.30 | 2.70 | 354 / 403 kHz, -41.1 mV |
+| ss_cold | 2.66 | 1.37 | 4.47 | 134 / 132 kHz, +4.5 mV | 1.80 | 2.35 | 4.44 | 231 / 284 kHz, -62.4 mV |
+| sf_cold | 2.55 | 0.79 | 4.55 | 168 / 163 kHz, +12.0 mV | 1.11 | 1.58 | 3.10 | 319 / 372 kHz, -50.0 mV |
+| ss_hot | 1.52 | 1.54 | 4.54 | 125 / 126 kHz, -3.5 mV | 1.78 | 2.09 | 4.01 | 253 / 309 kHz, -58.7 mV |
+| ff_cold | 2.27 | 1.61 | 3.85 | 219 / 209 kHz, +19.4 mV | 0.46 | 0.77 | 1.73 | 504 / 537 kHz, -24.4 mV |
 
-Reading: in the heavy range the zero sits within 3 % of the pole at every
+Reading: in the heavy range the zero sits within 5 % of the pole at every
 corner (the string and CSMC were sized for 100 pF): the tail is under
-16 mV and 0.1 mV takes 3 to 6 us. The transistors' 2 mV figure is longer
-than the model's at four corners by the slew (the tail's current into
-CSMC on a 0.4 V step, which a small-signal model does not hold); at ss_hot
-the model is the longer, with the slower doublet. In the light range the
-zero sits 5 to 22 % above the pole (its Rc is set by the inner loop, not by
-the 20 pF load): a tail of 20 to 61 mV that creeps up, 1.7 to 4.3 us to
-0.1 mV. There the model reads 0.3 to 0.6 us longer than the transistors at
-2 mV: the record starts at the final operating point, where the large
-step's first part runs at others. No row is set on either range's 0.1 mV
-time; the datasheet gives them as the model's.
+20 mV and 0.1 mV takes 3.85 to 4.55 us. The transistors' 2 mV figure is
+longer than the model's at four corners by the slew (the tail's current
+into CSMC on a 0.4 V step, which a small-signal model does not hold); at
+ss_hot the model is the longer by 0.02 us, with the slowest doublet. In
+the light range the zero sits 7 to 23 % above the pole (its Rc is set by
+the inner loop, not by the 20 pF load): a tail of 24 to 62 mV that creeps
+up, 1.7 to 4.4 us to 0.1 mV. There the model reads 0.2 to 0.6 us longer
+than the transistors at 2 mV: the record starts at the final operating
+point, where the large step's first part runs at others. No row is set on
+either range's 0.1 mV time; the datasheet gives them as the model's.
+
+The earlier core's whole run, for comparison: heavy, model to 0.1 mV
+2.81 to 5.88 us, tails -6.7 to +15.7 mV; light, 1.71 to 4.30 us, tails
+-20.2 to -61.2 mV.
 
 ## The offset
 
 The rho relation of the plan, with the degenerated mirror's face
 Z = 1/gm_m + Rs in place of 1/gm_m:
 
-    mirror share = sqrt(2) A_VT / sqrt(W L)_mirror x 1 / (Z gm1)    (1/(Z gm1) = 0.44 at tt)
+    mirror share = sqrt(2) A_VT / sqrt(W L)_mirror x 1 / (Z gm1)    (1/(Z gm1) = 0.45 at tt)
     pair share   = sqrt(2) 5.456 mV um / sqrt(W L)_pair
 
-Offset bench, 40 samples, whole run (extracted): -4.84 / +4.38 mV at tt
-(sigma about 1.5 mV), -4.61 / +4.40 mV at ss_cold; met. The offset
-revision raised Z from 17 to 25 kOhm (Rs 15.9 kOhm) and tripled the
-mirror's area, and took the same resistance out of the string, so that
-Rc_h and Rc_l stayed (notes/attempts-input.md, I15 to I27). The first cut
-read sigma 4.35 mV; the degenerated 8/1 mirror 2.72 mV. The bench reads
-under the relation with the kit's own single-device sigmas
-(notes/offset-relation-discrepancy.md); and each drawing renumbers the
-extracted devices, so the same 40 seeds fall on them differently: the
-figure moved from 4.8 to 6.1 mV between drawings that changed the tail
-alone (notes/attempts-loops.md, L19 to L23).
+1/(Z gm1) is the ledger bench's rho (whole run): 0.45 at tt, 0.43 to 0.45
+over the five corners.
 
-The row's 40 seeds read low. The same deck at 300 samples
-(`signoff sim signoff/ensmill.toml offset --corner tt --samples 300`,
-extracted): mean -0.67 mV, sigma 1.78 mV, mean - 3 sigma -6.00 mV at tt;
--0.54, 1.74 and -5.75 mV at ss_cold. The model's block shares at tt
+### Systematic offset (offset bench, run P, no samples)
+
+The whole run samples its offset bench and prints no nominal; run P's
+offset bench ran on the same extraction. The whole run's model bench
+reads the 1.0 V, 0.9 V column's figures again on its whole-buffer copy
+(whole_offset_systematic_mv: +0.082, -0.045, -0.068, +0.185, +0.022 mV
+over tt, ss_cold, sf_cold, ss_hot, ff_cold).
+
+mV, input-referred; inp 0.8, 1.0, 1.2 V, the load returned to 0.9 V or
+to ground (off_0v8_v09_mv and so on):
+
+| corner | 0.8 V, 0.9 V | 0.8 V, gnd | 1.0 V, 0.9 V | 1.0 V, gnd | 1.2 V, 0.9 V | 1.2 V, gnd |
+|---|---|---|---|---|---|---|
+| tt | -0.007 | -0.030 | +0.082 | +0.060 | +0.113 | +0.092 |
+| ss_cold | -0.101 | -0.124 | -0.045 | -0.068 | -0.039 | -0.062 |
+| sf_cold | -0.104 | -0.126 | -0.068 | -0.090 | -0.189 | -0.220 |
+| ss_hot | +0.048 | +0.020 | +0.185 | +0.158 | +0.203 | +0.176 |
+| ff_cold | -0.036 | -0.054 | +0.022 | +0.005 | +0.052 | +0.035 |
+
+From -0.22 mV (sf_cold, 1.2 V, ground) to +0.20 mV (ss_hot, 1.2 V, 0.9 V
+return), inside the revision's aim of 0.25 mV; the earlier core read
+-0.50 to -0.92 mV (notes/attempts-offset300.md). Its cause was v1
+sitting under vx (P2's Vsg) with R3's trim sized for the undegenerated
+mirror: in the whole run v1 sits 30 to 33 mV under vx over the five
+corners (ledger bench, v1_minus_vx_mv; run P: 28 to 32), and R3, 0.7 um
+longer than R4, takes up the rest (O6 to O7 of the same note).
+
+### Spread (whole run, 300 samples; run P's 300 samples read the same)
+
+Mean, sigma and |mean| + 3 sigma of 300 mismatch samples, mV, each
+condition a row of its own (offset300_*; offset is the 1.0 V, 0.9 V
+one):
+
+| inp, return | tt: mean / sigma / \|mean\| + 3 sigma | ss_cold | ss_hot |
+|---|---|---|---|
+| 0.8 V, 0.9 V | +0.04 / 1.57 / 4.75 | -0.05 / 1.54 / 4.67 | +0.10 / 1.59 / 4.87 |
+| 0.8 V, ground | +0.02 / 1.57 / 4.73 | -0.07 / 1.54 / 4.70 | +0.07 / 1.59 / 4.84 |
+| 1.0 V, 0.9 V | +0.13 / 1.56 / 4.81 | +0.01 / 1.53 / 4.60 | +0.23 / 1.58 / 4.97 |
+| 1.0 V, ground | +0.11 / 1.56 / 4.79 | -0.02 / 1.53 / 4.61 | +0.21 / 1.58 / 4.94 |
+| 1.2 V, 0.9 V | +0.16 / 1.56 / 4.83 | +0.01 / 1.53 / 4.59 | +0.25 / 1.58 / **4.98** |
+| 1.2 V, ground | +0.14 / 1.56 / 4.81 | -0.02 / 1.53 / 4.60 | +0.22 / 1.58 / 4.95 |
+
+Worst: 4.98 mV at ss_hot, 1.2 V in, 0.9 V return, against the
+specification's 6 mV (17 % to spare); every condition is within the
+revision's aim of 5.0 mV, and sigma (1.53 to 1.59 mV) misses the aim of
+1.45 mV, which needs a larger pair and mirror than the light inner loop allows
+(notes/attempts-offset300.md; signoff/pending, aim_offset_sigma). The note's
+O7, on an earlier extraction, read sigma 1.55 to 1.64 and 5.11 mV at worst.
+
+The offset row, as the whole run samples it (40 samples, 1.0 V in, 0.9 V
+return): -5.06 / +4.54 mV at tt (mean -0.26 mV, sigma 1.60 mV), -5.11 /
++4.36 mV at ss_cold (mean -0.38 mV, sigma 1.58 mV), against the
+specification's 6 mV; 40 samples carry about 11 % of uncertainty on sigma,
+which the 300-sample rows above remove.
+
+The model's block shares (whole run, model bench, model/errors.py; the
+heavy range at 1.0 V in, 20 kOhm to 0.9 V; each block's draw from its own
+mismatch run, 40 samples; spec/model/CORNER, model_offset.csv):
+
+| corner | pair (offset_pair_sigma_mv) | current buffer (offset_buffer_sigma_mv) | stage 2 | model sigma (summed) | model \|mean\| + 3 sigma | whole buffer, 40 copies: sigma / \|mean\| + 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | 1.06 mV | 1.18 mV | 0.05 mV | 1.59 mV | 4.88 mV | 1.88 / 5.68 mV |
+| ss_cold | 1.05 mV | 1.14 mV | 0.05 mV | 1.55 mV | 4.88 mV | 1.84 / 5.59 mV |
+| sf_cold | 1.05 mV | 1.19 mV | 0.06 mV | 1.58 mV | 5.01 mV | 1.86 / 5.68 mV |
+| ss_hot | 1.07 mV | 1.19 mV | 0.05 mV | 1.61 mV | 4.84 mV | 1.90 / 5.86 mV |
+| ff_cold | 1.05 mV | 1.17 mV | 0.05 mV | 1.57 mV | 4.87 mV | 1.85 / 5.56 mV |
+
+The model's summed sigma reads 15 % under its own whole-buffer copies
+(offset_sigma_res_pct -14.8 to -15.4 %), both on 40 draws, and near the
+offset bench's 300 samples (1.53 to 1.59 mV).
+
+The earlier core, for comparison: 40 samples, its whole run: -4.84 /
++4.38 mV at tt (sigma about 1.5 mV), -4.61 / +4.40 mV at ss_cold; 300
+samples (`signoff sim signoff/ensmill.toml offset --corner tt --samples
+300`, extracted): mean -0.67 mV, sigma 1.78 mV, mean - 3 sigma -6.00 mV at
+tt; -0.54, 1.74 and -5.75 mV at ss_cold. Its model's block shares at tt
 (`make model`, model/errors.py): current buffer 1.33 mV, pair 1.06 mV,
-stage 2 0.06 mV, summed 1.70 mV, against 1.98 mV for the model bench's own
-40 whole copies; systematic -0.57 mV (model), -0.67 mV (whole). The margin
-is therefore in the sampling: notes/offset-300-samples.md, design review
-N10.
+stage 2 0.06 mV, summed 1.70 mV (the revised core's whole run: 1.18,
+1.06, 0.05 and 1.59 mV) (notes/offset-300-samples.md, design
+review N10). The bench reads under the relation with the kit's own
+single-device sigmas (notes/offset-relation-discrepancy.md), and each
+drawing renumbers the extracted devices, so the same seeds fall on them
+differently: on the earlier core the 40-sample figure moved from 4.8 to
+6.1 mV between drawings that changed the tail alone (notes/attempts-loops.md,
+L19 to L23).
 
 ## Loads
 
-PM and UGF against CL: the model bench's model_loads.csv of the whole run
-(worst of six cases, each corner), checked on the extracted transistors at
-the loads of the rows and at neighbours (`--at cl_least=10p`,
-`--at cl_mid=50p,70p`):
+At the rows' loads (whole run, extracted core; the same as run P; worst
+case of each bench over inp and return, worst corner):
 
 | load | light PM, worst corner | light UGF, least | heavy PM, worst corner | heavy UGF, least |
 |---|---|---|---|---|
-| 10 pF | 36.3 deg ss_cold (transistors 39.8) | 14.0 MHz | unstable | - |
-| 15 pF (light least load) | 52.6 deg ss_cold (transistors 55.4, row least_light) | 9.2 MHz | 10.8 deg | - |
-| 20 pF | 61.8 deg ss_cold (transistors 64.3, row pm_light) | 6.9 MHz | 20.5 deg | - |
-| 50 pF | 79.7 deg | 2.75 MHz | 50.9 deg ss_cold (transistors 53.1) | 6.29 MHz |
-| 60 pF (changeover) | 81.7 deg (transistors 82.7) | 2.27 MHz sf_cold (transistors 2.19 ss_hot) | 56.3 deg ss_cold (transistors 58.6) | 5.26 MHz |
-| 70 pF | 83.1 deg | 1.93 MHz sf_cold (transistors 1.87 ss_hot) | 60.6 deg ss_cold (transistors 62.8) | 4.52 MHz |
-| 100 pF | 85.3 deg ff_cold (transistors 85.2, row loop_safe) | 1.31 MHz | 69.2 deg ss_cold (transistors 71.3) | 3.16 MHz |
-| 150 pF | 82.4 deg ff_cold | 0.83 MHz | 77.0 deg ss_cold | 2.07 MHz |
+| 15 pF (light least load) | 53.2 deg ss_cold (row least_light) | 9.08 MHz ss_cold | - | - |
+| 20 pF | 62.5 deg ss_cold (row pm_light) | 6.79 MHz ss_cold | - | - |
+| 60 pF (changeover) | 82.5 deg ss_cold (row mid_pm_light) | 2.21 MHz ss_cold (row mid_ugf_light) | 59.9 deg ss_cold (row mid_pm_heavy) | 4.50 MHz ss_cold (row mid_ugf_heavy) |
+| 100 pF | 85.5 deg ff_cold (row loop_safe) | 1.28 MHz ss_cold | 72.5 deg ss_cold (row pm_heavy) | 2.67 MHz ss_cold (row ugf_heavy) |
+
+Against CL: the model bench's model_loads.csv of the whole run (worst PM
+and least UGF of six cases, each corner; the worst over the five corners
+below, with the transistors' rows beside where a row sits at that load):
+
+| load | light PM, worst corner | light UGF, least | heavy PM, worst corner | heavy UGF, least |
+|---|---|---|---|---|
+| 10 pF | 36.8 deg ss_cold | 13.3 MHz ss_cold | unstable (-0.5 deg ss_cold) | - |
+| 15 pF (light least load) | 52.8 deg ss_cold (transistors 53.2, row least_light) | 8.87 MHz ss_cold (transistors 9.08) | 13.2 deg ss_cold | - |
+| 20 pF | 61.9 deg ss_cold (transistors 62.5, row pm_light) | 6.65 MHz ss_cold (transistors 6.79) | 23.2 deg ss_cold | - |
+| 50 pF | 79.8 deg ss_cold | 2.63 MHz ss_cold | 53.7 deg ss_cold | 5.33 MHz ss_cold |
+| 60 pF (changeover) | 81.8 deg ss_cold (transistors 82.5, row mid_pm_light) | 2.18 MHz ss_cold (transistors 2.21, row mid_ugf_light) | 58.9 deg ss_cold (transistors 59.9, row mid_pm_heavy) | 4.44 MHz ss_cold (transistors 4.50, row mid_ugf_heavy) |
+| 70 pF | 83.3 deg ss_cold | 1.85 MHz ss_cold | 63.1 deg ss_cold | 3.81 MHz ss_cold |
+| 100 pF | 85.3 deg ff_cold (transistors 85.5, row loop_safe) | 1.26 MHz ss_cold (transistors 1.28) | 71.4 deg ss_cold (transistors 72.5, row pm_heavy) | 2.64 MHz ss_cold (transistors 2.67, row ugf_heavy) |
+| 150 pF | 82.9 deg ff_cold | 0.79 MHz ss_cold | 78.7 deg ss_cold | 1.72 MHz ss_cold |
+
+The whole run has no transistor run at 10, 50, 70 or 150 pF; the earlier
+core's checks there (`--at cl_least=10p`, `--at cl_mid=50p,70p`) read
+the transistors 2 to 4 deg above its model. The earlier core's model, for
+comparison: light 36.3 deg at 10 pF and 52.6 deg at 15 pF, heavy 50.9 deg
+at 50 pF, 56.3 deg at 60 pF and 69.2 deg at 100 pF, all at ss_cold.
 
 So: the light range from 15 pF (least load, PM >= 45 deg; row least_light)
-to the changeover load, 60 pF; the heavy range from 60 to 150 pF. The
-window of the changeover runs from about 54 pF (heavy 55 deg) to about
-65 pF (light 2 MHz) at the worst corners (fresh review N3).
+to the changeover load, 60 pF; the heavy range from 60 to 150 pF. On the
+earlier core the window of the changeover ran from about 54 pF (heavy
+55 deg) to about 65 pF (light 2 MHz) at the worst corners (fresh review
+N3); the whole run's rows at 60 pF keep 4.9 deg and 0.21 MHz over those
+limits (the model there: 3.9 deg and 0.18 MHz).
 
 ## Headroom (ledger bench, whole run)
 
-| check | sf_cold | ss_cold | plan |
-|---|---|---|---|
-| pair Vds at inp = 1.2 V, least of both sides | 0.18 V | 0.28 V | >= 0.1 V |
-| tail Vds at inp = 0.8 V | 0.21 V | 0.17 V | >= 0.15 V |
-| least saturation margin, inp 0.8 V, 0.9 V return | 0.110 V (the tail) | 0.074 V (the tail) | - |
-| least saturation margin, inp 1.2 V into ground | 0.079 V (M1) | 0.110 V (the clamp's feeder XPCL) | - |
-| N3's current at 0.8 V out, 0.9 V return (R1) | 37.5 uA | 28.9 uA | - |
+| check | tt | ss_cold | sf_cold | ss_hot | ff_cold | plan |
+|---|---|---|---|---|---|---|
+| pair Vds at inp = 1.2 V, least of both sides | 0.60 V | 0.29 V | 0.20 V | 0.42 V | 0.78 V | >= 0.1 V |
+| tail Vds at inp = 0.8 V, 0.9 V return | 0.20 V | 0.18 V | 0.21 V | 0.20 V | 0.19 V | >= 0.15 V |
+| least saturation margin, inp 0.8 V, 0.9 V return | 0.054 V (the tail) | 0.079 V (the tail) | 0.108 V (the tail) | 0.028 V (the tail) | 0.083 V (the tail) | - |
+| least saturation margin, inp 1.2 V into ground | 0.354 V (the clamp's feeder XPCL) | 0.115 V (XPCL) | 0.095 V (M1) | 0.178 V (XPCL) | 0.423 V (the tail) | - |
+| N3's current at 0.8 V out, 0.9 V return (R1) | 49.5 uA | 27.6 uA | 34.5 uA | 50.6 uA | 42.5 uA | - |
+| output NMOS at 1.2 V into ground (row gnd_nmos, the simulated core) | 54.1 uA | 15.5 uA | 23.6 uA | 55.2 uA | 47.2 uA | >= 10 uA |
+
+At 0.8 V in the least margin is the tail's at every corner; at ss_hot
+it is 0.028 V, the thinnest of the core (run P, with the tail as one
+device: 0.022 V; the earlier core's whole run gave sf_cold and ss_cold
+only: 0.110 and 0.074 V, the tail too).
 
 ## Crossings
 
 `make crossings` (signoff/crossings/crossings.toml) runs loop_heavy,
 loop_light, inner_heavy, inner_light, settle, startup and ledger once at
-five corners beyond the lock's, on the extracted core. The revised core's
-run (build/signoff/crossings/spec/table.md), worst of the benches' cases:
+five corners beyond the lock's, on the extracted core (the revised core,
+run P's netlists; the bias's schematic as in run P). Worst of the benches'
+cases:
 
-| corner | pm_heavy | pm_light | dc_gain | inner_heavy | inner_light | settle | gnd_nmos (ledger) | least margin (0.8 V / 1.2 V gnd) |
-|---|---|---|---|---|---|---|---|---|
-| ff_hot_lv (ff, 1.62 V, 85 C, res and cap low) | 77.4 | 77.2 | 81.9 | 60.3 | 47.7 | 1.17 us | 84.4 uA | 0.031 / 0.110 V |
-| ff_cold_rchigh (ff, 1.98 V, -40 C, res and cap high) | 68.2 | 67.5 | 88.1 | 61.5 | 49.7 | **4.51 us** | **8.5 uA** | 0.123 / 0.463 V |
-| ss_cold_rclow (ss, 1.62 V, -40 C, res and cap low) | 76.0 | 66.7 | 86.3 | 59.8 | **44.1** | 1.91 us | 59.3 uA | 0.036 / 0.044 V |
-| ss_hot_rclow (ss, 1.62 V, 85 C, res and cap low) | 76.8 | 74.8 | **78.7** | 59.5 | 46.7 | 1.56 us | 111.7 uA | -0.029 / 0.084 V |
-| fs_cold (fs, 1.62 V, -40 C) | 68.9 | 67.3 | 87.3 | 60.9 | 48.7 | 2.22 us | 32.9 uA | 0.056 / 0.063 V |
+| corner | pm_heavy | pm_light | dc_gain | inner_heavy | inner_light | settle | gnd_nmos (ledger) | least margin (0.8 V / 1.2 V gnd) | start_us |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lv (ff, 1.62 V, 85 C, res and cap low) | 78.6 | 76.2 | 82.4 | 58.6 | 45.9 | 1.20 us | 99.4 uA | 0.010 / 0.125 V | 0 |
+| ff_cold_rchigh (ff, 1.98 V, -40 C, res and cap high) | 69.6 | 65.5 | 87.3 | 60.5 | 48.8 | **4.69 us** | **9.83 uA** | 0.117 / 0.457 V | 1.97 |
+| ss_cold_rclow (ss, 1.62 V, -40 C, res and cap low) | 76.9 | 64.5 | 86.6 | 58.6 | **43.4** | 1.83 us | 57.9 uA | 0.032 / 0.047 V | 1.57 |
+| ss_hot_rclow (ss, 1.62 V, 85 C, res and cap low) | 76.0 | 70.4 | **77.8** | 58.3 | 45.5 | 1.39 us | 118.3 uA | -0.047 / 0.084 V | 0 |
+| fs_cold (fs, 1.62 V, -40 C) | 70.4 | 65.5 | 86.8 | 60.1 | 48.0 | 2.23 us | 30.7 uA | 0.052 / 0.066 V | **1000** |
 
-Four misses, bold, none mended in this issue; each stands on
-signoff/pending under the project's own key (crossings_*), with its
-analysis: at ff_cold_rchigh the bias's RB is high, so every current is low
-against fast devices, and the output idles low (8.5 uA in the output NMOS
-at 1.2 V into ground; the tail's slew over CSMC makes the settling 4.5 us);
-at ss_hot_rclow the bias runs high and hot, the tail leaves its saturation
-(margin -0.03 V at 0.8 V in) and the gain falls to 78.7 dB; at
-ss_cold_rclow the light inner loop reads 44.1 deg, where low R and C speed
-the inner crossover. The bias's tracking against res and cap is the common
-cause: a bias reference whose current does not follow res_high_po's corner
-(or a trim) is the fix to try. Three attempts on the bias (RB 10 % shorter,
-10 % longer, a third of it diffusion) are recorded in
-notes/attempts-crossings.md: the level trades the ff_cold_rchigh misses
-against the ss_*_rclow ones, and the output NMOS's idle current at
-ff_cold_rchigh sits on a cliff (0.6, 8.5, 19 uA for -10 %, 0, +10 % of
-current); none meets all four, so they stay open with the design of record's
-figures.
+The earlier core read settle 4.51 us and gnd_nmos 8.5 uA at
+ff_cold_rchigh, dc_gain 78.7 dB at ss_hot_rclow, inner_light 44.1 deg at
+ss_cold_rclow and started at every crossing (fs_cold 2.22 us of settling,
+its start-up within the limit).
+
+Five misses, bold; each stands on signoff/pending under the project's own
+key (crossings_*), with its analysis. Four are the earlier core's, moved a
+little by the revision: at ff_cold_rchigh the bias's RB is high, so every
+current is low against fast devices, and the output idles low (9.8 uA in
+the output NMOS at 1.2 V into ground; the tail's slew over CSMC makes the
+settling 4.7 us); at ss_hot_rclow the bias runs high and hot, the tail
+leaves its saturation (margin -0.047 V at 0.8 V in) and the gain falls to
+77.8 dB; at ss_cold_rclow the light inner loop reads 43.4 deg, where low R
+and C speed the inner crossover. The bias's tracking against res and cap
+is the common cause: a bias reference whose current does not follow
+res_high_po's corner (or a trim) is the fix to try. Three attempts on the
+bias (RB 10 % shorter, 10 % longer, a third of it diffusion) are recorded
+in notes/attempts-crossings.md: the level trades the ff_cold_rchigh misses
+against the ss_*_rclow ones. The fifth is the filtered bias's: at fs_cold
+the replica's NMOS pass switches cannot carry pm, nbias stays at 0 V
+through the hold and the filter charges after it, 34 mV short at 60 us
+(notes/bias-replica-pass-gate.md, three attempts). On the revised core
+the tail's margin at the lock's ss_hot, 0.8 V in, is 0.028 V in the whole
+run (Headroom above; 0.022 V in run P's ledger bench).
