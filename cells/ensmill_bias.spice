@@ -29,7 +29,7 @@
 * of weak devices. In decks of six whole copies ngspice's Newton, gmin and
 * source stepping can all fail; its last resort, the transient op, steps
 * the supplies on and by default runs 10 us, less than this cell takes to
-* start from a step (up to 17.9 us at ff_cold), and then keeps the zero
+* start from a fast ramp (17.9 us at ff_cold from a 100 ns ramp), and then keeps the zero
 * state. Give it 100 us: the command `optran 1 1 1 100n 100u 0` in
 * .spiceinit, as the project's configuration does for every deck
 * (notes/bias-op-transient.md).
