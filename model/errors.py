@@ -576,6 +576,15 @@ def bias_noise_deck(header, netlist, vdd, sweep=None, prefix="errors_noise_"):
     return "\n".join(lines) + "\n" + NOISE_CONTROL.format(runs=runs)
 
 
+def buffer_sources(vdd_param, rng):
+    """The whole buffer's supply, range pin, input (ac 1) and load: 20 kOhm //
+    CL to 0.9 V, inp = 1.0 V; heavy range on 100 pF (the pin heavy at vdd) or
+    light on 20 pF (heavy at 0)."""
+    return [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param if rng == 'heavy' else 0}",
+            f"vinp inp 0 dc {VIN} ac 1", "rl out ret 20k",
+            f"cl out ret {RANGE_CL[rng] * 1e12:g}p", f"vret ret 0 {VRET}"]
+
+
 def whole_noise_deck(header, netlist, vdd_param="{vdd}", rng=RANGE, sweep=None,
                      name="errors_noise_whole"):
     """The deck of benches/noise.py: the core from its blocks' schematics,
@@ -583,9 +592,7 @@ def whole_noise_deck(header, netlist, vdd_param="{vdd}", rng=RANGE, sweep=None,
     heavy at vdd) or light on 20 pF (heavy at 0)."""
     lines = ["errors: whole buffer noise", f".include {header}", f".include {netlist}"]
     lines += oprun.buffer_from_blocks(netlist)
-    lines += [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param if rng == 'heavy' else 0}",
-              f"vinp inp 0 dc {VIN} ac 1", "rl out ret 20k",
-              f"cl out ret {RANGE_CL[rng] * 1e12:g}p", f"vret ret 0 {VRET}"]
+    lines += buffer_sources(vdd_param, rng)
     runs = ("let nb = v(nbias)\necho \"E nbias 0 $&nb\"\n"
             + _noise_runs([(name, "v(out)")], "vinp", sweep))
     return "\n".join(lines) + "\n" + NOISE_CONTROL.format(runs=runs)
@@ -823,8 +830,7 @@ def gates_deck(header, netlist, vdd_param="{vdd}"):
             line = f"xg vdd 0 v1 v2 v3 nbias pbias {port['ensmill_gain']} ensmill_gain_gates"
         lines.append(line)
     lines += [f"vg_{line} g_{line} {net} dc 0 ac 0" for line, (_, _, net) in GATES.items()]
-    lines += [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param}", f"vinp inp 0 dc {VIN} ac 1",
-              "rl out ret 20k", "cl out ret 100p", f"vret ret 0 {VRET}"]
+    lines += buffer_sources(vdd_param, "heavy")
     ctl = [".control", "set num_threads=1", "op"]
     ctl += _echo("E nbias 0", "v(nbias)") + _echo("E tail_op 0", TAIL_ID)
     ac = f"ac lin 1 {F_NOISE:g} {F_NOISE:g}"
