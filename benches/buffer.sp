@@ -3,7 +3,7 @@ buffer: the whole circuit from a supply ramp, then a 0.8-1.2-0.8 V triangle
 * operating point): heavy range on 20 kOhm // 100 pF and light range on
 * 20 kOhm // 20 pF; supply ramps of 10 us and 1 ms from 0 (F8); the load
 * returned to 0.9 V and to ground (second review, case 1). The light
-* copies leave heavy open: its weak pull-down must select light (F7).
+* copies leave heavy and bare open: their weak pull-downs must select light (F7).
 * Once every supply is up, the source src runs 0.8 -> 1.2 -> 0.8 V, 20 us
 * a side, into inp through 5 kOhm (the signal's source resistance).
 * err_mv: the largest |out - src| over the triangle and 5 us after it, worst
@@ -23,29 +23,29 @@ rsrc src inp 5k
 vmid mid 0 0.9
 
 * heavy range (heavy tied to its supply), load to 0.9 V and to ground
-xhf9 vf 0 inp ohf9 vf ensmill
+xhf9 vf 0 inp ohf9 vf 0 ensmill
 rhf9 ohf9 mid 20k
 chf9 ohf9 0 100p
-xhfg vf 0 inp ohfg vf ensmill
+xhfg vf 0 inp ohfg vf 0 ensmill
 rhfg ohfg 0 20k
 chfg ohfg 0 100p
-xhs9 vs 0 inp ohs9 vs ensmill
+xhs9 vs 0 inp ohs9 vs 0 ensmill
 rhs9 ohs9 mid 20k
 chs9 ohs9 0 100p
-xhsg vs 0 inp ohsg vs ensmill
+xhsg vs 0 inp ohsg vs 0 ensmill
 rhsg ohsg 0 20k
 chsg ohsg 0 100p
-* light range: heavy left open (the pull-down's default)
-xlf9 vf 0 inp olf9 nlf9 ensmill
+* light range: heavy and bare left open (the pull-downs' default)
+xlf9 vf 0 inp olf9 nlf9 blf9 ensmill
 rlf9 olf9 mid 20k
 clf9 olf9 0 20p
-xlfg vf 0 inp olfg nlfg ensmill
+xlfg vf 0 inp olfg nlfg blfg ensmill
 rlfg olfg 0 20k
 clfg olfg 0 20p
-xls9 vs 0 inp ols9 nls9 ensmill
+xls9 vs 0 inp ols9 nls9 bls9 ensmill
 rls9 ols9 mid 20k
 cls9 ols9 0 20p
-xlsg vs 0 inp olsg nlsg ensmill
+xlsg vs 0 inp olsg nlsg blsg ensmill
 rlsg olsg 0 20k
 clsg olsg 0 20p
 

@@ -34,27 +34,27 @@ Vi12 in12 0 1.2
 * heavy = vdd selects the heavy range. Per case: inner_case (benches/loop_cases.inc:
 * the circuit, out tied to inn, the load) and the break (Vs with DC closed,
 * Iinj with no DC).
-X_v09_0v8 vdd in08 o_v09_0v8 vxa_v09_0v8 vxb_v09_0v8 v09 vdd inner_case cl=100p
+X_v09_0v8 vdd in08 o_v09_0v8 vxa_v09_0v8 vxb_v09_0v8 v09 vdd 0 inner_case cl=100p
 Vs_v09_0v8 vxb_v09_0v8 vxa_v09_0v8 dc 0 ac 1
 Iinj_v09_0v8 0 vxa_v09_0v8 dc 0 ac 0
 
-X_v09_1v0 vdd in10 o_v09_1v0 vxa_v09_1v0 vxb_v09_1v0 v09 vdd inner_case cl=100p
+X_v09_1v0 vdd in10 o_v09_1v0 vxa_v09_1v0 vxb_v09_1v0 v09 vdd 0 inner_case cl=100p
 Vs_v09_1v0 vxb_v09_1v0 vxa_v09_1v0 dc 0 ac 1
 Iinj_v09_1v0 0 vxa_v09_1v0 dc 0 ac 0
 
-X_v09_1v2 vdd in12 o_v09_1v2 vxa_v09_1v2 vxb_v09_1v2 v09 vdd inner_case cl=100p
+X_v09_1v2 vdd in12 o_v09_1v2 vxa_v09_1v2 vxb_v09_1v2 v09 vdd 0 inner_case cl=100p
 Vs_v09_1v2 vxb_v09_1v2 vxa_v09_1v2 dc 0 ac 1
 Iinj_v09_1v2 0 vxa_v09_1v2 dc 0 ac 0
 
-X_gnd_0v8 vdd in08 o_gnd_0v8 vxa_gnd_0v8 vxb_gnd_0v8 0 vdd inner_case cl=100p
+X_gnd_0v8 vdd in08 o_gnd_0v8 vxa_gnd_0v8 vxb_gnd_0v8 0 vdd 0 inner_case cl=100p
 Vs_gnd_0v8 vxb_gnd_0v8 vxa_gnd_0v8 dc 0 ac 1
 Iinj_gnd_0v8 0 vxa_gnd_0v8 dc 0 ac 0
 
-X_gnd_1v0 vdd in10 o_gnd_1v0 vxa_gnd_1v0 vxb_gnd_1v0 0 vdd inner_case cl=100p
+X_gnd_1v0 vdd in10 o_gnd_1v0 vxa_gnd_1v0 vxb_gnd_1v0 0 vdd 0 inner_case cl=100p
 Vs_gnd_1v0 vxb_gnd_1v0 vxa_gnd_1v0 dc 0 ac 1
 Iinj_gnd_1v0 0 vxa_gnd_1v0 dc 0 ac 0
 
-X_gnd_1v2 vdd in12 o_gnd_1v2 vxa_gnd_1v2 vxb_gnd_1v2 0 vdd inner_case cl=100p
+X_gnd_1v2 vdd in12 o_gnd_1v2 vxa_gnd_1v2 vxb_gnd_1v2 0 vdd 0 inner_case cl=100p
 Vs_gnd_1v2 vxb_gnd_1v2 vxa_gnd_1v2 dc 0 ac 1
 Iinj_gnd_1v2 0 vxa_gnd_1v2 dc 0 ac 0
 

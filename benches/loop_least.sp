@@ -21,12 +21,12 @@ Vi10 in10 0 1.0
 Vi12 in12 0 1.2
 
 * heavy = 0 V selects the light range
-X_v09_0v8 vdd in08 n_v09_0v8 o_v09_0v8 v09 0 loop_case cl={cl_least}
-X_v09_1v0 vdd in10 n_v09_1v0 o_v09_1v0 v09 0 loop_case cl={cl_least}
-X_v09_1v2 vdd in12 n_v09_1v2 o_v09_1v2 v09 0 loop_case cl={cl_least}
-X_gnd_0v8 vdd in08 n_gnd_0v8 o_gnd_0v8 0 0 loop_case cl={cl_least}
-X_gnd_1v0 vdd in10 n_gnd_1v0 o_gnd_1v0 0 0 loop_case cl={cl_least}
-X_gnd_1v2 vdd in12 n_gnd_1v2 o_gnd_1v2 0 0 loop_case cl={cl_least}
+X_v09_0v8 vdd in08 n_v09_0v8 o_v09_0v8 v09 0 0 loop_case cl={cl_least}
+X_v09_1v0 vdd in10 n_v09_1v0 o_v09_1v0 v09 0 0 loop_case cl={cl_least}
+X_v09_1v2 vdd in12 n_v09_1v2 o_v09_1v2 v09 0 0 loop_case cl={cl_least}
+X_gnd_0v8 vdd in08 n_gnd_0v8 o_gnd_0v8 0 0 0 loop_case cl={cl_least}
+X_gnd_1v0 vdd in10 n_gnd_1v0 o_gnd_1v0 0 0 0 loop_case cl={cl_least}
+X_gnd_1v2 vdd in12 n_gnd_1v2 o_gnd_1v2 0 0 0 loop_case cl={cl_least}
 
 .save v(o_v09_0v8) v(n_v09_0v8) v(o_v09_1v0) v(n_v09_1v0) v(o_v09_1v2) v(n_v09_1v2)
 .save v(o_gnd_0v8) v(n_gnd_0v8) v(o_gnd_1v0) v(n_gnd_1v0) v(o_gnd_1v2) v(n_gnd_1v2)

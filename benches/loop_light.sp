@@ -22,12 +22,12 @@ Vi12 in12 0 1.2
 
 * heavy = 0 V selects the light range; the capacitor goes to ground in both
 * cases (the 0.9 V return is an AC ground too)
-X_v09_0v8 vdd in08 n_v09_0v8 o_v09_0v8 v09 0 loop_case cl=20p
-X_v09_1v0 vdd in10 n_v09_1v0 o_v09_1v0 v09 0 loop_case cl=20p
-X_v09_1v2 vdd in12 n_v09_1v2 o_v09_1v2 v09 0 loop_case cl=20p
-X_gnd_0v8 vdd in08 n_gnd_0v8 o_gnd_0v8 0 0 loop_case cl=20p
-X_gnd_1v0 vdd in10 n_gnd_1v0 o_gnd_1v0 0 0 loop_case cl=20p
-X_gnd_1v2 vdd in12 n_gnd_1v2 o_gnd_1v2 0 0 loop_case cl=20p
+X_v09_0v8 vdd in08 n_v09_0v8 o_v09_0v8 v09 0 0 loop_case cl=20p
+X_v09_1v0 vdd in10 n_v09_1v0 o_v09_1v0 v09 0 0 loop_case cl=20p
+X_v09_1v2 vdd in12 n_v09_1v2 o_v09_1v2 v09 0 0 loop_case cl=20p
+X_gnd_0v8 vdd in08 n_gnd_0v8 o_gnd_0v8 0 0 0 loop_case cl=20p
+X_gnd_1v0 vdd in10 n_gnd_1v0 o_gnd_1v0 0 0 0 loop_case cl=20p
+X_gnd_1v2 vdd in12 n_gnd_1v2 o_gnd_1v2 0 0 0 loop_case cl=20p
 
 .save v(o_v09_0v8) v(n_v09_0v8) v(o_v09_1v0) v(n_v09_1v0) v(o_v09_1v2) v(n_v09_1v2)
 .save v(o_gnd_0v8) v(n_gnd_0v8) v(o_gnd_1v0) v(n_gnd_1v0) v(o_gnd_1v2) v(n_gnd_1v2)

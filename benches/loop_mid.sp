@@ -27,18 +27,18 @@ Vi12 in12 0 1.2
 
 * the heavy pin: vdd for the heavy range, 0 V for the light one; the
 * capacitor goes to ground in every case (0.9 V is an AC ground too)
-X_heavy_v09_0v8 vdd in08 n_heavy_v09_0v8 o_heavy_v09_0v8 v09 vdd loop_case cl={cl_mid}
-X_heavy_v09_1v0 vdd in10 n_heavy_v09_1v0 o_heavy_v09_1v0 v09 vdd loop_case cl={cl_mid}
-X_heavy_v09_1v2 vdd in12 n_heavy_v09_1v2 o_heavy_v09_1v2 v09 vdd loop_case cl={cl_mid}
-X_heavy_gnd_0v8 vdd in08 n_heavy_gnd_0v8 o_heavy_gnd_0v8 0 vdd loop_case cl={cl_mid}
-X_heavy_gnd_1v0 vdd in10 n_heavy_gnd_1v0 o_heavy_gnd_1v0 0 vdd loop_case cl={cl_mid}
-X_heavy_gnd_1v2 vdd in12 n_heavy_gnd_1v2 o_heavy_gnd_1v2 0 vdd loop_case cl={cl_mid}
-X_light_v09_0v8 vdd in08 n_light_v09_0v8 o_light_v09_0v8 v09 0 loop_case cl={cl_mid}
-X_light_v09_1v0 vdd in10 n_light_v09_1v0 o_light_v09_1v0 v09 0 loop_case cl={cl_mid}
-X_light_v09_1v2 vdd in12 n_light_v09_1v2 o_light_v09_1v2 v09 0 loop_case cl={cl_mid}
-X_light_gnd_0v8 vdd in08 n_light_gnd_0v8 o_light_gnd_0v8 0 0 loop_case cl={cl_mid}
-X_light_gnd_1v0 vdd in10 n_light_gnd_1v0 o_light_gnd_1v0 0 0 loop_case cl={cl_mid}
-X_light_gnd_1v2 vdd in12 n_light_gnd_1v2 o_light_gnd_1v2 0 0 loop_case cl={cl_mid}
+X_heavy_v09_0v8 vdd in08 n_heavy_v09_0v8 o_heavy_v09_0v8 v09 vdd 0 loop_case cl={cl_mid}
+X_heavy_v09_1v0 vdd in10 n_heavy_v09_1v0 o_heavy_v09_1v0 v09 vdd 0 loop_case cl={cl_mid}
+X_heavy_v09_1v2 vdd in12 n_heavy_v09_1v2 o_heavy_v09_1v2 v09 vdd 0 loop_case cl={cl_mid}
+X_heavy_gnd_0v8 vdd in08 n_heavy_gnd_0v8 o_heavy_gnd_0v8 0 vdd 0 loop_case cl={cl_mid}
+X_heavy_gnd_1v0 vdd in10 n_heavy_gnd_1v0 o_heavy_gnd_1v0 0 vdd 0 loop_case cl={cl_mid}
+X_heavy_gnd_1v2 vdd in12 n_heavy_gnd_1v2 o_heavy_gnd_1v2 0 vdd 0 loop_case cl={cl_mid}
+X_light_v09_0v8 vdd in08 n_light_v09_0v8 o_light_v09_0v8 v09 0 0 loop_case cl={cl_mid}
+X_light_v09_1v0 vdd in10 n_light_v09_1v0 o_light_v09_1v0 v09 0 0 loop_case cl={cl_mid}
+X_light_v09_1v2 vdd in12 n_light_v09_1v2 o_light_v09_1v2 v09 0 0 loop_case cl={cl_mid}
+X_light_gnd_0v8 vdd in08 n_light_gnd_0v8 o_light_gnd_0v8 0 0 0 loop_case cl={cl_mid}
+X_light_gnd_1v0 vdd in10 n_light_gnd_1v0 o_light_gnd_1v0 0 0 0 loop_case cl={cl_mid}
+X_light_gnd_1v2 vdd in12 n_light_gnd_1v2 o_light_gnd_1v2 0 0 0 loop_case cl={cl_mid}
 
 .save v(o_heavy_v09_0v8) v(n_heavy_v09_0v8) v(o_heavy_v09_1v0) v(n_heavy_v09_1v0) v(o_heavy_v09_1v2) v(n_heavy_v09_1v2)
 .save v(o_heavy_gnd_0v8) v(n_heavy_gnd_0v8) v(o_heavy_gnd_1v0) v(n_heavy_gnd_1v0) v(o_heavy_gnd_1v2) v(n_heavy_gnd_1v2)

@@ -13,7 +13,7 @@
 Vdd vdd 0 {vdd}
 Vret v09 0 0.9
 Vi08 in08 0 0.8
-X_v09_0v8 vdd in08 n_v09_0v8 o_v09_0v8 v09 vdd loop_case cl=100p
+X_v09_0v8 vdd in08 n_v09_0v8 o_v09_0v8 v09 vdd 0 loop_case cl=100p
 .save v(o_v09_0v8) v(n_v09_0v8)
 
 .control

@@ -17,7 +17,7 @@
 
 Vdd vdd 0 {vdd}
 Vinp inp 0 1.0
-XDUT vdd 0 inp out vdd ensmill
+XDUT vdd 0 inp out vdd 0 ensmill
 RL out ret 20k
 CL out ret 100p
 Vret ret 0 0.9

@@ -16,16 +16,16 @@ vsup vs 0 pwl(0 0 10u {vdd})
 vsrc src 0 pwl(0 0 40u 0 40.02u 0.8)
 rsrc src inp 5k
 vmid mid 0 0.9
-xh9 vs 0 inp oh9 vs ensmill
+xh9 vs 0 inp oh9 vs 0 ensmill
 rh9 oh9 mid 20k
 ch9 oh9 0 100p
-xhg vs 0 inp ohg vs ensmill
+xhg vs 0 inp ohg vs 0 ensmill
 rhg ohg 0 20k
 chg ohg 0 100p
-xl9 vs 0 inp ol9 0 ensmill
+xl9 vs 0 inp ol9 0 0 ensmill
 rl9 ol9 mid 20k
 cl9 ol9 0 20p
-xlg vs 0 inp olg 0 ensmill
+xlg vs 0 inp olg 0 0 ensmill
 rlg olg 0 20k
 clg olg 0 20p
 .save v(src) v(oh9) v(ohg) v(ol9) v(olg)

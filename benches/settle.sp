@@ -19,17 +19,17 @@
 Vdd vdd 0 {vdd}
 Vsrc src 0 pwl(0 0.8 2u 0.8 2.02u 1.2)
 Rsrc src inp 5k
-XMID vdd 0 inp outm vdd ensmill
+XMID vdd 0 inp outm vdd 0 ensmill
 RLM outm retm 20k
 CLM outm retm 100p
 Vretm retm 0 0.9
-XGND vdd 0 inp outg vdd ensmill
+XGND vdd 0 inp outg vdd 0 ensmill
 RLG outg 0 20k
 CLG outg 0 100p
-XLMID vdd 0 inp olm 0 ensmill
+XLMID vdd 0 inp olm 0 0 ensmill
 RLLM olm retm 20k
 CLLM olm retm 20p
-XLGND vdd 0 inp olg 0 ensmill
+XLGND vdd 0 inp olg 0 0 ensmill
 RLLG olg 0 20k
 CLLG olg 0 20p
 

@@ -20,8 +20,8 @@ Vic vdd vc 0
 * heavy tied to vdd: the range logic's pull-down draws from it
 Vih vdd heavy 0
 XBIAS vb 0 nbias pbias ensmill_bias
-XRNG  vr 0 heavy sel_light sel_light_b ensmill_range
-XCORE vc 0 inp out out nbias pbias sel_light sel_light_b vx vx ensmill_core
+XRNG  vr 0 heavy 0 sel_light sel_light_b sel_bare ensmill_range
+XCORE vc 0 inp out out nbias pbias sel_light sel_light_b sel_bare vx vx ensmill_core
 Vinp inp 0 0.9
 
 * load 20 kOhm // 100 pF to a 0.9 V return; i(vret) is the current it sources

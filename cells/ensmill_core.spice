@@ -6,11 +6,14 @@
 .include ensmill_gain.spice
 .include ensmill_output.spice
 .include ensmill_comp.spice
-.subckt ensmill_core vdd vss inp inn out nbias pbias sel_light sel_light_b vx vxc
+.include ensmill_bare.spice
+.subckt ensmill_core vdd vss inp inn out nbias pbias sel_light sel_light_b sel_bare vx vxc
 XIN  vdd vss inp inn v1 vx nbias ensmill_input
 XG   vdd vss v1 v2 v3 nbias pbias ensmill_gain
 XOUT vdd vss v1 v3 out ensmill_output
 XCMP vdd vss v3 vxc sel_light sel_light_b ensmill_comp
+* the bare range's switched internal load on out (on when sel_bare = 1)
+XBARE vss out sel_bare ensmill_bare
 * No wire loads here: the drawn core's extraction supplies them
 * (layout/ensmill_core.tcl; LVS refuses ideal elements).
 .ends ensmill_core

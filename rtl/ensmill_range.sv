@@ -12,13 +12,18 @@ module ensmill_range (
   inout  wire vss,
 `endif
 `ifdef SYNTHESIS
-  input  wire heavy,  // Yosys has no tri0; range_spice.py adds the pull-down
+  input  wire heavy,  // Yosys has no tri0; range_spice.py adds the pull-downs
+  input  wire bare,
 `else
-  input  tri0 heavy,  // undriven reads as light
+  input  tri0 heavy,  // undriven reads as 0
+  input  tri0 bare,   // undriven reads as 0
 `endif
   output wire sel_light,
-  output wire sel_light_b
+  output wire sel_light_b,
+  output wire sel_bare
 );
-  assign sel_light   = ~heavy;
-  assign sel_light_b =  heavy;  // buffered in the netlist, never a bare wire
+  // heavy bare: 0 0 light, 1 0 heavy, 0 1 bare, 1 1 bare
+  assign sel_light   = ~heavy | bare;
+  assign sel_light_b =  heavy & ~bare;  // buffered in the netlist, never a bare wire
+  assign sel_bare    =  bare;
 endmodule

@@ -18,7 +18,7 @@ import re
 import sys
 
 TOP = "ensmill_range"
-PORTS = ["vdd", "vss", "heavy", "sel_light", "sel_light_b"]  # fixed order
+PORTS = ["vdd", "vss", "heavy", "bare", "sel_light", "sel_light_b", "sel_bare"]  # fixed order
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 # Weak pull-down: undriven heavy reads 0 (light). Long and narrow so a
@@ -152,7 +152,7 @@ def main():
         insts.append("X%d %s %s" % (len(insts), " ".join(conns), ctype))
 
     # Each select must come out of a kit cell, never straight from the pin.
-    for port in ("sel_light", "sel_light_b"):
+    for port in ("sel_light", "sel_light_b", "sel_bare"):
         if port not in driven:
             die("%s is not driven by a kit cell" % port)
 
@@ -165,11 +165,12 @@ def main():
         "* Cells used: %s" % " ".join(used),
         "",
         ".subckt %s %s" % (TOP, " ".join(PORTS)),
-        "* Weak pull-down: undriven heavy reads light (tri0 in the RTL).",
-        "XPD heavy vdd vss vss sky130_fd_pr__nfet_01v8 w=%g l=%g "
-        "ad=%.4g as=%.4g pd=%.4g ps=%.4g"
-        % (PD_W, PD_L, pd_a, pd_a, pd_p, pd_p),
+        "* Weak pull-downs: undriven heavy and bare read 0 (tri0 in the RTL).",
     ]
+    for pin in ("heavy", "bare"):
+        out.append("XPD%s %s vdd vss vss sky130_fd_pr__nfet_01v8 w=%g l=%g "
+                   "ad=%.4g as=%.4g pd=%.4g ps=%.4g"
+                   % (pin, pin, PD_W, PD_L, pd_a, pd_a, pd_p, pd_p))
     out += insts
     out += [".ends %s" % TOP, "", "* Kit cells, copied from the library."]
     for ctype in used:
