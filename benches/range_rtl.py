@@ -2,11 +2,14 @@
 """Bench range_rtl: the range logic's self-checking bench in Icarus.
 
 Compiles rtl/ensmill_range_tb.sv with iverilog and runs it with vvp twice:
-on the RTL (rtl/ensmill_range.sv: every level of heavy and the reset test
-with heavy undriven from time 0), and on Yosys's gate-level netlist
-build/range/ensmill_range.v (from `make range`) with the kit's
-sky130_fd_sc_hd Verilog models, heavy driven 0 and 1 only (the pull-down
-is in the SPICE netlist alone). Prints
+on the RTL (rtl/ensmill_range.sv: every code of the two range pins, heavy
+and bare each driven 0, driven 1 or undriven, and every change between two
+codes, 147 checks; the reset test with both pins undriven from time 0), and
+on Yosys's gate-level netlist build/range/ensmill_range.v (from `make
+range`) with the kit's sky130_fd_sc_hd Verilog models, both pins driven 0
+and 1 only (the pull-downs are in the SPICE netlist alone), 27 checks. The
+three selects, sel_light, sel_light_b and sel_bare, are checked against the
+code table of rtl/ensmill_range.sv. Prints
 
     failures = N          failed checks of both runs
     unknown_outputs = N   unknown outputs of the RTL's reset test
@@ -32,7 +35,7 @@ NETLIST = ROOT / "build" / "range" / "ensmill_range.v"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 # The bench's own count of checks in each run: fewer means it ended early.
-CHECKS = {"rtl": 14, "gate_level": 8}
+CHECKS = {"rtl": 147, "gate_level": 27}
 SUMMARY = re.compile(r"^range_tb (\w+) checks=(\d+) failures=(\d+) "
                      r"unknown_outputs=(\d+)$", re.M)
 

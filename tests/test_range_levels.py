@@ -1,10 +1,12 @@
 """The range logic's netlist at the rails (F7, F9): tests/cases/range_levels.sp.
 
 Runs the deck with ngspice on build/range/ensmill_range.spice (made by
-`make range`) at tt, 27 C: sel_light and sel_light_b within 10 mV of the
-rails with heavy driven high, driven low and left open, and the weak
-pull-down's current between 1 and 5 uA. A missing netlist, ngspice or kit
-fails the test.
+`make range`) at tt, 27 C: sel_light, sel_light_b and sel_bare within 10 mV
+of the rails, as in the code table of rtl/ensmill_range.sv, for every code
+of the two range pins (heavy and bare each driven high, driven low or left
+open: nine codes), and each pin's weak pull-down current, heavy's and
+bare's, between 1 and 5 uA with its pin driven high. A missing netlist,
+ngspice or kit fails the test.
 """
 
 import os
