@@ -1,8 +1,9 @@
 # flow/constraint.sdc: timing of the range logic (combinational, no clock).
-# heavy comes from a bit of the chip's analog control register; the two
-# selects drive the gates of the transmission gate in ensmill_comp
-# (cells/ensmill_comp.spice). The path is timed against a virtual clock,
-# that register's, with budgets on either side.
+# heavy and bare come from two bits of the chip's analog control register;
+# sel_light and sel_light_b drive the gates of the transmission gate in
+# ensmill_comp (cells/ensmill_comp.spice), sel_bare the gate of the bare
+# range's load switch. The paths are timed against a virtual clock, that
+# register's, with budgets on either side.
 current_design ensmill_range
 
 # Assumed: the control register runs on a 50 MHz bus clock (20 ns).
@@ -10,17 +11,20 @@ set period 20.0
 create_clock -name ctrl_clk -period $period
 set_clock_uncertainty 0.25 [get_clocks ctrl_clk]
 
-# Input: the register's clock-to-q plus the chip-level wire to heavy take at
-# most 40 % of the period; at least 0.3 ns (a fast flop's clock-to-q at ff),
-# so hold is timed against a real minimum. The register's flop drives it.
-set_input_delay -max [expr {0.4 * $period}] -clock ctrl_clk [get_ports heavy]
-set_input_delay -min 0.3 -clock ctrl_clk [get_ports heavy]
-set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q [get_ports heavy]
+# Inputs: the register's clock-to-q plus the chip-level wire to each pin take
+# at most 40 % of the period; at least 0.3 ns (a fast flop's clock-to-q at
+# ff), so hold is timed against a real minimum. The register's flops drive
+# them.
+set pins [get_ports {heavy bare}]
+set_input_delay -max [expr {0.4 * $period}] -clock ctrl_clk $pins
+set_input_delay -min 0.3 -clock ctrl_clk $pins
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $pins
 
-# Output: the transmission gate and the compensation string are given the
-# next 40 % of the period to switch before the register may change again,
-# so the select must arrive with 40 % left; no hold requirement at a gate.
-set sels [get_ports {sel_light sel_light_b}]
+# Outputs: the transmission gate and the compensation string, and the load
+# switch, are given the next 40 % of the period to switch before the
+# register may change again, so each select must arrive with 40 % left; no
+# hold requirement at a gate.
+set sels [get_ports {sel_light sel_light_b sel_bare}]
 set_output_delay -max [expr {0.4 * $period}] -clock ctrl_clk $sels
 set_output_delay -min 0.0 -clock ctrl_clk $sels
 
@@ -28,8 +32,13 @@ set_output_delay -min 0.0 -clock ctrl_clk $sels
 # over a 0 to 1.8 V swing with the channel at vx's 1.0 V, ngspice at tt
 # (build/hl/tgcap): XTN (nfet_01v8 4/0.15) 6.0 fC = 3.3 fF on sel_light,
 # XTP (pfet_01v8_lvt 8/0.35) 15.2 fC = 8.5 fF on sel_light_b. Rounded up.
+# sel_bare: the load switch is not drawn yet (the core's part of the bare
+# range); taken as an nfet_01v8 20/0.15, whose gate charge over 0 to 1.8 V
+# with source and drain at 0 V is 45.8 fC = 25.5 fF (ngspice at tt,
+# build/try/swcap), plus the wire: 40 fF. Recheck when the switch is sized.
 set_load 0.015 [get_ports sel_light]
 set_load 0.020 [get_ports sel_light_b]
+set_load 0.040 [get_ports sel_bare]
 
 # The specification's 5 % derate on every delay.
 set_timing_derate -early 0.95

@@ -10,8 +10,9 @@
 # $SIGNOFF_DIR/orfs under signoff, else build/flow; it is emptied first.
 # Never writes under $FLOW_HOME. Any failed step, missing report or
 # unparsed line exits non-zero. NUM_CORES (default 2) sets the flow's threads.
-# Run time: about 1 minute on 2 cores (54 to 60 s here: runs build/hl/flow2,
-# signoff sim range_flow into build/hl/flow, make flow), the flow 45 to 50 s.
+# Run time: under 1 minute on 2 cores (43 to 48 s here with both range
+# pins: runs build/try/flow1, signoff sim range_flow into build/try/flow,
+# make flow and make flow-png into build/flow), the flow 40 to 45 s.
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)

@@ -22,7 +22,7 @@ report_check_types -max_slew -max_capacitance -violators >> $rpt
 # Every output must be timed: an unconstrained one would read as no slack.
 set f [open $rpt a]
 puts $f "corner $::env(STA_CORNER)"
-foreach port {sel_light sel_light_b} {
+foreach port {sel_light sel_light_b sel_bare} {
   puts $f "port $port slack_max [get_property [get_ports $port] slack_max]\
  slack_min [get_property [get_ports $port] slack_min]"
 }
