@@ -1,4 +1,5 @@
-# ensmill_core: the drawn amplifier core (input, gain, output, comp), drawn
+# ensmill_core: the drawn amplifier core (input, gain, output, comp, the
+# bare range's load), drawn
 # from the kit's device generators and wired by a few straight-segment procs.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ensmill_core.tcl
 # Writes build/layout/ensmill_core.gds (and the generated device cells).
@@ -6,25 +7,30 @@
 # Floorplan (x to the right, y up): a horizontal channel of metal2 tracks,
 # one a net; NMOS devices and the resistor string below it, PMOS devices,
 # stage 2's sink and N3 (v2's devices in one row), the mirror's resistors,
-# Rz and the MIM arrays above it. Every terminal reaches its track by one
-# vertical metal3 drop (metal4 for MIM top plates); v2's and vx's join on
-# metal2 at the row's edge first. Supplies run on metal1 rails at
-# the rows' outer edges; a source on its body's net is strapped to the body
-# ring on metal1, the ring to the rail.
+# Rz and the MIM arrays above it. The bare range's load on out (resistor,
+# stacked array, switch) ends the bottom row, under Cz and CSMC, where the
+# row was empty: its 29 um units add 20 um of height there and no width
+# (at the top row's end they would add 167 um of width). Every terminal
+# reaches its track by one vertical metal3 drop (metal4 for MIM top
+# plates); v2's and vx's join on metal2 at the row's edge first; the
+# load's inner nets a and nb are wired between neighbours, off the
+# channel. Supplies run on metal1 rails at the rows' outer edges; a source
+# on its body's net is strapped to the body ring on metal1, the ring to
+# the rail.
 
 set OUT build/layout
 file mkdir $OUT/cells
 
 # ---------------------------------------------------------------------------
-# Device table: mirrors cells/ensmill_{input,gain,output,comp}.spice. A
+# Device table: mirrors cells/ensmill_{input,gain,output,comp,bare}.spice. A
 # schematic resize is an edit here. MOS: generator, w (a finger), l, nf,
 # nets d g s b. Wider schematic devices are split into fingers (w x nf is
 # the schematic's w x m); matched ones into single-finger units for ABBA.
 # A resize is an edit of a row here (w, l, nf; a resistor's w, l; a MIM's
-# unit side and array); a new net also needs a place in `tracks` (the
-# script stops on a net without one), a new device a place in a row. LVS
-# (signoff extract signoff/ensmill_core.toml ensmill_core) checks the
-# table against the schematic in seconds.
+# unit side and array); a new net also needs a place in `tracks` or
+# `local` (the script stops on a net in neither), a new device a place in
+# a row. LVS (signoff extract signoff/ensmill_core.toml ensmill_core)
+# checks the table against the schematic in seconds.
 #   XMT   tail 10/2: 2 fingers of 5, drains out, source on the ring
 #   XM1*, XM2*  pair 10/4 a side: two 5/4 units each, A B B A
 #   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
@@ -48,6 +54,11 @@ file mkdir $OUT/cells
 #   XP2   6.5/0.75; XPO 6.5/0.75 m=10: ten fingers, beside P2 (gate v1)
 #   XP3   stage 3's source 100/1: ten fingers of 10 (a row's height)
 #   XTN, XTP    the range's TG, single fingers, at the string's vc end
+#   XSWa, XSWb  the bare load's switch 5/0.15 m=2 (gate sel_bare), two
+#               single-finger devices: at l = 0.15 the generator puts a
+#               two-finger device's gate contacts one top, one bottom, and
+#               the gate strap between them shorts the stripes
+#               (notes/layout-bare-switch-gate-contacts.md)
 # ---------------------------------------------------------------------------
 set NL sky130_fd_pr__nfet_01v8_lvt
 set NR sky130_fd_pr__nfet_01v8
@@ -82,6 +93,8 @@ set mos {
   XPO    PL    6.5    0.75 10  out   v1         vdd   vdd
   XP3    PR    10   1    10  v3    pbias      vdd   vdd
   XPCL   PR    4    1    1   vb    pbias      vdd   vdd
+  XSWa   NR    5    0.15 1   nb    sel_bare   vss   vss
+  XSWb   NR    5    0.15 1   nb    sel_bare   vss   vss
 }
 # Resistors (res_high_po): inst, w, l, nets top bottom. The generator is
 # the kit's for that width (0.35, 0.69, 1.41, 2.85 or 5.73 um). The five
@@ -91,7 +104,9 @@ set mos {
 # string's middle node); vxc (on vx one level up) drops from R5's far end.
 # Rz (0.35 x 74 um) is folded in two of 37 um joined at their far ends (LVS
 # merges the series pair), in the top row between P2 and Cz: v2 and z2
-# both drop from the near ends, beside P2 and Cz.
+# both drop from the near ends, beside P2 and Cz. XRB, the bare load's
+# 5.73 x 2.2 um, first of the load: out drops from its near end to out's
+# track, a leaves from its far end to the array's strap.
 set res {
   XRM4b 1.41 34    rm4  s4
   XRM4a 1.41 34    rm4  vdd
@@ -104,21 +119,29 @@ set res {
   XR5  0.35  9    r4   vxc
   XRZa 0.35  37   rz   v2
   XRZb 0.35  37   rz   z2
+  XRB  5.73  2.2  out  a
 }
 # MIMs (cap_mim_m3_1): inst, unit side w l, array nx ny, top, bottom, and
 # the cap_mim_m3_2 instance stacked over it ("-" for none: its top plate is
 # then this one's bottom, its bottom this one's top, unit for unit). Every
-# unit is at most 30 x 30 um (the generator's limit, review R2).
+# unit is at most 30 x 30 um (the generator's limit, review R2). XCB, the
+# bare load's 4 units, is drawn as CSMC is, in the bottom row: its wiring
+# is the top row's mirrored (top plates' strap on the channel's side).
 set mim {
   XC   29   29    5 1  vc   v3   XC2
   XCZ  18   18    2 2  v3   z2   -
   XC1  12.3 12.3  1 1  vdd  v1   -
+  XCB  29   29    4 1  a    nb   XCB2
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
 # ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,
-# then the TG (TN, TP) at the string's vc end and the five segments.
+# then the TG (TN, TP) at the string's vc end and the five segments; then
+# the bare load in its circuit's order, out to vss: XRB first (out's
+# track runs on 48 um to its drop), XCB, the switch; under Cz and CSMC,
+# away from the inner loop's devices and tracks (of those only v3's and
+# vc's reach that far, to the top row's MIMs; out's drop crosses v3's).
 # Stage 2's sink and stage 3's N3 stand in the top row (below).
-set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XTN XTP XR1 XR2 XR3 XR4 XR5}
+set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XTN XTP XR1 XR2 XR3 XR4 XR5 XRB XCB XSWa XSWb}
 # Top (PMOS, resistors, MIMs): the mirror in ABBA between dummies and its
 # source resistors, stage 3's source and the clamp's feed, C1 (on v1), the
 # output PMOS, N3 and stage 2's sink N2L, stage 2's PMOS (gate v1), Rz:
@@ -127,18 +150,23 @@ set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XTN XTP
 # in one row, beside one another, its track next to that row (L28); then
 # Cz and CSMC (Cz first: v3's track short, z2's drop beside Rz).
 # A rail runs to its row's last MOS, so resistors and MIMs after it are
-# clear of it.
+# clear of it (the bottom row's ends at the bare load's switch: it passes
+# 1 um below the string and under XCB's bottom plates).
 set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4b XRM4a XRM3a XRM3b XP3 XPCL XC1 XPO XN3 XN2L XP2 XRZa XRZb XCZ XC}
 # Tracks of the channel, bottom to top: nets of the NMOS side low, of the
 # PMOS side high, shared nets between (shortens and separates the drops).
 # The inner loop's nodes v3, v2, vx, v1 are kept apart by quiet tracks
 # (static or heavily loaded: sel_light, nbias, vm, s4, pbias): a few fF of
 # track coupling between them cost 1 to 2 deg of inner_light each; v2
-# the highest but vdd, its devices all in the top row.
-set tracks {vss nbias tail inp inn sel_light v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 v2 vdd}
+# the highest but vdd, its devices all in the top row. sel_bare, a point
+# at the bare load's switch, beside sel_light (both static).
+set tracks {vss nbias tail inp inn sel_light sel_bare v3 vm vb z2 vxc out vc r4 sel_light_b vx pbias s4 v1 s3 v2 vdd}
 # Ports of ensmill_core (cells/ensmill_core.spice) and probed nets.
-set ports {vdd vss inp inn out nbias pbias sel_light sel_light_b vx vxc}
+set ports {vdd vss inp inn out nbias pbias sel_light sel_light_b sel_bare vx vxc}
 set probes {v1 v2 v3}
+# Nets with no track, each wired between its terminals after placement
+# (the bare load's inner nodes, between neighbouring elements).
+set local {a nb}
 
 # Layout constants (um): device gap, track pitch and width, drop widths.
 set GAP 3.0 ;# between device boxes: room for drops just outside a device
@@ -254,7 +282,16 @@ proc makecell {gen params} {
 # ---------------------------------------------------------------------------
 set drops {}     ;# {net x y layer dir}
 set stubs {}     ;# {x1 x2 y} body strip to rail, per row
-proc drop {net x y layer dir} {global drops; lappend drops [list $net $x $y $layer $dir]}
+# a net in `local` has no track: its terminal is kept for its own wiring
+# (below, after placement)
+proc drop {net x y layer dir} {
+  global drops local lterm
+  if {[lsearch $local $net] >= 0} {
+    if {!$::DRY} {lappend lterm($net) [list $x $y $layer]}
+    return
+  }
+  lappend drops [list $net $x $y $layer $dir]
+}
 
 # a MOS: straps its stripes, gate and body, returns its drops
 proc mos_wire {ox oy rd d gn s b dir rail} {
@@ -320,38 +357,47 @@ proc mos_wire {ox oy rd d gn s b dir rail} {
 # the left gap, clear of the near one's drop); a net met twice on a side is
 # strapped later
 proc res_wire {ox oy rd top bot dir} {
-  global tracks rterm rcount
+  global tracks rterm rcount local
   set m1 [lsort -real -index 1 [groups [dict get $rd metal1]]]
   set x [expr {$ox + [cx [lindex $m1 0]]}]
   set yb [expr {$oy + [cy [lindex $m1 0]]}]; set yt [expr {$oy + [cy [lindex $m1 end]]}]
   foreach {net y side} [list $top $yt t $bot $yb b] {
     if {!$::DRY} {lappend rterm($side,$net,$dir) [list $x $y]}
-    if {[lsearch $tracks $net] < 0 || $rcount($side,$net) > 1} continue
+    if {$rcount($side,$net) > 1} continue
+    if {[lsearch $local $net] >= 0} {drop $net $x $y m1 $dir; continue}
+    if {[lsearch $tracks $net] < 0} continue
     if {($side eq "t") == ($dir > 0)} {drop $net $x $y m1 $dir; continue}
     via1 $x $y; wire m2 $x $y [expr {$x - 1.5}] $y 0.4
     drop $net [expr {$x - 1.5}] $y m2 $dir
   }
 }
 
-# a MIM array: bottom plate drops from its lower edge on metal3; the top
-# plates, one metal4 stub a column out of the lowest unit, join on a metal4
-# strap 1 um below the array, which drops on metal4 from its left end (the
-# end nearer the devices: shorter tracks)
+# a MIM array: bottom plate drops from its edge nearer the channel on
+# metal3; the top plates, one metal4 stub a column out of the unit nearest
+# the channel, join on a metal4 strap 1 um outside the array on that side,
+# which drops on metal4 from its left end (the end nearer the devices:
+# shorter tracks). Drawn for the top row (channel below, dir -1); one in the
+# bottom row is its mirror. A local net's bottom plate terminal is the
+# array's right edge (x, its middle y, and its span in y).
 proc mim_wire {ox oy rd top bot dir stack} {
+  global local
   set m3 [bbox [dict create m [dict get $rd metal3]]]
   set m4 [bbox [dict create m [dict get $rd metal4]]]
+  # index of a box's edge nearer the channel (y1 in the top row), farther
+  set ni [expr {$dir < 0 ? 1 : 3}]; set fi [expr {$dir < 0 ? 3 : 1}]
   # straps and pads of other nets keep 1.34 um from a stacked unit's
   # capm2 (cap2m.11): they sit further out when there is one
   set far [expr {$stack ne {} ? 0.6 : 0.0}]
-  set ys [expr {$oy + [lindex $m4 1] - 1.0 - $far}]
-  # one stub a column, from the lowest unit's top plate (mimcapcontact)
-  # down to the strap, as wide as the generator's own column links
-  set ylow [lindex [lsort -real -index 1 [dict get $rd mimcapcontact]] 0 1]
+  set ys [expr {$oy + [lindex $m4 $ni] + $dir * (1.0 + $far)}]
+  # one stub a column, from the nearest unit's top plate (mimcapcontact)
+  # to the strap, as wide as the generator's own column links
+  set cc [lsort -real -index $ni [dict get $rd mimcapcontact]]
+  set ynear [lindex $cc [expr {$dir < 0 ? 0 : "end"}] $ni]
   set xs {}
   foreach r [dict get $rd mimcapcontact] {
-    if {abs([lindex $r 1] - $ylow) > 0.001} continue
+    if {abs([lindex $r $ni] - $ynear) > 0.001} continue
     set x [expr {$ox + [cx $r]}]
-    rect m4 [expr {$x - 0.26}] $ys [expr {$x + 0.26}] [expr {$oy + [lindex $r 1] + 1.0}]
+    rect m4 [expr {$x - 0.26}] $ys [expr {$x + 0.26}] [expr {$oy + [lindex $r $ni] - $dir * 1.0}]
     lappend xs $x
   }
   set xs [lsort -real $xs]
@@ -361,7 +407,7 @@ proc mim_wire {ox oy rd top bot dir stack} {
   # plate's end tab (metal4, on the top plate's net) lies in the gap left of
   # its column, clear of this array's via3 strips (the array is drawn with
   # 3.5 um more between units for it); its top plates (metal5) join on one
-  # metal5 strip a column, which lands on the bottom plates' strap above
+  # metal5 strip a column, which lands on the bottom plates' strap beyond
   set cols {}
   if {$stack ne {}} {
     lassign $stack scell srd
@@ -378,27 +424,34 @@ proc mim_wire {ox oy rd top bot dir stack} {
     }
   }
   # bottom plates: the generator ties each column's plate to a metal4 strip
-  # (through via3) but not the columns to each other; join the strips'
-  # upper ends on a metal4 strap 1.5 um (stacked 2.1 um) above the array
-  set yb [expr {$oy + [lindex $m4 3] + 1.5 + $far}]
+  # (through via3) but not the columns to each other; join the strips' far
+  # ends on a metal4 strap 1.5 um (stacked 2.1 um) beyond the array
+  set yb [expr {$oy + [lindex $m4 $fi] - $dir * (1.5 + $far)}]
   set xs $cols
   foreach r [dict get $rd metal4] {
-    if {abs([lindex $r 3] - [lindex $m4 3]) > 0.001} continue
+    if {abs([lindex $r $fi] - [lindex $m4 $fi]) > 0.001} continue
     set onvia 0
     foreach v [dict get $rd via3] {if {[lindex $v 0] < [lindex $r 2] && [lindex $v 2] > [lindex $r 0]} {set onvia 1}}
     if {!$onvia} continue
-    rect m4 [expr {$ox + [lindex $r 0]}] [expr {$oy + [lindex $r 3] - 0.01}] [expr {$ox + [lindex $r 2]}] $yb
+    rect m4 [expr {$ox + [lindex $r 0]}] [expr {$oy + [lindex $r $fi] + $dir * 0.01}] [expr {$ox + [lindex $r 2]}] $yb
     lappend xs [expr {$ox + [cx $r]}]
   }
   set xs [lsort -real $xs]
   if {[llength $xs] > 1} {wire m4 [lindex $xs 0] $yb [lindex $xs end] $yb 0.5}
   foreach x $cols {
-    set y0 [expr {$oy + $ylow + 1.0}]
-    rect m5 [expr {$x - 0.8}] $y0 [expr {$x + 0.8}] [expr {$yb + 0.8}]
+    set y0 [expr {$oy + $ynear - $dir * 1.0}]
+    rect m5 [expr {$x - 0.8}] $y0 [expr {$x + 0.8}] [expr {$yb - $dir * 0.8}]
     sq via4 $x $yb 1.18; sq m4 $x $yb 1.3; sq m5 $x $yb 1.6
   }
-  set xb [expr {$ox + [lindex $m3 0] + 1.0}]
-  drop $bot $xb [expr {$oy + [lindex $m3 1] + 0.3}] m3 $dir
+  if {[lsearch $local $bot] >= 0} {
+    if {!$::DRY} {
+      lappend ::lterm($bot) [list [expr {$ox + [lindex $m3 2]}] [expr {$oy + [cy $m3]}] m3 \
+        [expr {$oy + [lindex $m3 1]}] [expr {$oy + [lindex $m3 3]}]]
+    }
+  } else {
+    set xb [expr {$ox + [lindex $m3 0] + 1.0}]
+    drop $bot $xb [expr {$oy + [lindex $m3 $ni] - $dir * 0.3}] m3 $dir
+  }
 }
 
 # ---------------------------------------------------------------------------
@@ -429,7 +482,8 @@ foreach {inst w l nx ny top bot st} $mim {
     lappend p wide_cap_spacing 3.5 wide_cap_width 0 end_spacing 1.6
     set sc [makecell sky130_fd_pr__cap_mim_m3_2 [list w $w l $l nx 1 ny 1]]
   }
-  set dev($inst) [list mim [makecell sky130_fd_pr__cap_mim_m3_1 $p] $top $bot -1 $sc]
+  set side [expr {[lsearch $bottom_row $inst] >= 0 ? 1 : -1}]
+  set dev($inst) [list mim [makecell sky130_fd_pr__cap_mim_m3_1 $p] $top $bot $side $sc]
 }
 
 # ---------------------------------------------------------------------------
@@ -453,7 +507,11 @@ proc elembox {inst} {
   set rd [lindex $dev($inst) 1 1]; set bb [bbox $rd]
   if {[lindex $dev($inst) 0] eq "mim"} {
     set m4 [bbox [dict create m [dict get $rd metal4]]]
-    lset bb 1 [expr {min([lindex $bb 1], [lindex $m4 1] - 2.1)}]
+    if {[lindex $dev($inst) 4] < 0} {
+      lset bb 1 [expr {min([lindex $bb 1], [lindex $m4 1] - 2.1)}]
+    } else {
+      lset bb 3 [expr {max([lindex $bb 3], [lindex $m4 3] + 2.1)}]
+    }
     # a stacked unit's end tab reaches 3.1 um left of the array
     if {[lindex $dev($inst) 5] ne {}} {lset bb 0 [expr {[lindex $bb 0] - 3.5}]}
   }
@@ -540,6 +598,37 @@ foreach inst $top_row {
   set x [expr {$ox + [lindex $bb 2] + ([lsearch $close $inst] >= 0 ? $CGAP : $GAP)}]
 }
 res_straps -1
+
+# ---------------------------------------------------------------------------
+# Local nets: the bare load's a and nb join neighbours in the bottom row's
+# end (XRB, XCB, XSWa, XSWb), off the channel.
+#   a:  from the resistor's far end up on metal4 over the resistor to the
+#       line of the array's top-plate strap, and along it to the strap's
+#       left end
+#   nb: a metal3 strip at the switch's drains' height from the array's
+#       bottom plate (its metal3 edge) to the last drain, a via2 on each
+# ---------------------------------------------------------------------------
+foreach net $local {
+  if {![info exists lterm($net)] || [llength $lterm($net)] < 2} {error "local net $net: fewer than 2 terminals"}
+}
+if {[llength $lterm(a)] != 2} {error "local net a: [llength $lterm(a)] terminals, not 2"}
+set pa [lsort -real -index 0 $lterm(a)]
+lassign [lindex $pa 0] xr yr lr; lassign [lindex $pa 1] xs ys ls
+if {$lr ne "m1" || $ls ne "m4"} {error "local net a: terminals on $lr and $ls"}
+via1 $xr $yr; via2 $xr $yr; via3 $xr $yr
+wire m4 $xr $yr $xr $ys 0.5
+wire m4 $xr $ys $xs $ys 0.5
+set pn [lsort -real -index 0 $lterm(nb)]
+lassign [lindex $pn 0] xe ye le ye1 ye2
+lassign [lindex $pn 1] xd yd
+if {$le ne "m3"} {error "local net nb: the plate's terminal on $le"}
+if {$yd - 0.2 < $ye1 || $yd + 0.2 > $ye2} {error "local net nb: the drain's height is off the plate's edge"}
+foreach p [lrange $pn 1 end] {
+  lassign $p xd y ld
+  if {$ld ne "m2" || abs($y - $yd) > 0.001} {error "local net nb: a drain on $ld at y $y"}
+  via2 $xd $yd
+}
+rect m3 $xe [expr {$yd - 0.2}] $xd [expr {$yd + 0.2}]
 
 # ---------------------------------------------------------------------------
 # Supplies: metal1 rails along the rows' outer edges, joined to their
