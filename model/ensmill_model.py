@@ -13,11 +13,33 @@ that the simulated netlist puts on each net (the schematic's estimates, or
 the extraction). vdd, vss, nbias, pbias, inp, the load's return and the
 range lines are AC grounds.
 
+Three ranges, each an operating point of the same core: heavy (the string's
+four segments in), light (the TG across them on), bare (the light string,
+and the internal load on out switched in). The bare load (`bare_load`,
+cells/ensmill_bare.spice) is in every range; its switch's operating point
+sets its state:
+
+    Z_bare(s) = R_b + 1/(s C_b) + 1/(g_sw + s C_nb)
+
+R_b the resistor and C_b the stacked MIM (lone instances at the corner),
+g_sw the switch's conductance (on: 1/R_on, the switch alone with its gate
+at vdd and 1 mV across, which holds the model's drain and source
+resistances that its op's gds leaves out; off: the op's gds, its leak),
+C_nb nb's own capacitance (the switch's drain: its junction, overlap and
+intrinsic part; the bottom plate where the netlist has it). On, the load is
+R_b + R_on in series with C_b (R_on shunts C_nb); off, the leak (a pole
+at 0.23 Hz at tt that out does not see) is left out and nb, reached by
+capacitors alone, is eliminated: R_b and C_b in series with C_nb, about
+10 fF (`bare_forms`).
+
 Two loops, as the benches break them:
   outer: broken at inn (inn driven, out loaded): T = -v(out) / v(inn);
   inner: outer loop closed (inn = out), broken where the compensation
          string's end vxc meets vx, by Middlebrook's double injection:
          Tv = -v(vxc)/v(vx), Ti = -i(Vs)/(i(Vs) + 1), T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+Each loop takes the user's load as rl (20 kOhm to the return, or None: no
+resistor, the bare range's least load of 2 pF alone) in parallel with cl.
 
 The outer loop is also a pole-zero transfer function (`pole_zero`: poles
 and zeros of the nodal pencil, and a gain), whose frequency response is
@@ -25,7 +47,8 @@ checked against the nodal solve; the closed loop's poles (`closed_loop_poles`)
 say whether the buffer is stable at all, apart from any margin reading.
 
 The ledger's closed forms sit beside it (`ledger_forms`):
-  UGF_h = gm1 G_out Rc_h / (2 pi CL),  G_out = gm4 + gm_PO / (A2 A3);
+  UGF_h = gm1 G_out Rc_h / (2 pi CL),  G_out = gm4 + gm_PO / (A2 A3),
+  CL with the bare load's series C beside it;
   w_c = A2 A3 / (Rc C1) (inner crossover); Rc = R_s + 1/gm_m.
 """
 
@@ -37,7 +60,9 @@ import scipy.linalg
 import oprun
 
 # AC grounds: every supply, bias line, driven input and range line.
-GROUND = {"0", "vss", "vdd", "nbias", "pbias", "inp", "ret", "sl", "slb"}
+GROUND = {"0", "vss", "vdd", "nbias", "pbias", "inp", "ret", "heavy", "bare", "sl", "slb", "sb"}
+# the load resistor of the loop benches (20 kOhm to the return)
+RL = 20e3
 
 
 class Nodal:
@@ -47,6 +72,7 @@ class Nodal:
         self.nodes = {}
         self.g, self.c = {}, {}          # (row, col) -> value
         self.sources = []                # (name, p, n)
+        self.floating = set()            # nodes of capacitors alone, eliminated
 
     def node(self, name):
         if name in GROUND:
@@ -97,6 +123,14 @@ class Nodal:
                            (d, b, "capbd"), (s, b, "capbs")):
             self.capacitance(a, k, p[name])
 
+    def eliminate(self, name):
+        """Mark a node that only capacitors reach (no conductance, no source)
+        for elimination: its charge is zero, so v = sum C_k v_k / sum C_k,
+        and the node leaves C by Kron reduction, C' = C - c c^T / C_nn, which
+        is exact (a capacitive divider)."""
+        self.node(name)
+        self.floating.add(name)
+
     def vsource(self, name, p, n):
         """A voltage source from n to p (v(p) - v(n) = its value); its current
         flows from p through the source to n."""
@@ -119,17 +153,31 @@ class Nodal:
                 if node is not None:
                     G[row, node] += sign        # the source's voltage
                     G[node, row] += sign        # its current leaves p, enters n
+        for k in sorted((self.nodes[x] for x in self.floating), reverse=True):
+            if np.any(G[k]) or np.any(G[:, k]) or not C[k, k] > 0:
+                raise ArithmeticError(f"node {self._name(k)} is not reached by capacitors alone")
+            C = C - np.outer(C[:, k], C[k, :]) / C[k, k]
+            G, C = (np.delete(np.delete(x, k, axis=0), k, axis=1) for x in (G, C))
         return G, C
+
+    def _name(self, k):
+        return next(x for x, i in self.nodes.items() if i == k)
+
+    def _reduced(self, k):
+        """The row of the k-th node or source once the floating nodes are out."""
+        return k - sum(self.nodes[x] < k for x in self.floating)
 
     def index(self, name):
         if name in GROUND:
             raise KeyError(f"{name} is an AC ground")
-        return self.nodes[name]
+        if name in self.floating:
+            raise KeyError(f"{name} is eliminated")
+        return self._reduced(self.nodes[name])
 
     def source_index(self, name):
         for j, (src, _, _) in enumerate(self.sources):
             if src == name:
-                return len(self.nodes) + j
+                return self._reduced(len(self.nodes) + j)
         raise KeyError(name)
 
 
@@ -196,6 +244,62 @@ def comp(net, op, pas, end):
     net.mos("vc", "slb", "r4", "vdd", op["tp"])
 
 
+def switch_on(p, pas):
+    """The bare load's switch is on when its channel (vds = 0: the op's gds
+    is its conductance) is of the order of the resistor beside it: R_sw
+    under 1000 R_b. On it is 48 to 76 Ohm (ff_cold, tt); off, its leak is
+    50 GOhm at tt."""
+    return p["gds"] * pas["rb"] > 1e-3
+
+
+def bare_load(net, op, pas):
+    """The bare range's internal load on out (ensmill_bare): XRB from out to
+    a, the stacked MIM (cap_mim_m3_1 and cap_mim_m3_2 in parallel) from a
+    to nb, the switch XSW from nb to vss, its gate sel_bare (sb, an AC
+    ground), from its operating point: on in the bare range, off in the
+    others. Off, its leak (50 GOhm at tt: a pole at 0.23 Hz on C_b + C_nb,
+    which out does not see) is left out and nb, reached by capacitors
+    alone, is eliminated: out sees R_b and C_b in series with C_nb."""
+    p = op["sw"]
+    net.conductance("out", "a", 1 / pas["rb"])
+    net.capacitance("a", "nb", pas["cb1"] + pas["cb2"])
+    if switch_on(p, pas):
+        net.mos("nb", "sb", "vss", "vss", dict(p, gds=1 / pas["ron"]))
+    else:
+        net.mos("nb", "sb", "vss", "vss", dict(p, gm=0.0, gds=0.0, gmbs=0.0))
+        net.eliminate("nb")
+
+
+def switch_node_capacitance(p):
+    """nb's capacitance to AC ground from the switch alone (its gate, source
+    and bulk all AC grounds): the drain's intrinsic C_dd, its gate overlap
+    and its junction."""
+    return p["cmat"][("d", "d")] + p["cgdo"] + p["capbd"] if "cmat" in p else p["cgd"] + p["cdb"]
+
+
+def bare_forms(op, pas, wires):
+    """The bare load's closed form: R_b, g_sw, C_b, C_nb (the switch's
+    drain, and the netlist's capacitors from nb to a rail), and from them
+    the series R and C that out sees below 1/(2 pi R_on C_nb): on, R_b +
+    R_on and C_b; off, R_b and C_b C_nb / (C_b + C_nb)."""
+    p = op["sw"]
+    cnb = switch_node_capacitance(p) + sum(
+        c for a, b, c in wires
+        if {oprun.model_node(a, "vx", "inn"), oprun.model_node(b, "vx", "inn")} == {"nb", "vss"})
+    cb = pas["cb1"] + pas["cb2"]
+    on = switch_on(p, pas)
+    g = 1 / pas["ron"] if on else p["gds"]
+    return {"rb": pas["rb"], "g_sw": g, "cb": cb, "cnb": cnb, "on": on,
+            "r_series": pas["rb"] + (1 / g if on else 0.0),
+            "c_series": cb if on else cb * cnb / (cb + cnb)}
+
+
+def bare_impedance(forms, f):
+    """Z_bare(j 2 pi f) = R_b + 1/(s C_b) + 1/(g_sw + s C_nb), ohms."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return forms["rb"] + 1 / (s * forms["cb"]) + 1 / (forms["g_sw"] + s * forms["cnb"])
+
+
 def wiring(net, wires, end, inn):
     """The netlist's capacitors between the core's nets: [(a, b, farads)];
     vxc is the string's end, inn the pair's other gate."""
@@ -203,20 +307,23 @@ def wiring(net, wires, end, inn):
         net.capacitance(oprun.model_node(a, end, inn), oprun.model_node(b, end, inn), c)
 
 
-def load(net, cl, rl=20e3):
-    net.conductance("out", "ret", 1 / rl)
+def load(net, cl, rl=RL):
+    """The user's load: rl to the return (None: no resistor) and cl."""
+    if rl is not None:
+        net.conductance("out", "ret", 1 / rl)
     net.capacitance("out", "vss", cl)
 
 
-def core(op, pas, wires, cl, inn, end, inp="inp"):
+def core(op, pas, wires, cl, inn, end, inp="inp", rl=RL):
     net = Nodal()
     input_stage(net, op, pas, inn, inp)
     stage2(net, op, pas)
     stage3(net, op)
     output_stage(net, op)
     comp(net, op, pas, end)
+    bare_load(net, op, pas)
     wiring(net, wires, end, inn)
-    load(net, cl)
+    load(net, cl, rl)
     return net
 
 
@@ -224,35 +331,36 @@ def core(op, pas, wires, cl, inn, end, inp="inp"):
 # Loop gains
 
 def _solve(G, C, b, f):
-    """x(f) for (G + j 2 pi f C) x = b, one column a frequency."""
-    out = np.empty((G.shape[0], len(f)), dtype=complex)
-    for i, fi in enumerate(f):
-        out[:, i] = np.linalg.solve(G + 2j * math.pi * fi * C, b)
-    return out
+    """x(f) for (G + j 2 pi f C) x = b, one column a frequency (the
+    frequencies solved as one stack)."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    A = G[None, :, :] + s[:, None, None] * C[None, :, :]
+    rhs = np.broadcast_to(np.asarray(b, dtype=complex)[None, :, None], (len(s), len(b), 1))
+    return np.linalg.solve(A, rhs)[:, :, 0].T
 
 
-def outer_net(op, pas, wires, cl):
-    net = core(op, pas, wires, cl, inn="inn", end="vx")
+def outer_net(op, pas, wires, cl, rl=RL):
+    net = core(op, pas, wires, cl, inn="inn", end="vx", rl=rl)
     net.vsource("vt", "inn", "0")
     return net
 
 
-def outer_loop(op, pas, wires, cl, f):
-    """T = -v(out)/v(inn), inn driven by 1 V."""
-    net = outer_net(op, pas, wires, cl)
+def outer_loop(op, pas, wires, cl, f, rl=RL):
+    """T = -v(out)/v(inn), inn driven by 1 V; the load rl (None: none) // cl."""
+    net = outer_net(op, pas, wires, cl, rl)
     G, C, b, _ = _pencil(net, "vt", -1.0)
     return -_solve(G, C, b, f)[net.index("out")]
 
 
-def inner_net(op, pas, wires, cl):
-    net = core(op, pas, wires, cl, inn="out", end="vxc")
+def inner_net(op, pas, wires, cl, rl=RL):
+    net = core(op, pas, wires, cl, inn="out", end="vxc", rl=rl)
     net.vsource("vs", "vxc", "vx")
     return net
 
 
-def inner_loop(op, pas, wires, cl, f):
+def inner_loop(op, pas, wires, cl, f, rl=RL):
     """Middlebrook's double injection at vx / vxc, as the inner_* benches."""
-    return double_injection(inner_net(op, pas, wires, cl), "vs", "vxc", "vx", f)
+    return double_injection(inner_net(op, pas, wires, cl, rl), "vs", "vxc", "vx", f)
 
 
 def double_injection(net, source, b_side, a_side, f):
@@ -273,9 +381,9 @@ def double_injection(net, source, b_side, a_side, f):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def closed_loop_poles(op, pas, wires, cl):
+def closed_loop_poles(op, pas, wires, cl, rl=RL):
     """Poles of the whole buffer (inn = out, nothing broken), Hz, complex."""
-    net = core(op, pas, wires, cl, inn="out", end="vx")
+    net = core(op, pas, wires, cl, inn="out", end="vx", rl=rl)
     G, C = net.matrices()
     return _finite_eig(G, C)
 
@@ -315,15 +423,15 @@ def _bordered_zeros(G, C, b, e):
     return _finite_eig(Gb, Cb)
 
 
-def pole_zero(op, pas, wires, cl, f):
+def pole_zero(op, pas, wires, cl, f, rl=RL):
     """Outer loop T(s) as zeros, poles (Hz) and gain: the zeros are those of
     the bordered pencil [[G + sC, b], [e_out, 0]]. Checked against the nodal
     solve over f (a zpk that misses it by more than 1 % raises)."""
-    net = outer_net(op, pas, wires, cl)
+    net = outer_net(op, pas, wires, cl, rl)
     G, C, b, e = _pencil(net, "vt", -1.0)
     poles = _finite_eig(G, C)
     zeros = _bordered_zeros(G, C, b, e)
-    T = outer_loop(op, pas, wires, cl, f)
+    T = outer_loop(op, pas, wires, cl, f, rl)
     zpk = _zpk_response(zeros, poles, 1.0, f)
     k = T[0] / zpk[0]
     err = np.max(np.abs(k * zpk - T) / np.abs(T))
@@ -345,20 +453,20 @@ def _zpk_response(z, p, k, f):
 # tail's current into CSMC on a large step) is not in it, so the record is
 # the linear part of the settling, whose slow end is the doublet.
 
-def closed_net(op, pas, wires, cl):
+def closed_net(op, pas, wires, cl, rl=RL):
     """The buffer at unity gain (inn = out), its input vin driven."""
-    net = core(op, pas, wires, cl, inn="out", end="vx", inp="vin")
+    net = core(op, pas, wires, cl, inn="out", end="vx", inp="vin", rl=rl)
     net.vsource("vi", "vin", "0")
     return net
 
 
-def closed_loop_modes(op, pas, wires, cl):
+def closed_loop_modes(op, pas, wires, cl, rl=RL):
     """H(s) = v(out)/v(vin) of the closed loop as modes,
     H(s) = d + sum_i r_i / (s - p_i), p_i in rad/s, from the generalized
     eigenvectors of the pencil (G + s C), and its zeros (rad/s, from the
     bordered pencil as in pole_zero). Returns {p, r, d, h0, z}, h0 = H(0).
     Checked against the nodal solve from 1 Hz to 1 GHz (1 %)."""
-    net = closed_net(op, pas, wires, cl)
+    net = closed_net(op, pas, wires, cl, rl)
     G, C, b, e = _pencil(net, "vi", 1.0)
     lam, wl, vr = scipy.linalg.eig(-G, C, left=True, right=True)
     keep = np.flatnonzero(np.isfinite(lam) & (np.abs(lam) < 2 * math.pi * 1e13))
@@ -446,10 +554,13 @@ def ledger_forms(op, pas, wires, cl, heavy):
     c1 = (pas["c1"] + sum(c for a, b, c in wires if "v1" in (a, b)) + op["p2"]["cgs"] + op["po"]["cgs"]
           + op["p2"]["cgd"] + op["po"]["cgd"] + op["m3"]["cdb"] + op["m1"]["cdb"])
     csmc = pas["csmc1"] + pas["csmc2"]
+    # the load below the bare load's own corner: cl and its series C (on:
+    # C_b; off: C_b in series with C_nb, a few fF)
+    cl_eff = cl + bare_forms(op, pas, wires)["c_series"]
     return {
         "rc_kohm": rc / 1e3, "rho": 1 / (z_m * gm1), "a2": a2, "a3": a3,
         "g_out_us": g_out * 1e6, "c1_ff": c1 * 1e15,
-        "ugf_est_mhz": gm1 * g_out * rc / (2 * math.pi * cl) / 1e6,
+        "ugf_est_mhz": gm1 * g_out * rc / (2 * math.pi * cl_eff) / 1e6,
         "wc_mhz": a2 * a3 / (rc * c1) / (2 * math.pi) / 1e6,
         "tau_us": csmc * rc * 1e6,
     }

@@ -251,7 +251,8 @@ def stage2_deck(hdr, v, vdd, n):
 
 def whole_deck(hdr, netlist, n, nodeset=None):
     """n copies of the whole buffer (cells/ensmill_amp.spice, ensmill.spice
-    over the netlist's cells), heavy range, inp = 1.0 V, 20 kOhm to 0.9 V.
+    over the netlist's cells), heavy range (pins heavy at vdd, bare at 0),
+    inp = 1.0 V, 20 kOhm to 0.9 V.
     nodeset: {net of copy 0: volts}, given to every copy (the nominal op:
     from it Newton converges at once, where from zero it needs gmin
     stepping, slow on 40 copies); without it, copy 0's op is written to
@@ -260,7 +261,7 @@ def whole_deck(hdr, netlist, n, nodeset=None):
              f".include {ROOT}/cells/ensmill_amp.spice", f".include {ROOT}/cells/ensmill.spice",
              "vdd vdd 0 {vdd}", f"vinp inp 0 {VIN}", f"vret ret 0 {VRET}"]
     for k in range(n):
-        lines += [f"xdut_{k} vdd 0 inp out_{k} vdd ensmill", f"rl_{k} out_{k} ret 20k"]
+        lines += [f"xdut_{k} vdd 0 inp out_{k} vdd 0 ensmill", f"rl_{k} out_{k} ret 20k"]
         for net, volts in (nodeset or {}).items():
             lines.append(f".nodeset v({copy_net(net, k)})={volts:.6g}")
     lines += [".control", "set num_threads=1", "op"]
@@ -577,10 +578,11 @@ def bias_noise_deck(header, netlist, vdd, sweep=None, prefix="errors_noise_"):
 
 
 def buffer_sources(vdd_param, rng):
-    """The whole buffer's supply, range pin, input (ac 1) and load: 20 kOhm //
+    """The whole buffer's supply, range pins, input (ac 1) and load: 20 kOhm //
     CL to 0.9 V, inp = 1.0 V; heavy range on 100 pF (the pin heavy at vdd) or
-    light on 20 pF (heavy at 0)."""
+    light on 20 pF (heavy at 0); the pin bare at 0 in both."""
     return [f"vdd vdd 0 {vdd_param}", f"vh heavy 0 {vdd_param if rng == 'heavy' else 0}",
+            "vbare bare 0 0",
             f"vinp inp 0 dc {VIN} ac 1", "rl out ret 20k",
             f"cl out ret {RANGE_CL[rng] * 1e12:g}p", f"vret ret 0 {VRET}"]
 

@@ -4,12 +4,19 @@ One ngspice deck through $SIGNOFF_HEADER (models, corner, temperature) and
 $SIGNOFF_NETLIST (the bias and range logic, and the core as simulated:
 schematic or extracted):
 - the blocks of the core from their schematics (cells/ensmill_input,
-  ensmill_gain, ensmill_output, ensmill_comp), wired as ensmill_core with
-  the outer loop closed, the bias and range logic from the netlist, the load
-  20 kOhm to the return; solved at inp = 0.8, 1.0, 1.2 V, returns 0.9 V and
-  ground, both ranges; every device's gm, gds, gmbs and capacitances;
+  ensmill_gain, ensmill_output, ensmill_comp, ensmill_bare), wired as
+  ensmill_core with the outer loop closed, the bias and range logic from
+  the netlist, the load 20 kOhm to the return; solved at inp = 0.8, 1.0,
+  1.2 V, returns 0.9 V and ground, in the three ranges (pins heavy bare:
+  10 heavy, 00 light, 01 bare), and in the bare range at the same inputs
+  with no load resistor (cases open_*, for 2 pF alone); every device's gm,
+  gds, gmbs and capacitances, the bare load's switch among them (on, its
+  gate at vdd, in the bare range; off in the others);
 - one lone instance of each resistor and MIM size at the corner: a segment,
-  Rz, CSMC, Cz, the C1 trim (R from 0.1 V, C from 1 MHz);
+  Rz, CSMC, Cz, the C1 trim, the bare load's resistor and MIMs (R from
+  0.1 V, C from 1 MHz); and the bare load's switch alone, its gate at vdd
+  and 1 mV across it: R_on, the channel with the model's own drain and
+  source resistances (nrd, nrs), which the op's gds leaves out;
 - the wiring: the capacitors that the simulated netlist puts on the core's
   nets (the schematic's Cw_* estimates, or the extraction's).
 """
@@ -20,7 +27,7 @@ import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ["ensmill_input", "ensmill_gain", "ensmill_output", "ensmill_comp"]
+BLOCKS = ["ensmill_input", "ensmill_gain", "ensmill_output", "ensmill_comp", "ensmill_bare"]
 N, P = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 DEVICES = {            # model name: (instance path in the wired blocks, model)
     "mt": ("xin.xmt", N), "m1": ("xin.xm1", N + "_lvt"), "m2": ("xin.xm2", N + "_lvt"),
@@ -29,7 +36,7 @@ DEVICES = {            # model name: (instance path in the wired blocks, model)
     "n3": ("xg.xn3", N), "nd": ("xg.xnd", N), "po": ("xout.xpo", P + "_lvt"),
     "no": ("xout.xno", N), "tn": ("xcmp.xtn", N), "tp": ("xcmp.xtp", P + "_lvt"),
     "pcl": ("xg.xpcl", P), "ncl": ("xg.xncl", N + "_lvt"), "ndr": ("xg.xndr", N),
-    "mcl": ("xg.xmcl", N + "_lvt"),
+    "mcl": ("xg.xmcl", N + "_lvt"), "sw": ("xbare.xsw", N),
 }
 TERMINALS = "gdsb"
 # BSIM4's intrinsic capacitance matrix, C_ij = dQ_i/dV_j (c + terminals)
@@ -39,6 +46,12 @@ RAW = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "cgso", "cgdo", "cgbo",
 VIN = (0.8, 1.0, 1.2)
 RETURNS = {"v09": 0.9, "gnd": 0.0}
 CASES = [(ret, vin) for ret in RETURNS for vin in VIN]     # as the loop benches
+# the range pins (heavy, bare) of each range: ensmill.spice's code table
+RANGES = {"heavy": (1, 0), "light": (0, 0), "bare": (0, 1)}
+# the bare range's least load with no resistor: the same inputs, RL out of
+# the op run (1 TOhm), read as op["bare"]["open_*"]
+OPEN = "open"
+OPEN_CASES = [(OPEN, vin) for vin in VIN]
 # nbias and pbias: the bias lines, for fixtures that hold the core's gates
 # at their operating point (model/errors.py)
 NODES = ("v1", "v2", "v3", "vx", "out", "tail", "nbias", "pbias")
@@ -47,7 +60,11 @@ PASSIVES = {"rseg": ("ensmill_comp", "XR1", "res"), "rkept": ("ensmill_comp", "X
             "rz": ("ensmill_gain", "XRZ", "res"),
             "rs4": ("ensmill_input", "XR4", "res"), "rs3": ("ensmill_input", "XR3", "res"),
             "csmc1": ("ensmill_comp", "XC", "cap"), "csmc2": ("ensmill_comp", "XC2", "cap"),
-            "cz": ("ensmill_gain", "XCZ", "cap"), "c1": ("ensmill_gain", "XC1", "cap")}
+            "cz": ("ensmill_gain", "XCZ", "cap"), "c1": ("ensmill_gain", "XC1", "cap"),
+            "rb": ("ensmill_bare", "XRB", "res"),
+            "cb1": ("ensmill_bare", "XCB", "cap"), "cb2": ("ensmill_bare", "XCB2", "cap")}
+# the bare load's switch, measured alone for its on-resistance: (block, instance)
+SWITCH = ("ensmill_bare", "XSW")
 
 
 # The netlist's nets that are the model's nodes: the core's own nets, and
@@ -56,7 +73,7 @@ PASSIVES = {"rseg": ("ensmill_comp", "XR1", "res"), "rkept": ("ensmill_comp", "X
 # device) is taken as AC ground.
 CORE_NODES = {"v1", "v2", "v3", "vx", "out", "inn"}
 INNER_NODES = {"xin": {"tail", "s3", "s4"}, "xg": {"z2", "vb", "vm"},
-               "xcmp": {"vc", "r1", "r2", "r3", "r4"}}
+               "xcmp": {"vc", "r1", "r2", "r3", "r4"}, "xbare": {"a", "nb"}}
 
 
 def model_node(name, end, inn):
@@ -128,9 +145,10 @@ def block_sizes():
 def buffer_from_blocks(netlist):
     """Deck lines of the whole buffer (inn tied to out) with the core's
     blocks from their schematics and the bias and range logic of the
-    netlist: nets vdd, 0, inp, out, heavy; inner nets v1 v2 v3 vx nbias
-    pbias sl slb; blocks xin, xg, xout, xcmp. The block files are included
-    where the netlist does not hold them (an extracted core is flat)."""
+    netlist: nets vdd, 0, inp, out, heavy, bare; inner nets v1 v2 v3 vx
+    nbias pbias sl slb sb; blocks xin, xg, xout, xcmp, xbare. The block
+    files are included where the netlist does not hold them (an extracted
+    core is flat)."""
     with open(netlist) as f:
         text = f.read()
     lines = []
@@ -139,41 +157,70 @@ def buffer_from_blocks(netlist):
             lines.append(f".include {ROOT}/cells/{block}.spice")
     return lines + [
         "xb vdd 0 nbias pbias ensmill_bias",
-        "xr vdd 0 heavy sl slb ensmill_range",
+        "xr vdd 0 heavy bare sl slb sb ensmill_range",
         "xin vdd 0 inp out v1 vx nbias ensmill_input",
         "xg vdd 0 v1 v2 v3 nbias pbias ensmill_gain",
         "xout vdd 0 v1 v3 out ensmill_output",
         "xcmp vdd 0 v3 vx sl slb ensmill_comp",
+        "xbare 0 out sb ensmill_bare",
     ]
+
+
+def switch_line(d, g):
+    """The bare load's switch as drawn in its block (model and every
+    parameter), placed alone: drain d, gate g, source and bulk at 0."""
+    block, inst = SWITCH
+    path = os.path.join(ROOT, "cells", block + ".spice")
+    with open(path) as f:
+        for line in f:
+            fields = line.split()
+            if fields and fields[0] == inst:
+                return " ".join([f"x{inst.lower()}", d, g, "0", "0"] + fields[5:])
+    raise OpError(f"{inst} not found in {path}")
 
 
 def deck(header, netlist):
     lines = ["model block operating points", f".include {header}", f".include {netlist}"]
     lines += buffer_from_blocks(netlist)
-    lines += ["vdd vdd 0 {vdd}", "vin inp 0 1.0", "vh heavy 0 {vdd}", "vret ret 0 0.9",
-              "rl out ret 20k"]
+    lines += ["vdd vdd 0 {vdd}", "vin inp 0 1.0", "vh heavy 0 0", "vbare bare 0 0",
+              "vret ret 0 0.9", "rl out ret 20k"]
     for name, (model, w, l, m) in block_sizes().items():
         if PASSIVES[name][2] == "res":
             lines += [f"x{name} t{name} 0 0 {model} w={w} l={l} m={m:g}", f"v{name} t{name} 0 0.1"]
         else:
             lines += [f"x{name} t{name} 0 {model} w={w} l={l} m={m:g}", f"v{name} t{name} 0 dc 0 ac 1"]
-    lines += [".control", "set num_threads=1"]
-    for heavy in (1, 0):            # vh holds heavy at vdd, then 0 V
-        if not heavy:
-            lines.append("alter vh dc = 0")
-        for k, (ret, vin) in enumerate(CASES):
-            lines += [f"alter vin dc = {vin}", f"alter vret dc = {RETURNS[ret]}", "op"]
-            tag = f"{'heavy' if heavy else 'light'} {case_name(ret, vin)}"
-            for name, (path, model) in DEVICES.items():
-                for par in RAW:
-                    lines += [f"let q = @m.{path}.m{model}[{par}]", f'echo "O {tag} {name} {par} $&q"']
-            for node in NODES:
-                net = "xin.tail" if node == "tail" else node
-                lines += [f"let q = v({net})", f'echo "O {tag} node {node} $&q"']
-            if heavy and k == 0:
-                for name, (_, _, kind) in PASSIVES.items():
-                    if kind == "res":
-                        lines += [f"let q = 0.1 / abs(i(v{name}))", f'echo "P {name} $&q"']
+    lines += [switch_line("tron", "vdd"), "vron tron 0 1m"]
+    # vsup: the supply's value, for the range pins at vdd (.param vdd is
+    # not seen by the control block); from a first op
+    lines += [".control", "set num_threads=1", "op", "let q = v(vdd)", "set vsup = $&q"]
+
+    def solve(rng, ret, vin):
+        out = [f"alter vin dc = {vin}"]
+        if ret != OPEN:
+            out.append(f"alter vret dc = {RETURNS[ret]}")
+        out.append("op")
+        tag = f"{rng} {case_name(ret, vin)}"
+        for name, (path, model) in DEVICES.items():
+            for par in RAW:
+                out += [f"let q = @m.{path}.m{model}[{par}]", f'echo "O {tag} {name} {par} $&q"']
+        for node in NODES:
+            net = "xin.tail" if node == "tail" else node
+            out += [f"let q = v({net})", f'echo "O {tag} node {node} $&q"']
+        return out
+
+    for rng, (heavy, bare) in RANGES.items():     # the pins at vdd (1) or 0 V (0)
+        lines += [f"alter vh dc = {'$vsup' if heavy else 0}",
+                  f"alter vbare dc = {'$vsup' if bare else 0}"]
+        for ret, vin in CASES:
+            lines += solve(rng, ret, vin)
+        if rng == "heavy":
+            for name, (_, _, kind) in PASSIVES.items():
+                if kind == "res":
+                    lines += [f"let q = 0.1 / abs(i(v{name}))", f'echo "P {name} $&q"']
+            lines += ["let q = 1m / abs(i(vron))", 'echo "P ron $&q"']
+    lines.append("alter rl = 1e12")                 # the bare range with no load resistor
+    for ret, vin in OPEN_CASES:
+        lines += solve("bare", ret, vin)
     lines += ["ac lin 1 1meg 1meg"]
     for name, (_, _, kind) in PASSIVES.items():
         if kind == "cap":
@@ -234,7 +281,8 @@ def small_signal(raw):
 
 def run(header, netlist, work):
     """Solve the block runs; return (op, pas, wires, nodes):
-    op[range][case][device] -> parameters, pas[name] -> ohms or farads,
+    op[range][case][device] -> parameters, pas[name] -> ohms or farads
+    (the passives, and ron, the bare load's switch on),
     nodes[range][case][node] -> volts."""
     stdout = ngspice(deck(header, netlist), work, "model_op")
     raw, pas, nodes = {}, {}, {}
@@ -253,12 +301,12 @@ def run(header, netlist, work):
             if len(f) != 3:
                 raise OpError(f"unparsed line: {line!r}")
             pas[f[1]] = float(f[2])
-    want = 2 * len(CASES)
+    want = len(RANGES) * len(CASES) + len(OPEN_CASES)
     got = sum(len(v) for v in raw.values())
     if got != want or any(len(d) != len(DEVICES) or any(len(p) != len(RAW) for p in d.values())
                           for r in raw.values() for d in r.values()):
         raise OpError(f"{got} of {want} operating points read whole; see {work}/model_op.log")
-    if set(pas) != set(PASSIVES) or not all(math.isfinite(v) and v > 0 for v in pas.values()):
+    if set(pas) != set(PASSIVES) | {"ron"} or not all(math.isfinite(v) and v > 0 for v in pas.values()):
         raise OpError(f"passives read: {pas}; see {work}/model_op.log")
     op = {r: {c: {d: small_signal(p) for d, p in devs.items()} for c, devs in cases.items()}
           for r, cases in raw.items()}

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ensmill_model as mdl  # noqa: E402
+import errors  # noqa: E402
 import oprun  # noqa: E402
 
 F = np.logspace(3, 9, 121)
@@ -184,3 +185,179 @@ def test_core_devices_by_their_nets(tmp_path):
     assert oprun.wires(str(flat)) == [("v3", "out", pytest.approx(1.5e-15))]
     with pytest.raises(oprun.OpError, match="no MOS"):
         oprun.core_devices(str(flat), "v1", "v3")
+
+
+# ---------------------------------------------------------------------------
+# The bare range's load (ensmill_bare): R_b, C_b, the switch on nb
+
+RB, CB, RON = 200.0, 13.5e-12, 75.0
+
+
+def switch(gds, cnb):
+    """A switch's operating point in the two-terminal form: vds = 0, so no
+    gm; its channel gds and its drain's capacitance cnb (junction and
+    overlap as cdb and cgd, gate, source and bulk all AC grounds)."""
+    return {"gm": 0.0, "gds": gds, "gmbs": 0.0, "cgs": 1e-15, "cgd": 0.4 * cnb, "cgb": 0.0,
+            "cdb": 0.6 * cnb, "csb": 1e-15}
+
+
+def bare_pas():
+    return {"rb": RB, "cb1": CB / 2, "cb2": CB / 2, "ron": RON}
+
+
+def impedance_at_out(op, pas):
+    """v/i at out of the bare load alone, out driven by a 1 V source."""
+    net = mdl.Nodal()
+    net.vsource("vo", "out", "0")
+    mdl.bare_load(net, op, pas)
+    G, C = net.matrices()
+    b = np.zeros(G.shape[0])
+    b[net.source_index("vo")] = 1.0
+    i = mdl._solve(G, C, b, F)[net.source_index("vo")]
+    return -1 / i            # the source's current flows from out through it to ground
+
+
+def test_bare_load_on_is_r_c_and_the_switch():
+    # on: Z = R_b + 1/(s C_b) + R_on // C_nb; below 1/(2 pi R_on C_nb) out sees
+    # R_b + R_on in series with C_b. R_on is the switch measured alone
+    # (pas), not its op's gds (the channel without the drain and source
+    # resistances: 1/60 S here against 75 Ohm)
+    ron, cnb = RON, 20e-15
+    op = {"sw": switch(1 / 60.0, cnb)}
+    forms = mdl.bare_forms(op, bare_pas(), [])
+    assert forms["on"]
+    assert forms["cnb"] == pytest.approx(cnb)
+    assert forms["r_series"] == pytest.approx(RB + ron)
+    assert forms["c_series"] == pytest.approx(CB)
+    s = 2j * np.pi * F
+    want = RB + 1 / (s * CB) + ron / (1 + s * ron * cnb)
+    np.testing.assert_allclose(mdl.bare_impedance(forms, F), want, rtol=1e-12)
+    np.testing.assert_allclose(impedance_at_out(op, bare_pas()), want, rtol=1e-9)
+    # its own corner, 1/(2 pi (R_b + R_on) C_b): 45 deg of the load's phase
+    fc = 1 / (2 * np.pi * (RB + ron) * CB)
+    z = mdl.bare_impedance(forms, [fc])[0]
+    assert np.degrees(np.angle(z)) == pytest.approx(-45, abs=0.1)
+
+
+def test_bare_load_off_is_the_series_capacitance():
+    # off: the leak left out, nb eliminated: out sees R_b and C_b C_nb / (C_b + C_nb)
+    cnb = 60e-15
+    op = {"sw": switch(2e-11, cnb)}
+    forms = mdl.bare_forms(op, bare_pas(), [("xbare_nb", "vss", 40e-15)])
+    assert not forms["on"]
+    assert forms["cnb"] == pytest.approx(cnb + 40e-15)     # the wiring to a rail adds
+    forms = mdl.bare_forms(op, bare_pas(), [])
+    cs = CB * cnb / (CB + cnb)
+    assert forms["c_series"] == pytest.approx(cs)
+    assert forms["c_series"] == pytest.approx(59.7e-15, rel=1e-3)
+    s = 2j * np.pi * F
+    np.testing.assert_allclose(impedance_at_out(op, bare_pas()), RB + 1 / (s * cs), rtol=1e-8)
+    # the closed form keeps the leak (20 pS against 2 pi f C_nb: 0.4 nS at
+    # 1 kHz): the same within 1e-4 from 1 MHz, where the loops cross
+    hi = F >= 1e6
+    np.testing.assert_allclose(mdl.bare_impedance(forms, F[hi]), RB + 1 / (s[hi] * cs), rtol=1e-4)
+
+
+def test_switch_state_from_its_channel():
+    pas = bare_pas()
+    assert mdl.switch_on({"gds": 1 / 60.0}, pas)
+    assert not mdl.switch_on({"gds": 1e-9}, pas)      # 1 GOhm, a hot leak
+
+
+def test_kron_elimination_is_the_capacitive_divider():
+    # 1 V at in, C1 from in to m, C2 from m to ground, m eliminated: the
+    # source sees C1 C2 / (C1 + C2); a node with a conductance refuses
+    c1, c2 = 3e-12, 1e-12
+    net = mdl.Nodal()
+    net.vsource("vi", "in", "0")
+    net.conductance("in", "vss", 1e-3)
+    net.capacitance("in", "m", c1)
+    net.capacitance("m", "vss", c2)
+    net.eliminate("m")
+    G, C = net.matrices()
+    assert G.shape == (2, 2)
+    k = net.index("in")
+    assert C[k, k] == pytest.approx(c1 * c2 / (c1 + c2))
+    assert net.source_index("vi") == 1
+    with pytest.raises(KeyError):
+        net.index("m")
+    net.conductance("m", "vss", 1e-9)
+    with pytest.raises(ArithmeticError, match="capacitors alone"):
+        net.matrices()
+
+
+def test_bare_load_slows_a_one_stage_loop_by_its_capacitance():
+    # a known case: one transconductor gm into RL // CL with the bare load on
+    # out, its loop T = gm Z_out: below the load's own corner (about 50 MHz)
+    # its UGF is gm / (2 pi (CL + C_b)), 11.1 MHz here, with or without RL
+    # (the least loads); with RL, T = gm RL at 1 kHz
+    gm, cl = 1e-3, 2e-12
+    op = {"sw": switch(1 / 50.0, 20e-15)}
+    for rl in (20e3, None):
+        net = mdl.Nodal()
+        net.vsource("vt", "inn", "0")
+        net.vccs("out", "vss", "inn", "vss", gm)    # current gm v(inn) out of out: T = -v(out)/v(inn)
+        mdl.load(net, cl, rl)
+        mdl.bare_load(net, op, bare_pas())
+        G, C = net.matrices()
+        b = np.zeros(G.shape[0])
+        b[net.source_index("vt")] = 1.0
+        f = np.logspace(3, 9, 601)
+        T = -mdl._solve(G, C, b, f)[net.index("out")]
+        ugf = f[np.argmin(np.abs(np.abs(T) - 1))]
+        assert ugf == pytest.approx(gm / (2 * np.pi * (cl + CB)), rel=0.03)
+        if rl is not None:
+            assert abs(T[0]) == pytest.approx(gm * rl, rel=1e-3)
+
+
+def test_block_instances_follow_the_cells_ports(tmp_path):
+    # every block the op run places has as many nets as its subckt's ports,
+    # the range logic as many as ensmill_amp gives it, and the whole buffer
+    # of the offset deck as many as ensmill has
+    def ports(path, name):
+        for line in path.read_text().splitlines():
+            f = line.split()
+            if f[:2] == [".subckt", name]:
+                return len(f) - 2
+        raise AssertionError(f"no subckt {name} in {path}")
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no blocks here\n")
+    lines = oprun.buffer_from_blocks(str(netlist))
+    inst = {ln.split()[0]: ln.split() for ln in lines if not ln.startswith(".include")}
+    for name, block in (("xin", "ensmill_input"), ("xg", "ensmill_gain"), ("xout", "ensmill_output"),
+                        ("xcmp", "ensmill_comp"), ("xbare", "ensmill_bare")):
+        assert inst[name][-1] == block
+        assert len(inst[name]) - 2 == ports(ROOT / "cells" / f"{block}.spice", block), name
+    amp = (ROOT / "cells" / "ensmill_amp.spice").read_text().split()
+    xrng = amp[amp.index("XRNG"):amp.index("ensmill_range") + 1]
+    assert len(inst["xr"]) == len(xrng)
+    assert inst["xr"][1:-1] == ["vdd", "0", "heavy", "bare", "sl", "slb", "sb"]
+    assert inst["xbare"][1:] == ["0", "out", "sb", "ensmill_bare"]
+    whole = errors.whole_deck("h.spice", str(netlist), 1)
+    xdut = next(ln.split() for ln in whole.splitlines() if ln.startswith("xdut_0 "))
+    assert len(xdut) - 2 == ports(ROOT / "cells" / "ensmill.spice", "ensmill")
+    assert xdut[-3:] == ["vdd", "0", "ensmill"]                 # heavy at vdd, bare at 0
+    assert "vbare bare 0 0" in errors.buffer_sources("{vdd}", "light")
+
+
+def test_op_deck_runs_the_three_ranges_and_the_open_cases(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no blocks here\n")
+    text = oprun.deck("h.spice", str(netlist))
+    ctl = text[text.index(".control"):].splitlines()
+    pins = [ln for ln in ctl if ln.startswith(("alter vh", "alter vbare", "alter rl"))]
+    assert pins == ["alter vh dc = $vsup", "alter vbare dc = 0",     # heavy
+                    "alter vh dc = 0", "alter vbare dc = 0",         # light
+                    "alter vh dc = 0", "alter vbare dc = $vsup",     # bare
+                    "alter rl = 1e12"]                               # bare, no resistor
+    tags = [ln.split()[2:4] for ln in ctl if ln.startswith('echo "O ') and " m1 id " in ln]
+    assert tags == [[r, oprun.case_name(c, v)] for r in oprun.RANGES for c, v in oprun.CASES] + \
+        [["bare", f"open_{v}"] for v in ("0v8", "1v0", "1v2")]
+    assert "xrb trb 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.2 m=1" in text
+    assert "xcb1 tcb1 0 sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0 m=4" in text
+    # the switch alone, as drawn, gate at vdd, 1 mV across: R_on
+    assert ("xxsw tron vdd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 "
+            "pd=10.58 ps=10.58") in text
+    assert "vron tron 0 1m" in text
+    assert 'let q = 1m / abs(i(vron))' in ctl
