@@ -3,24 +3,34 @@
 
 signoff runs it once a corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 $SIGNOFF_DIR. It
-1. solves the block runs (model/oprun.py) and builds both loops of both
-   ranges from them (model/ensmill_model.py), at inp = 0.8, 1.0, 1.2 V and
-   the load returned to 0.9 V and to ground, as the loop benches;
+1. solves the block runs (model/oprun.py) and builds both loops of the
+   three ranges from them (model/ensmill_model.py), at inp = 0.8, 1.0,
+   1.2 V and the load returned to 0.9 V and to ground, as the loop benches:
+   heavy on 20 kOhm // 100 pF, light // 20 pF, bare // 5 pF;
 2. runs the transistors' own loop benches on the same netlist and corner
-   (benches/loop_heavy.sp, loop_light.sp, inner_heavy.sp, inner_light.sp,
-   their leaf-cell includes replaced by the netlist), each in a folder of its
-   own;
+   (benches/loop_heavy.sp, loop_light.sp, loop_bare.sp, inner_heavy.sp,
+   inner_light.sp, inner_bare.sp, their leaf-cell includes replaced by the
+   netlist), each in a folder of its own; a bench that is missing fails the
+   run;
 3. prints, as `name = number`: for each loop (outer_heavy, outer_light,
-   inner_heavy, inner_light) the model's and the transistors' worst margin
-   (model_*_pm_deg, tr_*_pm_deg) and their difference (*_pm_res_deg,
-   model minus transistors), the outer loops' worst UGF and its error, and
+   outer_bare, inner_heavy, inner_light, inner_bare) the model's and the
+   transistors' worst margin (model_*_pm_deg, tr_*_pm_deg) and their
+   difference (*_pm_res_deg, model minus transistors), the outer loops'
+   worst UGF and its error, and
    ugf_err_pct: the largest |model - transistors| / transistors of the heavy
-   range's UGF over the six cases (the locked row model_ugf);
+   range's UGF over the six cases (the locked row model_ugf), and
+   ugf_err_bare_pct, the same measure for the bare range;
+   the bare range's least loads, the model alone, worst of the cases:
+   2 pF with the 20 kOhm (six cases, model_{outer,inner}_bare_2p_*) and
+   2 pF alone (inp 0.8, 1.0, 1.2 V, no resistor: model_*_bare_2p_open_*);
+   the bare load's values (model_bare_rb_ohm, _ron_ohm, _cb_pf, _cnb_ff and
+   _off_c_ff, the series C that out sees in the heavy and light ranges);
    closed_loop_max_re_mhz: the largest real part of the model's closed-loop
-   poles over every case and range (positive: unstable).
-4. prints the settling records of both ranges (the 0.8 to 1.2 V step,
+   poles over every case and range, the least loads too (positive:
+   unstable).
+4. prints the settling records of the three ranges (the 0.8 to 1.2 V step,
    small signal about the final operating point, both returns, the worse):
-   model_{heavy,light}_settle_2mv_us and _settle_01mv_us (to 2 mV and to
+   model_{heavy,light,bare}_settle_2mv_us and _settle_01mv_us (to 2 mV and to
    0.1 mV of the final value), and the compensation's doublet, its zero
    against RL' CL: model_*_doublet_khz (the closed-loop pole),
    _doublet_zero_khz and _doublet_mv (its tail in out - final at t = 0:
@@ -39,10 +49,11 @@ $SIGNOFF_DIR. It
    (noise_out_rms_{heavy,light}_uv) beside the model's closed loop with the
    blocks' swept noises (model_noise_out_rms_*_uv, noise_out_res_*_pct).
 It writes in $SIGNOFF_DIR: model_poles.txt (the heavy outer loop's poles and
-zeros at each case), model_loads.csv (PM and UGF against CL from 2 to
-150 pF, each range, worst of the six cases), model_step.csv (each range's
-worst step record) and model_loop.csv (both ranges' outer loop gain, model
-and transistors, inp = 1.0 V, 0.9 V return), model_offset.csv and
+zeros at each case), model_loads.csv (the outer loop's PM and UGF against
+CL from 2 to 150 pF, 20 kOhm in parallel, each of the three ranges, worst
+of the six cases), model_step.csv (each range's
+worst step record) and model_loop.csv (the three ranges' outer loop gain,
+model and transistors, inp = 1.0 V, 0.9 V return), model_offset.csv and
 model_offset_hist.csv (the offset of each sample, model and whole
 circuit), model_noise.csv (each block's noise share), model_bias_gains.csv
 (each bias line's gain, model and transistors) and model_noise_out.csv (the
@@ -71,9 +82,14 @@ FREQ = np.logspace(0, 9, 9 * 40 + 1)          # as the benches: 40 a decade, 1 H
 LOOPS = {  # name: (range, load, model function, transistor bench)
     "outer_heavy": ("heavy", 100e-12, mdl.outer_loop, "loop_heavy"),
     "outer_light": ("light", 20e-12, mdl.outer_loop, "loop_light"),
+    "outer_bare": ("bare", 5e-12, mdl.outer_loop, "loop_bare"),
     "inner_heavy": ("heavy", 100e-12, mdl.inner_loop, "inner_heavy"),
     "inner_light": ("light", 20e-12, mdl.inner_loop, "inner_light"),
+    "inner_bare": ("bare", 5e-12, mdl.inner_loop, "inner_bare"),
 }
+# The bare range's least loads (the model alone): name: (CL, RL, cases);
+# with no resistor the cases are the op run's open_* (no load current).
+LEAST = {"2p": (2e-12, mdl.RL, oprun.CASES), "2p_open": (2e-12, None, oprun.OPEN_CASES)}
 LEAF_INCLUDES = re.compile(r"^\.include\s+(cells/ensmill_core\.spice|cells/ensmill_bias\.spice|"
                            r"build/range/ensmill_range\.spice)\s*$", re.I)
 
@@ -92,6 +108,29 @@ def model_margins(op, pas, wires):
             T = fn(op[rng][case], pas, wires, cl, FREQ)
             out[loop][case] = em.loop_margins(FREQ, T)
     return out
+
+
+def least_margins(op, pas, wires):
+    """{loop: {least: {case: margins}}} of the bare range's least loads."""
+    out = {}
+    for loop in ("outer_bare", "inner_bare"):
+        fn = LOOPS[loop][2]
+        out[loop] = {}
+        for least, (cl, rl, cases) in LEAST.items():
+            out[loop][least] = {}
+            for ret, vin in cases:
+                case = oprun.case_name(ret, vin)
+                T = fn(op["bare"][case], pas, wires, cl, FREQ, rl=rl)
+                out[loop][least][case] = em.loop_margins(FREQ, T)
+    return out
+
+
+def check_decks():
+    """Every transistor loop bench is there, before anything runs."""
+    missing = [f"benches/{b}.sp" for _, _, _, b in LOOPS.values()
+               if not os.path.isfile(os.path.join(ROOT, "benches", b + ".sp"))]
+    if missing:
+        raise oprun.OpError(f"{', '.join(missing)} missing: the transistors' loops cannot run")
 
 
 def transistor_margins(header, netlist, work):
@@ -118,7 +157,7 @@ def transistor_margins(header, netlist, work):
 
 
 LOADS_PF = (2, 5, 8, 10, 12, 15, 20, 30, 40, 50, 60, 70, 100, 150)
-RANGES = {"heavy": 100e-12, "light": 20e-12}
+RANGES = {"heavy": 100e-12, "light": 20e-12, "bare": 5e-12}
 # The settling record: 0.8 to 1.2 V (the settle bench's step and edge),
 # about the final operating point (inp = 1.2 V), both returns; fine over the
 # loop's own time constants, then long enough for the doublets' tails.
@@ -127,7 +166,7 @@ STEP_CASES = [oprun.case_name(r, 1.2) for r in oprun.RETURNS]
 
 
 def settling(op, pas, wires, work):
-    """Both ranges' step records to 2 mV and 0.1 mV, worst of both returns,
+    """Each range's step record to 2 mV and 0.1 mV, worst of both returns,
     with the compensation's doublet (its zero against RL' CL: of the slow
     pole-zero pairs, the one whose zero sits nearest the ledger's
     1/(2 pi Rc CSMC)) and the stage-2 shunt's. Writes model_step.csv (the
@@ -165,7 +204,7 @@ def settling(op, pas, wires, work):
 
 
 def write_loop(op, pas, wires, tr_raw, work):
-    """model_loop.csv: the outer loop gain of both ranges at inp = 1.0 V,
+    """model_loop.csv: the outer loop gain of each range at inp = 1.0 V,
     0.9 V return, model and transistors (the loop benches' raw files run
     here), for the datasheet's plot."""
     case = oprun.case_name("v09", 1.0)
@@ -186,16 +225,30 @@ def write_loop(op, pas, wires, tr_raw, work):
             f.write(f"{fr:.6g}," + ",".join(vals) + "\n")
 
 
-def write_loads(op, pas, wires, work):
+def core_kind(netlist):
+    """'schematic core' where the netlist's ensmill_core places the blocks
+    by name, else 'extracted core' (flat)."""
+    with open(netlist) as f:
+        subs = oprun._subckts(f.read())
+    insts = subs.get("ensmill_core", ([], []))[1]
+    return "schematic core" if any(i[-1].lower() == "ensmill_input" for i in insts) else "extracted core"
+
+
+def write_loads(op, pas, wires, work, netlist):
     """model_loads.csv: the outer loop's PM and UGF against CL (20 kOhm in
     parallel), each range, worst of the six cases: the least loads and the
     changeover load of the datasheet."""
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     with open(os.path.join(work, "model_loads.csv"), "w") as f:
+        f.write(f"# model_loads: written by model/bench.py (signoff sim ... model) at {corner}, "
+                f"{core_kind(netlist)}; 20 kOhm // CL, worst of inp 0.8, 1.0, 1.2 V and both "
+                "returns\n")
         f.write("range,cl_pf,pm_deg,ugf_mhz\n")
-        for rng in ("light", "heavy"):
+        for rng in ("light", "heavy", "bare"):
             for cl in LOADS_PF:
-                ms = [em.loop_margins(FREQ, mdl.outer_loop(op[rng][c], pas, wires, cl * 1e-12, FREQ))
-                      for c in op[rng]]
+                ms = [em.loop_margins(FREQ, mdl.outer_loop(op[rng][oprun.case_name(ret, vin)], pas,
+                                                           wires, cl * 1e-12, FREQ))
+                      for ret, vin in oprun.CASES]
                 f.write(f"{rng},{cl},{min(m['pm_deg'] for m in ms):.2f},"
                         f"{min(m['ugf_hz'] for m in ms) / 1e6:.3f}\n")
 
@@ -218,15 +271,25 @@ def write_poles(op, pas, wires, work):
 def main():
     header, netlist, work = oprun.signoff_env("model")
     try:
+        check_decks()
         op, pas, wires, nodes = oprun.run(header, netlist, work)
         mod = model_margins(op, pas, wires)
+        least = least_margins(op, pas, wires)
         tr = transistor_margins(header, netlist, work)
         write_poles(op, pas, wires, work)
-        write_loads(op, pas, wires, work)
+        write_loads(op, pas, wires, work, netlist)
         write_loop(op, pas, wires, {r: os.path.join(work, f"tr_loop_{r}", "v09_1v0.raw")
                                     for r in RANGES}, work)
-        poles = [mdl.closed_loop_poles(op[r][c], pas, wires, cl)
-                 for r, cl in RANGES.items() for c in op[r]]
+        poles = [mdl.closed_loop_poles(op[r][oprun.case_name(*c)], pas, wires, cl)
+                 for r, cl in RANGES.items() for c in oprun.CASES]
+        poles += [mdl.closed_loop_poles(op["bare"][oprun.case_name(*c)], pas, wires, cl, rl=rl)
+                  for cl, rl, cases in LEAST.values() for c in cases]
+        bare_on = mdl.bare_forms(op["bare"]["v09_1v0"], pas, wires)
+        bare_off = mdl.bare_forms(op["light"]["v09_1v0"], pas, wires)
+        if not bare_on["on"] or bare_off["on"]:
+            raise ArithmeticError("the bare load's switch is not on in the bare range and off "
+                                  f"in the light range (g_sw {bare_on['g_sw']:.3g} S and "
+                                  f"{bare_off['g_sw']:.3g} S)")
         settle = settling(op, pas, wires, work)
         err = errors.offset(header, netlist, work, op, nodes)
         err.update(errors.noise(header, netlist, work, op, nodes, pas, wires))
@@ -248,9 +311,20 @@ def main():
             figures[f"model_{loop}_ugf_mhz"] = ugf_m
             figures[f"tr_{loop}_ugf_mhz"] = ugf_t
             figures[f"{loop}_ugf_res_pct"] = (ugf_m - ugf_t) / ugf_t * 100
-    errs = [abs(mod["outer_heavy"][c]["ugf_hz"] - tr["outer_heavy"][c]["ugf_hz"])
-            / tr["outer_heavy"][c]["ugf_hz"] * 100 for c in tr["outer_heavy"]]
-    figures["ugf_err_pct"] = max(errs)
+    for name, loop in (("ugf_err_pct", "outer_heavy"), ("ugf_err_bare_pct", "outer_bare")):
+        errs = [abs(mod[loop][c]["ugf_hz"] - tr[loop][c]["ugf_hz"]) / tr[loop][c]["ugf_hz"] * 100
+                for c in tr[loop]]
+        figures[name] = max(errs)
+    for loop, by_load in least.items():
+        for name, ms in by_load.items():
+            figures[f"model_{loop}_{name}_pm_deg"] = min(m["pm_deg"] for m in ms.values())
+            if loop.startswith("outer"):
+                figures[f"model_{loop}_{name}_ugf_mhz"] = min(m["ugf_hz"] for m in ms.values()) / 1e6
+    figures["model_bare_rb_ohm"] = bare_on["rb"]
+    figures["model_bare_ron_ohm"] = 1 / bare_on["g_sw"]
+    figures["model_bare_cb_pf"] = bare_on["cb"] * 1e12
+    figures["model_bare_cnb_ff"] = bare_on["cnb"] * 1e15
+    figures["model_bare_off_c_ff"] = bare_off["c_series"] * 1e15
     figures["closed_loop_max_re_mhz"] = max(float(np.max(p.real)) for p in poles) / 1e6
     figures.update(settle)
     figures.update(err)
@@ -263,6 +337,11 @@ def main():
             print(f"case {loop} {case}: model {mod[loop][case]['pm_deg']:.2f} deg "
                   f"{mod[loop][case]['ugf_hz'] / 1e6:.3f} MHz, transistors "
                   f"{tr[loop][case]['pm_deg']:.2f} deg {tr[loop][case]['ugf_hz'] / 1e6:.3f} MHz")
+    for loop, by_load in least.items():
+        for name, ms in by_load.items():
+            for case, m in ms.items():
+                print(f"case {loop} {name} {case}: model {m['pm_deg']:.2f} deg "
+                      f"{m['ugf_hz'] / 1e6:.3f} MHz")
 
 
 if __name__ == "__main__":

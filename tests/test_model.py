@@ -361,3 +361,15 @@ def test_op_deck_runs_the_three_ranges_and_the_open_cases(tmp_path):
             "pd=10.58 ps=10.58") in text
     assert "vron tron 0 1m" in text
     assert 'let q = 1m / abs(i(vron))' in ctl
+
+
+def test_records_name_the_core_they_ran_on(tmp_path):
+    import bench
+    hier = tmp_path / "hier.spice"
+    hier.write_text(".subckt ensmill_core vdd vss inp inn out\n"
+                    "XIN vdd vss inp inn v1 vx nbias ensmill_input\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt ensmill_core vdd vss inp inn out\n"
+                    "X0 out v3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    assert bench.core_kind(str(hier)) == "schematic core"
+    assert bench.core_kind(str(flat)) == "extracted core"
