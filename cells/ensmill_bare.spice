@@ -1,34 +1,39 @@
-* ensmill_bare: the bare range's internal load. A capacitor of about 13 pF
+* ensmill_bare: the bare range's internal load. A capacitor of about 17 pF
 * through a series resistor, switched to vss by an NMOS whose gate is
 * sel_bare (1 in the bare range). With the light range's string the outer
-* loop then always sees 13 pF or more beside the user's 2 to 20 pF, so its
+* loop then always sees 17 pF or more beside the user's 2 to 20 pF, so its
 * UGF, gm1 G_out Rc / (2 pi CL), stays under the inner crossover (design
 * review S5: without it the light range oscillates on 2 pF). Switched off
 * (heavy and light ranges) out sees the capacitor in series with nb's own
-* capacitance (bottom plate and the switch's drain, about 60 fF).
+* capacitance (bottom plates and the switch's drain: 94 fF on the extraction
+* with 4 units), so out sees about 0.1 pF.
 * nb carries no DC: the capacitor blocks it, so the switch has no
 * off-state leakage path from out.
 .subckt ensmill_bare vss out sel_bare
-* series resistor: res_high_po 5.73 x 2.2 um, about 200 Ohm at tt (its head
-* 59 Ohm and body 141 Ohm), with the switch about 250 Ohm. Above 1/(2 pi R C)
-* (about 50 MHz) the load turns resistive at out, which damps the inner
-* Miller loop's crossover (35 to 55 MHz): on 2 pF alone at ff_cold the
-* bare range's inner loop read 42.1 deg with 1 Ohm, 49.3 with 200 and 51.3
-* with 300 Ohm, while the 5 pF case falls past about 300 Ohm (45.8 deg at
-* 500 Ohm, ff_cold): 200 to 300 Ohm is the flat middle (scratch runs of
-* the extracted core with this block as a schematic, five corners).
-XRB  out a vss sky130_fd_pr__res_high_po w=5.73 l=2.2
-* the capacitor: 4 stacked units of 29 x 29 um, each a cap_mim_m3_1 (metal3
+* series resistor: res_high_po 5.73 x 3.5 um, about 270 Ohm at tt (its head
+* 59 Ohm and body 212 Ohm), with the switch about 350 Ohm. Above
+* 1/(2 pi R C) (about 30 MHz) the load turns resistive at out, which damps
+* the inner Miller loop's crossover (35 to 55 MHz): with 4 units, on 2 pF
+* alone at ff_cold the bare range's inner loop read 42.1 deg with 1 Ohm,
+* 49.3 with 200 and 51.3 with 300 Ohm, while the 5 pF case falls past about
+* 300 Ohm (45.8 deg at 500 Ohm, ff_cold) (scratch runs of the extracted
+* core with this block as a schematic, five corners;
+* notes/bare-range-levers.md).
+XRB  out a vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+* the capacitor: 5 stacked units of 29 x 29 um, each a cap_mim_m3_1 (metal3
 * bottom plate on nb, top metal4 = a) under a cap_mim_m3_2 (metal4 bottom =
-* a, top metal5 = nb): 13.5 pF at tt. The switched node nb has the metal3
-* plate over substrate, so off it hides behind 13 pF in series and on it is
-* grounded. 3 units lost 1.3 deg of the 2 pF inner loop against 4 (ff_cold,
-* 100 Ohm); 5 units gain 3 deg there for 900 um2 more.
-XCB  a nb sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=4
-XCB2 nb a sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=4
-* switch: nfet_01v8, 2 x 5/0.15, gate sel_bare (vdd when on): Ron about 30
-* to 60 Ohm over the corners with Vgs = vdd and nb at 0 V DC, part of the
-* series resistance; off, its drain junction sits on nb.
+* a, top metal5 = nb): about 17 pF at tt. The switched node nb has the
+* metal3 plate over substrate, so off it hides behind the capacitor in
+* series and on it is grounded. The worst inner loop of the range (5 pF to
+* ground, 1.2 V, ff_cold): 48.5 deg with 4 units and 200 Ohm, 50.5 with
+* 5 units and 270 Ohm (the aim of 10 % over 45 deg), 51.6 with 6 units
+* (same scratch runs); the 5th unit fits in the core's bounding box.
+XCB  a nb sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5
+XCB2 nb a sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=5
+* switch: nfet_01v8, 2 x 5/0.15, gate sel_bare (vdd when on): Ron 76 Ohm at
+* tt and ss_cold, 49 at ff_cold with Vgs = vdd and nb at 0 V DC (ledger
+* bench's switch figures), part of the series resistance; off, its drain
+* junction sits on nb.
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 XSW  nb sel_bare vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ensmill_bare

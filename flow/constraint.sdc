@@ -32,10 +32,11 @@ set_output_delay -min 0.0 -clock ctrl_clk $sels
 # over a 0 to 1.8 V swing with the channel at vx's 1.0 V, ngspice at tt
 # (build/hl/tgcap): XTN (nfet_01v8 4/0.15) 6.0 fC = 3.3 fF on sel_light,
 # XTP (pfet_01v8_lvt 8/0.35) 15.2 fC = 8.5 fF on sel_light_b. Rounded up.
-# sel_bare: the load switch is not drawn yet (the core's part of the bare
-# range); taken as an nfet_01v8 20/0.15, whose gate charge over 0 to 1.8 V
-# with source and drain at 0 V is 45.8 fC = 25.5 fF (ngspice at tt,
-# build/try/swcap), plus the wire: 40 fF. Recheck when the switch is sized.
+# sel_bare: the bare load's switch as drawn is nfet_01v8 2 x 5/0.15
+# (cells/ensmill_bare.spice), half the 20/0.15 whose gate charge over 0 to
+# 1.8 V with source and drain at 0 V is 45.8 fC = 25.5 fF (ngspice at tt,
+# build/try/swcap), so about 13 fF, plus the wire; the load stays at the
+# 40 fF set for 20/0.15, which times the select with room to spare.
 set_load 0.015 [get_ports sel_light]
 set_load 0.020 [get_ports sel_light_b]
 set_load 0.040 [get_ports sel_bare]

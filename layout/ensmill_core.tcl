@@ -105,7 +105,7 @@ set mos {
 # Rz (0.35 x 74 um) is folded in two of 37 um joined at their far ends (LVS
 # merges the series pair), in the top row between P2 and Cz: v2 and z2
 # both drop from the near ends, beside P2 and Cz. XRB, the bare load's
-# 5.73 x 2.2 um, first of the load: out drops from its near end to out's
+# 5.73 x 3.5 um, first of the load: out drops from its near end to out's
 # track, a leaves from its far end to the array's strap.
 set res {
   XRM4b 1.41 34    rm4  s4
@@ -119,19 +119,19 @@ set res {
   XR5  0.35  9    r4   vxc
   XRZa 0.35  37   rz   v2
   XRZb 0.35  37   rz   z2
-  XRB  5.73  2.2  out  a
+  XRB  5.73  3.5  out  a
 }
 # MIMs (cap_mim_m3_1): inst, unit side w l, array nx ny, top, bottom, and
 # the cap_mim_m3_2 instance stacked over it ("-" for none: its top plate is
 # then this one's bottom, its bottom this one's top, unit for unit). Every
 # unit is at most 30 x 30 um (the generator's limit, review R2). XCB, the
-# bare load's 4 units, is drawn as CSMC is, in the bottom row: its wiring
+# bare load's 5 units, is drawn as CSMC is, in the bottom row: its wiring
 # is the top row's mirrored (top plates' strap on the channel's side).
 set mim {
   XC   29   29    5 1  vc   v3   XC2
   XCZ  18   18    2 2  v3   z2   -
   XC1  12.3 12.3  1 1  vdd  v1   -
-  XCB  29   29    4 1  a    nb   XCB2
+  XCB  29   29    5 1  a    nb   XCB2
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
 # ABBA between dummies, the v3 clamp, stage 3's diode, the output NMOS,

@@ -15,7 +15,7 @@
 // 1 1 selects bare, not heavy: the bare range is the light range's string
 // plus an internal load that keeps the loop's load at 15 pF or more, and it
 // is the one range that is stable on every load (light on 100 pF keeps
-// 85 deg today, and the bare range adds only 13 pF to it), while heavy on a
+// 85 deg today, and the bare range adds only 17 pF to it), while heavy on a
 // small load is unstable. So a conflicting code selects the range that is
 // safe on any load.
 //
