@@ -22,7 +22,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 # the range logic's (range_rtl and range_flow simulate no corner; signoff runs
 # them once). loop_mm's rows are judged at ss_cold alone: `make test` runs them.
 BENCHES := loop_heavy loop_light inner_heavy inner_light loop_safe loop_mid \
-           loop_least settle offset supply buffer startup psrr noise ledger model \
+           loop_least loop_bare loop_bare_least inner_bare settle_bare loop_change \
+           loop_wrong closed_bare \
+           settle offset supply buffer startup psrr noise ledger model \
            range_rtl range_flow
 
 # `make` alone runs the main job; set before the include, whose first
@@ -85,7 +87,7 @@ test: build $(VENV)/installed
 # specification's ranges (signoff/crossings/crossings.toml); the ledger
 # records the table.
 CROSS_CORNERS := ff_hot_lv,ff_cold_rchigh,ss_cold_rclow,ss_hot_rclow,fs_cold
-CROSS_BENCHES := loop_heavy loop_light inner_heavy inner_light settle startup ledger
+CROSS_BENCHES := loop_heavy loop_light inner_heavy inner_light loop_bare inner_bare settle startup ledger
 crossings: build $(VENV)/installed
 	@rm -rf build/signoff/crossings; status=0; \
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \

@@ -8,7 +8,8 @@
 * alterparam and a reset before each AC run. Figures, each the worst of its
 * six: peak_LOAD_db (LOAD: r2p, open, r5p, r15p), the largest |out/inp| above its value at 1 Hz, in dB
 * (0 for a response that never rises), and bw_LOAD_mhz, the -3 dB
-* bandwidth (the least of the six).
+* bandwidth (the least of the six); peak_db, the largest of the four
+* loads' peaking (row peak_bare).
 .include cells/ensmill_core.spice
 .include cells/ensmill_bias.spice
 .include build/range/ensmill_range.spice
@@ -50,6 +51,7 @@ set loads = ( r2p open r5p r15p )
 set cls = ( 2p 2p 5p 15p )
 set rls = ( 20k 1e12 20k 20k )
 let i = 1
+let pkall = 0
 foreach ld $loads
   set cl = $cls[$&i]
   set rl = $rls[$&i]
@@ -74,8 +76,12 @@ foreach ld $loads
   end
   let bwm = bw / 1e6
   echo "peak_{$ld}_db = $&pk"
+  if pk > pkall
+    let pkall = pk
+  end
   echo "bw_{$ld}_mhz = $&bwm"
   let i = i + 1
 end
+echo "peak_db = $&pkall"
 .endc
 .end
