@@ -51,11 +51,8 @@ foreach c $combos
   alterparam kb = $kb
   alterparam cl_w = $cl
   reset
-  op
-  foreach k v09_0v8 v09_1v0 v09_1v2 gnd_0v8 gnd_1v0 gnd_1v2
-    let vo = v(o_$k)
-    echo "operating point $c $k: out at $&vo V"
-  end
+  * no separate op: each op costs the bias's start where Newton and
+  * stepping fail (the transient fallback, about a minute of six copies)
   ac dec 40 1 1G
   foreach k v09_0v8 v09_1v0 v09_1v2 gnd_0v8 gnd_1v0 gnd_1v2
     let t = -v(o_$k) / v(n_$k)
