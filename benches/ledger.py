@@ -198,9 +198,10 @@ def main():
         out[f"gm4_{tag}_us"] = p["no"]["gm"] * 1e6
         out[f"n3_{tag}_ua"] = p["n3"]["id"] * 1e6
         # headroom: the least saturation margin of the devices that carry
-        # current (the TG is off in the heavy range; the clamp's follower
-        # is off by design), and which device it is
-        margins = {d: q["vds"] - q["vdsat"] for d, q in p.items() if d not in ("tn", "tp", "mcl")}
+        # current (the TG and the bare load's switch are off in the heavy
+        # range, and switches work in triode; the clamp's follower is off
+        # by design), and which device it is
+        margins = {d: q["vds"] - q["vdsat"] for d, q in p.items() if d not in ("tn", "tp", "sw", "mcl")}
         least = min(margins, key=margins.get)
         out[f"margin_min_{tag}_v"] = margins[least]
         print(f"least margin at {case}: {least}")

@@ -383,6 +383,122 @@ earlier core the window of the changeover ran from about 54 pF (heavy
 N3); the whole run's rows at 60 pF keep 4.9 deg and 0.21 MHz over those
 limits (the model there: 3.9 deg and 0.18 MHz).
 
+## The bare range (a third range for a bare pin)
+
+The bare range serves loads from 2 to 20 pF, with 20 kOhm or with no
+resistor (a pad, a probe, another chip's input): the light range's string
+(TG on) with an internal load switched onto out, cells/ensmill_bare.spice:
+5 stacked MIM units (cap_mim_m3_1 under cap_mim_m3_2, 29 x 29 um) through
+res_high_po 5.73 x 3.5 um, switched to vss by nfet_01v8 2 x 5/0.15 whose
+gate is sel_bare. The ledger's UGF = gm1 G_out Rc / (2 pi CL) grows as
+1/CL and Rc cannot fall under the mirror's face Z (26 kOhm at tt), so the
+light range alone peaks and oscillates under 15 pF (design review S3, S5);
+the internal load holds the loop's load at 17 pF or more. Its series
+resistance turns it resistive above 1/(2 pi R C) (about 27 MHz at tt),
+which damps out near the inner crossover; the sizing sweep (series R 1 to
+500 Ohm, 3 to 6 units) is notes/bare-range-levers.md. Attempts: four units
+through about 270 Ohm read inner_bare 48.7 deg at ff_cold on the
+extraction (`signoff sim signoff/ensmill.toml inner_bare --corner
+ff_cold`, 8 % over the limit); five units through about 350 Ohm (the
+design of record) 50.7 deg.
+
+The load's values at the corner (ledger and model benches of the whole
+run; the model measures each part alone):
+
+| part | tt | ss_cold | sf_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| C_b, the stacked MIM (pF, model_bare_cb_pf) | 17.0 | 19.1 | 17.0 | 19.1 | 15.0 |
+| R_b, XRB (Ohm, model_bare_rb_ohm) | 271 | 300 | 265 | 315 | 228 |
+| switch on, Vgs = vdd, 10 mV across (Ohm, ledger sw_on_ohm) | 76.4 | 76.3 | 61.6 | 107.3 | 48.1 |
+| nb's own capacitance, extraction (fF, model_bare_cnb_ff) | 132 | 133 | 130 | 133 | 131 |
+| out's load with the switch off (fF, model_bare_off_c_ff) | 124 | 125 | 123 | 126 | 123 |
+
+Every switch alone (ledger bench of the whole run; both ends of the TG at
+1.0 V, vx's level; the load's switch with nb at 0 V on, and with nb pushed
+to 1.2 V off):
+
+| switch | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| TG on (kOhm, tg_on_kohm) | 1.21 | 1.73 | 0.45 |
+| TG at its operating point in the light range (kOhm, r_tg_kohm) | 0.88 | 5.12 | 0.52 |
+| TG off (GOhm, tg_off_gohm) | 44.8 | 25.0 | 250 |
+| TG off, leakage with 100 mV across (pA, tg_leak_pa) | 0.40 | 0.58 | 0.22 |
+| load switch on (Ohm, sw_on_ohm) | 76.4 | 76.3 | 48.1 |
+| load switch off, leakage at 1.2 V (pA, sw_leak_pa) | 8.2 | 2.4 | 2.5 |
+| series resistance in all (Ohm, bare_rs_ohm) | 347 | 377 | 276 |
+
+The TG's figures at sf_cold and ss_hot, and the load switch's there, are
+in the whole run's ledger bench (build/signoff/ensmill/spec/ledger/CORNER/command.log);
+the datasheet lists every corner.
+
+The bare range's rows (whole run, extracted core, worst of inp 0.8, 1.0,
+1.2 V and both returns, every corner; limits in signoff/ensmill.toml):
+
+| row (bench.figure) | limit | tt | ss_cold | sf_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| pm_bare (loop_bare.pm_deg, 20 kOhm // 5 pF) | >= 55 deg | 90.1 | 86.6 | 87.0 | 94.1 | 84.8 |
+| ugf_bare (loop_bare.ugf_mhz) | >= 2 MHz | 7.44 | 5.52 | 6.83 | 5.92 | 9.57 |
+| least_bare (loop_bare_least.pm_deg, 2 pF with 20 kOhm and alone) | >= 45 deg | 90.2 | 87.6 | 87.7 | 94.3 | 84.8 |
+| inner_bare (inner_bare.pm_deg, 20 kOhm // 5 pF and 2 pF alone) | >= 45 deg | 51.9 | 54.1 | 52.0 | 53.7 | 50.7 |
+| settle_bare (settle_bare.settle_us, 20 kOhm // 5 pF) | <= 3 us | 0.92 | 1.50 | 0.94 | 1.61 | 0.42 |
+| change_pm_bare (loop_change.pm_deg, 20 kOhm // 20 pF) | >= 55 deg | 87.8 | 85.1 | 85.7 | 90.5 | 84.8 |
+| change_ugf_bare (loop_change.ugf_mhz) | >= 2 MHz | 4.38 | 3.38 | 4.04 | 3.61 | 5.43 |
+| change_ugf_light (loop_light.ugf_mhz, 20 kOhm // 20 pF) | >= 2 MHz | 8.23 | 6.73 | 7.63 | 7.15 | 9.69 |
+
+The thinnest is inner_bare, 50.7 deg at ff_cold (12.6 % over its limit;
+the 5 pF load to ground at 1.2 V in). The heavy and light ranges keep
+every row with the load present and off (whole run: pm_heavy 72.5,
+pm_light 62.7, inner_light 46.2 deg at ss_cold, the same as before to
+0.2 deg; the load adds about 0.12 pF on out through its off switch).
+
+The changeover to the light range is 20 pF: the light range keeps
+55 deg there (row pm_light, 62.7 deg at ss_cold) but not at 15 pF (row
+least_light, 53.5 deg at ss_cold, its limit 45), and the bare range keeps
+2 MHz up to about 40 pF (model below). So the bare range takes 2 to
+20 pF, the light range 20 to 60 pF (15 pF least), the heavy range 60 to
+150 pF.
+
+The loop model against CL (model_loads.csv of the whole run's model
+bench, worst PM and least UGF over the six cases and the five corners;
+the model reads the bare range 0.7 to 0.8 deg under the transistors'
+outer margin and 1.3 to 1.6 deg under the inner one, its UGF within 1.9 %,
+ugf_err_bare_pct):
+
+| CL (20 kOhm //) | 2 pF | 5 pF | 10 pF | 15 pF | 20 pF | 40 pF | 100 pF | 150 pF |
+|---|---|---|---|---|---|---|---|---|
+| bare PM, worst (deg) | 85.2 | 84.0 | 83.6 | 83.7 | 84.1 | 85.3 | 85.5 | 81.4 |
+| bare UGF, least (MHz, ss_cold) | 6.20 | 5.42 | 4.48 | 3.82 | 3.33 | 2.18 | 1.02 | 0.68 |
+| light PM, worst (deg) | -32.9 | 5.7 | 37.4 | 53.1 | 62.1 | 76.8 | 85.3 | 82.9 |
+| heavy PM, worst (deg) | -47.9 | -22.5 | -0.1 | 13.4 | 23.3 | 46.8 | 71.4 | 78.7 |
+
+Each range on the others' nominal loads (a wrong selection), the loop
+broken at inn (`signoff sim signoff/ensmill.toml closed_bare loop_wrong --corner tt,ss_cold,sf_cold,ss_hot,ff_cold`, the whole run's netlist: extracted core, schematic bias and range logic; the whole run holds the same benches for its rows peak_bare and wrong_bare_heavy; light on 100 pF is row loop_safe, bare on
+20 pF row change_pm_bare), worst PM of the six cases:
+
+| range on load | tt | ss_cold | sf_cold | ss_hot | ff_cold | stable (PM >= 45 deg)? |
+|---|---|---|---|---|---|---|
+| heavy on 20 kOhm // 20 pF | 27.2 | 22.9 | 25.5 | 29.3 | 24.1 | no: it rings |
+| heavy on 20 kOhm // 5 pF | -20.3 | -15.4 | -13.3 | -17.9 | -22.6 | no: it oscillates |
+| light on 20 kOhm // 5 pF | 21.0 | 6.9 | 12.0 | 23.5 | 17.1 | no: it rings |
+| light on 20 kOhm // 100 pF (loop_safe) | 86.9 | 86.1 | 86.6 | 88.2 | 85.5 | yes (UGF 1.3 MHz at ss_cold) |
+| bare on 20 kOhm // 100 pF (row wrong_bare_heavy) | 87.2 | 87.7 | 87.5 | 88.9 | 85.7 | yes (UGF 1.04 MHz at ss_cold) |
+| bare on 20 kOhm // 20 pF (row change_pm_bare) | 87.8 | 85.1 | 85.7 | 90.5 | 84.8 | yes |
+
+The closed loop with no break, bare range (the same run): the largest
+|out/inp| above its 1 Hz value, worst of the six cases, and the least
+-3 dB bandwidth:
+
+| load | tt | ss_cold | sf_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 20 kOhm // 2 pF: peaking (dB) / bandwidth (MHz) | 0 / 7.9 | 0 / 5.3 | 0 / 7.1 | 0 / 5.6 | 0 / 10.6 |
+| 2 pF alone | 0.18 / 11.9 | 0.08 / 13.3 | 0.05 / 15.0 | 0.30 / 8.4 | 0.11 / 18.8 |
+| 20 kOhm // 5 pF | 0 / 7.1 | 0 / 4.7 | 0 / 6.3 | 0 / 5.3 | 0 / 9.4 |
+| 20 kOhm // 15 pF | 0.003 / 5.0 | 0 / 3.5 | 0 / 4.5 | 0.005 / 4.0 | 0.015 / 6.7 |
+
+At most 0.30 dB (2 pF alone, ss_hot; row peak_bare, at most 1 dB): the
+margins of 51 to 94 deg read from the broken loops are the closed loop's
+too, where the light range alone peaked 16.1 dB on 2 pF (design review S3).
+
 ## Headroom (ledger bench, whole run)
 
 | check | tt | ss_cold | sf_cold | ss_hot | ff_cold | plan |
