@@ -518,18 +518,24 @@ only: 0.110 and 0.074 V, the tail too).
 ## Crossings
 
 `make crossings` (signoff/crossings/crossings.toml) runs loop_heavy,
-loop_light, inner_heavy, inner_light, settle, startup and ledger once at
-five corners beyond the lock's, on the extracted core (the revised core,
-run P's netlists; the bias's schematic as in run P). Worst of the benches'
-cases:
+loop_light, loop_bare, inner_heavy, inner_light, inner_bare, settle,
+startup and ledger once at five corners beyond the lock's, on the
+extracted core with the bare range drawn (the whole run's netlist; the
+bias's schematic). Worst of the benches' cases:
 
-| corner | pm_heavy | pm_light | dc_gain | inner_heavy | inner_light | settle | gnd_nmos (ledger) | least margin (0.8 V / 1.2 V gnd) | start_us |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_lv (ff, 1.62 V, 85 C, res and cap low) | 78.6 | 76.2 | 82.4 | 58.6 | 45.9 | 1.20 us | 99.4 uA | 0.010 / 0.125 V | 0 |
-| ff_cold_rchigh (ff, 1.98 V, -40 C, res and cap high) | 69.6 | 65.5 | 87.3 | 60.5 | 48.8 | **4.69 us** | **9.83 uA** | 0.117 / 0.457 V | 1.97 |
-| ss_cold_rclow (ss, 1.62 V, -40 C, res and cap low) | 76.9 | 64.5 | 86.6 | 58.6 | **43.4** | 1.83 us | 57.9 uA | 0.032 / 0.047 V | 1.57 |
-| ss_hot_rclow (ss, 1.62 V, 85 C, res and cap low) | 76.0 | 70.4 | **77.8** | 58.3 | 45.5 | 1.39 us | 118.3 uA | -0.047 / 0.084 V | 0 |
-| fs_cold (fs, 1.62 V, -40 C) | 70.4 | 65.5 | 86.8 | 60.1 | 48.0 | 2.23 us | 30.7 uA | 0.052 / 0.066 V | **1000** |
+| corner | pm_heavy | pm_light | pm_bare | dc_gain | inner_heavy | inner_light | inner_bare | settle | gnd_nmos (ledger) | least margin (0.8 V / 1.2 V gnd) | start_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lv (ff, 1.62 V, 85 C, res and cap low) | 78.6 | 76.3 | 90.5 | 82.4 | 58.5 | 45.9 | 50.5 | 1.21 us | 99.4 uA | 0.014 / 0.131 V | 0 |
+| ff_cold_rchigh (ff, 1.98 V, -40 C, res and cap high) | 69.6 | 65.7 | 86.4 | 87.3 | 60.5 | 48.8 | 55.5 | **4.70 us** | **9.83 uA** | 0.122 / 0.455 V | 1.97 |
+| ss_cold_rclow (ss, 1.62 V, -40 C, res and cap low) | 76.9 | 64.7 | 82.4 | 86.6 | 58.5 | **43.3** | 49.8 | 1.84 us | 57.9 uA | 0.038 / 0.047 V | 1.57 |
+| ss_hot_rclow (ss, 1.62 V, 85 C, res and cap low) | 76.0 | 70.6 | 85.6 | **77.8** | 58.2 | 45.6 | 50.4 | 1.39 us | 118.3 uA | -0.035 / 0.084 V | 0 |
+| fs_cold (fs, 1.62 V, -40 C) | 70.5 | 65.7 | 84.2 | 86.8 | 60.0 | 48.1 | 55.3 | 2.24 us | 30.7 uA | 0.059 / 0.067 V | **1000** |
+
+The bare range holds its rows at every crossing (pm_bare 82.4 deg and
+inner_bare 49.8 deg at worst, both at ss_cold_rclow; ugf_bare 3.97 MHz at
+ff_cold_rchigh). The heavy and light figures equal the run before the
+bare range to 0.2 deg and 0.01 us (the least margins moved by up to
+0.012 V: the ledger bench's operating points now hold the bare load).
 
 The earlier core read settle 4.51 us and gnd_nmos 8.5 uA at
 ff_cold_rchigh, dc_gain 78.7 dB at ss_hot_rclow, inner_light 44.1 deg at
