@@ -39,6 +39,12 @@ sinks as one device each: 36.6; the earlier core's whole run: 169);
 supply 290 uA at tt; the output's Iq 116.6 uA at tt, 1.0 V in (ledger
 bench; run P: 126.4).
 
+The third range (the issue "A third range for a bare pin"): the bare
+range for 2 to 20 pF, a second range pin and an internal load in the core
+(section "The bare range"); the whole run below holds its rows, and the
+heavy and light figures of this ledger are unchanged by it to 0.2 deg
+(the load sits on out through its off switch, about 0.12 pF).
+
 "The earlier core" below is the design before this revision (mirror
 24/1, tail 5/1, N2L 4/1, P2 5/0.75, N3 4/0.5, C1 trim 11.5 um, shorted
 segments 8.5 um); its figures stay only as comparison lines, each naming
