@@ -11,7 +11,8 @@
 * 1.2 V, returned to 0.9 V (v09_*) and to ground (gnd_*), and the least load
 * 2 pF alone (open_*, no resistor: the case design review S5 found at
 * 44.8 deg) at the same inputs. Loads of 10 to 20 pF read 1 to 3 deg more
-* than 5 pF (scratch runs on the extracted core, five corners), so the
+* than 5 pF (scratch runs on the extracted core with a 4-unit load, five
+* corners: notes/bare-range-levers.md), so the
 * window's worst is in these nine. Each case writes T as 't' to CASE.raw;
 * the post script prints pm_deg and ugf_mhz (the upper crossing), the worst
 * over the nine, and pm_r_deg, pm_open_deg, the worst of each load.

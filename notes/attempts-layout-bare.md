@@ -41,3 +41,11 @@ a, nb and sel_bare taken out (scratch config's `extracted`, diagnostics
 only): ss_cold 52.24, ff_cold 48.27 deg. The load's own wiring, mostly
 a-nb beside the 13.5 pF, gives the bare inner loop 0.3 to 0.45 deg, and
 costs nothing on the inner loop's nodes.
+
+Resized after this drawing (commit "Bare load resized for the inner
+loop's aim"): XCB/XCB2 5 units and XRB 5.73 x 3.5 um, one more column of
+the same array and a longer resistor in the same row; the core's bounding
+box is unchanged (make layout: box -700 -7156 74322 12210, 36,322 um2 in
+signoff's area figure); LVS 34 devices and 12 ports match; inner_bare
+50.69 deg at ff_cold in the whole run (`signoff run
+signoff/ensmill.toml`).

@@ -25,3 +25,11 @@ the sweep. With the cell itself in the scratch runs: inner loop 48.5 deg at
 worst (5 pF to ground, 1.2 V, ff_cold), outer 73.3 deg at worst, UGF at
 15 pF 4.45 MHz at least (ss_cold). Loads of 10 to 20 pF read 1 to 3 deg
 more in the inner loop than 5 pF.
+
+Then, for the aim of 10 % over the row's 45 deg at its worst corner: 5
+units through about 270 Ohm read 50.5 deg in the scratch runs (6 units
+51.6), and the design of record (5 units, res_high_po 5.73 x 3.5 um, 271
+Ohm at tt, with the switch 347 Ohm) reads inner_bare 50.7 deg at ff_cold
+in the whole run (`signoff run signoff/ensmill.toml`, extracted core),
+12.6 % over the limit. Loads of 10 to 20 pF read 1 to 3 deg more than
+5 pF in the 4-unit scratch runs (t3: 49.5 to 55 deg at the five corners).
