@@ -10,7 +10,12 @@ Reads the whole runs (default build/signoff, or --runs DIR):
   (extracted or schematic) and the model bench's records
   (spec/model/<corner>/: command.log, model_loads.csv, and where present
   model_step.csv, model_loop.csv, model_offset.csv, model_noise.csv,
-  model_bias_gains.csv, model_noise_out.csv);
+  model_bias_gains.csv, model_noise_out.csv). The three ranges' benches:
+  loop_bare, loop_bare_least, inner_bare, settle_bare, loop_change
+  (the bare range on the changeover load), loop_wrong (each range on the
+  other ranges' nominal loads), closed_bare (the bare range's closed-loop
+  peaking), the buffer bench's selects and open pins, the ledger's range
+  switches;
 - ensmill_core/: `signoff run signoff/ensmill_core.toml` (kind analog, the
   drawn core alone): report.json and spec/values.csv (row core_pm).
 Rows, limits, units and corners come from signoff/*.toml, the open items
@@ -61,7 +66,21 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 UNITS = {  # a figure's unit from its name's suffix (figures that are no row)
     "deg": "deg", "mhz": "MHz", "khz": "kHz", "db": "dB", "us": "us", "mv": "mV",
     "ua": "uA", "v": "V", "pct": "%", "nv": "nV/rtHz", "uv": "uV rms", "vv": "V/V",
+    "ohm": "Ohm", "kohm": "kOhm", "gohm": "GOhm", "pa": "pA", "pf": "pF", "ff": "fF",
 }
+# The three ranges, in the order of their loads: the pins' code, the
+# nominal load and the window of loads each serves (the specification's
+# words), its least load and its changeover loads, all in pF with 20 kOhm
+# in parallel.
+RANGES = ("bare", "light", "heavy")
+RANGE_INFO = {
+    "bare": {"pins": "heavy 0 or open, bare vdd (or both vdd)", "nominal": 5, "window": (2, 20),
+             "least": 2},
+    "light": {"pins": "both 0 or open (the default)", "nominal": 20, "window": (20, 60), "least": 15},
+    "heavy": {"pins": "heavy vdd, bare 0 or open", "nominal": 100, "window": (60, 150), "least": 60},
+}
+# PM under this is "not stable" in the plain words of the wrong-load table
+STABLE_DEG = 45
 
 
 class DatasheetError(Exception):
@@ -611,53 +630,72 @@ def source_words(d):
     return parts
 
 
-# Both ranges side by side: (parameter, conditions, light, heavy[, the row
-# whose limit holds both]), each range a row of the run ("row name") or a
-# bench's figure ("bench.figure") at every corner, or None.
+# The three ranges side by side: (parameter, conditions, {range: what}[, the
+# row whose limit holds all]), each range's entry a row of the run ("row
+# name") or a bench's figure ("bench.figure") at every corner; a range
+# missing from the dict prints "-".
 ELECTRICAL = [
-    ("Phase margin, outer loop", "nominal load: light 20 pF, heavy 100 pF", "pm_light", "pm_heavy"),
-    ("Unity-gain frequency", "nominal load", "loop_light.ugf_mhz", "ugf_heavy"),
-    ("Open-loop DC gain", "nominal load", "loop_light.dc_gain_db", "dc_gain"),
-    ("Phase margin, changeover load", "60 pF", "mid_pm_light", "mid_pm_heavy"),
-    ("Unity-gain frequency, changeover load", "60 pF", "mid_ugf_light", "mid_ugf_heavy"),
-    ("Phase margin, least load", "light 15 pF; heavy 60 pF (the changeover load)", "least_light",
-     "mid_pm_heavy"),
-    ("Unity-gain frequency, least load", "light 15 pF; heavy 60 pF", "loop_least.ugf_mhz", "mid_ugf_heavy"),
-    ("Phase margin, light range on the heavy load", "100 pF, range pin open or 0", "loop_safe", None),
-    ("Unity-gain frequency, light range on the heavy load", "100 pF", "loop_safe.ugf_mhz", None),
-    ("Phase margin, inner Miller loop", "broken at vx, outer loop closed, nominal load", "inner_light",
-     "inner_heavy"),
-    ("Inner loop crossover", "nominal load", "inner_light.ugf_mhz", "inner_heavy.ugf_mhz"),
-    ("Settling, 0.8 to 1.2 V step to 2 mV", "100 pF, 5 kOhm source, 20 ns edge", None, "settle_heavy"),
+    ("Phase margin, outer loop", "nominal load: bare 5 pF, light 20 pF, heavy 100 pF",
+     {"bare": "pm_bare", "light": "pm_light", "heavy": "pm_heavy"}),
+    ("Unity-gain frequency", "nominal load",
+     {"bare": "ugf_bare", "light": "change_ugf_light", "heavy": "ugf_heavy"}),
+    ("Open-loop DC gain", "nominal load",
+     {"bare": "loop_bare.dc_gain_db", "light": "loop_light.dc_gain_db", "heavy": "dc_gain"}),
+    ("Phase margin, changeover load bare <-> light", "20 pF (the light range's nominal load)",
+     {"bare": "change_pm_bare", "light": "pm_light"}),
+    ("Unity-gain frequency, changeover load bare <-> light", "20 pF",
+     {"bare": "change_ugf_bare", "light": "change_ugf_light"}),
+    ("Phase margin, changeover load light <-> heavy", "60 pF",
+     {"light": "mid_pm_light", "heavy": "mid_pm_heavy"}),
+    ("Unity-gain frequency, changeover load light <-> heavy", "60 pF",
+     {"light": "mid_ugf_light", "heavy": "mid_ugf_heavy"}),
+    ("Phase margin, least load", "bare 2 pF with 20 kOhm and 2 pF alone; light 15 pF; heavy 60 pF "
+     "(the changeover load)", {"bare": "least_bare", "light": "least_light", "heavy": "mid_pm_heavy"}),
+    ("of which 2 pF with 20 kOhm", "returned to 0.9 V and to ground", {"bare": "loop_bare_least.r_pm_deg"}),
+    ("of which 2 pF alone", "no resistor: no current leaves the pin", {"bare": "loop_bare_least.open_pm_deg"}),
+    ("Unity-gain frequency, least load", "bare 2 pF (both loads); light 15 pF; heavy 60 pF",
+     {"bare": "loop_bare_least.ugf_mhz", "light": "loop_least.ugf_mhz", "heavy": "mid_ugf_heavy"}),
+    ("Phase margin, inner Miller loop", "broken at vx, outer loop closed; nominal load (bare: 5 pF and "
+     "2 pF alone)", {"bare": "inner_bare", "light": "inner_light", "heavy": "inner_heavy"}),
+    ("of which 20 kOhm // 5 pF", "the bare range's nominal load", {"bare": "inner_bare.r_pm_deg"}),
+    ("of which 2 pF alone", "the bare range's least load, no resistor", {"bare": "inner_bare.open_pm_deg"}),
+    ("Inner loop crossover", "nominal load (bare: both loads)",
+     {"bare": "inner_bare.ugf_mhz", "light": "inner_light.ugf_mhz", "heavy": "inner_heavy.ugf_mhz"}),
+    ("Settling, 0.8 to 1.2 V step to 2 mV", "nominal load: bare 5 pF, heavy 100 pF; 5 kOhm source, "
+     "20 ns edge", {"bare": "settle_bare", "heavy": "settle_heavy"}),
+    ("Settling on the least load, with 20 kOhm", "2 pF, 20 kOhm to ground", {"bare": "settle_bare.settle_2p_us"}),
+    ("Settling on the least load, alone", "2 pF, no resistor", {"bare": "settle_bare.settle_open_us"}),
     ("Largest |out - in|, 0.8-1.2-0.8 V triangle after a supply ramp",
-     "light 20 pF (range pin open), heavy 100 pF; 10 us and 1 ms ramps", "buffer.err_light_mv",
-     "buffer.err_heavy_mv", "buffer"),
-    ("Output NMOS current, 1.2 V out into 20 kOhm to ground", "100 pF", None, "gnd_nmos"),
+     "bare 5 pF (pin bare at vdd), light 20 pF (both range pins open), heavy 100 pF; 10 us and 1 ms ramps",
+     {"bare": "buffer.err_bare_mv", "light": "buffer.err_light_mv", "heavy": "buffer.err_heavy_mv"}, "buffer"),
+    ("Output NMOS current, 1.2 V out into 20 kOhm to ground", "100 pF", {"heavy": "gnd_nmos"}),
 ]
+
+
+def get_over(d, what):
+    """({corner: value}, unit, bench, limit words) of a row or a bench's figure."""
+    if "." in what:
+        bench, fig = what.split(".")
+        return d.over(bench, fig), unit_of(fig), bench, None
+    if what not in d.rows:
+        fail(f"signoff/ensmill.toml: no row {what}")
+    row = d.rows[what]
+    return (d.row_over(what), d.w.values[what]["unit"], row["figure"].split(".")[0],
+            f"{limit_text(row)} ({what})")
 
 
 def electrical_table(d):
     C = d.corners
     L = []
-
-    def get(what):
-        """({corner: value}, unit, bench, limit words) of a row or a bench's figure."""
-        if "." in what:
-            bench, fig = what.split(".")
-            return d.over(bench, fig), unit_of(fig), bench, None
-        row = d.rows[what]
-        return (d.row_over(what), d.w.values[what]["unit"], row["figure"].split(".")[0],
-                f"{limit_text(row)} ({what})")
-
-    for param, cond, light, heavy, *both in ELECTRICAL:
-        got = [get(x) if x else None for x in (light, heavy)]
+    for param, cond, per, *both in ELECTRICAL:
+        got = [get_over(d, per[r]) if r in per else None for r in RANGES]
         units = {g[1] for g in got if g}
         if len(units) != 1:
-            fail(f"{param}: the two ranges' figures are in {', '.join(sorted(units))}")
+            fail(f"{param}: the ranges' figures are in {', '.join(sorted(units))}")
         benches = ", ".join(dict.fromkeys(g[2] for g in got if g))
-        lims = "; ".join(g[3] for g in got if g and g[3]) or "-"
+        lims = "; ".join(dict.fromkeys(g[3] for g in got if g and g[3])) or "-"
         if both:
-            lims = f"{limit_text(d.rows[both[0]])}, the worse of both ({both[0]})"
+            lims = f"{limit_text(d.rows[both[0]])}, the worst of the ranges ({both[0]})"
         L.append([param, cond] + [spread(g[0], C) if g else "-" for g in got]
                  + [lims, units.pop(), d.core_label, f"{benches}; every corner"])
     # mismatch rows: the samples as min / mean / max
@@ -668,12 +706,97 @@ def electrical_table(d):
             hi = max(s.items(), key=lambda p: p[1])
             m, _ = mean_sigma(s.values())
             L.append([what, f"100 pF, inp 0.8 V, 0.9 V return; {len(s)} samples at {c} (min / mean / max)",
-                      "-",
+                      "-", "-",
                       f"{fmt(lo[1])} (sample {lo[0]}) / {fmt(m)} / {fmt(hi[1])} (sample {hi[0]})",
                       f"{limit_text(d.rows[name])} ({name})", d.w.values[name]["unit"], d.core_label,
                       f"loop_mm; {c}"])
-    return md_table(["parameter", "conditions", "light: min / typ / max", "heavy: min / typ / max",
-                     "limit (row)", "unit", "netlist", "run (ensmill)"], L)
+    return md_table(["parameter", "conditions"] + [f"{r}: min / typ / max" for r in RANGES]
+                    + ["limit (row)", "unit", "netlist", "run (ensmill)"], L)
+
+
+# Each range on each range's nominal load: (range, load pF) -> (bench,
+# PM figure, UGF figure, the row that holds the PM or None). The diagonal is
+# the nominal rows; light on 100 pF is loop_safe, bare on 20 pF loop_change.
+WRONG = {
+    ("bare", 5): ("loop_bare", "pm_deg", "ugf_mhz", "pm_bare"),
+    ("bare", 20): ("loop_change", "pm_deg", "ugf_mhz", "change_pm_bare"),
+    ("bare", 100): ("loop_wrong", "bare_100p_pm_deg", "bare_100p_ugf_mhz", None),
+    ("light", 5): ("loop_wrong", "light_5p_pm_deg", "light_5p_ugf_mhz", None),
+    ("light", 20): ("loop_light", "pm_deg", "ugf_mhz", "pm_light"),
+    ("light", 100): ("loop_safe", "pm_deg", "ugf_mhz", "loop_safe"),
+    ("heavy", 5): ("loop_wrong", "heavy_5p_pm_deg", "heavy_5p_ugf_mhz", None),
+    ("heavy", 20): ("loop_wrong", "heavy_20p_pm_deg", "heavy_20p_ugf_mhz", None),
+    ("heavy", 100): ("loop_heavy", "pm_deg", "ugf_mhz", "pm_heavy"),
+}
+WRONG_LOADS = (5, 20, 100)
+
+
+def wrong_figures(d):
+    """{(range, load): (worst PM (corner, value), least UGF (corner, value), bench, row, stable)}."""
+    out = {}
+    for key, (bench, pmf, ugf, row) in WRONG.items():
+        pm = min(d.over(bench, pmf).items(), key=lambda p: p[1])
+        ug = min(d.over(bench, ugf).items(), key=lambda p: p[1])
+        out[key] = (pm, ug, bench, row, pm[1] >= STABLE_DEG)
+    return out
+
+
+def stable_words(stable):
+    return "stable" if stable else "**not stable**"
+
+
+def wrong_table(d, wrong):
+    L = []
+    for r in RANGES:
+        line = [r + (" (the default)" if r == "light" else "")]
+        for cl in WRONG_LOADS:
+            pm, ug, bench, row, ok = wrong[(r, cl)]
+            src = f"{bench}" + (f", row {row}" if row else "")
+            line.append(f"{stable_words(ok)}: PM {fmt(pm[1])} deg ({pm[0]}), UGF {fmt(ug[1])} MHz ({ug[0]}); "
+                        f"{src}")
+        L.append(line)
+    return md_table(["range selected"] + [f"20 kOhm // {cl} pF (the {n} range's nominal load)"
+                                          for cl, n in zip(WRONG_LOADS, RANGES)], L)
+
+
+def wrong_words(wrong):
+    """The plain words under the wrong-load table: which combinations are not stable."""
+    bad = [f"the {r} range on {cl} pF" for r in RANGES for cl in WRONG_LOADS if not wrong[(r, cl)][4]]
+    if not bad:
+        return "Every range is stable on every one of these loads in this run (PM >= 45 deg at every corner)."
+    return ("Not stable (PM under 45 deg at some corner): " + ", ".join(bad) + ". Every other combination "
+            "keeps 45 deg or more at every corner.")
+
+
+CLOSED = [("r2p", "20 kOhm // 2 pF"), ("open", "2 pF alone"), ("r5p", "20 kOhm // 5 pF (nominal)"),
+          ("r15p", "20 kOhm // 15 pF")]
+
+
+def closed_table(d):
+    """The bare range's closed-loop peaking and bandwidth, each load, each corner."""
+    C = d.corners
+    L = []
+    for ld, what in CLOSED:
+        L.append([what, "dB"] + [fmt(d.w.fig("closed_bare", f"peak_{ld}_db", c)) for c in C])
+        L.append(["", "MHz (-3 dB)"] + [fmt(d.w.fig("closed_bare", f"bw_{ld}_mhz", c)) for c in C])
+    return md_table(["load (bare range)", "peaking above the 1 Hz gain / bandwidth"] + C, L)
+
+
+SWITCHES = [  # (parameter, ledger figure)
+    ("transmission gate across the string, on (sel_light at vdd), 10 mV across at 1.0 V", "tg_on_kohm"),
+    ("the same gate off", "tg_off_gohm"),
+    ("the same gate off, leakage with 100 mV across", "tg_leak_pa"),
+    ("bare load's NMOS switch, on (gate at vdd, nb at 0 V), 10 mV across", "sw_on_ohm"),
+    ("the same switch off, leakage with 1.2 V across", "sw_leak_pa"),
+    ("bare load's series resistor (res_high_po)", "rb_ohm"),
+    ("bare load's whole series resistance, rb_ohm + sw_on_ohm", "bare_rs_ohm"),
+]
+
+
+def switches_table(d):
+    C = d.corners
+    L = [[f"{what} ({f})", unit_of(f)] + [fmt(d.w.fig("ledger", f, c)) for c in C] for what, f in SWITCHES]
+    return md_table(["range switch (ledger figure)", "unit"] + C, L)
 
 
 def offset_stats(d):
@@ -824,17 +947,29 @@ def errors_table(d):
 
 
 MODEL_PAIRS = [  # (parameter, the model's figure, the transistors'), each the worst of its cases
-    ("outer PM, heavy", "model_outer_heavy_pm_deg", "tr_outer_heavy_pm_deg"),
-    ("outer PM, light", "model_outer_light_pm_deg", "tr_outer_light_pm_deg"),
-    ("UGF, heavy", "model_outer_heavy_ugf_mhz", "tr_outer_heavy_ugf_mhz"),
-    ("UGF, light", "model_outer_light_ugf_mhz", "tr_outer_light_ugf_mhz"),
-    ("inner PM, heavy", "model_inner_heavy_pm_deg", "tr_inner_heavy_pm_deg"),
-    ("inner PM, light", "model_inner_light_pm_deg", "tr_inner_light_pm_deg"),
+    (f"{what}, {r}", f"model_{loop}_{r}_{q}", f"tr_{loop}_{r}_{q}")
+    for what, loop, q in (("outer PM", "outer", "pm_deg"), ("UGF", "outer", "ugf_mhz"),
+                          ("inner PM", "inner", "pm_deg"))
+    for r in RANGES]
+MODEL_BESIDE = [  # (parameter, the model's figure, the transistors' bench and figure): the bare
+    # range's least loads, the model bench's own figure beside the loop bench's
+    ("outer PM, bare, 2 pF with 20 kOhm", "model_outer_bare_2p_pm_deg", "loop_bare_least", "r_pm_deg"),
+    ("outer PM, bare, 2 pF alone", "model_outer_bare_2p_open_pm_deg", "loop_bare_least", "open_pm_deg"),
+    ("inner PM, bare, 2 pF alone", "model_inner_bare_2p_open_pm_deg", "inner_bare", "open_pm_deg"),
 ]
 MODEL_ONLY = [  # (parameter, figure): the model's alone
     ("UGF error, heavy, the model against the transistors (row model_ugf)", "ugf_err_pct"),
-    ("the model's closed loop: the largest real part of its poles, every case and range (negative: stable)",
-     "closed_loop_max_re_mhz"),
+    ("UGF error, bare, the model against the transistors", "ugf_err_bare_pct"),
+    ("UGF, bare, 2 pF with 20 kOhm (model)", "model_outer_bare_2p_ugf_mhz"),
+    ("UGF, bare, 2 pF alone (model)", "model_outer_bare_2p_open_ugf_mhz"),
+    ("inner PM, bare, 2 pF with 20 kOhm (model)", "model_inner_bare_2p_pm_deg"),
+    ("bare load: series resistor (model, at the op)", "model_bare_rb_ohm"),
+    ("bare load: switch on-resistance (model, at the op)", "model_bare_ron_ohm"),
+    ("bare load: capacitor (model)", "model_bare_cb_pf"),
+    ("bare load: the switched node's capacitance (model)", "model_bare_cnb_ff"),
+    ("bare load switched off: the series capacitance out sees (model, light range)", "model_bare_off_c_ff"),
+    ("the model's closed loop: the largest real part of its poles, every case and range, the bare range's "
+     "least loads too (negative: stable)", "closed_loop_max_re_mhz"),
 ]
 MODEL_SETTLE = [  # (parameter, figure model_<range>_<name>): the step record's, optional
     ("settling to 2 mV", "settle_2mv_us"),
@@ -851,44 +986,68 @@ def model_table(d):
     for what, mf, tf in MODEL_PAIRS:
         L.append([what, unit_of(mf)]
                  + [f"{fmt(d.w.fig('model', mf, c))} / {fmt(d.w.fig('model', tf, c))}" for c in C])
+    for what, mf, bench, tf in MODEL_BESIDE:
+        L.append([f"{what} (transistors: {bench}.{tf})", unit_of(mf)]
+                 + [f"{fmt(d.w.fig('model', mf, c))} / {fmt(d.w.fig(bench, tf, c))}" for c in C])
     for what, f in MODEL_ONLY:
         L.append([what, unit_of(f)] + [fmt(d.w.fig("model", f, c)) for c in C])
     for what, f in MODEL_SETTLE:
-        for rng in ("light", "heavy"):
+        for rng in RANGES:
             L.append([f"{what}, {rng} (model)", unit_of(f)]
                      + [fmt(d.model_fig(f"model_{rng}_{f}", c)) for c in C])
     return md_table(["figure: model / transistors", "unit"] + C, L)
 
 
 def loads_table(d):
-    """model_loads.csv at every corner: the worst PM and least UGF a load,
-    beside the transistors' rows at the loads they hold."""
-    recs = {c: read_csv_record(d.w.dir / "spec" / "model" / c / "model_loads.csv",
-                               ["range", "cl_pf", "pm_deg", "ugf_mhz"])[1:] for c in d.corners}
+    """model_loads.csv at every corner: {(range, cl): {corner: (pm, ugf)}};
+    each of the three ranges must be there."""
     table = {}  # (range, cl) -> {corner: (pm, ugf)}
-    for c, (hdr, rows) in recs.items():
+    for c in d.corners:
+        path = d.w.dir / "spec" / "model" / c / "model_loads.csv"
+        if not path.is_file():
+            fail(f"{path}: missing (the model bench at {c} not in this run)")
+        hdr, rows = read_csv_record(path, ["range", "cl_pf", "pm_deg", "ugf_mhz"])[1:]
         ix = {h: i for i, h in enumerate(hdr)}
         for r in rows:
             for k in ("cl_pf", "pm_deg", "ugf_mhz"):
                 if not isinstance(r[ix[k]], float):
-                    fail(f"{d.w.dir / 'spec' / 'model' / c / 'model_loads.csv'}: {k} '{r[ix[k]]}' "
-                         "is not a number")
+                    fail(f"{path}: {k} '{r[ix[k]]}' is not a number")
+            if r[ix["range"]] not in RANGES:
+                fail(f"{path}: range '{r[ix['range']]}' is none of {', '.join(RANGES)}")
             table.setdefault((r[ix["range"]], r[ix["cl_pf"]]), {})[c] = (r[ix["pm_deg"]], r[ix["ugf_mhz"]])
+        for rng in RANGES:
+            if not any(r[ix["range"]] == rng for r in rows):
+                fail(f"{path}: no line of the {rng} range")
+    for (rng, cl), t in table.items():
+        if len(t) != len(d.corners):
+            fail(f"model_loads.csv: {rng} at {cl:g} pF at {', '.join(t)} only, not at every corner")
     return table
 
 
 def transistor_marks(d):
-    """{range: {cl_pf: (pm {corner: v}, ugf {corner: v}, rows)}}: the loop rows at their loads."""
-    return {
-        "light": {15: (d.row_over("least_light"), d.over("loop_least", "ugf_mhz"), "least_light"),
-                  20: (d.row_over("pm_light"), d.over("loop_light", "ugf_mhz"), "pm_light"),
+    """{range: {cl_pf: (pm {corner: v}, ugf {corner: v}, label, a row's)}}: the
+    loop benches at the loads they hold, 20 kOhm in parallel."""
+    marks = {
+        "bare": {2: (d.over("loop_bare_least", "r_pm_deg"), d.over("loop_bare_least", "ugf_mhz"),
+                     "least_bare's cases with 20 kOhm", True),
+                 5: (d.row_over("pm_bare"), d.row_over("ugf_bare"), "pm_bare, ugf_bare", True),
+                 20: (d.row_over("change_pm_bare"), d.row_over("change_ugf_bare"),
+                      "change_pm_bare, change_ugf_bare", True)},
+        "light": {15: (d.row_over("least_light"), d.over("loop_least", "ugf_mhz"), "least_light", True),
+                  20: (d.row_over("pm_light"), d.row_over("change_ugf_light"), "pm_light, change_ugf_light",
+                       True),
                   60: (d.row_over("mid_pm_light"), d.row_over("mid_ugf_light"),
-                       "mid_pm_light, mid_ugf_light"),
-                  100: (d.row_over("loop_safe"), d.over("loop_safe", "ugf_mhz"), "loop_safe")},
+                       "mid_pm_light, mid_ugf_light", True),
+                  100: (d.row_over("loop_safe"), d.over("loop_safe", "ugf_mhz"), "loop_safe", True)},
         "heavy": {60: (d.row_over("mid_pm_heavy"), d.row_over("mid_ugf_heavy"),
-                       "mid_pm_heavy, mid_ugf_heavy"),
-                  100: (d.row_over("pm_heavy"), d.row_over("ugf_heavy"), "pm_heavy, ugf_heavy")},
+                       "mid_pm_heavy, mid_ugf_heavy", True),
+                  100: (d.row_over("pm_heavy"), d.row_over("ugf_heavy"), "pm_heavy, ugf_heavy", True)},
     }
+    # the wrong-load bench's combinations, no row
+    for (rng, cl), (bench, pmf, ugf, row) in WRONG.items():
+        if bench == "loop_wrong":
+            marks[rng][cl] = (d.over(bench, pmf), d.over(bench, ugf), f"loop_wrong {pmf[:-7]}", False)
+    return marks
 
 
 def loads_md(d, table, marks):
@@ -896,7 +1055,7 @@ def loads_md(d, table, marks):
     cls = sorted({cl for (_, cl) in table})
     for cl in cls:
         line = [f"{cl:g}"]
-        for rng in ("light", "heavy"):
+        for rng in RANGES:
             t = table.get((rng, cl))
             if not t:
                 line += ["-", "-"]
@@ -912,11 +1071,15 @@ def loads_md(d, table, marks):
                 tu = min(mk[1].items(), key=lambda p: p[1])
                 pmt += f"; transistors {fmt(tp[1])} ({tp[0]})"
                 ugt += f"; transistors {fmt(tu[1])} ({tu[0]})"
+            lo, hi = RANGE_INFO[rng]["window"]
+            if lo <= cl <= hi:
+                pmt = f"**{pmt}**"
             line += [pmt, ugt]
         L.append(line)
-    return md_table(["CL (pF), 20 kOhm in parallel", "light PM: worst (corner) to best, deg",
-                     "light UGF: least, MHz", "heavy PM: worst (corner) to best, deg",
-                     "heavy UGF: least, MHz"], L)
+    head = ["CL (pF), 20 kOhm in parallel"]
+    for rng in RANGES:
+        head += [f"{rng} PM: worst (corner) to best, deg", f"{rng} UGF: least, MHz"]
+    return md_table(head, L)
 
 
 # ---------------------------------------------------------------- plots
@@ -960,22 +1123,22 @@ def plots(d, table, marks, off, folder):
 
 
 SIZE = (5, 3.2)          # inches, at 100 dpi
-COLOUR = {"light": "tab:orange", "heavy": "tab:blue"}
+COLOUR = {"bare": "tab:green", "light": "tab:orange", "heavy": "tab:blue"}
 
 
 def plot_loop(plt, d, table, marks, off):
-    """The outer loop gain of both ranges, model and transistors (tt's record, else the first corner's)."""
+    """The outer loop gain of the three ranges, model and transistors (tt's record, else the first corner's)."""
     import numpy as np
     corner = next((c for c in d.corners if d.model_record(c, "model_loop.csv")), None)
     if not corner:
         return None, None
-    cols = [f"{s}_{r}_{q}" for s in ("model", "tr") for r in ("heavy", "light") for q in ("db", "deg")]
+    cols = [f"{s}_{r}_{q}" for s in ("model", "tr") for r in RANGES for q in ("db", "deg")]
     comment, hdr, rows = read_csv_record(d.model_record(corner, "model_loop.csv"), ["freq_hz"] + cols)
     a = np.array(rows, dtype=float)
     ix = {h: i for i, h in enumerate(hdr)}
     f = a[:, ix["freq_hz"]]
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for rng in ("heavy", "light"):
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for rng in RANGES:
         for src, ls, who in (("model", "-", "model"), ("tr", "--", "transistors")):
             ax1.semilogx(f, a[:, ix[f"{src}_{rng}_db"]], ls, color=COLOUR[rng], label=f"{rng}, {who}")
             ax2.semilogx(f, np.degrees(np.unwrap(np.radians(a[:, ix[f"{src}_{rng}_deg"]]))), ls,
@@ -984,43 +1147,44 @@ def plot_loop(plt, d, table, marks, off):
     ax2.axhline(-180, color="grey", lw=0.5)
     ax1.set(ylabel="|T| (dB)", ylim=(-60, 100), title=f"outer loop gain, {corner}: {comment}")
     ax2.set(ylabel="phase of T (deg)", ylim=(-270, 10), xlabel="frequency (Hz)")
-    ax1.legend(loc="lower left", ncol=2)
+    ax1.legend(loc="lower left", ncol=3)
     for ax in (ax1, ax2):
         ax.grid(True, lw=0.3)
-    return fig, (f"The outer loop gain T of both ranges at {corner}, the model (solid) against the transistors "
-                 f"on the {d.core_label} (dashed), from the model bench's record (ensmill: model; {corner}; "
-                 f"model_loop.csv: \"{comment}\").")
+    return fig, (f"The outer loop gain T of the three ranges on their nominal loads at {corner}, the model (solid) "
+                 f"against the transistors on the {d.core_label} (dashed), from the model bench's record "
+                 f"(ensmill: model; {corner}; model_loop.csv: \"{comment}\").")
 
 
 def plot_step(plt, d, table, marks, off):
-    """The model's step records, |out - final| on a log scale, both ranges, each corner that has one."""
+    """The model's step records, |out - final| on a log scale, the three ranges, each corner that has one."""
     import numpy as np
     have = [c for c in d.corners if d.model_record(c, "model_step.csv")]
     if not have:
         return None, None
-    fig, ax = plt.subplots(figsize=SIZE)
+    fig, ax = plt.subplots(figsize=(6, 3.6))
     comments = []
+    style = {"heavy": "-", "light": "--", "bare": ":"}
     for k, c in enumerate(have):
         comment, hdr, rows = read_csv_record(d.model_record(c, "model_step.csv"),
-                                             ["t_us", "heavy_mv", "light_mv"])
+                                             ["t_us"] + [f"{r}_mv" for r in RANGES])
         comments.append(f"{c}: \"{comment}\"")
         a = np.array(rows, dtype=float)
         ix = {h: i for i, h in enumerate(hdr)}
-        for rng, ls in (("heavy", "-"), ("light", "--")):
+        for rng in RANGES:
             e = np.abs(a[:, ix[f"{rng}_mv"]])
-            ax.semilogy(a[:, ix["t_us"]], np.where(e > 0, e, np.nan), ls, lw=1.2 if c == "tt" else 0.6,
-                        color=COLOUR[rng] if c == "tt" else f"C{k + 2}", label=f"{rng}, {c}")
+            ax.semilogy(a[:, ix["t_us"]], np.where(e > 0, e, np.nan), style[rng], lw=1.2 if c == "tt" else 0.6,
+                        color=COLOUR[rng] if c == "tt" else f"C{k + 3}", label=f"{rng}, {c}")
     for v, t in ((2, "2 mV"), (0.1, "0.1 mV")):
         ax.axhline(v, color="grey", lw=0.6, ls=":")
         ax.text(13.2, v * 1.15, t, fontsize=6, color="grey")
     ax.set(xlim=(0, 15), ylim=(1e-3, 1e3), xlabel="time after the step (us)", ylabel="|out - final| (mV)",
            title="0.8 to 1.2 V step, the model's record")
-    ax.legend(loc="upper right", ncol=2)
+    ax.legend(loc="upper right", ncol=3)
     ax.grid(True, lw=0.3)
     return fig, ("The model's step records, |out - final| on a log scale to show the doublet's slow tail under "
-                 "0.1 mV, heavy (solid) and light (dashed) (ensmill: model; " + ", ".join(have)
-                 + "; model_step.csv: " + "; ".join(comments) + "). A linear model: the transistors' settling, "
-                 "slew included, is row settle_heavy.")
+                 "0.1 mV, heavy (solid), light (dashed) and bare (dotted), each on its nominal load (ensmill: "
+                 "model; " + ", ".join(have) + "; model_step.csv: " + "; ".join(comments) + "). A linear model: "
+                 "the transistors' settling, slew included, is rows settle_heavy and settle_bare.")
 
 
 def plot_offset(plt, d, table, marks, off):
@@ -1067,33 +1231,68 @@ def plot_offset(plt, d, table, marks, off):
 
 
 def plot_loads(plt, d, table, marks, off):
-    """PM and UGF against CL: the model's worst corner and spread, the transistor rows at their loads."""
+    """PM and UGF against CL, the three ranges: the model's worst corner and
+    spread, each range's window shaded, the transistors at their loads."""
     import numpy as np
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=SIZE)
-    for rng in ("light", "heavy"):
-        cls = sorted(cl for (r, cl) in table if r == rng)
+    from matplotlib.ticker import NullLocator
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8.4, 4.0))
+    lows = []
+    for rng in RANGES:
+        cls = np.array(sorted(cl for (r, cl) in table if r == rng))
         pm = np.array([[table[(rng, cl)][c][0] for c in d.corners] for cl in cls])
         ug = np.array([[table[(rng, cl)][c][1] for c in d.corners] for cl in cls])
-        for ax, v, what in ((ax1, pm, "worst corner"), (ax2, ug, "least")):
-            ax.fill_between(cls, v.min(1), v.max(1), color=COLOUR[rng], alpha=0.25, lw=0)
-            ax.plot(cls, v.min(1), color=COLOUR[rng], label=f"{rng}, model, {what}")
-        for cl, (p, u, _) in marks[rng].items():
-            ax1.plot(cl, min(p.values()), "o", ms=3.5, mfc="none", color=COLOUR[rng])
-            ax2.plot(cl, min(u.values()), "o", ms=3.5, mfc="none", color=COLOUR[rng])
-    ax1.plot([], [], "o", ms=3.5, mfc="none", color="k", label="transistor rows, worst corner")
-    for v in (55, 45):
-        ax1.axhline(v, color="grey", lw=0.5, ls=":")
-    ax2.axhline(2, color="grey", lw=0.5, ls=":")
-    ax1.set(xscale="log", ylim=(-40, 95), xlabel="CL (pF), with 20 kOhm", ylabel="phase margin (deg)")
-    ax2.set(xscale="log", yscale="log", xlabel="CL (pF), with 20 kOhm", ylabel="unity-gain frequency (MHz)")
-    ax1.legend(loc="lower right")
-    ax2.legend(loc="upper right")
+        lo, hi = RANGE_INFO[rng]["window"]
+        inside = (cls >= lo) & (cls <= hi)
+        lows.append(pm.min())
+        for ax, v in ((ax1, pm), (ax2, ug)):
+            ax.axvspan(lo, hi, color=COLOUR[rng], alpha=0.08, lw=0)
+            ax.fill_between(cls, v.min(1), v.max(1), color=COLOUR[rng], alpha=0.18, lw=0)
+            ax.plot(cls, v.min(1), "--", color=COLOUR[rng], lw=0.7)
+            ax.plot(cls[inside], v.min(1)[inside], "-", color=COLOUR[rng], lw=1.8,
+                    label=f"{rng} (window {lo:g} to {hi:g} pF)" if ax is ax1 else None)
+        for cl, (p, u, _, is_row) in marks[rng].items():
+            mk = dict(marker="o", mfc="none") if is_row else dict(marker="x")
+            ax1.plot(cl, min(p.values()), ls="none", ms=5, mew=1.1, color=COLOUR[rng], **mk)
+            ax2.plot(cl, min(u.values()), ls="none", ms=5, mew=1.1, color=COLOUR[rng], **mk)
+    least = RANGE_INFO["light"]["least"]
     for ax in (ax1, ax2):
+        ax.axvline(least, color=COLOUR["light"], lw=0.9, ls=":")
+    ymin = min(-40.0, 10 * math.floor((min(lows) - 5) / 10))
+    ax1.text(least * 0.97, 97, f"light's least load {least:g} pF", rotation=90, ha="right", va="top",
+             fontsize=6.5, color=COLOUR["light"])
+    for rng in RANGES:
+        lo, hi = RANGE_INFO[rng]["window"]
+        ax1.text(math.sqrt(lo * hi), 98.5, rng, ha="center", va="top", fontsize=7.5, fontweight="bold",
+                 color=COLOUR[rng])
+    for v in (55, STABLE_DEG):
+        ax1.axhline(v, color="grey", lw=0.6, ls=":")
+        ax1.text(146, v + 0.8, f"{v} deg", fontsize=6.5, color="grey", ha="right", va="bottom")
+    ax2.axhline(2, color="grey", lw=0.6, ls=":")
+    ax2.text(146, 2.05, "2 MHz", fontsize=6.5, color="grey", ha="right", va="bottom")
+    ax1.plot([], [], "o", mfc="none", color="k", ls="none", label="transistors, a row (worst corner)")
+    ax1.plot([], [], "x", color="k", ls="none", label="transistors, loop_wrong (worst corner)")
+    ticks = [2, 5, 10, 15, 20, 50, 60, 100, 150]
+    ax1.set(ylim=(ymin, 102), ylabel="phase margin (deg)", title="outer loop phase margin, 20 kOhm // CL")
+    ax2.set(yscale="log", ylabel="unity-gain frequency (MHz)", title="unity-gain frequency, 20 kOhm // CL")
+    for ax in (ax1, ax2):
+        ax.set_xscale("log")
+        ax.set_xlim(1.85, 165)
+        ax.xaxis.set_minor_locator(NullLocator())
+        ax.set_xticks(ticks)
+        ax.set_xticklabels([f"{t:g}" for t in ticks])
+        ax.set_xlabel("CL (pF), with 20 kOhm in parallel")
         ax.grid(True, lw=0.3)
-    rows = "; ".join(f"{r} " + ", ".join(f"{cl} pF {mk[2]}" for cl, mk in marks[r].items()) for r in marks)
-    return fig, ("PM and UGF against CL, each range: the model's worst corner (line) and the spread of the "
-                 "corners (band) (ensmill: model; every corner; model_loads.csv), with the transistor rows at "
-                 f"their loads, worst corner (circles: {rows}).")
+    ax1.legend(loc="lower right", fontsize=6.5)
+    rows = "; ".join(f"{r}: " + ", ".join(f"{cl} pF {mk[2]}" for cl, mk in sorted(marks[r].items()))
+                     for r in RANGES)
+    return fig, ("PM and UGF against CL (20 kOhm in parallel), each range: the model's worst corner at each load "
+                 "(line: solid in the range's window, dashed outside it) and the spread of the corners (band) "
+                 "(ensmill: model; every corner; model_loads.csv, each corner the worst of inp 0.8, 1.0, 1.2 V "
+                 "and both returns; netlist: model, from block runs of the "
+                 f"{d.core_label}); the windows shaded (bare 2 to 20 pF, light 20 to 60 pF, heavy 60 to 150 pF), "
+                 f"the light range's least load ({least:g} pF) dotted; the transistors on the {d.core_label} at "
+                 "their loads, worst corner (ensmill: the loop benches; every corner), circles where a row holds "
+                 f"the load, crosses for loop_wrong (no row): {rows}.")
 
 
 # ---------------------------------------------------------------- the documents
@@ -1132,7 +1331,7 @@ def corners_table(d):
     return md_table(["corner", "process", "vdd", "temperature", "res_high_po and MIM"], L)
 
 
-def datasheet(d, done, table, marks, off, runs_text):
+def datasheet(d, done, table, marks, off, wrong, runs_text):
     """doc/datasheet.md's text."""
     core_kind = d.nets["ensmill_core"][0]
     checks = d.c.report.get("checks", {})
@@ -1159,7 +1358,7 @@ def datasheet(d, done, table, marks, off, runs_text):
          + f". signoff's values.csv labels these rows \"{labels}\" because the bias and the range logic have "
          "no layout. The noise bench builds the core from its blocks' schematics, as the specification asks "
          f"(its deck: \"{d.noise_title}\").",
-         "- **model**: the model bench of the same run (model/, command bench `model`): both loops of both "
+         "- **model**: the model bench of the same run (model/, command bench `model`): both loops of the three "
          "ranges rebuilt from block runs at the corner, against the transistors' loop benches on the run's own "
          f"netlist ({core_kind} core). Its figures are marked \"model\".",
          f"- **ensmill_core** (`signoff run signoff/ensmill_core.toml`, kind analog, the drawn core alone; "
@@ -1169,11 +1368,29 @@ def datasheet(d, done, table, marks, off, runs_text):
          "Min / typ / max are over the lock's corners (typ: tt), each loop and settling figure the worst of "
          "inp = 0.8, 1.0 and 1.2 V and of the load returned to 0.9 V and to ground.\n",
          "## Pins\n", pins_table(d), "",
-         "## Ranges and loads\n", ranges_table(d, table), "",
+         "## Range pins: the code table\n", codes_table(d, wrong), "",
+         "## Ranges and loads\n", ranges_table(d, wrong), "",
          "## Conditions\n", corners_table(d),
          "\nLoads 20 kOhm // CL, returned to 0.9 V and to ground, the worse printed (the supply row's load to "
-         "0.9 V alone); inp 0.8, 1.0 and 1.2 V, the worst printed.\n",
-         "## Electrical characteristics, both ranges\n", electrical_table(d), "",
+         "0.9 V alone; the bare range's least load also 2 pF alone); inp 0.8, 1.0 and 1.2 V, the worst "
+         "printed.\n",
+         "## Electrical characteristics, the three ranges\n", electrical_table(d), "",
+         "## Each range on the other ranges' loads\n",
+         "Each range selected on each range's nominal load, 20 kOhm in parallel: the worst phase margin and "
+         "the least unity-gain frequency over the corners (worst of inp 0.8, 1.0, 1.2 V and both returns), "
+         f"on the {d.core_label} (ensmill: the bench named in each cell; every corner). \"Not stable\" where "
+         f"the PM is under {STABLE_DEG} deg at some corner, \"stable\" otherwise; the diagonal is each range's "
+         "nominal load (rows pm_bare, pm_light, pm_heavy), and the rows named hold 55 deg.\n",
+         wrong_table(d, wrong), "", wrong_words(wrong) + "\n",
+         "## Closed-loop peaking, bare range\n",
+         "The bare range's closed loop with no loop break, inp to out (ensmill: closed_bare; each corner; "
+         f"{d.core_label}): the largest |out/inp| above its 1 Hz value and the -3 dB bandwidth, each the worst "
+         "of inp 0.8, 1.0, 1.2 V and both returns (the 2 pF alone has no return). A check that the margins "
+         "read from the broken loops are real; no row.\n", closed_table(d), "",
+         "## Range switches\n",
+         "The switches alone at each corner, each from its schematic line (ensmill: ledger; each corner): the "
+         "transmission gate that shorts four of the five RSMC segments in the light and bare ranges, and the "
+         "bare range's internal load (its NMOS switch and series resistor).\n", switches_table(d), "",
          "## Supply, offset and noise\n", supply_table(d, off), ""]
     for name in ("idd", "offset", "noise", "psrr"):
         st = d.status.get(name, ("not in report.json", ""))[0]
@@ -1186,7 +1403,7 @@ def datasheet(d, done, table, marks, off, runs_text):
                      f"{limit_text(row)}{stretch}{pending_note(d, name)}.\n")
     S.append("The offset row is the specification's: 40 fixed seeds. A larger sample of the same deck reads a "
              "larger sigma, and at 300 samples mean - 3 sigma sits at the limit at tt; the figures, their runs "
-             "and the later work are in doc/design_review.rst (finding N10).\n")
+             "and the later work are in the design review table (finding N10).\n")
     S += ["### The model's offset and noise against the whole circuit\n",
           "model/errors.py in the model bench (ensmill: model; each corner): the offset from each block's "
           "mismatch run (40 samples: input pair, current buffer, stage 2) summed through the loop model, "
@@ -1194,23 +1411,26 @@ def datasheet(d, done, table, marks, off, runs_text):
           "input by the loop model, beside the whole buffer's .noise (heavy range, inp 1.0 V, 20 kOhm to "
           "0.9 V). The gain from each bias line's gate to the input: the model's path beside an .ac of the "
           "whole buffer with that gate alone on a net of its own, driven through a series source. The "
-          "output noise, rms over 1 kHz to 10 MHz, both ranges: the whole buffer's .noise beside the "
-          "model's closed loop with the blocks' noises swept (the whole-circuit runs on the core from its "
+          "output noise, rms over 1 kHz to 10 MHz, heavy and light ranges: the whole buffer's .noise beside "
+          "the model's closed loop with the blocks' noises swept (the whole-circuit runs on the core from its "
           "blocks' schematics). The model's and the whole circuit's samples are independent draws.\n",
           errors_table(d), "",
           optional_records(d) + "\n",
           "## The loop model against the transistors\n",
           "The model (model/) beside the transistors of the same run, each the worst of its cases (ensmill: "
-          f"model; each corner; netlist: model, and the {d.core_label} for the transistors). Figures the run "
-          "does not hold read \"not in this run\".\n", model_table(d), "",
+          f"model; each corner; netlist: model, and the {d.core_label} for the transistors). The bare range's "
+          "least loads: the model bench's figure beside the loop bench named. Figures the run does not hold "
+          "read \"not in this run\".\n", model_table(d), "",
           "## Loads\n",
-          "PM and UGF against CL, 20 kOhm in parallel: the model (ensmill: model; every corner; "
-          "model_loads.csv, each corner the worst of the six cases), beside the transistors' rows on the "
-          f"{d.core_label} where a row holds that load (the worst corner; ensmill: loop_least, loop_light, "
-          "loop_mid, loop_safe, loop_heavy).\n", loads_md(d, table, marks), "",
+          "PM and UGF against CL, 20 kOhm in parallel, the three ranges: the model (ensmill: model; every "
+          "corner; model_loads.csv, each corner the worst of the six cases), beside the transistors on the "
+          f"{d.core_label} where a bench holds that load (the worst corner; ensmill: loop_bare_least, loop_bare, "
+          "loop_change, loop_least, loop_light, loop_mid, loop_safe, loop_heavy, loop_wrong). Bold: the load is "
+          "in the range's window (bare 2 to 20 pF, light 20 to 60 pF, heavy 60 to 150 pF).\n",
+          loads_md(d, table, marks), "",
           "## Plots\n"]
-    for name, title in (("loop", "Loop gain"), ("step", "Step and its doublet tail"),
-                        ("offset", "Offset"), ("loads", "PM and UGF against the load")):
+    for name, title in (("loads", "PM and UGF against the load, the three ranges"), ("loop", "Loop gain"),
+                        ("step", "Step and its doublet tail"), ("offset", "Offset")):
         S.append(f"### {title}\n")
         if done.get(name):
             S += [f"![{title}]({PLOTS[name]})\n", done[name] + "\n"]
@@ -1221,8 +1441,9 @@ def datasheet(d, done, table, marks, off, runs_text):
           "The drawn core (layout/ensmill_core.tcl, Magic from the kit's device generators); "
           f"{'area ' + fmt(area) + ' um2, ' if area else ''}row core_pm "
           f"{spread(core_pm['corner'], d.core_cfg['corners'])} {core_pm['unit']} "
-          f"({limit_text(d.core_rows['core_pm'])}; ensmill_core: core_loop; {', '.join(d.core_cfg['corners'])}; "
-          f"{d.core_nets[0]} core alone).\n",
+          f"({limit_text(d.core_rows['core_pm'])}; ensmill_core: core_loop, the worst of the three ranges; "
+          f"{', '.join(d.core_cfg['corners'])}; {d.core_nets[0]} core alone)"
+          + core_ranges_words(d) + ".\n",
           "## The rows\n",
           "Each row of signoff/ensmill.toml (and core_pm of signoff/ensmill_core.toml) as its whole run judged "
           "it: bench and figure in the first column, the corner or sample in \"worst (where)\", that figure's "
@@ -1232,20 +1453,33 @@ def datasheet(d, done, table, marks, off, runs_text):
     return "\n".join(S)
 
 
+def core_ranges_words(d):
+    """The drawn core's loop, each range's worst (core_loop prints RANGE_pm_deg)."""
+    parts = []
+    for r in RANGES:
+        vals = {c: d.c.fig("core_loop", f"{r}_pm_deg", c) for c in d.core_cfg["corners"]}
+        parts.append(f"{r} {spread(vals, d.core_cfg['corners'])} deg")
+    return "; each range's worst: " + ", ".join(parts)
+
+
 WHAT_IT_IS = (
     "ensmill buffers an on-chip signal of 0.8 to 1.2 V onto a chip's analog pin, into 20 kOhm in parallel with "
-    "up to 100 pF off chip, from 1.62 to 1.98 V and -40 to 85 C. Four stages with single Miller compensation "
-    "through an inverting current buffer: CSMC and RSMC run from the third stage's output v3 into the input "
-    "pair's PMOS mirror (node vx), and their left-half-plane zero cancels the output pole. A range pin selects "
-    "the heavy range (100 pF, all five RSMC segments) or the light range (20 pF, four segments shorted by a "
-    "transmission gate). The feedback is taken at out inside the block: ensmill is a unity-gain follower with "
-    "no other pins to set.")
+    "2 to 150 pF, from a bare pad to a long cable, from 1.62 to 1.98 V and -40 to 85 C. Four stages with "
+    "single Miller compensation through an inverting current buffer: CSMC and RSMC run from the third stage's "
+    "output v3 into the input pair's PMOS mirror (node vx), and their left-half-plane zero cancels the output "
+    "pole. Two range pins, heavy and bare, select one of three ranges: heavy (60 to 150 pF, all five RSMC "
+    "segments), light (20 to 60 pF, four segments shorted by a transmission gate; both pins open or 0, the "
+    "default) and bare (2 to 20 pF: the light range's string with an internal load of about 17 pF through "
+    "about 350 Ohm switched onto out). The feedback is taken at out inside the block: ensmill is a unity-gain "
+    "follower with no other pins to set.")
 
 
 def pins_table(d):
     heavy_open = d.over("buffer", "heavy_open_v")
+    bare_open = d.over("buffer", "bare_open_v")
     sel_open = d.over("buffer", "sel_light_light_v")
     idd = d.w.values["idd"]
+    rs = d.over("ledger", "bare_rs_ohm")
     return md_table(["pin", "what"], [
         ["vdd, vss", f"supply, 1.62 to 1.98 V; {fmt(idd['corner']['tt'])} {idd['unit']} at tt (row idd, "
                      "ensmill: supply; tt)"],
@@ -1253,30 +1487,89 @@ def pins_table(d):
                 "5 kOhm"],
         ["out", "the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken "
                 "at out inside the block, so a resistance between out and the load adds load current x R to the "
-                "offset"],
-        ["heavy", "range select, a CMOS input on ensmill's own vdd with a weak pull-down: vdd selects the heavy "
-                  "range; 0 or open selects the light range (the default). Left open, the pin read "
+                "offset. In the bare range out also carries the internal load, about 17 pF through "
+                f"{spread(rs, d.corners)} Ohm to vss (ledger figure bare_rs_ohm, ensmill: ledger; every corner)"],
+        ["heavy", "range select, a CMOS input on ensmill's own vdd with a weak pull-down to vss: vdd with bare "
+                  "0 or open selects the heavy range (the code table below). Left open, the pin read "
                   f"{fmt(max(heavy_open.values()))} V at most, and sel_light {fmt(min(sel_open.values()))} V at "
                   "least (light selected), at the end of a supply ramp (ensmill: buffer; every corner)"],
+        ["bare", "range select, a CMOS input on ensmill's own vdd with a weak pull-down to vss: vdd selects the "
+                 "bare range, whatever heavy reads. Left open, the pin read "
+                 f"{fmt(max(bare_open.values()))} V at most at the end of a supply ramp (ensmill: buffer; every "
+                 "corner)"],
     ])
 
 
-LOAD_ROWS = ("least_light", "loop_safe", "mid_pm_light", "mid_pm_heavy", "mid_ugf_light", "mid_ugf_heavy")
+# (heavy, bare, range, sel_light, sel_light_b, sel_bare, the buffer bench's
+# copy that holds that code: its figures' suffix, or None)
+CODES = [
+    ("0 or open", "0 or open", "light (the default)", 1, 0, 0, "light"),
+    ("vdd", "0 or open", "heavy", 0, 1, 0, "heavy"),
+    ("0 or open", "vdd", "bare", 1, 0, 1, "bare"),
+    ("vdd", "vdd", "bare", 1, 0, 1, None),
+]
 
 
-def ranges_table(d, table):
-    cl_max = max(cl for (_, cl) in table)
-    t = md_table(["range", "pin heavy", "nominal load (rows)", "loads", "least load"], [
-        ["light (the default)", "0 or open", "20 kOhm // 20 pF (pm_light)",
-         "15 to 60 pF; stable on any load from 15 pF up (loop_safe: 100 pF)",
-         "15 pF (row least_light, PM >= 45 deg)"],
-        ["heavy", "vdd", "20 kOhm // 100 pF (pm_heavy, ugf_heavy, settle_heavy)",
-         f"60 pF and up (rows at 60 and 100 pF, the model to {cl_max:g} pF)",
-         "60 pF, the changeover load (rows mid_pm_heavy, mid_ugf_heavy)"],
+def codes_table(d, wrong):
+    """The code table of the range logic with the selects read in the
+    buffer bench's copies (the end of the 1 ms ramp, every corner)."""
+    L = []
+    for heavy, bare, rng, sl, slb, sb, copy in CODES:
+        if copy is None:
+            got = "no copy in the buffer bench; the range logic's bench checks the code (row logic_bench)"
+        else:
+            parts = []
+            for sel, want in (("sel_light", sl), ("sel_light_b", slb), ("sel_bare", sb)):
+                v = d.over("buffer", f"{sel}_{copy}_v")
+                parts.append(f"{sel} {fmt(min(v.values()))} V at least" if want
+                             else f"{sel} {fmt(max(v.values()))} V at most")
+            got = ", ".join(parts)
+            if copy == "light":
+                got += " (both pins open)"
+        L.append([heavy, bare, rng, f"{sl} {slb} {sb}", got])
+    t = md_table(["heavy", "bare", "range", "sel_light sel_light_b sel_bare", "selects read (ensmill: buffer; "
+                  "every corner, the end of the 1 ms supply ramp)"], L)
+    bare100 = wrong[("bare", 100)]
+    heavy5 = wrong[("heavy", 5)]
+    t += ("\n\nBoth pins open read 0 through their pull-downs: the light range, the default. Both at vdd (a "
+          "conflicting code) select the bare range, not the heavy one: the bare range is the light range's "
+          "string plus an internal load of about 17 pF, and it is the range that is stable on every load "
+          f"(the bare range on 100 pF: PM {fmt(bare100[0][1])} deg at {bare100[0][0]}, "
+          f"{stable_words(bare100[4])}), while the heavy range on a small load is "
+          f"{'not stable' if not heavy5[4] else 'stable in this run but near its edge'} (on 5 pF: PM "
+          f"{fmt(heavy5[0][1])} deg at {heavy5[0][0]}; section Each range on the other ranges' loads). The range "
+          "logic is rtl/ensmill_range.sv, mapped onto kit cells; every select comes out of a kit cell and none "
+          "floats.")
+    return t
+
+
+LOAD_ROWS = ("least_light", "loop_safe", "mid_pm_light", "mid_pm_heavy", "mid_ugf_light", "mid_ugf_heavy",
+             "least_bare", "change_pm_bare", "change_ugf_bare", "change_ugf_light", "pm_bare", "ugf_bare",
+             "inner_bare")
+
+
+def ranges_table(d, wrong):
+    def w(r):
+        return ", ".join(f"{cl} pF" for cl in WRONG_LOADS if not wrong[(r, cl)][4]) or "none of 5, 20, 100 pF"
+
+    t = md_table(["range", "pins heavy, bare", "nominal load (rows)", "loads", "least load", "changeover",
+                  "not stable on (PM < 45 deg)"], [
+        ["bare", "0 or open, vdd; or vdd, vdd", "20 kOhm // 5 pF (pm_bare, ugf_bare, inner_bare, settle_bare)",
+         "2 to 20 pF", "2 pF, with 20 kOhm and alone (row least_bare, PM >= 45 deg)",
+         "to light at 20 pF (rows change_pm_bare, change_ugf_bare)", w("bare")],
+        ["light (the default)", "0 or open, 0 or open", "20 kOhm // 20 pF (pm_light, change_ugf_light)",
+         "20 to 60 pF", "15 pF (row least_light, PM >= 45 deg)",
+         "to bare at 20 pF (rows pm_light, change_ugf_light); to heavy at 60 pF (rows mid_pm_light, "
+         "mid_ugf_light)", w("light")],
+        ["heavy", "vdd, 0 or open", "20 kOhm // 100 pF (pm_heavy, ugf_heavy, settle_heavy)",
+         f"60 to {RANGE_INFO['heavy']['window'][1]} pF (rows at 60 and 100 pF, the model to 150 pF)",
+         "60 pF, the changeover load (rows mid_pm_heavy, mid_ugf_heavy)",
+         "to light at 60 pF (rows mid_pm_heavy, mid_ugf_heavy)", w("heavy")],
     ])
-    t += ("\n\nThe changeover load is 60 pF: both ranges hold 55 deg and 2 MHz there (rows mid_*). Below 15 pF "
-          "(a bare pad) neither range is supported, and the heavy range under its least load loses its margin "
-          "(section Loads). A third range is later work.")
+    t += ("\n\nAt each changeover load both ranges hold 55 deg and 2 MHz: 20 pF between bare and light (the "
+          "light range's nominal load), 60 pF between light and heavy. Loads of 2 to 15 pF, a bare pad, are the "
+          "bare range's; the light range keeps 45 deg down to 15 pF. A wrong range (section Each range on the "
+          "other ranges' loads): " + wrong_words(wrong))
     missed = [n for n in LOAD_ROWS if d.status.get(n, ("",))[0] != "pass"]
     if missed:
         t += (f" In this run the rows {', '.join(missed)} are not met (section The rows): the loads above are "
@@ -1300,8 +1593,8 @@ def readme_block(d, runs_text):
         f"**SIGNOFF {d.w.verdict}**. `signoff run signoff/ensmill_core.toml` (kind analog, the drawn core "
         f"alone): **SIGNOFF {d.c.verdict}**, DRC: {drc_t}; LVS: {lvs_t}" + faults_words(d.c)
         + f". Corners: {', '.join(d.corners)}; each loop and settling figure is the worst over inp = 0.8, "
-        "1.0 and 1.2 V and the load returned to 0.9 V and to ground. Both ranges, the model's figures and "
-        "each figure's run: doc/datasheet.md.")
+        "1.0 and 1.2 V and the load returned to 0.9 V and to ground. The three ranges side by side, the model's "
+        "figures and each figure's run: the datasheet.")
     B.append("")
     B.append(rows_table(d))
     B.append("")
@@ -1350,9 +1643,10 @@ def main(argv=None):
             d = Data(runs)
             off = offset_stats(d)
             table = loads_table(d)
+            wrong = wrong_figures(d)
             marks = transistor_marks(d)
             done = plots(d, table, marks, off, Path(tmp))
-            text = datasheet(d, done, table, marks, off, runs_text)
+            text = datasheet(d, done, table, marks, off, wrong, runs_text)
             readme = None if a.no_readme else readme_with(a.readme, readme_block(d, runs_text))
         except DatasheetError as e:
             print(f"datasheet: {e}", file=sys.stderr)

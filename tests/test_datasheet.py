@@ -141,26 +141,48 @@ def fake_runs(root):
             f.writelines(f"{k} = {v:g}\n" for k, v in figs.items())
 
     for k, c in enumerate(CORNERS):
-        for b in ("loop_heavy", "loop_light", "loop_safe"):
+        for b in ("loop_heavy", "loop_light", "loop_safe", "loop_bare"):
             log(b, c, {"pm_deg": 70 - k, "ugf_mhz": 3 + 0.1 * k, "dc_gain_db": 85 + k}, "post.log")
         log("loop_least", c, {"pm_deg": 60 - k, "ugf_mhz": 9 + k}, "post.log")
+        log("loop_bare_least", c, {"pm_deg": 50 - k, "ugf_mhz": 8 + k, "r_pm_deg": 52 - k,
+                                   "open_pm_deg": 50 - k}, "post.log")
+        log("loop_change", c, {"pm_deg": 64 - k, "ugf_mhz": 4 + k}, "post.log")
+        # the wrong ranges: heavy on the small loads not stable, light on 5 pF at the edge
+        log("loop_wrong", c, {"heavy_20p_pm_deg": 20 - k, "heavy_20p_ugf_mhz": 9.5,
+                              "heavy_5p_pm_deg": -30 - k, "heavy_5p_ugf_mhz": 21.0,
+                              "light_5p_pm_deg": 47 - k, "light_5p_ugf_mhz": 15.0,
+                              "bare_100p_pm_deg": 80 + k, "bare_100p_ugf_mhz": 1.3}, "post.log")
         log("loop_mid", c, {f"{r}_{q}": v for r in ("heavy", "light")
                             for q, v in (("pm_deg", 60 + k), ("ugf_mhz", 2.5 + k))}, "post.log")
         for b in ("inner_heavy", "inner_light"):
             log(b, c, {"pm_deg": 50 + k, "ugf_mhz": 20 + k}, "post.log")
+        log("inner_bare", c, {"pm_deg": 48 + k, "ugf_mhz": 40 + k, "r_pm_deg": 50 + k, "open_pm_deg": 48 + k},
+            "post.log")
         log("settle", c, {"settle_mid_us": 2.0, "settle_gnd_us": 1.5, "settle_us": 2.0 + 0.1 * k})
-        log("buffer", c, {"err_mv": 2, "err_heavy_mv": 2, "err_light_mv": 1.5, "heavy_open_v": 1e-12,
-                          "sel_light_light_v": 1.62})
+        log("settle_bare", c, {"settle_mid_us": 1.0, "settle_gnd_us": 1.1 + 0.1 * k, "settle_us": 1.1 + 0.1 * k,
+                               "settle_2p_us": 0.9, "settle_open_us": 0.95})
+        log("closed_bare", c, {f"{q}_{ld}_{u}": v for ld in ("r2p", "open", "r5p", "r15p")
+                               for q, u, v in (("peak", "db", 1.5 + k), ("bw", "mhz", 6.0 - k))})
+        log("buffer", c, {"err_mv": 2, "err_heavy_mv": 2, "err_light_mv": 1.5, "err_bare_mv": 1.2,
+                          "heavy_open_v": 1e-12, "bare_open_v": 2e-12,
+                          "sel_light_heavy_v": 1e-9, "sel_light_b_heavy_v": 1.62, "sel_bare_heavy_v": 1e-9,
+                          "sel_light_light_v": 1.62, "sel_light_b_light_v": 1e-9, "sel_bare_light_v": 1e-9,
+                          "sel_light_bare_v": 1.62, "sel_light_b_bare_v": 1e-9, "sel_bare_bare_v": 1.62})
         log("startup", c, {"start_us": 0, "startup_ua": 0.05})
-        log("ledger", c, {"core_ino_12_gnd_ua": 40 - k}, "command.log")
+        log("ledger", c, {"core_ino_12_gnd_ua": 40 - k, "tg_on_kohm": 2.1 + k, "tg_off_gohm": 50.0,
+                          "tg_leak_pa": 0.4, "sw_on_ohm": 76 - k, "sw_leak_pa": 3.0, "rb_ohm": 270.0,
+                          "bare_rs_ohm": 346 - k}, "command.log")
         mfig = {f: 60.0 + k for _, m, t in ds.MODEL_PAIRS for f in (m, t)}
+        mfig.update({m: 55.0 + k for _, m, _, _ in ds.MODEL_BESIDE})
+        mfig.update({f: 1.0 + k for _, f in ds.MODEL_ONLY})
         mfig.update(ugf_err_pct=3 + k, closed_loop_max_re_mhz=-0.1)
         log("model", c, mfig, "command.log")
         with open(spec / "model" / c / "model_loads.csv", "w") as f:
+            f.write(f"# model_loads: a test record at {c}\n")
             f.write("range,cl_pf,pm_deg,ugf_mhz\n")
-            for r in ("light", "heavy"):
-                for cl in (2, 15, 20, 60, 100, 150):
-                    f.write(f"{r},{cl},{90 - 300 / cl - k:.2f},{200 / cl:.3f}\n")
+            for r, cl0 in (("light", 8), ("heavy", 40), ("bare", 0.5)):
+                for cl in (2, 5, 15, 20, 60, 100, 150):
+                    f.write(f"{r},{cl},{90 - 300 / (cl + cl0) - k:.2f},{200 / (cl + cl0):.3f}\n")
     log("supply", "tt", {"idd_ua": 285, "ibias_ua": 16.8})
     log("psrr", "tt", {"psrr_db": 69})
     log("noise", "tt", {"noise_nv": 169, "noise_rc_nv": 2.9, "noise_rc_pct": 0.03}, "command.log")
@@ -204,6 +226,11 @@ def fake_runs(root):
         (w / "netlists" / f"{cell}.schematic.spice").write_text(f"* {cell}\n")
     c = root / "ensmill_core"
     (c / "spec").mkdir(parents=True)
+    for k, x in enumerate(["tt", "ss_cold", "ff_cold"]):
+        (c / "spec" / "core_loop" / x).mkdir(parents=True)
+        (c / "spec" / "core_loop" / x / "post.log").write_text(
+            f"pm_deg = {70 + k}\nugf_mhz = 3\nheavy_pm_deg = {72 + k}\nlight_pm_deg = {70 + k}\n"
+            f"bare_pm_deg = {71 + k}\n")
     (c / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                            + "".join(f"core_pm,{x},{70 + k},deg,layout\n"
                                                      for k, x in enumerate(["tt", "ss_cold", "ff_cold"])))
@@ -249,13 +276,13 @@ def test_whole_generator(runs, tmp_path, capsys):
 
 def test_model_records_drawn(runs, tmp_path, capsys):
     tt = runs / "ensmill" / "spec" / "model" / "tt"
-    (tt / "model_step.csv").write_text("# model_step: a test record\nt_us,heavy_mv,light_mv\n"
-                                       + "".join(f"{t / 10},{-400 * 0.5 ** t},{-400 * 0.3 ** t}\n"
+    (tt / "model_step.csv").write_text("# model_step: a test record\nt_us,heavy_mv,light_mv,bare_mv\n"
+                                       + "".join(f"{t / 10},{-400 * 0.5 ** t},{-400 * 0.3 ** t},{-400 * 0.2 ** t}\n"
                                                  for t in range(100)))
-    hdr = "freq_hz," + ",".join(f"{s}_{r}_{q}" for r in ("heavy", "light") for s in ("model", "tr")
+    hdr = "freq_hz," + ",".join(f"{s}_{r}_{q}" for r in ("heavy", "light", "bare") for s in ("model", "tr")
                                 for q in ("db", "deg"))
     (tt / "model_loop.csv").write_text("# model_loop: a test record\n" + hdr + "\n" + "".join(
-        f"{10 ** (e / 4)}," + ",".join([f"{80 - 5 * e}", f"{-90 - e}"] * 4) + "\n" for e in range(36)))
+        f"{10 ** (e / 4)}," + ",".join([f"{80 - 5 * e}", f"{-90 - e}"] * 6) + "\n" for e in range(36)))
     (tt / "command.log").open("a").write("model_heavy_settle_2mv_us = 2.5\n")
     rc, doc, _ = generate(runs, tmp_path, readme=False)
     assert rc == 0, capsys.readouterr().err
@@ -448,3 +475,88 @@ def test_offset_row_takes_its_own_samples(runs, tmp_path, capsys):
             (d / "run.log").write_text("offset_mv = 50\noffset_1v2_mv = 50\n")
     rc, doc, me = generate(runs, tmp_path)
     assert rc == 0, capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the three ranges
+
+def test_three_ranges_in_the_datasheet(runs, tmp_path, capsys):
+    """The pins, the code table, the ranges side by side, the wrong loads in
+    plain words, the bare range's peaking and the range switches."""
+    rc, doc, me = generate(runs, tmp_path)
+    assert rc == 0, capsys.readouterr().err
+    text = (doc / "datasheet.md").read_text()
+    # the pin table has both range pins, each with its open level
+    assert re.search(r"\| bare \| range select, [^|]*weak pull-down[^|]*Left open, the pin read 2.00e-12 V at most",
+                     text)
+    assert re.search(r"\| heavy \| range select, [^|]*weak pull-down", text)
+    # the code table: 1 1 selects bare, and why
+    assert "| vdd | vdd | bare | 1 0 1 |" in text
+    assert "| 0 or open | 0 or open | light (the default) | 1 0 0 |" in text
+    assert re.search(r"Both at vdd \(a conflicting code\) select the bare range.*the bare range on 100 pF: PM "
+                     r"80.0 deg at tt, stable\).*heavy range on a small load is not stable \(on 5 pF: PM "
+                     r"-34.0 deg at ff_cold", text)
+    # the three ranges side by side
+    assert ("| parameter | conditions | bare: min / typ / max | light: min / typ / max | heavy: min / typ / max |"
+            in text)
+    assert re.search(r"\| Settling on the least load, alone \| 2 pF, no resistor \| 0.950 at every corner \| - \| - \|",
+                     text)
+    # each range on the others' loads: not stable under 45 deg, worst corner
+    assert re.search(r"\| heavy \| \*\*not stable\*\*: PM -34.0 deg \(ff_cold\), UGF 21.0 MHz \(tt\); loop_wrong \| "
+                     r"\*\*not stable\*\*: PM 16.0 deg \(ff_cold\)", text)
+    assert re.search(r"\| light \(the default\) \| \*\*not stable\*\*: PM 43.0 deg \(ff_cold\)[^|]*\| stable: PM "
+                     r"66.0 deg \(ff_cold\)[^|]*loop_light, row pm_light \| stable: [^|]*loop_safe, row loop_safe \|",
+                     text)
+    assert re.search(r"\| bare \| stable: [^|]*row pm_bare \| stable: [^|]*loop_change, row change_pm_bare \| "
+                     r"stable: PM 80.0 deg \(tt\)", text)
+    assert ("Not stable (PM under 45 deg at some corner): the light range on 5 pF, the heavy range on 5 pF, the "
+            "heavy range on 20 pF.") in text
+    # the bare range's closed loop and the switches, each corner
+    assert "| 2 pF alone | dB | 1.50 | 2.50 | 3.50 | 4.50 | 5.50 |" in text
+    assert re.search(r"\| [^|]*\(sw_on_ohm\) \| Ohm \| 76.0 \| 75.0 \| 74.0 \| 73.0 \| 72.0 \|", text)
+    assert re.search(r"\| [^|]*\(tg_leak_pa\) \| pA \| 0.400 \|", text)
+    # the model beside the transistors, the bare range too
+    assert re.search(r"\| outer PM, bare, 2 pF alone \(transistors: loop_bare_least.open_pm_deg\) \| deg \| "
+                     r"55.0 / 50.0 \|", text)
+    # the core alone, each range's worst
+    assert "each range's worst: bare 71.0 (tt) / 71.0 / 73.0 (ff_cold) deg" in text
+    # the new rows reach the README's results block, with the thinnest-row line
+    readme = me.read_text()
+    for row in ("pm_bare", "least_bare", "change_pm_bare", "change_ugf_light", "settle_bare", "inner_bare"):
+        assert re.search(rf"\| {row} \(", readme), row
+    assert "Thinnest row: **" in readme
+    assert (doc / "datasheet_loads.png").stat().st_size > 10000
+
+
+@pytest.mark.parametrize("pm,words", [(45.0, "stable"), (44.99, "**not stable**")])
+def test_wrong_load_edge(runs, tmp_path, capsys, pm, words):
+    """45 deg at the worst corner is stable, a hair under it is not."""
+    for k, c in enumerate(CORNERS):
+        log = runs / "ensmill" / "spec" / "loop_wrong" / c / "post.log"
+        log.write_text(log.read_text().replace(f"light_5p_pm_deg = {47 - k:g}", f"light_5p_pm_deg = {pm + k:g}"))
+    rc, doc, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 0, capsys.readouterr().err
+    text = (doc / "datasheet.md").read_text()
+    assert f"| light (the default) | {words}: PM {ds.fmt(pm)} deg (tt)" in text
+
+
+@pytest.mark.parametrize("spoil,says", [
+    (lambda r: (r / "ensmill/spec/loop_wrong/ss_cold/post.log").write_text("heavy_20p_pm_deg = 20\n"),
+     "loop_wrong/ss_cold: no figure"),
+    (lambda r: shutil.rmtree(r / "ensmill/spec/closed_bare/ff_cold"), "closed_bare at ff_cold not in this run"),
+    (lambda r: (r / "ensmill/spec/ledger/tt/command.log").write_text("core_ino_12_gnd_ua = 40\n"),
+     "ledger/tt: no figure"),
+    (lambda r: (r / "ensmill/spec/model/sf_cold/model_loads.csv").write_text(
+        "range,cl_pf,pm_deg,ugf_mhz\nlight,2,3,4\nheavy,2,3,4\n"), "no line of the bare range"),
+    (lambda r: (r / "ensmill/spec/model/sf_cold/model_loads.csv").write_text(
+        "range,cl_pf,pm_deg,ugf_mhz\nlight,2,3,4\nheavy,2,3,4\nbare,2,3,4\nmedium,2,3,4\n"), "range 'medium'"),
+    (lambda r: (r / "ensmill_core/spec/core_loop/ss_cold/post.log").write_text("pm_deg = 60\n"),
+     "core_loop/ss_cold: no figure"),
+    (lambda r: (r / "ensmill/spec/buffer/tt/run.log").write_text("err_mv = 2\n"), "buffer/tt: no figure"),
+])
+def test_three_ranges_inputs_missing_fail(runs, tmp_path, capsys, spoil, says):
+    spoil(runs)
+    rc, doc, _ = generate(runs, tmp_path, readme=False)
+    assert rc == 1
+    err = capsys.readouterr().err
+    assert err.startswith("datasheet: ") and says in err, err
+    assert not (doc / "datasheet.md").exists()
