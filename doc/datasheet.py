@@ -716,11 +716,12 @@ def electrical_table(d):
 
 # Each range on each range's nominal load: (range, load pF) -> (bench,
 # PM figure, UGF figure, the row that holds the PM or None). The diagonal is
-# the nominal rows; light on 100 pF is loop_safe, bare on 20 pF loop_change.
+# the nominal rows; light on 100 pF is loop_safe, bare on 20 pF loop_change,
+# bare on 100 pF row wrong_bare_heavy (the code 1 1's reason).
 WRONG = {
     ("bare", 5): ("loop_bare", "pm_deg", "ugf_mhz", "pm_bare"),
     ("bare", 20): ("loop_change", "pm_deg", "ugf_mhz", "change_pm_bare"),
-    ("bare", 100): ("loop_wrong", "bare_100p_pm_deg", "bare_100p_ugf_mhz", None),
+    ("bare", 100): ("loop_wrong", "bare_100p_pm_deg", "bare_100p_ugf_mhz", "wrong_bare_heavy"),
     ("light", 5): ("loop_wrong", "light_5p_pm_deg", "light_5p_ugf_mhz", None),
     ("light", 20): ("loop_light", "pm_deg", "ugf_mhz", "pm_light"),
     ("light", 100): ("loop_safe", "pm_deg", "ugf_mhz", "loop_safe"),
@@ -779,6 +780,9 @@ def closed_table(d):
     for ld, what in CLOSED:
         L.append([what, "dB"] + [fmt(d.w.fig("closed_bare", f"peak_{ld}_db", c)) for c in C])
         L.append(["", "MHz (-3 dB)"] + [fmt(d.w.fig("closed_bare", f"bw_{ld}_mhz", c)) for c in C])
+    row = d.rows["peak_bare"]
+    L.append([f"the largest of the four (row peak_bare, {limit_text(row)})", "dB"]
+             + [fmt(v) for v in (d.row_over("peak_bare")[c] for c in C)])
     return md_table(["load (bare range)", "peaking above the 1 Hz gain / bandwidth"] + C, L)
 
 
@@ -1043,10 +1047,11 @@ def transistor_marks(d):
                        "mid_pm_heavy, mid_ugf_heavy", True),
                   100: (d.row_over("pm_heavy"), d.row_over("ugf_heavy"), "pm_heavy, ugf_heavy", True)},
     }
-    # the wrong-load bench's combinations, no row
+    # the wrong-load bench's combinations (one of them a row)
     for (rng, cl), (bench, pmf, ugf, row) in WRONG.items():
         if bench == "loop_wrong":
-            marks[rng][cl] = (d.over(bench, pmf), d.over(bench, ugf), f"loop_wrong {pmf[:-7]}", False)
+            marks[rng][cl] = (d.over(bench, pmf), d.over(bench, ugf),
+                              f"loop_wrong {pmf[:-7]}" + (f" (row {row})" if row else ""), bool(row))
     return marks
 
 
@@ -1268,9 +1273,9 @@ def plot_loads(plt, d, table, marks, off):
         ax1.axhline(v, color="grey", lw=0.6, ls=":")
         ax1.text(146, v + 0.8, f"{v} deg", fontsize=6.5, color="grey", ha="right", va="bottom")
     ax2.axhline(2, color="grey", lw=0.6, ls=":")
-    ax2.text(146, 2.05, "2 MHz", fontsize=6.5, color="grey", ha="right", va="bottom")
+    ax2.text(1.95, 2.05, "2 MHz", fontsize=6.5, color="grey", ha="left", va="bottom")
     ax1.plot([], [], "o", mfc="none", color="k", ls="none", label="transistors, a row (worst corner)")
-    ax1.plot([], [], "x", color="k", ls="none", label="transistors, loop_wrong (worst corner)")
+    ax1.plot([], [], "x", color="k", ls="none", label="transistors, no row (worst corner)")
     ticks = [2, 5, 10, 15, 20, 50, 60, 100, 150]
     ax1.set(ylim=(ymin, 102), ylabel="phase margin (deg)", title="outer loop phase margin, 20 kOhm // CL")
     ax2.set(yscale="log", ylabel="unity-gain frequency (MHz)", title="unity-gain frequency, 20 kOhm // CL")
@@ -1292,7 +1297,7 @@ def plot_loads(plt, d, table, marks, off):
                  f"{d.core_label}); the windows shaded (bare 2 to 20 pF, light 20 to 60 pF, heavy 60 to 150 pF), "
                  f"the light range's least load ({least:g} pF) dotted; the transistors on the {d.core_label} at "
                  "their loads, worst corner (ensmill: the loop benches; every corner), circles where a row holds "
-                 f"the load, crosses for loop_wrong (no row): {rows}.")
+                 f"the load, crosses where none does: {rows}.")
 
 
 # ---------------------------------------------------------------- the documents
@@ -1386,7 +1391,7 @@ def datasheet(d, done, table, marks, off, wrong, runs_text):
          "The bare range's closed loop with no loop break, inp to out (ensmill: closed_bare; each corner; "
          f"{d.core_label}): the largest |out/inp| above its 1 Hz value and the -3 dB bandwidth, each the worst "
          "of inp 0.8, 1.0, 1.2 V and both returns (the 2 pF alone has no return). A check that the margins "
-         "read from the broken loops are real; no row.\n", closed_table(d), "",
+         "read from the broken loops are real (row peak_bare holds the largest).\n", closed_table(d), "",
          "## Range switches\n",
          "The switches alone at each corner, each from its schematic line (ensmill: ledger; each corner): the "
          "transmission gate that shorts four of the five RSMC segments in the light and bare ranges, and the "

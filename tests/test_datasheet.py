@@ -1,8 +1,9 @@
 """Tests of doc/datasheet.py: its reading of values.csv and of the benches'
 logs (tests/cases/datasheet_values.csv, datasheet_run.log, each garbled one
-line at a time), and the whole generator on a small runs folder written
-here (every figure it reads, at every corner), whole and with one input
-missing or inconsistent."""
+line at a time, and datasheet_closed_bare.log), and the whole generator on
+a small runs folder written here (every figure it reads, at every corner,
+the three ranges' benches among them), whole and with one input missing or
+inconsistent."""
 
 import json
 import math
@@ -111,6 +112,17 @@ def test_run_log_post_log_agree(tmp_path):
         ds.read_figures(tmp_path)
 
 
+def test_closed_bare_log_case_reads(tmp_path):
+    """The closed-loop bench's log: ngspice's lines around each load's
+    AC run (reset, op, gmin stepping) are no figures; a peaking of 0 is a
+    figure (a response that never rises), not a missing one."""
+    shutil.copy(CASES / "datasheet_closed_bare.log", tmp_path / "run.log")
+    f = ds.read_figures(tmp_path)
+    assert f == {"peak_r2p_db": 0.0, "bw_r2p_mhz": 7.94328, "peak_open_db": 0.176947, "bw_open_mhz": 11.885,
+                 "peak_r5p_db": 0.0, "bw_r5p_mhz": 7.07946, "peak_r15p_db": 0.00278358, "bw_r15p_mhz": 5.01187,
+                 "peak_db": 0.176947}
+
+
 def test_no_log_fails(tmp_path):
     with pytest.raises(DatasheetError, match="none of run.log"):
         ds.read_figures(tmp_path)
@@ -162,7 +174,8 @@ def fake_runs(root):
         log("settle_bare", c, {"settle_mid_us": 1.0, "settle_gnd_us": 1.1 + 0.1 * k, "settle_us": 1.1 + 0.1 * k,
                                "settle_2p_us": 0.9, "settle_open_us": 0.95})
         log("closed_bare", c, {f"{q}_{ld}_{u}": v for ld in ("r2p", "open", "r5p", "r15p")
-                               for q, u, v in (("peak", "db", 1.5 + k), ("bw", "mhz", 6.0 - k))})
+                               for q, u, v in (("peak", "db", 1.5 + k), ("bw", "mhz", 6.0 - k))}
+            | {"peak_db": 1.5 + k})
         log("buffer", c, {"err_mv": 2, "err_heavy_mv": 2, "err_light_mv": 1.5, "err_bare_mv": 1.2,
                           "heavy_open_v": 1e-12, "bare_open_v": 2e-12,
                           "sel_light_heavy_v": 1e-9, "sel_light_b_heavy_v": 1.62, "sel_bare_heavy_v": 1e-9,
@@ -398,7 +411,8 @@ def test_thinnest_line_names_the_least_binding_margin():
 def test_rows_table_margin_column(runs, tmp_path, capsys):
     """The results table's margin column and the line under it, on the runs
     folder's made-up values (pm_heavy 132.5 deg at tt, its worst; settle_heavy
-    5.5 us at ff_cold, over its 3 us)."""
+    5.5 us at ff_cold, over its 3 us; peak_bare 4.5 dB at ff_cold, over its
+    1 dB: the thinnest)."""
     rc, doc, me = generate(runs, tmp_path)
     assert rc == 0, capsys.readouterr().err
     readme = me.read_text()
@@ -408,9 +422,10 @@ def test_rows_table_margin_column(runs, tmp_path, capsys):
     off = re.search(r"\| offset \(offset.offset_mv[^\n]*", readme).group(0)
     assert off.split(" | ")[4] == "83.9"
     assert re.search(r"\| logic_bench \(range_rtl.failures, tt\) \| <= 0 \| - \| - \| - \| - \| not built", readme)
-    assert "Thinnest row: **settle_heavy**, missed by 83.3 % of its limit (5.50 us against <= 3 us, ff_cold)." \
+    assert re.search(r"\| settle_heavy \(settle.settle_us\) \| <= 3 us \| 1.50 \| 5.50 \(ff_cold\) \| -83.3 \|", readme)
+    assert "Thinnest row: **peak_bare**, missed by 350 % of its limit (4.50 dB against <= 1 dB, ff_cold)." \
         in readme
-    assert "Thinnest row: **settle_heavy**" in (doc / "datasheet.md").read_text()
+    assert "Thinnest row: **peak_bare**" in (doc / "datasheet.md").read_text()
 
 
 # ---------------------------------------------------------------- the model's new noise figures
