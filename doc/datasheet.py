@@ -1362,7 +1362,7 @@ def datasheet(d, done, table, marks, off, wrong, runs_text):
          f"{netlist_phrase(d)}, as the run's netlists say: " + "; ".join(source_words(d))
          + f". signoff's values.csv labels these rows \"{labels}\" because the bias and the range logic have "
          "no layout. The noise bench builds the core from its blocks' schematics, as the specification asks "
-         f"(its deck: \"{d.noise_title}\").",
+         f"(its deck: \"{d.noise_title}\")" + faults_words(d.w) + ".",
          "- **model**: the model bench of the same run (model/, command bench `model`): both loops of the three "
          "ranges rebuilt from block runs at the corner, against the transistors' loop benches on the run's own "
          f"netlist ({core_kind} core). Its figures are marked \"model\".",
@@ -1595,7 +1595,7 @@ def readme_block(d, runs_text):
         f"simulated from its netlist \"{core_first}\": {netlist_phrase(d)} ("
         + ", ".join(f"netlists/{d.nets[c][2].name}" for c in d.nets)
         + f"; signoff labels the rows \"{labels}\", as the bias and the range logic have no layout); verdict "
-        f"**SIGNOFF {d.w.verdict}**. `signoff run signoff/ensmill_core.toml` (kind analog, the drawn core "
+        f"**SIGNOFF {d.w.verdict}**" + faults_words(d.w) + ". `signoff run signoff/ensmill_core.toml` (kind analog, the drawn core "
         f"alone): **SIGNOFF {d.c.verdict}**, DRC: {drc_t}; LVS: {lvs_t}" + faults_words(d.c)
         + f". Corners: {', '.join(d.corners)}; each loop and settling figure is the worst over inp = 0.8, "
         "1.0 and 1.2 V and the load returned to 0.9 V and to ground. The three ranges side by side, the model's "
@@ -1608,11 +1608,16 @@ def readme_block(d, runs_text):
 
 
 def faults_words(run):
+    """'; planted faults: NAME caught (by ROW), ...' from the run's faults check."""
     items = run.report.get("checks", {}).get("faults", {}).get("items", [])
     if not items:
         return ""
-    return "; planted faults: " + ", ".join(
-        f"{i['name']} {'caught' if i['status'] == 'pass' else i['status']}" for i in items)
+    out = []
+    for i in items:
+        m = re.match(r"^caught by (\w+:\w+)", i.get("text", ""))
+        by = f" by {m.group(1)}" if m and i["status"] == "pass" else ""
+        out.append(f"{i['name']} {'caught' if i['status'] == 'pass' else i['status']}{by}")
+    return "; planted faults: " + ", ".join(out)
 
 
 def readme_with(path, block):

@@ -230,8 +230,11 @@ def fake_runs(root):
         else:
             items.append({"name": r["name"], "status": "pass", "text": ""})
     (spec / "values.csv").write_text("\n".join(values) + "\n")
+    faults = [{"name": "layout_bare_resistor_width", "status": "pass",
+               "text": "caught by spec:least_bare: -20.7 deg (at least 45) at ss_cold"}]
     (w / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {},
-                                               "checks": {"spec": {"items": items, "notes": notes}}}))
+                                               "checks": {"spec": {"items": items, "notes": notes},
+                                                          "faults": {"items": faults}}}))
     (w / "netlists").mkdir()
     (w / "netlists" / "ensmill_core.spice").write_text(
         "* ensmill_core, extracted by Magic\n.subckt ensmill_core\n")
@@ -539,6 +542,7 @@ def test_three_ranges_in_the_datasheet(runs, tmp_path, capsys):
     for row in ("pm_bare", "least_bare", "change_pm_bare", "change_ugf_light", "settle_bare", "inner_bare"):
         assert re.search(rf"\| {row} \(", readme), row
     assert "Thinnest row: **" in readme
+    assert "planted faults: layout_bare_resistor_width caught by spec:least_bare." in readme
     assert (doc / "datasheet_loads.png").stat().st_size > 10000
 
 

@@ -1,15 +1,18 @@
 # ensmill
 
 ensmill is a 1.8 V unity-gain output buffer for the analog pin of a SKY130
-mixed-signal chip. It drives 20 kOhm in parallel with up to 100 pF off chip,
-for signals from 0.8 to 1.2 V, from -40 to 85 C and 1.62 to 1.98 V. It has
-four stages with single Miller compensation through an inverting current
-buffer: CSMC and RSMC run from the third stage's output v3 into the input
-pair's own PMOS mirror (node vx), and their left-half-plane zero cancels the
-output pole. A range pin selects the heavy load (100 pF, all five RSMC
-segments) or the light load (20 pF, four segments shorted by a transmission
-gate); left open, the pin reads light, the range that is stable on any load
-from 15 pF up.
+mixed-signal chip. It drives 20 kOhm in parallel with 2 to 150 pF, from a
+bare pad to a long line off chip, for signals from 0.8 to 1.2 V, from -40
+to 85 C and 1.62 to 1.98 V. It has four stages with single Miller
+compensation through an inverting current buffer: CSMC and RSMC run from
+the third stage's output v3 into the input pair's own PMOS mirror (node
+vx), and their left-half-plane zero cancels the output pole. Two range
+pins, heavy and bare, select one of three ranges: heavy (60 to 150 pF, all
+five RSMC segments), light (20 to 60 pF, four segments shorted by a
+transmission gate) and bare (2 to 20 pF: the light range's string with an
+internal load of about 17 pF through about 350 Ohm switched onto out).
+Left open, both pins read 0 and select light; both high select bare, the
+range that is stable on every load.
 Everything is hand-written SPICE on the kit's devices, plus a small
 SystemVerilog range decoder mapped onto sky130_fd_sc_hd cells.
 
@@ -21,11 +24,14 @@ SystemVerilog range decoder mapped onto sky130_fd_sc_hd cells.
                  | on Rs 15.9 kOhm    |  (C1: gates on v1 + trim)     |  v3 clamp (off) |
                  |   vx (diode)       +--> P out (10 copies of stage 2's PMOS)          |
                  |    ^ vxc  ensmill_comp: vx <- Rseg x5 <- CSMC (stacked MIM) <- v3    |
-                 |    |      TG across four segments (on in the light range)           |
+                 |    |      TG across four segments (on in the light and bare ranges) |
+                 |    |      ensmill_bare: out - RB 270 Ohm - 17 pF stacked MIM - NMOS  |
+                 |    |      switch to vss (on in the bare range, sel_bare)             |
                  +----|----------------------------------------------------------------+
    ensmill_bias --> nbias (RC-filtered, 9.3 kHz), pbias  (constant-gm, res_high_po RB, cascoded,
                     start-up, a replica that charges the filter at power-up; schematic)
-   heavy (weak pull-down) --> ensmill_range (SystemVerilog -> kit cells) --> sel_light, sel_light_b
+   heavy, bare (a weak pull-down each) --> ensmill_range (SystemVerilog -> kit cells)
+                    --> sel_light, sel_light_b (the TG), sel_bare (the bare load's switch)
 ```
 
 ## Results
@@ -84,29 +90,41 @@ doc/design_review.rst.
 
 ## Pins and loads
 
-The datasheet (doc/datasheet.md) has the pin table, both ranges side by
-side over the corners and each figure's run; in short:
+The datasheet (sections Pins, Range pins: the code table, Ranges and loads)
+has the pin table, the three ranges side by side over the corners and each
+figure's run; in short:
 
 | pin | what |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V; the supply current is row idd (results above, supply bench at tt) |
 | inp | the signal, 0.8 to 1.2 V; the benches drive it through 5 kOhm |
-| out | the buffered output; the feedback is taken at out inside the block, so any resistance between out and the load adds load current x R to the offset (by arithmetic: 1.2 V into 20 kOhm to ground is 60 uA, 0.6 mV for each 10 Ohm of pad, ESD or route resistance) |
-| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down (3.8 uA at tt with the pin driven high: `ngspice -b tests/cases/range_levels.sp` after `make range`, schematic range logic): open or 0 selects the light range, vdd selects the heavy range |
+| out | the buffered output; the feedback is taken at out inside the block, so any resistance between out and the load adds load current x R to the offset (by arithmetic: 1.2 V into 20 kOhm to ground is 60 uA, 0.6 mV for each 10 Ohm of pad, ESD or route resistance). In the bare range out also carries the internal load, about 17 pF through about 350 Ohm to vss |
+| heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down (3.81 uA at tt with the pin driven high: `ngspice -b tests/cases/range_levels.sp` after `make range`, schematic range logic): vdd with bare at 0 or open selects the heavy range |
+| bare | range select, the same input and pull-down (3.81 uA at tt, the same deck): vdd selects the bare range, whatever heavy reads |
 
-| range | loads (20 kOhm in parallel) | least load |
+| heavy | bare | range |
 |---|---|---|
-| light (heavy = 0 or open) | 15 pF and up; its UGF falls under 2 MHz above about 65 pF (doc/ledger.md, loads) | 15 pF (row least_light, PM >= 45 deg at every corner) |
-| heavy (heavy = vdd) | 60 to 150 pF | 60 pF, the changeover load (rows mid_pm_heavy, mid_ugf_heavy) |
+| 0 or open | 0 or open | light (the default) |
+| vdd | 0 or open | heavy |
+| 0 or open | vdd | bare |
+| vdd | vdd | bare: the one range stable on every load, so a conflicting code selects it (rtl/ensmill_range.sv's header) |
 
-The changeover load is 60 pF: both ranges keep 55 deg and 2 MHz there
-(rows mid_*). Below its least load each range loses its margin: the
-model's PM against CL at every corner is the datasheet's Loads table
-(`make model` prints tt; `signoff run signoff/ensmill.toml` runs every
-corner). Loads under 15 pF (a bare pad) are not supported: a third range
-is later work. An input held outside 0.8 to 1.2 V (for example 0 V in a
-DAC's reset) is followed down, and the output recovers a few us after the
-input returns (bench overload, figures in doc/design_review.rst, N8).
+| range | loads (20 kOhm in parallel) | least load | changeover | a wrong range, in plain words |
+|---|---|---|---|---|
+| bare | 2 to 20 pF (nominal 5 pF) | 2 pF, with 20 kOhm or alone (row least_bare, PM >= 45 deg at every corner) | to light at 20 pF: both keep 55 deg and 2 MHz there (rows change_pm_bare, change_ugf_bare; pm_light, change_ugf_light) | the bare range on 100 pF is stable (row wrong_bare_heavy, PM >= 55 deg at every corner), with its UGF under 2 MHz |
+| light (both pins open or 0) | 20 to 60 pF (nominal 20 pF) | 15 pF (row least_light, PM >= 45 deg at every corner) | to bare at 20 pF; to heavy at 60 pF: both keep 55 deg and 2 MHz there (rows mid_*) | the light range on 5 pF (a bare pad) is not stable; on 100 pF it is stable (row loop_safe, PM >= 55 deg at every corner), with its UGF under 2 MHz |
+| heavy | 60 to 150 pF (nominal 100 pF) | 60 pF, the changeover load (rows mid_pm_heavy, mid_ugf_heavy) | to light at 60 pF | the heavy range on 20 pF or 5 pF is not stable |
+
+Loads of 2 to 15 pF, a bare pad, are the bare range's. Each range on the
+other ranges' nominal loads is the datasheet's section Each range on the
+other ranges' loads (benches loop_wrong, loop_safe and loop_change, every
+corner), with "not stable" where the phase margin is under 45 deg; the
+model's PM and UGF against CL from 2 to 150 pF, each range, at every
+corner are its section Loads and its first plot (`make model` prints tt;
+`signoff run signoff/ensmill.toml` runs every corner). An input held
+outside 0.8 to 1.2 V (for example 0 V in a DAC's reset) is followed down,
+and the output recovers a few us after the input returns (bench overload,
+figures in the design review table, N8).
 
 ## Use
 
