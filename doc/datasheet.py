@@ -68,16 +68,14 @@ UNITS = {  # a figure's unit from its name's suffix (figures that are no row)
     "ua": "uA", "v": "V", "pct": "%", "nv": "nV/rtHz", "uv": "uV rms", "vv": "V/V",
     "ohm": "Ohm", "kohm": "kOhm", "gohm": "GOhm", "pa": "pA", "pf": "pF", "ff": "fF",
 }
-# The three ranges, in the order of their loads: the pins' code, the
-# nominal load and the window of loads each serves (the specification's
-# words), its least load and its changeover loads, all in pF with 20 kOhm
+# The three ranges, in the order of their loads: the window of loads each
+# serves (the specification's words) and its least load, in pF with 20 kOhm
 # in parallel.
 RANGES = ("bare", "light", "heavy")
 RANGE_INFO = {
-    "bare": {"pins": "heavy 0 or open, bare vdd (or both vdd)", "nominal": 5, "window": (2, 20),
-             "least": 2},
-    "light": {"pins": "both 0 or open (the default)", "nominal": 20, "window": (20, 60), "least": 15},
-    "heavy": {"pins": "heavy vdd, bare 0 or open", "nominal": 100, "window": (60, 150), "least": 60},
+    "bare": {"window": (2, 20), "least": 2},
+    "light": {"window": (20, 60), "least": 15},
+    "heavy": {"window": (60, 150), "least": 60},
 }
 # PM under this is "not stable" in the plain words of the wrong-load table
 STABLE_DEG = 45
