@@ -178,8 +178,8 @@ Python 3.
 ## Files
 
 - cells/: one block a file (ensmill_bias, ensmill_input, ensmill_gain,
-  ensmill_output, ensmill_comp, ensmill_core, ensmill_amp, ensmill), sizes
-  and their reasons beside the devices.
+  ensmill_output, ensmill_comp, ensmill_bare, ensmill_core, ensmill_amp,
+  ensmill), sizes and their reasons beside the devices.
 - layout/: ensmill_core.tcl, the Magic Tcl script that draws the core from
   the kit's device generators (`make layout` writes build/layout/
   ensmill_core.gds; no GDS is committed); layout.mk; layout_png.py for the
@@ -187,7 +187,8 @@ Python 3.
 - rtl/: ensmill_range.sv, its self-checking Icarus bench
   ensmill_range_tb.sv (bench range_rtl, benches/range_rtl.py), its Yosys
   script and rtl/range_spice.py, which writes build/range/ensmill_range.spice
-  (kit cells with their power pins, and the weak pull-down on heavy).
+  (kit cells with their power pins, and the weak pull-downs on heavy and
+  bare).
 - benches/: one plain ngspice deck a bench (the loop benches share their
   per-case fixtures, loop_cases.inc); ensmill_meas.py (raw-file reader,
   margins at the falling 0 dB crossings, worst case, settling); the command
@@ -216,4 +217,5 @@ Python 3.
 ensmill_core has one port more than the plan: vxc, the compensation
 string's end, which ensmill_amp joins to vx. It lets the inner Miller loop
 be broken at vx on the leaf cell itself, schematic or extracted (inner_heavy,
-inner_light).
+inner_light, inner_bare). The third range added sel_bare, the gate of the
+bare load's switch, driven by the range logic.
