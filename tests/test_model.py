@@ -354,8 +354,14 @@ def test_op_deck_runs_the_three_ranges_and_the_open_cases(tmp_path):
     tags = [ln.split()[2:4] for ln in ctl if ln.startswith('echo "O ') and " m1 id " in ln]
     assert tags == [[r, oprun.case_name(c, v)] for r in oprun.RANGES for c, v in oprun.CASES] + \
         [["bare", f"open_{v}"] for v in ("0v8", "1v0", "1v2")]
-    assert "xrb trb 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.2 m=1" in text
-    assert "xcb1 tcb1 0 sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0 m=4" in text
+    # the bare load's resistor and MIM measured alone, at the cell's own sizes
+    sizes = oprun.block_sizes()
+    for name, kind in (("rb", "res"), ("cb1", "cap")):
+        model, w, l, m = sizes[name]
+        grounds = "0 0" if kind == "res" else "0"
+        assert f"x{name} t{name} {grounds} {model} w={w} l={l} m={m:g}" in text
+    assert sizes["rb"][0] == "sky130_fd_pr__res_high_po"
+    assert sizes["cb1"][0] == "sky130_fd_pr__cap_mim_m3_1"
     # the switch alone, as drawn, gate at vdd, 1 mV across: R_on
     assert ("xxsw tron vdd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 "
             "pd=10.58 ps=10.58") in text

@@ -87,6 +87,7 @@ From the whole runs in `build/signoff`: `signoff run signoff/ensmill.toml` (kind
 | change_ugf_light (loop_light.ugf_mhz, project) | >= 2 MHz | 8.23 | 6.73 (ss_cold) | 237 | extracted core | met |
 | peak_bare (closed_bare.peak_db, project) | <= 1 dB | 0.177 | 0.305 (ss_hot) | 69.5 | extracted core | met |
 | wrong_bare_heavy (loop_wrong.bare_100p_pm_deg, project) | >= 55 deg | 87.2 | 85.7 (ff_cold) | 55.8 | extracted core | met |
+| model_ugf_bare (model.ugf_err_bare_pct, project) | <= 15 % | 0.528 | 1.91 (ss_cold) | 87.3 | model against the extracted core | met |
 | core_pm (core_loop.pm_deg, ensmill_core.toml) | >= 55 deg | 73.0 | 62.7 (ss_cold) | 14.0 | extracted core alone | met |
 
 Thinnest row: **inner_light**, its margin 2.60 % of its limit (46.2 deg against >= 45 deg, ss_cold). Stretch rows (they gate nothing): psrr 15.5 %, noise 7.15 %. Rows with a limit of 0 (logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) give the figure's distance from it in place of a per cent.
