@@ -20,14 +20,14 @@ $SIGNOFF_NETLIST). Two parts:
   and the current of its output NMOS (every device with drain out and gate
   v3), core_ino_12_gnd_ua: the project's row gnd_nmos (second review, case 1);
 - the range switches alone at the corner, each from its schematic line
-  (cells/ensmill_comp.spice XTN, XTP; cells/ensmill_bare.spice XSW, XRB):
-  the TG on (sel_light at vdd) and off, both ends at 1.0 V (vx's level)
-  with 10 mV across: tg_on_kohm, tg_off_gohm, and its off-state leakage
-  with 100 mV across, tg_leak_pa; the bare load's switch on (gate at vdd,
-  nb at 0 V, 10 mV across): sw_on_ohm, and off with 1.2 V across (nb
-  pushed to the top of the signal range by a step on out): sw_leak_pa; the
-  series resistor rb_ohm and the load's whole series resistance
-  bare_rs_ohm = rb_ohm + sw_on_ohm.
+  (cells/ensmill_comp.spice XTN, XTP; cells/ensmill_bare.spice XSW): the
+  TG on (sel_light at vdd) and off, both ends at 1.0 V (vx's level) with
+  10 mV across: tg_on_kohm, tg_off_gohm, and its off-state leakage with
+  100 mV across, tg_leak_pa; the bare load's switch off with 1.2 V across
+  (nb pushed to the top of the signal range by a step on out):
+  sw_leak_pa. The switch on (gate at vdd, 1 mV across) and the series
+  resistor XRB come from the block runs (oprun's ron and rb): sw_on_ohm,
+  rb_ohm, and the load's whole series resistance bare_rs_ohm.
 """
 import math
 import os
@@ -78,39 +78,31 @@ def device_line(block, name):
 
 
 def switches(header, work):
-    """The range switches alone: on-resistance and off-state leakage."""
+    """The range switches alone: the TG on and off, the load switch off."""
     tn, tp = device_line("ensmill_comp", "XTN"), device_line("ensmill_comp", "XTP")
-    sw, rb = device_line("ensmill_bare", "XSW"), device_line("ensmill_bare", "XRB")
     # nets: TG on (a: 1.0 V, b: 1.01 V), TG off (c, d at 1.0 / 1.01 V and
-    # e, f at 1.0 / 1.1 V), switch on (g at 10 mV), off (h at 1.2 V)
+    # e, f at 1.0 / 1.1 V), the load switch off (h at 1.2 V)
     def mos(inst, d, g, s, b, line):
         return " ".join([inst, d, g, s, b] + line[5:])
     lines = ["ledger: range switches", f".include {header}", "vdd vdd 0 {vdd}",
              "va a 0 1.0", "vb b 0 1.01", "vc c 0 1.0", "vd d 0 1.01", "ve e 0 1.0", "vf f 0 1.1",
-             "vg g 0 0.01", "vh h 0 1.2", "vr r 0 0.1",
+             "vh h 0 1.2",
              mos("xtn1", "a", "vdd", "b", "0", tn), mos("xtp1", "a", "0", "b", "vdd", tp),
              mos("xtn2", "c", "0", "d", "0", tn), mos("xtp2", "c", "vdd", "d", "vdd", tp),
              mos("xtn3", "e", "0", "f", "0", tn), mos("xtp3", "e", "vdd", "f", "vdd", tp),
-             " ".join(["xsw1", "g", "vdd", "0", "0"] + sw[5:]),
-             " ".join(["xsw2", "h", "0", "0", "0"] + sw[5:]),
-             " ".join(["xrb", "r", "0", "0"] + rb[4:]),
+             oprun.switch_line("h", "0"),
              ".control", "set num_threads=1", "op",
              "let q = 0.01 / abs(i(vb))", 'echo "S tg_on_kohm $&q"',
              "let q = 0.01 / abs(i(vd))", 'echo "S tg_off_gohm $&q"',
              "let q = abs(i(vf))", 'echo "S tg_leak_pa $&q"',
-             "let q = 0.01 / abs(i(vg))", 'echo "S sw_on_ohm $&q"',
              "let q = abs(i(vh))", 'echo "S sw_leak_pa $&q"',
-             "let q = 0.1 / abs(i(vr))", 'echo "S rb_ohm $&q"',
              ".endc", ".end"]
     stdout = oprun.ngspice("\n".join(lines) + "\n", work, "ledger_switches")
     got = {l.split()[1]: float(l.split()[2]) for l in stdout.splitlines() if l.startswith("S ")}
-    scale = {"tg_on_kohm": 1e-3, "tg_off_gohm": 1e-9, "tg_leak_pa": 1e12,
-             "sw_on_ohm": 1.0, "sw_leak_pa": 1e12, "rb_ohm": 1.0}
+    scale = {"tg_on_kohm": 1e-3, "tg_off_gohm": 1e-9, "tg_leak_pa": 1e12, "sw_leak_pa": 1e12}
     if set(got) != set(scale):
         fail(f"switch figures {sorted(got)}: see ledger_switches.log")
-    out = {k: got[k] * scale[k] for k in scale}
-    out["bare_rs_ohm"] = out["rb_ohm"] + out["sw_on_ohm"]
-    return out
+    return {k: got[k] * scale[k] for k in scale}
 
 
 def main():
@@ -209,6 +201,8 @@ def main():
     out["tail_vds_08_v"] = nodes["heavy"]["v09_0v8"]["tail"]
     out["core_ino_12_gnd_ua"] = ino_core * 1e6
     out.update(sw)
+    out["sw_on_ohm"], out["rb_ohm"] = pas["ron"], pas["rb"]
+    out["bare_rs_ohm"] = pas["rb"] + pas["ron"]
     for name, value in out.items():
         if not math.isfinite(value):
             fail(f"{name} is not finite")

@@ -12,7 +12,7 @@
 * off-state leakage path from out.
 .subckt ensmill_bare vss out sel_bare
 * series resistor: res_high_po 5.73 x 3.5 um, 271 Ohm at tt (228 ff_cold to
-* 315 ss_hot), with the switch 347 Ohm (276 to 423; ledger bench of the
+* 315 ss_hot), with the switch 347 Ohm (275 to 422; ledger bench of the
 * whole run, `signoff run signoff/ensmill.toml`). Above 1/(2 pi R C)
 * (about 27 MHz at tt) the load turns resistive at out, which damps
 * the inner Miller loop's crossover (35 to 55 MHz): with 4 units, on 2 pF
@@ -35,7 +35,7 @@ XRB  out a vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 XCB  a nb sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5
 XCB2 nb a sky130_fd_pr__cap_mim_m3_2 w=29 l=29 m=5
 * switch: nfet_01v8, 2 x 5/0.15, gate sel_bare (vdd when on): Ron 76 Ohm at
-* tt and ss_cold, 48 at ff_cold, 107 at ss_hot with Vgs = vdd and nb at
+* tt and ss_cold, 48 at ff_cold, 106 at ss_hot with Vgs = vdd and nb at
 * 0 V DC (ledger bench of the whole run), part of the series resistance;
 * off, its drain junction sits on nb (2.4 to 70 pA with 1.2 V across).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).

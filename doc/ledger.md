@@ -415,27 +415,38 @@ run; the model measures each part alone):
 |---|---|---|---|---|---|
 | C_b, the stacked MIM (pF, model_bare_cb_pf) | 17.0 | 19.1 | 17.0 | 19.1 | 15.0 |
 | R_b, XRB (Ohm, model_bare_rb_ohm) | 271 | 300 | 265 | 315 | 228 |
-| switch on, Vgs = vdd, 10 mV across (Ohm, ledger sw_on_ohm) | 76.4 | 76.3 | 61.6 | 107.3 | 48.1 |
+| switch on, Vgs = vdd, 1 mV across (Ohm, model_bare_ron_ohm, the ledger's sw_on_ohm) | 75.9 | 75.7 | 61.1 | 106.4 | 47.8 |
 | nb's own capacitance, extraction (fF, model_bare_cnb_ff) | 132 | 133 | 130 | 133 | 131 |
 | out's load with the switch off (fF, model_bare_off_c_ff) | 124 | 125 | 123 | 126 | 123 |
 
 Every switch alone (ledger bench of the whole run; both ends of the TG at
-1.0 V, vx's level; the load's switch with nb at 0 V on, and with nb pushed
-to 1.2 V off):
+1.0 V, vx's level; the load's switch on from the block runs, gate at vdd
+and 1 mV across, and off with nb pushed to 1.2 V):
 
-| switch | tt | ss_cold | ff_cold |
-|---|---|---|---|
-| TG on (kOhm, tg_on_kohm) | 1.21 | 1.73 | 0.45 |
-| TG at its operating point in the light range (kOhm, r_tg_kohm) | 0.88 | 5.12 | 0.52 |
-| TG off (GOhm, tg_off_gohm) | 44.8 | 25.0 | 250 |
-| TG off, leakage with 100 mV across (pA, tg_leak_pa) | 0.40 | 0.58 | 0.22 |
-| load switch on (Ohm, sw_on_ohm) | 76.4 | 76.3 | 48.1 |
-| load switch off, leakage at 1.2 V (pA, sw_leak_pa) | 8.2 | 2.4 | 2.5 |
-| series resistance in all (Ohm, bare_rs_ohm) | 347 | 377 | 276 |
+| switch | tt | ss_cold | sf_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| TG on (kOhm, tg_on_kohm) | 1.21 | 1.73 | 2.05 | 1.57 | 0.45 |
+| TG at its operating point in the light range (kOhm, r_tg_kohm) | 0.88 | 5.12 | 3.11 | 1.60 | 0.52 |
+| TG off (GOhm, tg_off_gohm) | 44.8 | 25.0 | 25.0 | 5.6 | 250 |
+| TG off, leakage with 100 mV across (pA, tg_leak_pa) | 0.40 | 0.58 | 0.58 | 1.96 | 0.22 |
+| load switch on (Ohm, sw_on_ohm) | 75.9 | 75.7 | 61.1 | 106.4 | 47.8 |
+| load switch off, leakage at 1.2 V (pA, sw_leak_pa) | 8.2 | 2.4 | 2.5 | 70.0 | 2.5 |
+| series resistance in all (Ohm, bare_rs_ohm) | 347 | 376 | 326 | 422 | 275 |
 
-The TG's figures at sf_cold and ss_hot, and the load switch's there, are
-in the whole run's ledger bench (build/signoff/ensmill/spec/ledger/CORNER/command.log);
-the datasheet lists every corner.
+The TG off beside the four segments it shorts (about 33 kOhm) and the
+load switch's leakage from a node that carries no DC are each six orders
+under what would move a figure.
+
+The drawn load's wiring (the extraction's capacitance on each net, every
+capacitor that touches it summed, before the bare range and with it:
+`signoff extract signoff/ensmill_core.toml ensmill_core` at 388f67c and at
+the design of record): nbias 27.24 -> 27.35 fF, pbias 21.53 -> 21.53, vx
+27.67 -> 27.74, vxc 3.29 -> 3.39, v1 61.78 -> 61.88, v2 8.77 -> 8.77, v3
+993.30 -> 993.57, inn 8.89 -> 8.90, out 15.64 -> 24.70 (out's track runs
+48 um further to the load's resistor), sel_light 1.55 -> 1.54,
+sel_light_b 2.85 -> 2.98, sel_bare 2.65 fF (new). The quiet lines and the
+inner loop's nodes move by 0.1 fF at most; the load itself sits off the
+channel, at the bottom row's end.
 
 The bare range's rows (whole run, extracted core, worst of inp 0.8, 1.0,
 1.2 V and both returns, every corner; limits in signoff/ensmill.toml):
