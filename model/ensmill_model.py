@@ -29,8 +29,10 @@ C_nb nb's own capacitance (the switch's drain: its junction, overlap and
 intrinsic part; the bottom plate where the netlist has it). On, the load is
 R_b + R_on in series with C_b (R_on shunts C_nb); off, the leak (a pole
 at 0.23 Hz at tt that out does not see) is left out and nb, reached by
-capacitors alone, is eliminated: R_b and C_b in series with C_nb, about
-10 fF (`bare_forms`).
+capacitors alone, is eliminated: R_b and C_b in series with C_nb
+(`bare_forms`): 9.5 fF at tt on the schematic core, 124 fF on the
+extraction, whose nb carries the bottom plates (model bench,
+model_bare_off_c_ff).
 
 Two loops, as the benches break them:
   outer: broken at inn (inn driven, out loaded): T = -v(out) / v(inn);
