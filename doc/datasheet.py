@@ -788,7 +788,7 @@ SWITCHES = [  # (parameter, ledger figure)
     ("transmission gate across the string, on (sel_light at vdd), 10 mV across at 1.0 V", "tg_on_kohm"),
     ("the same gate off", "tg_off_gohm"),
     ("the same gate off, leakage with 100 mV across", "tg_leak_pa"),
-    ("bare load's NMOS switch, on (gate at vdd, nb at 0 V), 10 mV across", "sw_on_ohm"),
+    ("bare load's NMOS switch, on: gate at vdd, 1 mV across, from the block runs", "sw_on_ohm"),
     ("the same switch off, leakage with 1.2 V across", "sw_leak_pa"),
     ("bare load's series resistor (res_high_po)", "rb_ohm"),
     ("bare load's whole series resistance, rb_ohm + sw_on_ohm", "bare_rs_ohm"),

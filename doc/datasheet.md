@@ -19,7 +19,7 @@ Min / typ / max are over the lock's corners (typ: tt), each loop and settling fi
 |---|---|
 | vdd, vss | supply, 1.62 to 1.98 V; 290 uA at tt (row idd, ensmill: supply; tt) |
 | inp | the signal, 0.8 to 1.2 V, high impedance (the pair's gates); the benches drive it through 5 kOhm |
-| out | the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken at out inside the block, so a resistance between out and the load adds load current x R to the offset. In the bare range out also carries the internal load, about 17 pF through 276 (ff_cold) / 347 / 422 (ss_hot) Ohm to vss (ledger figure bare_rs_ohm, ensmill: ledger; every corner) |
+| out | the buffered output, 20 kOhm in parallel with CL to 0.9 V or to ground; the feedback is taken at out inside the block, so a resistance between out and the load adds load current x R to the offset. In the bare range out also carries the internal load, about 17 pF through 275 (ff_cold) / 347 / 422 (ss_hot) Ohm to vss (ledger figure bare_rs_ohm, ensmill: ledger; every corner) |
 | heavy | range select, a CMOS input on ensmill's own vdd with a weak pull-down to vss: vdd with bare 0 or open selects the heavy range (the code table below). Left open, the pin read 7.34e-13 V at most, and sel_light 1.62 V at least (light selected), at the end of a supply ramp (ensmill: buffer; every corner) |
 | bare | range select, a CMOS input on ensmill's own vdd with a weak pull-down to vss: vdd selects the bare range, whatever heavy reads. Left open, the pin read 2.33e-12 V at most at the end of a supply ramp (ensmill: buffer; every corner) |
 
@@ -120,10 +120,10 @@ The switches alone at each corner, each from its schematic line (ensmill: ledger
 | transmission gate across the string, on (sel_light at vdd), 10 mV across at 1.0 V (tg_on_kohm) | kOhm | 1.21 | 1.73 | 2.04 | 1.57 | 0.449 |
 | the same gate off (tg_off_gohm) | GOhm | 44.8 | 25.0 | 25.0 | 5.63 | 250 |
 | the same gate off, leakage with 100 mV across (tg_leak_pa) | pA | 0.403 | 0.580 | 0.580 | 1.96 | 0.220 |
-| bare load's NMOS switch, on (gate at vdd, nb at 0 V), 10 mV across (sw_on_ohm) | Ohm | 76.4 | 76.3 | 61.6 | 107 | 48.1 |
+| bare load's NMOS switch, on: gate at vdd, 1 mV across, from the block runs (sw_on_ohm) | Ohm | 75.9 | 75.7 | 61.1 | 106 | 47.8 |
 | the same switch off, leakage with 1.2 V across (sw_leak_pa) | pA | 8.22 | 2.40 | 2.47 | 70.0 | 2.51 |
 | bare load's series resistor (res_high_po) (rb_ohm) | Ohm | 271 | 300 | 265 | 315 | 228 |
-| bare load's whole series resistance, rb_ohm + sw_on_ohm (bare_rs_ohm) | Ohm | 347 | 377 | 327 | 422 | 276 |
+| bare load's whole series resistance, rb_ohm + sw_on_ohm (bare_rs_ohm) | Ohm | 347 | 376 | 326 | 422 | 275 |
 
 ## Supply, offset and noise
 
