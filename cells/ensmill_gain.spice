@@ -26,15 +26,15 @@
 * extraction, notes/loops-inner-light-levers.md). The output PMOS is 10
 * copies of this finger: Iq = 10 x I2.
 XP2  v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.75 ad=1.885 as=1.885 pd=13.58 ps=13.58
-* C1 trim: 0.30 pF MIM from v1 to vdd (12.3 x 12.3 um) with the gates on
-* v1 (C1 in all 616 fF at tt, ledger bench) sets the inner crossover
-* A2 A3 / (Rc C1): it trades the light inner loop against the heavy range at
-* the changeover load, about 2 deg of each per 50 fF at ss_cold
-* (notes/loops-inner-light-levers.md); 12.3 um with N3 2/0.25 and the
-* shorted segments at 7.3 um (ensmill_comp) gave inner_light 46.1 and
-* mid_pm_heavy 59.9 deg at ss_cold (five corners, extracted core, run P of
-* notes/attempts-offset300.md)
-XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 m=1
+* C1 trim: 0.33 pF MIM from v1 to vdd (12.85 x 12.85 um) with the gates on
+* v1 sets the inner crossover A2 A3 / (Rc C1): it trades the light inner
+* loop against the heavy range at the changeover load, about 2 deg of each
+* per 50 fF at ss_cold (notes/loops-inner-light-levers.md). 12.3 um gave
+* inner_light 46.2 and mid_pm_heavy 59.9 deg at ss_cold; v2's clamp XDV2
+* and its wiring cost inner_light 1.1 deg, and 12.85 um takes it back:
+* 46.1 and 58.5 deg (inner_light and loop_mid at ss_cold, extracted core;
+* notes/settle-v2-excursion-cold.md)
+XC1  vdd v1 sky130_fd_pr__cap_mim_m3_1 w=12.85 l=12.85 m=1
 * stage 2 load: 2.125 units of the nbias unit (nfet_01v8 4/2), two fingers
 * of 4.25/2 as drawn (one 8.5/2 carries 13 % more per um at ss_cold), 11.9
 * uA at tt. L = 2 for its flicker (4/1 gave 23 nV/rtHz of the input noise at
@@ -86,6 +86,21 @@ XND  v3 v3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 p
 * XMCL are wide (8/0.5, weak inversion) for a low Vgs: the stack under
 * XPCL then leaves it 0.25 V of Vsd at 1.62 V, ss_cold (margin 0.11 V;
 * at 1/0.5 it was in triode).
+* v2 clamp (settling at high supply, cold): on the heavy 0.8 -> 1.2 V step
+* P2 drove v2 to 1.77 V at 1.98 V while v3 sat at its clamp; Cz took about
+* 1.4 V and gave it back through Rz into v2 for a microsecond, v3 and the
+* string's end came back late, and CSMC kept an excess that left at tau_h
+* (3.98 us at ss, 1.98 V, -40 C; notes/settle-v2-excursion-cold.md).
+* XDV2, a diode from v2 to v3, holds v2 - v3 near a threshold and takes
+* P2's excess into v3. Off in normal operation: v2 - v3 is at most 0.20 V
+* over every process, supply, temperature and output level, and its source
+* on v3 lifts its threshold (under 3 pA; op of 63 conditions). lvt: the
+* nfet_01v8 clamps too late at ss, cold (the step to 0.9 V 2.65 us); least
+* W for its few fF on v2; L = 0.5, as L = 0.25 clamps harder and slows the
+* step to ground at ff, res high (2.43 against 2.20 us). Heavy step over
+* 1.62 to 1.98 V and -40 to 85 C, ss, tt and ff devices: 2.28 us at worst
+* (settle bench, extracted core; 3.98 us before).
+XDV2 v2 v2 v3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPCL vb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNCL vb vb vm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNDR vm vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

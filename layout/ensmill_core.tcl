@@ -48,6 +48,8 @@ file mkdir $OUT/cells
 #               to the mirror (four of 17 um made the row 35 um longer and
 #               v2 12.5 fF, L19)
 #   XN3   2/0.25; XND, XNO diode 1/1 m=2 and output NMOS 1/1 m=4: fingers
+#   XDV2  v2's clamp diode to v3, 0.42/0.5, in v2's row left of N3 (on
+#         N3's right it read 0.06 deg less of inner_light at ss_cold)
 #   XMCL, XNCL  v3 clamp follower and its replica 8/0.5: two fingers of 4
 #   XNDR  the clamp's replica diode 1/1 m=8: eight fingers
 #   XPCL  the replica's feed 4/1 (gate pbias), beside stage 3's source
@@ -76,6 +78,7 @@ set mos {
   XDN2   NL    5    4    1   vss   vss        vss   vss
   XN2L   NR    4.25 2    2   v2    nbias      vss   vss
   XN3    NR    2    0.25 1   v3    v2         vss   vss
+  XDV2   NL    0.42 0.5  1   v2    v2         v3    vss
   XMCL   NL    4    0.5  2   vdd   vb         v3    vss
   XNCL   NL    4    0.5  2   vb    vb         vm    vss
   XNDR   NR    1    1    8   vm    vm         vss   vss
@@ -130,7 +133,7 @@ set res {
 set mim {
   XC   29   29    5 1  vc   v3   XC2
   XCZ  18   18    2 2  v3   z2   -
-  XC1  12.3 12.3  1 1  vdd  v1   -
+  XC1  12.85 12.85  1 1  vdd  v1   -
   XCB  29   29    5 1  a    nb   XCB2
 }
 # Row order, left to right. Bottom (NMOS, string): the tail, the pair in
@@ -144,7 +147,8 @@ set mim {
 set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XTN XTP XR1 XR2 XR3 XR4 XR5 XRB XCB XSWa XSWb}
 # Top (PMOS, resistors, MIMs): the mirror in ABBA between dummies and its
 # source resistors, stage 3's source and the clamp's feed, C1 (on v1), the
-# output PMOS, N3 and stage 2's sink N2L, stage 2's PMOS (gate v1), Rz:
+# output PMOS, v2's clamp, N3 and stage 2's sink N2L, stage 2's PMOS
+# (gate v1), Rz:
 # every device on v2 (the inner loop's most sensitive node: 11 deg of
 # inner_light at ss_cold for its 17.6 fF at L8, notes/attempts-layout.md)
 # in one row, beside one another, its track next to that row (L28); then
@@ -152,7 +156,7 @@ set bottom_row {XMT XDN1 XM1a XM2a XM2b XM1b XDN2 XNDR XNCL XMCL XND XNO XTN XTP
 # A rail runs to its row's last MOS, so resistors and MIMs after it are
 # clear of it (the bottom row's ends at the bare load's switch: it passes
 # 1 um below the string and under XCB's bottom plates).
-set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4b XRM4a XRM3a XRM3b XP3 XPCL XC1 XPO XN3 XN2L XP2 XRZa XRZb XCZ XC}
+set top_row {XDP1 XM4a XM3a XM3b XM4b XDP2 XRM4b XRM4a XRM3a XRM3b XP3 XPCL XC1 XPO XDV2 XN3 XN2L XP2 XRZa XRZb XCZ XC}
 # Tracks of the channel, bottom to top: nets of the NMOS side low, of the
 # PMOS side high, shared nets between (shortens and separates the drops).
 # The inner loop's nodes v3, v2, vx, v1 are kept apart by quiet tracks
