@@ -313,9 +313,11 @@ proc mos_wire {ox oy rd d gn s b dir rail} {
   set yc [cy [lindex $sd 0]]; set h [expr {[lindex $sd 0 3] - [lindex $sd 0 1]}]
   set xs {}; foreach r $sd {lappend xs [expr {$ox + [cx $r]}]}
   set x0 [lindex $xs 0]; set xr [expr {$ox + [lindex $bb 2]}]
-  # drain strap nearer the channel when the source needs one too
+  # drain strap nearer the channel when the source needs one too; on a
+  # stripe under 1 um (v2's clamp, 0.42 um) both stay at its middle, or
+  # the drain's via1 pad comes within 0.14 um of the gate's metal1 (met1.2)
   set yD [expr {$oy + $yc}]; set yS $yD
-  if {$s ne $b} {set yD [expr {$yD + $dir * $h / 4.0}]; set yS [expr {$yS - $dir * $h / 4.0}]}
+  if {$s ne $b && $h >= 1.0} {set yD [expr {$yD + $dir * $h / 4.0}]; set yS [expr {$yS - $dir * $h / 4.0}]}
   set ybody [expr {$oy + [cy $body]}]
   # stripes: even are drains, odd sources; one on the body's net is strapped
   # to the body ring on metal1, the others join on a metal2 strap
