@@ -125,7 +125,9 @@ def read_figures(folder):
 
 def read_values(path, corners):
     """spec/values.csv: {row: {"unit", "netlist", "corner": {c: v},
-    "3sigma": {c: (lo, hi)}, "sample": {c: {n: v}}}}; every line must parse."""
+    "3sigma": {c: (lo, hi)}, "sample": {c: {n: v}}, "at": {where: v}}}; a
+    row with `at` writes "CORNER name=value ..." (each combination at a
+    corner), kept whole under "at"; every line must parse."""
     path = Path(path)
     if not path.is_file():
         fail(f"{path}: missing (run `signoff run` on the configuration first)")
@@ -136,6 +138,7 @@ def read_values(path, corners):
         fail(f"{path}:1: header is {lines[0] if lines else 'missing'}, not {','.join(VALUES_HEADER)}")
     three = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
     sample = re.compile(r"^(\w+) sample (\d+)$")
+    at_re = re.compile(r"^(\w+)((?: \w+=-?[\d.]+(?:e-?\d+)?)+)$")
     for i, rec in enumerate(lines[1:], 2):
         at = f"{path}:{i}"
         if len(rec) != 5:
@@ -144,17 +147,22 @@ def read_values(path, corners):
         if not re.match(r"^\w+$", row):
             fail(f"{at}: row name '{row}' does not parse")
         v = parse_number(value, f"{at}: row {row}")
-        r = rows.setdefault(row, {"unit": unit, "netlist": netlist, "corner": {}, "3sigma": {}, "sample": {}})
+        r = rows.setdefault(row, {"unit": unit, "netlist": netlist, "corner": {}, "3sigma": {}, "sample": {},
+                                  "at": {}})
         if r["unit"] != unit:
             fail(f"{at}: row {row} in {unit}, earlier lines in {r['unit']}")
-        m3, ms = three.match(where), sample.match(where)
-        corner = m3.group(1) if m3 else ms.group(1) if ms else where
+        m3, ms, ma = three.match(where), sample.match(where), at_re.match(where)
+        corner = m3.group(1) if m3 else ms.group(1) if ms else ma.group(1) if ma else where
         if corner not in corners:
             fail(f"{at}: '{where}' names no corner of the lock ({', '.join(corners)})")
         if m3:
             r["3sigma"].setdefault(corner, []).append(v)
             if len(r["3sigma"][corner]) > 2:
                 fail(f"{at}: row {row} has more than two 3sigma lines at {corner}")
+        elif ma:
+            if where in r["at"]:
+                fail(f"{at}: row {row} at {where} twice")
+            r["at"][where] = v
         elif ms:
             n = int(ms.group(2))
             if n in r["sample"].setdefault(corner, {}):
@@ -487,6 +495,7 @@ class Data:
             out += [(f"{c}, mean - 3 sigma", lo), (f"{c}, mean + 3 sigma", hi)]
         for c, d in r["sample"].items():
             out += [(f"{c} sample {n}", v) for n, v in d.items()]
+        out += list(r["at"].items())
         return out
 
     # -- per corner figures
@@ -1404,9 +1413,10 @@ def datasheet(d, done, table, marks, off, wrong, runs_text):
             stretch = " (a stretch row: it gates nothing)" if row.get("stretch") else ""
             S.append(f"Row {name} ({row['about']}) is {'missed' if st == 'fail' else st}: {got} against "
                      f"{limit_text(row)}{stretch}{pending_note(d, name)}.\n")
-    S.append("The offset row is the specification's: 40 fixed seeds. A larger sample of the same deck reads a "
-             "larger sigma, and at 300 samples mean - 3 sigma sits at the limit at tt; the figures, their runs "
-             "and the later work are in the design review table (finding N10).\n")
+    S.append("The offset row is the specification's: 40 fixed seeds. The rows offset300_* count 300 samples of "
+             "the same deck in each of its six conditions (the rows table). A device added to the extracted core "
+             "renumbers the random draws of the devices after it, so after such a change the 40 samples are "
+             "another population (design review, finding N10; the pending list's row of the offset).\n")
     S += ["### The model's offset and noise against the whole circuit\n",
           "model/errors.py in the model bench (ensmill: model; each corner): the offset from each block's "
           "mismatch run (40 samples: input pair, current buffer, stage 2) summed through the loop model, "

@@ -66,6 +66,28 @@ def test_values_garbled_fails(tmp_path, line, text, says):
     assert str(p) in str(e.value)
 
 
+def test_values_at_rows_read(tmp_path):
+    """A row with `at` writes each combination as "CORNER name=value ...":
+    kept whole, counted in the row's worst, a corner outside the lock or a
+    line given twice refused."""
+    head = "row,where,value,unit,netlist\n"
+    lines = ["settle_cold,tt temp=-40 vdd=1.8,1.95,us,schematic",
+             "settle_cold,ss_cold temp=-40 vdd=1.98,2.28,us,schematic",
+             "settle_cold,ss_cold temp=-40.0 vdd=1.8,2.27,us,schematic"]
+    p = tmp_path / "values.csv"
+    p.write_text(head + "\n".join(lines) + "\n")
+    v = ds.read_values(p, CORNERS)
+    assert v["settle_cold"]["at"] == {"tt temp=-40 vdd=1.8": 1.95, "ss_cold temp=-40 vdd=1.98": 2.28,
+                                      "ss_cold temp=-40.0 vdd=1.8": 2.27}
+    assert v["settle_cold"]["corner"] == {}
+    assert ds.worst({"max": 3}, list(v["settle_cold"]["at"].items())) == ("ss_cold temp=-40 vdd=1.98", 2.28)
+    for bad, says in (("settle_cold,tt_hot temp=-40 vdd=1.8,1.9,us,schematic", "names no corner"),
+                      (lines[0], "twice"), ("settle_cold,tt temp=cold,1.9,us,schematic", "names no corner")):
+        p.write_text(head + "\n".join(lines + [bad]) + "\n")
+        with pytest.raises(DatasheetError, match=says):
+            ds.read_values(p, CORNERS)
+
+
 def test_values_missing_or_empty_fails(tmp_path):
     with pytest.raises(DatasheetError, match="missing"):
         ds.read_values(tmp_path / "values.csv", CORNERS)
