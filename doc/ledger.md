@@ -10,7 +10,8 @@ the layout does, two fingers each (XMT nfet_01v8 5/2 m=2, XN2L nfet_01v8
 than one wide device (notes/schematic-fingers-narrow-width.md), so every
 figure of the ledger bench, which builds the core from its blocks'
 schematics, moved; the transistor rows, simulated on the unchanged
-extraction, did not.
+extraction, did not. Since then stage 3 holds v2's clamp XDV2 and the C1
+trim is 12.85 um (section "Loops"), which moved the transistor rows too.
 
 This revision answers Design review, third round, S1 (the offset counted
 at 300 samples, |mean| + 3 sigma in each of six conditions) and S2 (the
@@ -18,26 +19,29 @@ input noise). For S1 the mirror XM3/XM4 grew from 24/1 to 32/1 (the
 spread), and R3 at 68.7 um against R4's 68 with the P2 / output PMOS
 finger at 6.5/0.75 (was 5/0.75; v1 up) null the systematic offset; the
 light inner loop that the larger mirror and finger cost is taken back by
-N3 2/0.25 (was 4/0.5), the C1 trim 12.3 x 12.3 um (was 11.5) and the
-shorted segments XR1..XR4 0.35 x 7.3 um (was 8.5). For S2 the core's two
-NMOS sinks went to L = 2 for their flicker, the tail XMT nfet_01v8 10/2
-(was 5/1) and stage 2's load XN2L 8.5/2 (was 4/1), each drawn as two
-fingers (5/2 and 4.25/2, m=2), on a filtered nbias line of the bias (RF
-0.35 x 860 um into CF, nfet_01v8 gate 7 x 20/20 um, corner about 9.3 kHz
-at tt), whose NMOS unit is nfet_01v8 4/2. The pair (10/4) and the kept
-segment XR5 (9 um) are unchanged. Attempts and levers:
-notes/attempts-offset300.md, notes/loops-inner-light-levers.md,
-notes/attempts-noise.md (N4 to N11); the decks' operating point with the
-filtered bias: notes/bias-op-transient.md.
+N3 2/0.25 (was 4/0.5), the C1 trim 12.85 x 12.85 um (was 11.5; 12.3 before
+v2's clamp, section "Loops") and the shorted segments XR1..XR4 0.35 x
+7.3 um (was 8.5). For S2 the core's two NMOS sinks went to L = 2 for their
+flicker, the tail XMT nfet_01v8 10/2 (was 5/1) and stage 2's load XN2L
+8.5/2 (was 4/1), each drawn as two fingers (5/2 and 4.25/2, m=2), on a
+filtered nbias line of the bias (RF 0.35 x 860 um into CF, nfet_01v8 gate
+7 x 20/20 um, corner about 9.3 kHz at tt), whose NMOS unit is nfet_01v8
+4/2. The pair (10/4) and the kept segment XR5 (9 um) are unchanged.
+Attempts and levers: notes/attempts-offset300.md,
+notes/loops-inner-light-levers.md, notes/attempts-noise.md (N4 to N11);
+the decks' operating point with the filtered bias:
+notes/bias-op-transient.md.
 
-In short (the whole run below): |mean| + 3 sigma of 300 samples 4.98 mV
+In short (the whole run below): |mean| + 3 sigma of 300 samples 5.26 mV
 at worst (the earlier core: 6.00 mV at tt); systematic offset -0.22 to
 +0.20 mV over five corners and six conditions (run P's offset bench
 without samples); input noise 37.1 nV/rtHz at 100 kHz, tt (noise bench,
 the core from its blocks' schematics as the row asks; run P, with the
 sinks as one device each: 36.6; the earlier core's whole run: 169);
 supply 290 uA at tt; the output's Iq 116.6 uA at tt, 1.0 V in (ledger
-bench; run P: 126.4).
+bench; run P: 126.4); the heavy step settles in 2.21 us at ss_cold and
+2.28 us at worst over supply and temperature (v2's clamp XDV2 in stage 3,
+section "Loops").
 
 The third range (the issue "A third range for a bare pin"): the bare
 range for 2 to 20 pF, a second range pin and an internal load in the core
@@ -52,36 +56,44 @@ its run.
 
 Runs (each in a folder of its own; the netlist is named with each):
 - **whole run** (this ledger's figures unless a section says otherwise):
-  `signoff run signoff/ensmill.toml`, as `make test` runs it (verdict
-  PASS): every bench at its rows' corners, the core simulated from its
-  Magic extraction (layout/ensmill_core.tcl;
+  `signoff run signoff/ensmill.toml`, as `make test` runs it, on the
+  netlist of f0cb610 (an earlier run of it, whose buffer bench timed out
+  at 30 minutes, and .ci/run on a clean clone of it gave the same
+  figures). The design of record, e9b9f18, differs from it by one via pad
+  in v2's clamp (its drain strap moved off the gate's metal1 for DRC): its
+  .ci/run on a clean clone reads every row within 0.05 % of the figures
+  here (inner_light 46.09 against 46.10 deg at ss_cold); verdict SIGNOFF
+  OPEN, the offset row missing at tt by 0.009 mV (section "The offset")
+  and standing on signoff/pending, every other row met: every bench at
+  its rows' corners, the core simulated from its Magic extraction
+  (layout/ensmill_core.tcl;
   build/signoff/ensmill/netlists/ensmill_core.spice) for the transistor
   rows, the bias and range logic from their schematics; the ledger bench's
   and the model's blocks from their schematics, the tail and N2L in two
   fingers each. It holds the model bench at the five corners, the loop_mm
   bench (40 mismatch samples at ss_cold), the offset row at 40 samples and
-  the rows offset300_* at 300. Its transistor rows equal run P's except
-  the noise row (37.1 against 36.6 nV/rtHz), whose bench builds the core
-  from its blocks' schematics. signoff labels its rows "met on the
-  schematic", as the bias and the range logic have no layout.
+  the rows offset300_* at 300. It is the core with v2's clamp XDV2 and the
+  C1 trim at 12.85 um; run P and its 300 samples are the core before them.
+  signoff labels its rows "met on the schematic", as the bias and the
+  range logic have no layout.
 - **run P** (before the sinks were drawn in fingers in the schematic; the
-  systematic offset and the crossings' netlists): `signoff sim
+  systematic offset): `signoff sim
   signoff/ensmill.toml inner_light inner_heavy loop_mid loop_light
   loop_heavy loop_safe loop_least settle supply psrr buffer ledger offset
   startup noise --samples 0` at tt, ss_cold, sf_cold, ss_hot and ff_cold
   (each bench at its rows' corners: supply, psrr and noise at tt). The
-  same benches at the same corners on the same extracted netlist as the
-  whole run: the core simulated from its Magic extraction
-  (layout/ensmill_core.tcl), the bias and range logic from their
+  same benches at the same corners as the whole run, on the extraction
+  before v2's clamp (C1 trim 12.3 um): the core simulated from its Magic
+  extraction (layout/ensmill_core.tcl), the bias and range logic from their
   schematics; the offset bench without mismatch samples. signoff labels
   its rows "met on the schematic", as the bias and the range logic have no
-  layout. Its transistor rows equal the whole run's (noise aside); its
-  ledger bench (the sinks as one device each) is replaced here by the
-  whole run's.
+  layout. Its ledger bench (the sinks as one device each) is replaced here
+  by the whole run's.
 - **run P, 300 samples**: `signoff sim signoff/ensmill.toml offset
   --corner tt,ss_cold,ss_hot --samples 300`, the same netlist: the rows
-  offset and offset300_* (design review S1); the whole run's rows
-  offset300_* read the same figures.
+  offset and offset300_* (design review S1). The whole run's rows
+  offset300_*, with v2's clamp, are a new population of draws (section
+  "The offset").
 - **the earlier core's whole run**: `signoff run signoff/ensmill.toml` on
   the design before this revision; the comparison lines below that name
   the earlier core are its figures.
@@ -98,10 +110,10 @@ Runs (each in a folder of its own; the netlist is named with each):
 
 | stage | devices (cells/) | current tt / ss_cold | gm (tt) | R (tt) | C (tt, with wiring to ground) | pole 1/(2 pi R C), tt / ss_cold |
 |---|---|---|---|---|---|---|
-| input pair | XM1, XM2 nfet_01v8_lvt 10/4; tail XMT nfet_01v8 5/2 m=2 on nbias | 6.9 / 4.6 uA a side (tail 13.7 / 9.2) | gm1 84.1 uS (78.3 ss_cold) | R1 = 1/(gds1 + gds3) = 0.50 MOhm, A1 = 41.9 | C1 = 616 fF: gates of P2 and the output PMOS, the C1 trim 12.3 x 12.3 um, wiring | inside the Miller loop |
+| input pair | XM1, XM2 nfet_01v8_lvt 10/4; tail XMT nfet_01v8 5/2 m=2 on nbias | 6.9 / 4.6 uA a side (tail 13.7 / 9.2) | gm1 84.1 uS (78.3 ss_cold) | R1 = 1/(gds1 + gds3) = 0.50 MOhm, A1 = 41.9 | C1 = 646 fF: gates of P2 and the output PMOS, the C1 trim 12.85 x 12.85 um, wiring | inside the Miller loop |
 | mirror (current buffer) | XM3, XM4 pfet_01v8_lvt 32/1, wells on their sources; Rs XR3, XR4 res_high_po 1.41 x 68.7 / 68 | 6.9 / 4.6 uA | gm_m 97.7 uS | face Z = 1/gm_m + Rs = 26.2 kOhm (Rs 15.9), 29.4 at ss_cold | C_vx 214 fF | vx 46 / 48 MHz heavy, 97 / 86 MHz light |
-| stage 2 | XP2 pfet_01v8_lvt 6.5/0.75; load XN2L nfet_01v8 4.25/2 m=2 on nbias; shunt Rz 0.35 x 74 (74.6 kOhm) and Cz 4 x 18 x 18 um (2.64 pF) from v2 to v3 | 11.9 / 8.0 uA | gm2 99.4 uS | above the shunt's zero R2 = Rz/(1 + A3): A2 = 2.31 (2.48 ss_cold) | C2 19.9 fF | v2 345 / 296 MHz |
-| stage 3 | XN3 nfet_01v8 2/0.25; diode XND 1/1 m=2; source XP3 pfet_01v8 100/1; clamp XPCL, XNCL, XNDR, XMCL (off) | P3 114.1 = N3 57.9 + ND 56.1 uA (ss_cold 72.0 = 35.4 + 36.6) | gm3 434 uS, gm_d 204 uS | 1/(gm_d + gds) 4.6 kOhm, A3 = 1.98 (1.81 ss_cold) | C3 233 fF (CSMC's bottom plates and the route in it) | v3 150 / 142 MHz |
+| stage 2 | XP2 pfet_01v8_lvt 6.5/0.75; load XN2L nfet_01v8 4.25/2 m=2 on nbias; shunt Rz 0.35 x 74 (74.6 kOhm) and Cz 4 x 18 x 18 um (2.64 pF) from v2 to v3 | 11.9 / 8.0 uA | gm2 99.4 uS | above the shunt's zero R2 = Rz/(1 + A3): A2 = 2.31 (2.48 ss_cold) | C2 21.3 fF | v2 322 / 277 MHz |
+| stage 3 | XN3 nfet_01v8 2/0.25; diode XND 1/1 m=2; source XP3 pfet_01v8 100/1; clamp XPCL, XNCL, XNDR, XMCL (off); v2's clamp XDV2 nfet_01v8_lvt 0.42/0.5 to v3 (off) | P3 114.1 = N3 57.9 + ND 56.1 uA (ss_cold 72.0 = 35.4 + 36.6) | gm3 434 uS, gm_d 204 uS | 1/(gm_d + gds) 4.6 kOhm, A3 = 1.98 (1.81 ss_cold) | C3 235 fF (CSMC's bottom plates and the route in it) | v3 148 / 141 MHz |
 | output | XPO pfet_01v8_lvt 6.5/0.75 m=10; XNO nfet_01v8 1/1 m=4 | Iq 116.6 uA (PO), 111.6 uA (NO); ss_cold 78.05 / 73.05 | gm_PO 982 uS, gm4 405 uS | rout 32.0 kOhm, RL' 12.3 kOhm | CL 100 pF | RL' CL = 1.23 us |
 | comp | CSMC stacked cap_mim_m3_1 + cap_mim_m3_2, 5 + 5 units of 29 x 29 um; XR1..XR4 0.35 x 7.3 um, XR5 0.35 x 9 um; TG nfet 4/0.15 + pfet_01v8_lvt 8/0.35 | - | - | Rseg 8.2 kOhm, Rkept 9.9 kOhm, R_TG 0.88 kOhm (5.1 at ss_cold); Rc_h 69.0, Rc_l 37.0 kOhm (75.3, 44.5 at ss_cold) | CSMC 17.0 pF (19.1 ss_cold) | tau_h 1.17 us, tau_l 0.63 us (1.44 / 0.85 at ss_cold) |
 | bias | ensmill_bias (schematic): constant-gm loop on the nfet_01v8 4/2 unit; nbias (XMT, XN2L) through RF 0.35 x 860 um into CF, nfet_01v8 gate 7 x 20/20 um; pbias unfiltered | 16.9 uA in all at tt (supply bench); nbias unit 5.41 / 3.63 uA (startup bench) | - | RF 857 kOhm at tt (the filter's ac run, N11 of notes/attempts-noise.md, not the whole run) | CF 19.7 pF at tt (the same ac run) | filter corner 9.3 kHz at tt (the same ac run); start-up 0.84 us at tt, 3.07 us at worst (sf_cold; row startup, whole run) |
@@ -125,37 +137,52 @@ only adds phase lead).
 
 | quantity | relation | tt | ss_cold | worst corner |
 |---|---|---|---|---|
-| inner crossover, heavy | w_c = A2 A3 / (Rc_h C1) (ledger bench) | 17.1 MHz (inner_heavy's crossing 17.8) | 15.4 MHz (15.9) | - |
-| inner crossover, light | the same with Rc_l | 32.0 MHz (inner_light's crossing 33.0) | 26.0 MHz (28.3) | - |
-| outer UGF, heavy | gm1 G_out Rc_h / (2 pi CL), G_out = gm4 + gm_PO / (A2 A3) | 3.79 MHz (loop_heavy; ground return, 4.61 to 0.9 V) | 2.67 MHz | 2.67 ss_cold |
-| pm_heavy | loop_heavy | 76.0 deg | 72.5 deg | 72.5 ss_cold |
-| pm_light | loop_light | 72.9 deg | 62.5 deg | 62.5 ss_cold |
-| inner_heavy | inner_heavy (break at vx, outer loop closed) | 59.2 deg | 60.3 deg | 59.0 ff_cold |
-| inner_light | inner_light | 46.7 deg | 46.1 deg | 46.1 ss_cold |
+| inner crossover, heavy | w_c = A2 A3 / (Rc_h C1) (ledger bench) | 16.3 MHz (inner_heavy's crossing 17.2) | 14.6 MHz (15.4) | - |
+| inner crossover, light | the same with Rc_l | 30.5 MHz (inner_light's crossing 31.7) | 24.7 MHz (27.2) | - |
+| outer UGF, heavy | gm1 G_out Rc_h / (2 pi CL), G_out = gm4 + gm_PO / (A2 A3) | 3.79 MHz (loop_heavy; ground return, 4.60 to 0.9 V) | 2.67 MHz | 2.67 ss_cold |
+| pm_heavy | loop_heavy | 75.2 deg | 71.4 deg | 71.4 ss_cold |
+| pm_light | loop_light | 72.0 deg | 61.3 deg | 61.3 ss_cold |
+| inner_heavy | inner_heavy (break at vx, outer loop closed) | 59.3 deg | 60.2 deg | 59.0 ff_cold |
+| inner_light | inner_light | 46.8 deg | 46.1 deg | 46.1 ss_cold |
 | dc_gain | loop_heavy at 1 Hz | 86.9 dB | 86.4 dB | 84.4 sf_cold |
-| settle_heavy | settle (5 kOhm source, 20 ns edge) | 2.15 us | 2.66 us | 2.66 ss_cold |
+| settle_heavy | settle (5 kOhm source, 20 ns edge) | 1.27 us | 2.21 us | 2.21 ss_cold |
 
 The earlier core's whole run, for comparison: pm_heavy 71.3, pm_light
 64.3, inner_light 46.3 deg and ugf_heavy 3.06 MHz at ss_cold, inner_heavy
 60.3 deg (ff_cold), dc_gain 83.8 dB and settle_heavy 2.82 us (sf_cold).
 
-The revision's mirror and wider P2 finger cost the light inner loop
-most. What moves it at ss_cold, measured by edits of one extraction
+The revision's mirror and wider P2 finger cost the light inner loop most.
+What moves it at ss_cold, measured by edits of one extraction
 (notes/loops-inner-light-levers.md): each 20 fF on vx about 2.3 deg, the
 mirror 24/1 -> 32/1 -2.2 deg, the P2/PO finger 5 -> 6.5 um -2.4 deg, N3
 4/0.5 -> 2/0.25 +3.9 deg (less gate on v2), C1 +50 fF +2.0 deg for -2.2
-deg of mid_pm_heavy. N3 2/0.25, the C1 trim at 12.3 um and the shorted
+deg of mid_pm_heavy. N3 2/0.25, the C1 trim at 12.85 um and the shorted
 segments at 7.3 um (for mid_pm_heavy) leave inner_light 46.1 deg at
-ss_cold and mid_pm_heavy 59.9 deg in the whole run (as in run P). The
-note's 50 deg aim is not reached; its remaining lever, less wiring on vx
-and v2, is not drawn in this revision. Aims missed, each on
-signoff/pending (aim_*), the rows' limits met: inner_light 46.1 against
-50 deg, mid_pm_heavy 59.9 against 60 deg, settle_heavy 2.66 against 2.6
-us, all at ss_cold. On the earlier core the drawing had cost the inner
-loops most (inner_light 54.1 deg at ss_cold on the schematic, 42.7 on
-the first extraction: notes/layout-offset-inner-light.md), and its tail
-and C1 trim were chosen with the loop model on the extraction
+ss_cold and mid_pm_heavy 58.5 deg in the whole run. The note's 50 deg aim
+is not reached; its remaining lever, less wiring on vx and v2, is not
+drawn in this revision. Aims missed, each on signoff/pending (aim_*), the
+rows' limits met: inner_light 46.1 against 50 deg and mid_pm_heavy 58.5
+against 60 deg, both at ss_cold. The aim of 2.6 us on settle_heavy is met:
+2.21 us at ss_cold. On the earlier core the drawing had cost the inner
+loops most (inner_light 54.1 deg at ss_cold on the schematic, 42.7 on the
+first extraction: notes/layout-offset-inner-light.md), and its tail and C1
+trim were chosen with the loop model on the extraction
 (notes/attempts-loops.md, L19 to L23).
+
+v2's clamp (notes/settle-v2-excursion-cold.md): XDV2, an nfet_01v8_lvt
+diode 0.42/0.5 um from v2 (drain and gate) to v3, holds v2 - v3 near a
+threshold while P2 is driven hard in the large heavy step and takes P2's
+excess into v3, where Cz took it up and gave it back through Rz after the
+slew; it is off in normal operation (under 3 pA). It and its wiring cost
+inner_light 1.1 deg at ss_cold, taken back by the C1 trim at 12.85 um (was
+12.3), for mid_pm_heavy 59.9 -> 58.5 deg. settle_heavy reads 2.21 us at
+ss_cold (2.67 before); over tt, ss_cold and ff_cold at 1.62 to 1.98 V and
+-40 to 85 C (the settle bench, `signoff sim signoff/ensmill.toml settle
+--corner tt,ss_cold,ff_cold --samples 0 --at vdd=1.62,1.8,1.98 --at
+temp=-40,27,85`, the whole run's circuit) 2.28 us at worst (ss_cold,
+1.98 V, -40 C, load returned to 0.9 V), as row settle_heavy_cold_supply
+reads in the whole run. The ledger bench and the model carry its wiring,
+not the device (no entry in their device lists).
 
 ### What made ss_cold's outer margins fall (the model, pole by pole)
 
@@ -178,8 +205,8 @@ uA at ss_cold, 0.8 V out) and held under 40 mismatch samples at ss_cold
 (rows mm_pm_heavy and mm_dc_gain, bench loop_mm: least 67.2 deg and 83.4 dB,
 the earlier core's whole run). In the whole run N3 carries 27.6 uA there
 (ledger bench; run P, with the sinks as one device each: 22.5), and
-loop_mm holds over its 40 samples at ss_cold with at least 68.9 deg
-(sample 37) and 84.0 dB (sample 11), against the rows' 55 deg and 80 dB.
+loop_mm holds over its 40 samples at ss_cold with at least 67.5 deg
+(sample 21) and 84.1 dB (sample 36), against the rows' 55 deg and 80 dB.
 
 ### The loop model's residual
 
@@ -193,11 +220,11 @@ transistors, each side's worst case of six (spec/model/CORNER, the
 
 | corner | outer heavy PM | outer light PM | inner heavy PM | inner light PM | heavy UGF (ugf_err_pct) |
 |---|---|---|---|---|---|
-| tt | -0.83 deg | -0.64 deg | +1.22 deg | -0.31 deg | 0.9 % |
-| ss_cold | -1.10 deg | -0.63 deg | +0.98 deg | +0.27 deg | 0.9 % |
-| sf_cold | -0.78 deg | -0.58 deg | +0.98 deg | -0.03 deg | 1.0 % |
-| ss_hot | -0.92 deg | -0.74 deg | +1.32 deg | -0.35 deg | 1.9 % |
-| ff_cold | -0.88 deg | -0.66 deg | +1.19 deg | -0.21 deg | 0.7 % |
+| tt | -0.83 deg | -0.64 deg | +1.45 deg | +0.05 deg | 0.9 % |
+| ss_cold | -1.12 deg | -0.59 deg | +1.50 deg | +0.69 deg | 0.9 % |
+| sf_cold | -0.78 deg | -0.57 deg | +1.20 deg | +0.35 deg | 1.0 % |
+| ss_hot | -0.93 deg | -0.74 deg | +1.56 deg | -0.01 deg | 1.8 % |
+| ff_cold | -0.89 deg | -0.65 deg | +1.45 deg | +0.14 deg | 0.8 % |
 
 The earlier core's whole run, for comparison: outer heavy -0.98 to
 -2.04 deg, outer light -1.11 to -2.49 deg, inner heavy +1.03 to
@@ -229,19 +256,19 @@ and its settle bench on the extracted core, whose light-range copies
 
 | corner | heavy: transistors to 2 mV (us) | model to 2 mV | model to 0.1 mV | heavy doublet: pole / zero, tail | light: transistors to 2 mV | model to 2 mV | model to 0.1 mV | light doublet: pole / zero, tail |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.15 | 0.65 | 4.43 | 164 / 160 kHz, +9.4 mV | 1.06 | 1.30 | 2.70 | 354 / 403 kHz, -41.1 mV |
-| ss_cold | 2.66 | 1.37 | 4.47 | 134 / 132 kHz, +4.5 mV | 1.80 | 2.35 | 4.44 | 231 / 284 kHz, -62.4 mV |
-| sf_cold | 2.55 | 0.79 | 4.55 | 168 / 163 kHz, +12.0 mV | 1.11 | 1.58 | 3.10 | 319 / 372 kHz, -50.0 mV |
-| ss_hot | 1.52 | 1.54 | 4.54 | 125 / 126 kHz, -3.5 mV | 1.78 | 2.09 | 4.01 | 253 / 309 kHz, -58.7 mV |
-| ff_cold | 2.27 | 1.61 | 3.85 | 219 / 209 kHz, +19.4 mV | 0.46 | 0.77 | 1.73 | 504 / 537 kHz, -24.4 mV |
+| tt | 1.27 | 0.65 | 4.43 | 164 / 160 kHz, +9.4 mV | 1.05 | 1.30 | 2.69 | 354 / 403 kHz, -40.8 mV |
+| ss_cold | 2.21 | 1.37 | 4.50 | 134 / 132 kHz, +4.6 mV | 1.79 | 2.34 | 4.44 | 231 / 284 kHz, -62.3 mV |
+| sf_cold | 1.90 | 0.79 | 4.55 | 168 / 163 kHz, +12.1 mV | 1.10 | 1.57 | 3.10 | 319 / 372 kHz, -49.8 mV |
+| ss_hot | 1.79 | 1.53 | 4.51 | 125 / 126 kHz, -3.4 mV | 1.78 | 2.09 | 4.01 | 253 / 309 kHz, -58.6 mV |
+| ff_cold | 1.63 | 1.61 | 3.85 | 219 / 209 kHz, +19.5 mV | 0.45 | 0.77 | 1.72 | 505 / 537 kHz, -23.8 mV |
 
 Reading: in the heavy range the zero sits within 5 % of the pole at every
 corner (the string and CSMC were sized for 100 pF): the tail is under
 20 mV and 0.1 mV takes 3.85 to 4.55 us. The transistors' 2 mV figure is
-longer than the model's at four corners by the slew (the tail's current
-into CSMC on a 0.4 V step, which a small-signal model does not hold); at
-ss_hot the model is the longer by 0.02 us, with the slowest doublet. In
-the light range the zero sits 7 to 23 % above the pole (its Rc is set by
+longer than the model's at every corner, by 0.02 us (ff_cold) to 1.11 us
+(sf_cold): the slew (the tail's current into CSMC on a 0.4 V step, which
+a small-signal model does not hold). In the light range the zero sits 6
+to 23 % above the pole (its Rc is set by
 the inner loop, not by the 20 pF load): a tail of 24 to 62 mV that creeps
 up, 1.7 to 4.4 us to 0.1 mV. There the model reads 0.2 to 0.6 us longer
 than the transistors at 2 mV: the record starts at the final operating
@@ -266,10 +293,10 @@ over the five corners.
 ### Systematic offset (offset bench, run P, no samples)
 
 The whole run samples its offset bench and prints no nominal; run P's
-offset bench ran on the same extraction. The whole run's model bench
-reads the 1.0 V, 0.9 V column's figures again on its whole-buffer copy
-(whole_offset_systematic_mv: +0.082, -0.045, -0.068, +0.185, +0.022 mV
-over tt, ss_cold, sf_cold, ss_hot, ff_cold).
+offset bench ran on the extraction before v2's clamp. The whole run's
+model bench, with the clamp, reads the 1.0 V, 0.9 V column's figures again
+on its whole-buffer copy (whole_offset_systematic_mv: +0.082, -0.045,
+-0.068, +0.185, +0.022 mV over tt, ss_cold, sf_cold, ss_hot, ff_cold).
 
 mV, input-referred; inp 0.8, 1.0, 1.2 V, the load returned to 0.9 V or
 to ground (off_0v8_v09_mv and so on):
@@ -290,7 +317,7 @@ mirror: in the whole run v1 sits 30 to 33 mV under vx over the five
 corners (ledger bench, v1_minus_vx_mv; run P: 28 to 32), and R3, 0.7 um
 longer than R4, takes up the rest (O6 to O7 of the same note).
 
-### Spread (whole run, 300 samples; run P's 300 samples read the same)
+### Spread (whole run, 300 samples)
 
 Mean, sigma and |mean| + 3 sigma of 300 mismatch samples, mV, each
 condition a row of its own (offset300_*; offset is the 1.0 V, 0.9 V
@@ -298,25 +325,32 @@ one):
 
 | inp, return | tt: mean / sigma / \|mean\| + 3 sigma | ss_cold | ss_hot |
 |---|---|---|---|
-| 0.8 V, 0.9 V | +0.04 / 1.57 / 4.75 | -0.05 / 1.54 / 4.67 | +0.10 / 1.59 / 4.87 |
-| 0.8 V, ground | +0.02 / 1.57 / 4.73 | -0.07 / 1.54 / 4.70 | +0.07 / 1.59 / 4.84 |
-| 1.0 V, 0.9 V | +0.13 / 1.56 / 4.81 | +0.01 / 1.53 / 4.60 | +0.23 / 1.58 / 4.97 |
-| 1.0 V, ground | +0.11 / 1.56 / 4.79 | -0.02 / 1.53 / 4.61 | +0.21 / 1.58 / 4.94 |
-| 1.2 V, 0.9 V | +0.16 / 1.56 / 4.83 | +0.01 / 1.53 / 4.59 | +0.25 / 1.58 / **4.98** |
-| 1.2 V, ground | +0.14 / 1.56 / 4.81 | -0.02 / 1.53 / 4.60 | +0.22 / 1.58 / 4.95 |
+| 0.8 V, 0.9 V | -0.10 / 1.70 / 5.21 | -0.20 / 1.67 / 5.21 | -0.05 / 1.73 / 5.23 |
+| 0.8 V, ground | -0.13 / 1.70 / 5.24 | -0.22 / 1.67 / 5.23 | -0.08 / 1.73 / **5.26** |
+| 1.0 V, 0.9 V | -0.01 / 1.69 / 5.10 | -0.14 / 1.66 / 5.12 | +0.09 / 1.72 / 5.24 |
+| 1.0 V, ground | -0.04 / 1.69 / 5.12 | -0.17 / 1.66 / 5.15 | +0.06 / 1.72 / 5.21 |
+| 1.2 V, 0.9 V | +0.02 / 1.69 / 5.09 | -0.14 / 1.65 / 5.10 | +0.11 / 1.71 / 5.25 |
+| 1.2 V, ground | 0.00 / 1.69 / 5.07 | -0.17 / 1.65 / 5.13 | +0.08 / 1.71 / 5.22 |
 
-Worst: 4.98 mV at ss_hot, 1.2 V in, 0.9 V return, against the
-specification's 6 mV (17 % to spare); every condition is within the
-revision's aim of 5.0 mV, and sigma (1.53 to 1.59 mV) misses the aim of
-1.45 mV, which needs a larger pair and mirror than the light inner loop allows
-(notes/attempts-offset300.md; signoff/pending, aim_offset_sigma). The note's
-O7, on an earlier extraction, read sigma 1.55 to 1.64 and 5.11 mV at worst.
+Worst: 5.26 mV at ss_hot, 0.8 V in, ground return, against the
+specification's 6 mV (12 % to spare); no condition is within the
+revision's aim of 5.0 mV (5.07 to 5.26 mV), and sigma (1.65 to 1.73 mV)
+misses the aim of 1.45 mV, which needs a larger pair and mirror than the
+light inner loop allows (notes/attempts-offset300.md; signoff/pending,
+aim_offset_sigma). The note's O7, on an earlier extraction, read sigma
+1.55 to 1.64 and 5.11 mV at worst. Before v2's clamp (run P's 300 samples;
+the whole run then read the same) the rows read 4.98 mV at worst and sigma
+1.53 to 1.59 mV: the added device renumbers the random draws of every
+device after it in the extracted netlist, so these 300 samples are a new
+population (notes/settle-v2-excursion-cold.md).
 
 The offset row, as the whole run samples it (40 samples, 1.0 V in, 0.9 V
-return): -5.06 / +4.54 mV at tt (mean -0.26 mV, sigma 1.60 mV), -5.11 /
-+4.36 mV at ss_cold (mean -0.38 mV, sigma 1.58 mV), against the
-specification's 6 mV; 40 samples carry about 11 % of uncertainty on sigma,
-which the 300-sample rows above remove.
+return): -6.009 / +5.38 mV at tt (mean -0.31 mV, sigma 1.90 mV), -5.96 /
++5.06 mV at ss_cold (mean -0.45 mV, sigma 1.84 mV), against the
+specification's 6 mV: missed at tt by 0.009 mV (signoff/pending,
+ensmill:spec:offset). These 40 are the first 40 of the 300 samples above;
+40 samples carry about 11 % of uncertainty on sigma, which the 300-sample
+rows remove.
 
 The model's block shares (whole run, model bench, model/errors.py; the
 heavy range at 1.0 V in, 20 kOhm to 0.9 V; each block's draw from its own
@@ -324,15 +358,15 @@ mismatch run, 40 samples; spec/model/CORNER, model_offset.csv):
 
 | corner | pair (offset_pair_sigma_mv) | current buffer (offset_buffer_sigma_mv) | stage 2 | model sigma (summed) | model \|mean\| + 3 sigma | whole buffer, 40 copies: sigma / \|mean\| + 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | 1.06 mV | 1.18 mV | 0.05 mV | 1.59 mV | 4.88 mV | 1.88 / 5.68 mV |
-| ss_cold | 1.05 mV | 1.14 mV | 0.05 mV | 1.55 mV | 4.88 mV | 1.84 / 5.59 mV |
-| sf_cold | 1.05 mV | 1.19 mV | 0.06 mV | 1.58 mV | 5.01 mV | 1.86 / 5.68 mV |
-| ss_hot | 1.07 mV | 1.19 mV | 0.05 mV | 1.61 mV | 4.84 mV | 1.90 / 5.86 mV |
-| ff_cold | 1.05 mV | 1.17 mV | 0.05 mV | 1.57 mV | 4.87 mV | 1.85 / 5.56 mV |
+| tt | 1.06 mV | 1.18 mV | 0.05 mV | 1.59 mV | 4.88 mV | 1.77 / 5.43 mV |
+| ss_cold | 1.05 mV | 1.14 mV | 0.05 mV | 1.55 mV | 4.88 mV | 1.74 / 5.47 mV |
+| sf_cold | 1.05 mV | 1.19 mV | 0.06 mV | 1.58 mV | 5.01 mV | 1.76 / 5.55 mV |
+| ss_hot | 1.07 mV | 1.19 mV | 0.05 mV | 1.61 mV | 4.84 mV | 1.79 / 5.40 mV |
+| ff_cold | 1.05 mV | 1.17 mV | 0.05 mV | 1.57 mV | 4.87 mV | 1.75 / 5.42 mV |
 
-The model's summed sigma reads 15 % under its own whole-buffer copies
-(offset_sigma_res_pct -14.8 to -15.4 %), both on 40 draws, and near the
-offset bench's 300 samples (1.53 to 1.59 mV).
+The model's summed sigma reads 10 % under its own whole-buffer copies
+(offset_sigma_res_pct -10.0 to -10.8 %), both on 40 draws, and 6 to 7 %
+under the offset bench's 300 samples (1.65 to 1.73 mV).
 
 The earlier core, for comparison: 40 samples, its whole run: -4.84 /
 +4.38 mV at tt (sigma about 1.5 mV), -4.61 / +4.40 mV at ss_cold; 300
@@ -351,15 +385,15 @@ L19 to L23).
 
 ## Loads
 
-At the rows' loads (whole run, extracted core; the same as run P; worst
-case of each bench over inp and return, worst corner):
+At the rows' loads (whole run, extracted core; worst case of each bench
+over inp and return, worst corner):
 
 | load | light PM, worst corner | light UGF, least | heavy PM, worst corner | heavy UGF, least |
 |---|---|---|---|---|
-| 15 pF (light least load) | 53.2 deg ss_cold (row least_light) | 9.08 MHz ss_cold | - | - |
-| 20 pF | 62.5 deg ss_cold (row pm_light) | 6.79 MHz ss_cold | - | - |
-| 60 pF (changeover) | 82.5 deg ss_cold (row mid_pm_light) | 2.21 MHz ss_cold (row mid_ugf_light) | 59.9 deg ss_cold (row mid_pm_heavy) | 4.50 MHz ss_cold (row mid_ugf_heavy) |
-| 100 pF | 85.5 deg ff_cold (row loop_safe) | 1.28 MHz ss_cold | 72.5 deg ss_cold (row pm_heavy) | 2.67 MHz ss_cold (row ugf_heavy) |
+| 15 pF (light least load) | 51.8 deg ss_cold (row least_light) | 8.98 MHz ss_cold | - | - |
+| 20 pF | 61.3 deg ss_cold (row pm_light) | 6.73 MHz ss_cold | - | - |
+| 60 pF (changeover) | 82.0 deg ss_cold (row mid_pm_light) | 2.20 MHz ss_cold (row mid_ugf_light) | 58.5 deg ss_cold (row mid_pm_heavy) | 4.49 MHz ss_cold (row mid_ugf_heavy) |
+| 100 pF | 85.3 deg ff_cold (row loop_safe) | 1.28 MHz ss_cold | 71.4 deg ss_cold (row pm_heavy) | 2.67 MHz ss_cold (row ugf_heavy) |
 
 Against CL: the model bench's model_loads.csv of the whole run (worst PM
 and least UGF of six cases, each corner; the worst over the five corners
@@ -367,14 +401,14 @@ below, with the transistors' rows beside where a row sits at that load):
 
 | load | light PM, worst corner | light UGF, least | heavy PM, worst corner | heavy UGF, least |
 |---|---|---|---|---|
-| 10 pF | 36.8 deg ss_cold | 13.3 MHz ss_cold | unstable (-0.5 deg ss_cold) | - |
-| 15 pF (light least load) | 52.8 deg ss_cold (transistors 53.2, row least_light) | 8.87 MHz ss_cold (transistors 9.08) | 13.2 deg ss_cold | - |
-| 20 pF | 61.9 deg ss_cold (transistors 62.5, row pm_light) | 6.65 MHz ss_cold (transistors 6.79) | 23.2 deg ss_cold | - |
-| 50 pF | 79.8 deg ss_cold | 2.63 MHz ss_cold | 53.7 deg ss_cold | 5.33 MHz ss_cold |
-| 60 pF (changeover) | 81.8 deg ss_cold (transistors 82.5, row mid_pm_light) | 2.18 MHz ss_cold (transistors 2.21, row mid_ugf_light) | 58.9 deg ss_cold (transistors 59.9, row mid_pm_heavy) | 4.44 MHz ss_cold (transistors 4.50, row mid_ugf_heavy) |
-| 70 pF | 83.3 deg ss_cold | 1.85 MHz ss_cold | 63.1 deg ss_cold | 3.81 MHz ss_cold |
-| 100 pF | 85.3 deg ff_cold (transistors 85.5, row loop_safe) | 1.26 MHz ss_cold (transistors 1.28) | 71.4 deg ss_cold (transistors 72.5, row pm_heavy) | 2.64 MHz ss_cold (transistors 2.67, row ugf_heavy) |
-| 150 pF | 82.9 deg ff_cold | 0.79 MHz ss_cold | 78.7 deg ss_cold | 1.72 MHz ss_cold |
+| 10 pF | 35.9 deg ss_cold | 13.1 MHz ss_cold | unstable (-0.4 deg ss_cold) | - |
+| 15 pF (light least load) | 51.5 deg ss_cold (transistors 51.8, row least_light) | 8.78 MHz ss_cold (transistors 8.98) | 12.7 deg ss_cold | - |
+| 20 pF | 60.7 deg ss_cold (transistors 61.3, row pm_light) | 6.60 MHz ss_cold (transistors 6.73) | 22.3 deg ss_cold | - |
+| 50 pF | 79.1 deg ss_cold | 2.62 MHz ss_cold | 52.3 deg ss_cold | 5.31 MHz ss_cold |
+| 60 pF (changeover) | 81.3 deg ss_cold (transistors 82.0, row mid_pm_light) | 2.17 MHz ss_cold (transistors 2.20, row mid_ugf_light) | 57.6 deg ss_cold (transistors 58.5, row mid_pm_heavy) | 4.43 MHz ss_cold (transistors 4.49, row mid_ugf_heavy) |
+| 70 pF | 82.8 deg ss_cold | 1.85 MHz ss_cold | 61.8 deg ss_cold | 3.80 MHz ss_cold |
+| 100 pF | 85.1 deg ff_cold (transistors 85.3, row loop_safe) | 1.25 MHz ss_cold (transistors 1.28) | 70.3 deg ss_cold (transistors 71.4, row pm_heavy) | 2.64 MHz ss_cold (transistors 2.67, row ugf_heavy) |
+| 150 pF | 82.9 deg ff_cold | 0.79 MHz ss_cold | 78.0 deg ss_cold | 1.72 MHz ss_cold |
 
 The whole run has no transistor run at 10, 50, 70 or 150 pF; the earlier
 core's checks there (`--at cl_least=10p`, `--at cl_mid=50p,70p`) read
@@ -386,8 +420,8 @@ So: the light range from 15 pF (least load, PM >= 45 deg; row least_light)
 to the changeover load, 60 pF; the heavy range from 60 to 150 pF. On the
 earlier core the window of the changeover ran from about 54 pF (heavy
 55 deg) to about 65 pF (light 2 MHz) at the worst corners (fresh review
-N3); the whole run's rows at 60 pF keep 4.9 deg and 0.21 MHz over those
-limits (the model there: 3.9 deg and 0.18 MHz).
+N3); the whole run's rows at 60 pF keep 3.5 deg and 0.20 MHz over those
+limits (the model there: 2.6 deg and 0.17 MHz).
 
 ## The bare range (a third range for a bare pin)
 
@@ -406,7 +440,7 @@ which damps out near the inner crossover; the sizing sweep (series R 1 to
 through about 270 Ohm read inner_bare 48.7 deg at ff_cold on the
 extraction (`signoff sim signoff/ensmill.toml inner_bare --corner
 ff_cold`, 8 % over the limit); five units through about 350 Ohm (the
-design of record) 50.7 deg.
+design of record) 50.7 deg, before v2's clamp (the whole run: 51.1).
 
 The load's values at the corner (ledger and model benches of the whole
 run; the model measures each part alone):
@@ -440,10 +474,10 @@ under what would move a figure.
 The drawn load's wiring (the extraction's capacitance on each net, every
 capacitor that touches it summed, before the bare range and with it:
 `signoff extract signoff/ensmill_core.toml ensmill_core` at 388f67c and at
-the design of record): nbias 27.24 -> 27.35 fF, pbias 21.53 -> 21.53, vx
-27.67 -> 27.74, vxc 3.29 -> 3.39, v1 61.78 -> 61.88, v2 8.77 -> 8.77, v3
-993.30 -> 993.57, inn 8.89 -> 8.90, out 15.64 -> 24.70 (out's track runs
-48 um further to the load's resistor), sel_light 1.55 -> 1.54,
+70f9bd9, before v2's clamp): nbias 27.24 -> 27.35 fF, pbias 21.53 ->
+21.53, vx 27.67 -> 27.74, vxc 3.29 -> 3.39, v1 61.78 -> 61.88, v2 8.77 ->
+8.77, v3 993.30 -> 993.57, inn 8.89 -> 8.90, out 15.64 -> 24.70 (out's
+track runs 48 um further to the load's resistor), sel_light 1.55 -> 1.54,
 sel_light_b 2.85 -> 2.98, sel_bare 2.65 fF (new). The quiet lines and the
 inner loop's nodes move by 0.1 fF at most; the load itself sits off the
 channel, at the bottom row's end.
@@ -453,24 +487,24 @@ The bare range's rows (whole run, extracted core, worst of inp 0.8, 1.0,
 
 | row (bench.figure) | limit | tt | ss_cold | sf_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| pm_bare (loop_bare.pm_deg, 20 kOhm // 5 pF) | >= 55 deg | 90.1 | 86.6 | 87.0 | 94.1 | 84.8 |
-| ugf_bare (loop_bare.ugf_mhz) | >= 2 MHz | 7.44 | 5.52 | 6.83 | 5.92 | 9.57 |
-| least_bare (loop_bare_least.pm_deg, 2 pF with 20 kOhm and alone) | >= 45 deg | 90.2 | 87.6 | 87.7 | 94.3 | 84.8 |
-| inner_bare (inner_bare.pm_deg, 20 kOhm // 5 pF and 2 pF alone) | >= 45 deg | 51.9 | 54.1 | 52.0 | 53.7 | 50.7 |
+| pm_bare (loop_bare.pm_deg, 20 kOhm // 5 pF) | >= 55 deg | 89.1 | 85.2 | 85.8 | 93.3 | 83.8 |
+| ugf_bare (loop_bare.ugf_mhz) | >= 2 MHz | 7.45 | 5.53 | 6.84 | 5.92 | 9.58 |
+| least_bare (loop_bare_least.pm_deg, 2 pF with 20 kOhm and alone) | >= 45 deg | 89.2 | 86.0 | 86.3 | 93.3 | 83.6 |
+| inner_bare (inner_bare.pm_deg, 20 kOhm // 5 pF and 2 pF alone) | >= 45 deg | 52.5 | 55.1 | 52.7 | 54.5 | 51.1 |
 | settle_bare (settle_bare.settle_us, 20 kOhm // 5 pF) | <= 3 us | 0.92 | 1.50 | 0.94 | 1.61 | 0.42 |
-| change_pm_bare (loop_change.pm_deg, 20 kOhm // 20 pF) | >= 55 deg | 87.8 | 85.1 | 85.7 | 90.5 | 84.8 |
+| change_pm_bare (loop_change.pm_deg, 20 kOhm // 20 pF) | >= 55 deg | 87.3 | 84.3 | 85.0 | 89.9 | 84.2 |
 | change_ugf_bare (loop_change.ugf_mhz) | >= 2 MHz | 4.38 | 3.38 | 4.04 | 3.61 | 5.43 |
 | change_ugf_light (loop_light.ugf_mhz, 20 kOhm // 20 pF) | >= 2 MHz | 8.23 | 6.73 | 7.63 | 7.15 | 9.69 |
 
-The thinnest is inner_bare, 50.7 deg at ff_cold (12.6 % over its limit;
+The thinnest is inner_bare, 51.1 deg at ff_cold (13.6 % over its limit;
 the 5 pF load to ground at 1.2 V in). The heavy and light ranges keep
-every row with the load present and off (whole run: pm_heavy 72.5,
-pm_light 62.7, inner_light 46.2 deg at ss_cold, the same as before to
-0.2 deg; the load adds about 0.12 pF on out through its off switch).
+every row with the load present and off (whole run: pm_heavy 71.4,
+pm_light 61.3, inner_light 46.1 deg at ss_cold; the load adds about
+0.12 pF on out through its off switch).
 
 The changeover to the light range is 20 pF: the light range keeps
-55 deg there (row pm_light, 62.7 deg at ss_cold) but not at 15 pF (row
-least_light, 53.5 deg at ss_cold, its limit 45), and the bare range keeps
+55 deg there (row pm_light, 61.3 deg at ss_cold) but not at 15 pF (row
+least_light, 51.8 deg at ss_cold, its limit 45), and the bare range keeps
 2 MHz up to about 40 pF (model below). So the bare range takes 2 to
 20 pF, the light range 20 to 60 pF (15 pF least), the heavy range 60 to
 150 pF.
@@ -478,42 +512,44 @@ least_light, 53.5 deg at ss_cold, its limit 45), and the bare range keeps
 The loop model against CL (model_loads.csv of the whole run's model
 bench, worst PM and least UGF over the six cases and the five corners;
 the model reads the bare range 0.7 to 0.8 deg under the transistors'
-outer margin and 1.3 to 1.6 deg under the inner one, its UGF within 1.9 %,
+outer margin and 0.9 to 1.1 deg under the inner one, its UGF within 1.9 %,
 ugf_err_bare_pct):
 
 | CL (20 kOhm //) | 2 pF | 5 pF | 10 pF | 15 pF | 20 pF | 40 pF | 100 pF | 150 pF |
 |---|---|---|---|---|---|---|---|---|
-| bare PM, worst (deg) | 85.2 | 84.0 | 83.6 | 83.7 | 84.1 | 85.3 | 85.5 | 81.4 |
+| bare PM, worst (deg) | 84.0 | 83.0 | 82.8 | 83.0 | 83.4 | 84.7 | 85.4 | 81.4 |
 | bare UGF, least (MHz, ss_cold) | 6.20 | 5.42 | 4.48 | 3.82 | 3.33 | 2.18 | 1.02 | 0.68 |
-| light PM, worst (deg) | -32.9 | 5.7 | 37.4 | 53.1 | 62.1 | 76.8 | 85.3 | 82.9 |
-| heavy PM, worst (deg) | -47.9 | -22.5 | -0.1 | 13.4 | 23.3 | 46.8 | 71.4 | 78.7 |
+| light PM, worst (deg) | -32.4 | 5.1 | 35.9 | 51.5 | 60.7 | 75.9 | 85.1 | 82.9 |
+| heavy PM, worst (deg) | -47.5 | -22.4 | -0.4 | 12.7 | 22.3 | 45.4 | 70.3 | 78.0 |
 
 Each range on the others' nominal loads (a wrong selection), the loop
-broken at inn (`signoff sim signoff/ensmill.toml closed_bare loop_wrong --corner tt,ss_cold,sf_cold,ss_hot,ff_cold`, the whole run's netlist: extracted core, schematic bias and range logic; the whole run holds the same benches for its rows peak_bare and wrong_bare_heavy; light on 100 pF is row loop_safe, bare on
-20 pF row change_pm_bare), worst PM of the six cases:
+broken at inn (the whole run's bench loop_wrong, which it runs for its row
+wrong_bare_heavy: extracted core, schematic bias and range logic; light on
+100 pF is row loop_safe, bare on 20 pF row change_pm_bare), worst PM of
+the six cases:
 
 | range on load | tt | ss_cold | sf_cold | ss_hot | ff_cold | stable (PM >= 45 deg)? |
 |---|---|---|---|---|---|---|
-| heavy on 20 kOhm // 20 pF | 27.2 | 22.9 | 25.5 | 29.3 | 24.1 | no: it rings |
-| heavy on 20 kOhm // 5 pF | -20.3 | -15.4 | -13.3 | -17.9 | -22.6 | no: it oscillates |
-| light on 20 kOhm // 5 pF | 21.0 | 6.9 | 12.0 | 23.5 | 17.1 | no: it rings |
-| light on 20 kOhm // 100 pF (loop_safe) | 86.9 | 86.1 | 86.6 | 88.2 | 85.5 | yes (UGF 1.3 MHz at ss_cold) |
-| bare on 20 kOhm // 100 pF (row wrong_bare_heavy) | 87.2 | 87.7 | 87.5 | 88.9 | 85.7 | yes (UGF 1.04 MHz at ss_cold) |
-| bare on 20 kOhm // 20 pF (row change_pm_bare) | 87.8 | 85.1 | 85.7 | 90.5 | 84.8 | yes |
+| heavy on 20 kOhm // 20 pF | 26.1 | 21.8 | 24.3 | 28.1 | 23.0 | no: it rings |
+| heavy on 20 kOhm // 5 pF | -20.5 | -21.8 | -22.3 | -18.0 | -22.8 | no: it oscillates |
+| light on 20 kOhm // 5 pF | 19.4 | 5.8 | 10.7 | 22.0 | 15.5 | no: it rings |
+| light on 20 kOhm // 100 pF (loop_safe) | 86.7 | 85.8 | 86.3 | 88.1 | 85.3 | yes (UGF 1.3 MHz at ss_cold) |
+| bare on 20 kOhm // 100 pF (row wrong_bare_heavy) | 87.1 | 87.4 | 87.3 | 88.7 | 85.6 | yes (UGF 1.04 MHz at ss_cold) |
+| bare on 20 kOhm // 20 pF (row change_pm_bare) | 87.3 | 84.3 | 85.0 | 89.9 | 84.2 | yes |
 
-The closed loop with no break, bare range (the same run): the largest
-|out/inp| above its 1 Hz value, worst of the six cases, and the least
--3 dB bandwidth:
+The closed loop with no break, bare range (the whole run's bench
+closed_bare, row peak_bare): the largest |out/inp| above its 1 Hz value,
+worst of the six cases, and the least -3 dB bandwidth:
 
 | load | tt | ss_cold | sf_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| 20 kOhm // 2 pF: peaking (dB) / bandwidth (MHz) | 0 / 7.9 | 0 / 5.3 | 0 / 7.1 | 0 / 5.6 | 0 / 10.6 |
-| 2 pF alone | 0.18 / 11.9 | 0.08 / 13.3 | 0.05 / 15.0 | 0.30 / 8.4 | 0.11 / 18.8 |
-| 20 kOhm // 5 pF | 0 / 7.1 | 0 / 4.7 | 0 / 6.3 | 0 / 5.3 | 0 / 9.4 |
+| 20 kOhm // 2 pF: peaking (dB) / bandwidth (MHz) | 0 / 7.9 | 0 / 5.3 | 0 / 7.1 | 0 / 6.0 | 0 / 11.2 |
+| 2 pF alone | 0.18 / 11.9 | 0.08 / 14.1 | 0.05 / 15.0 | 0.31 / 8.4 | 0.12 / 18.8 |
+| 20 kOhm // 5 pF | 0 / 7.1 | 0 / 5.0 | 0 / 6.3 | 0 / 5.3 | 0 / 9.4 |
 | 20 kOhm // 15 pF | 0.003 / 5.0 | 0 / 3.5 | 0 / 4.5 | 0.005 / 4.0 | 0.015 / 6.7 |
 
-At most 0.30 dB (2 pF alone, ss_hot; row peak_bare, at most 1 dB): the
-margins of 51 to 94 deg read from the broken loops are the closed loop's
+At most 0.31 dB (2 pF alone, ss_hot; row peak_bare, at most 1 dB): the
+margins of 51 to 93 deg read from the broken loops are the closed loop's
 too, where the light range alone peaked 16.1 dB on 2 pF (design review S3).
 
 ## Headroom (ledger bench, whole run)
@@ -542,39 +578,44 @@ bias's schematic). Worst of the benches' cases:
 
 | corner | pm_heavy | pm_light | pm_bare | dc_gain | inner_heavy | inner_light | inner_bare | settle | gnd_nmos (ledger) | least margin (0.8 V / 1.2 V gnd) | start_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_lv (ff, 1.62 V, 85 C, res and cap low) | 78.6 | 76.3 | 90.5 | 82.4 | 58.5 | 45.9 | 50.5 | 1.21 us | 99.4 uA | 0.014 / 0.131 V | 0 |
-| ff_cold_rchigh (ff, 1.98 V, -40 C, res and cap high) | 69.6 | 65.7 | 86.4 | 87.3 | 60.5 | 48.8 | 55.5 | **4.70 us** | **9.83 uA** | 0.122 / 0.455 V | 1.97 |
-| ss_cold_rclow (ss, 1.62 V, -40 C, res and cap low) | 76.9 | 64.7 | 82.4 | 86.6 | 58.5 | **43.3** | 49.8 | 1.84 us | 57.9 uA | 0.038 / 0.047 V | 1.57 |
-| ss_hot_rclow (ss, 1.62 V, 85 C, res and cap low) | 76.0 | 70.6 | 85.6 | **77.8** | 58.2 | 45.6 | 50.4 | 1.39 us | 118.3 uA | -0.035 / 0.084 V | 0 |
-| fs_cold (fs, 1.62 V, -40 C) | 70.5 | 65.7 | 84.2 | 86.8 | 60.0 | 48.1 | 55.3 | 2.24 us | 30.7 uA | 0.059 / 0.067 V | **1000** |
+| ff_hot_lv (ff, 1.62 V, 85 C, res and cap low) | 77.9 | 75.5 | 89.7 | 82.4 | 58.6 | 46.0 | 50.9 | 0.67 us | 99.4 uA | 0.014 / 0.131 V | 0 |
+| ff_cold_rchigh (ff, 1.98 V, -40 C, res and cap high) | 68.4 | 64.4 | 85.2 | 87.3 | 60.6 | 48.8 | 56.3 | 1.97 us | **9.83 uA** | 0.122 / 0.455 V | 1.97 |
+| ss_cold_rclow (ss, 1.62 V, -40 C, res and cap low) | 76.1 | 63.5 | 81.1 | 86.6 | 58.7 | **43.2** | 50.4 | 1.70 us | 57.9 uA | 0.038 / 0.047 V | 1.57 |
+| ss_hot_rclow (ss, 1.62 V, 85 C, res and cap low) | 75.2 | 69.6 | 84.5 | **77.8** | 58.3 | 45.6 | 50.8 | 1.26 us | 118.3 uA | -0.035 / 0.084 V | 0 |
+| fs_cold (fs, 1.62 V, -40 C) | 69.4 | 64.5 | 83.0 | 86.8 | 60.1 | 48.0 | 55.6 | 1.96 us | 30.7 uA | 0.059 / 0.067 V | **1000** |
 
-The bare range holds its rows at every crossing (pm_bare 82.4 deg and
-inner_bare 49.8 deg at worst, both at ss_cold_rclow; ugf_bare 3.97 MHz at
-ff_cold_rchigh). The heavy and light figures equal the run before the
-bare range to 0.2 deg and 0.01 us (the least margins moved by up to
-0.012 V: the ledger bench's operating points now hold the bare load).
+The bare range holds its rows at every crossing (pm_bare 81.1 deg and
+inner_bare 50.4 deg at worst, both at ss_cold_rclow; ugf_bare 3.98 MHz at
+ff_cold_rchigh). Against the crossings before v2's clamp and the C1 trim
+at 12.85 um, the outer margins fell by 0.7 to 1.3 deg, the inner ones
+moved by 0.8 deg at most, and the heavy step settles sooner at every
+crossing (ff_cold_rchigh 4.70 -> 1.97 us); the operating points (gnd_nmos,
+the least margins, start_us) did not move. Row settle_heavy_cold_supply,
+run at the crossings too (-40 C, 1.8 and 1.98 V), reads 2.08 us at worst
+(fs_cold, 1.98 V).
 
 The earlier core read settle 4.51 us and gnd_nmos 8.5 uA at
 ff_cold_rchigh, dc_gain 78.7 dB at ss_hot_rclow, inner_light 44.1 deg at
 ss_cold_rclow and started at every crossing (fs_cold 2.22 us of settling,
 its start-up within the limit).
 
-Five misses, bold; each stands on signoff/pending under the project's own
-key (crossings_*), with its analysis. Four are the earlier core's, moved a
-little by the revision: at ff_cold_rchigh the bias's RB is high, so every
-current is low against fast devices, and the output idles low (9.8 uA in
-the output NMOS at 1.2 V into ground; the tail's slew over CSMC makes the
-settling 4.7 us); at ss_hot_rclow the bias runs high and hot, the tail
-leaves its saturation (margin -0.047 V at 0.8 V in) and the gain falls to
-77.8 dB; at ss_cold_rclow the light inner loop reads 43.4 deg, where low R
-and C speed the inner crossover. The bias's tracking against res and cap
-is the common cause: a bias reference whose current does not follow
-res_high_po's corner (or a trim) is the fix to try. Three attempts on the
-bias (RB 10 % shorter, 10 % longer, a third of it diffusion) are recorded
-in notes/attempts-crossings.md: the level trades the ff_cold_rchigh misses
-against the ss_*_rclow ones. The fifth is the filtered bias's: at fs_cold
-the replica's NMOS pass switches cannot carry pm, nbias stays at 0 V
-through the hold and the filter charges after it, 34 mV short at 60 us
-(notes/bias-replica-pass-gate.md, three attempts). On the revised core
-the tail's margin at the lock's ss_hot, 0.8 V in, is 0.028 V in the whole
-run (Headroom above; 0.022 V in run P's ledger bench).
+Four misses, bold; each stands on signoff/pending under the project's own
+key (crossings_*), with its analysis. Three are the earlier core's, moved
+a little by the revision: at ff_cold_rchigh the bias's RB is high, so
+every current is low against fast devices, and the output idles low
+(9.8 uA in the output NMOS at 1.2 V into ground); at ss_hot_rclow the bias
+runs high and hot, the tail leaves its saturation (margin -0.035 V at
+0.8 V in) and the gain falls to 77.8 dB; at ss_cold_rclow the light inner
+loop reads 43.2 deg, where low R and C speed the inner crossover. The
+bias's tracking against res and cap is the common cause: a bias reference
+whose current does not follow res_high_po's corner (or a trim) is the fix
+to try. Three attempts on the bias (RB 10 % shorter, 10 % longer, a third
+of it diffusion) are recorded in notes/attempts-crossings.md: the level
+trades the ff_cold_rchigh miss against the ss_*_rclow ones. The fourth is
+the filtered bias's: at fs_cold the replica's NMOS pass switches cannot
+carry pm, nbias stays at 0 V through the hold and the filter charges after
+it, 34 mV short at 60 us (notes/bias-replica-pass-gate.md, three
+attempts). On the revised core the tail's margin at the lock's ss_hot,
+0.8 V in, is 0.028 V in the whole run (Headroom above; 0.022 V in run P's
+ledger bench). The settling at ff_cold_rchigh, the earlier core's fourth
+miss, is met since v2's clamp (1.97 us).
