@@ -12,6 +12,7 @@ import shutil
 import sys
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -80,7 +81,8 @@ def test_values_at_rows_read(tmp_path):
     assert v["settle_cold"]["at"] == {"tt temp=-40 vdd=1.8": 1.95, "ss_cold temp=-40 vdd=1.98": 2.28,
                                       "ss_cold temp=-40.0 vdd=1.8": 2.27}
     assert v["settle_cold"]["corner"] == {}
-    assert ds.worst({"max": 3}, list(v["settle_cold"]["at"].items())) == ("ss_cold temp=-40 vdd=1.98", 2.28)
+    run = SimpleNamespace(values=v)
+    assert ds.worst({"max": 3}, ds.Data.pairs(run, "settle_cold")) == ("ss_cold temp=-40 vdd=1.98", 2.28)
     for bad, says in (("settle_cold,tt_hot temp=-40 vdd=1.8,1.9,us,schematic", "names no corner"),
                       (lines[0], "twice"), ("settle_cold,tt temp=cold,1.9,us,schematic", "names no corner")):
         p.write_text(head + "\n".join(lines + [bad]) + "\n")
