@@ -516,26 +516,40 @@ def settle_time(t, err, band):
     return float(t[out[-1] + 1])
 
 
+# A conjugate pair whose imaginary part is under this share of its real part
+# (damping ratio over 0.97, Q under 0.52) is one real tail over the
+# settling: e^{sigma t} cos(omega t) stays within 3 % of e^{sigma t} until
+# t = 1/|sigma|. Two slow poles that meet split so (the light and bare
+# ranges at 1.2 V in: 0.05 to 0.12 at tt and ff_cold).
+NEAR_REAL = 0.25
+
+
 def doublets(modes, fmax=2e6):
     """The closed loop's slow real poles (under fmax), each beside its
     nearest zero: a pole-zero doublet leaves in out - final a tail
     (r/p) e^{pt} of the unit step, of time constant -1/p; amp is its value
     at t = 0 as a share of the step, r/(p h0): negative when the zero
     sits above the pole (the output creeps up to its final value),
-    positive when below (it comes down to it). The compensation's zero
-    against RL' CL is among them. Slowest first:
-    [{f_pole_hz, f_zero_hz, tau_s, amp}]."""
+    positive when below (it comes down to it). Two slow poles that meet
+    split into a nearly real conjugate pair (|Im p| < NEAR_REAL |Re p|):
+    the pair is one doublet, of time constant -1/Re p and amp the pair's
+    sum, 2 Re(r/p) / h0. The compensation's zero against RL' CL is among
+    them. Slowest first: [{f_pole_hz, f_zero_hz, tau_s, amp}]."""
     p, r, h0, z = modes["p"], modes["r"], modes["h0"], modes["z"]
     out = []
     for k in np.argsort(np.abs(p)):
-        amp = float((r[k] / p[k]).real / h0)
-        if abs(p[k]) > 2 * math.pi * fmax or abs(amp) < 1e-6 or abs(p[k].imag) > 1e-3 * abs(p[k]):
+        real = abs(p[k].imag) <= 1e-3 * abs(p[k])
+        pair = not real and abs(p[k].imag) < NEAR_REAL * abs(p[k].real)
+        if pair and p[k].imag < 0:
+            continue        # its conjugate, above, stands for both
+        amp = float((r[k] / p[k]).real / h0) * (2 if pair else 1)
+        if abs(p[k]) > 2 * math.pi * fmax or abs(amp) < 1e-6 or not (real or pair):
             continue
         zk = z[np.argmin(np.abs(np.abs(z) - abs(p[k])))] if len(z) else math.nan
         out.append({"f_pole_hz": abs(p[k]) / (2 * math.pi), "f_zero_hz": abs(zk) / (2 * math.pi),
                     "tau_s": -1 / p[k].real, "amp": amp})
     if not out:
-        raise ArithmeticError("the closed loop has no slow real pole with a residue")
+        raise ArithmeticError("the closed loop has no slow real pole (or nearly real pair) with a residue")
     return out
 
 

@@ -148,6 +148,22 @@ def test_doublet_tail_of_a_pole_beside_a_zero():
     assert d["amp"] == pytest.approx(-(1 - wp / wz) * w2 / (w2 - wp), rel=1e-9)
 
 
+def test_doublet_of_a_nearly_real_pair():
+    # two slow poles met: sigma +- j omega, omega = 0.05 |sigma|, one tail of
+    # 2 Re(r/p) / h0; a pair that rings (omega = |sigma|) is no doublet
+    s, w2 = -2 * math.pi * 430e3, 2 * math.pi * 10e6
+    p = np.array([s + 0.05j * s, s - 0.05j * s, -w2], dtype=complex)
+    r = np.array([0.02 * s + 0.01j * s, 0.02 * s - 0.01j * s, 1.0], dtype=complex)
+    modes = {"p": p, "r": r, "h0": 2.0, "d": 0.0, "z": np.array([-2 * math.pi * 400e3], dtype=complex)}
+    (d,) = mdl.doublets(modes, fmax=2e6)
+    assert d["tau_s"] == pytest.approx(-1 / s)
+    assert d["amp"] == pytest.approx(2 * (r[0] / p[0]).real / 2.0, rel=1e-12)
+    assert d["f_pole_hz"] == pytest.approx(abs(p[0]) / (2 * math.pi))
+    ring = dict(modes, p=np.array([s + 1j * s, s - 1j * s, -w2], dtype=complex))
+    with pytest.raises(ArithmeticError):
+        mdl.doublets(ring, fmax=2e6)
+
+
 def test_spice_numbers():
     assert oprun.spice_number("0.14p") == pytest.approx(0.14e-12)
     assert oprun.spice_number("10f") == pytest.approx(1e-14)
