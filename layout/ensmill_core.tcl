@@ -32,7 +32,7 @@ file mkdir $OUT/cells
 # a row. LVS (signoff extract signoff/ensmill_core.toml ensmill_core)
 # checks the table against the schematic in seconds.
 #   XMT   tail 10/2: 2 fingers of 5, drains out, source on the ring
-#   XM1*, XM2*  pair 10/4 a side: two 5/4 units each, A B B A
+#   XM1*, XM2*  pair 12/4 a side: two 6/4 units each, A B B A
 #   XDN*, XDP*  dummies at the ends of the pair's and the mirror's rows,
 #               every terminal on the ring's net (dropped by LVS)
 #   XM4*, XM3*  mirror 32/1 a side: two 16/1 units each, A B B A (diode
@@ -41,7 +41,7 @@ file mkdir $OUT/cells
 #               finger a unit (two of 6 put vx's drain strap over the
 #               source: inner_light 40.04 against 41.70 deg, L20, L21)
 #   XRM4*, XRM3*  the input's XR4, XR3 (vdd to s4, s3; renamed here apart
-#               from the string's XR1..XR5), 68 and 68.7 um: each folded
+#               from the string's XR1..XR5), 86.8 um each: each folded
 #               in two segments joined at their far ends (LVS merges the
 #               series pair), the four side by side, same way up, 1 um
 #               apart, next to the mirror; vdd ends in the middle, s4 next
@@ -70,12 +70,12 @@ set PR sky130_fd_pr__pfet_01v8
 #        inst  gen  w    l    nf  d     g          s     b
 set mos {
   XMT    NR    5    2    2   tail  nbias      vss   vss
-  XDN1   NL    5    4    1   vss   vss        vss   vss
-  XM1a   NL    5    4    1   v1    inp        tail  vss
-  XM2a   NL    5    4    1   vx    inn        tail  vss
-  XM2b   NL    5    4    1   vx    inn        tail  vss
-  XM1b   NL    5    4    1   v1    inp        tail  vss
-  XDN2   NL    5    4    1   vss   vss        vss   vss
+  XDN1   NL    6    4    1   vss   vss        vss   vss
+  XM1a   NL    6    4    1   v1    inp        tail  vss
+  XM2a   NL    6    4    1   vx    inn        tail  vss
+  XM2b   NL    6    4    1   vx    inn        tail  vss
+  XM1b   NL    6    4    1   v1    inp        tail  vss
+  XDN2   NL    6    4    1   vss   vss        vss   vss
   XN2L   NR    4.25 2    2   v2    nbias      vss   vss
   XN3    NR    2    0.25 1   v3    v2         vss   vss
   XDV2   NL    0.42 0.5  1   v2    v2         v3    vss
@@ -102,7 +102,7 @@ set mos {
 # Resistors (res_high_po): inst, w, l, nets top bottom. The generator is
 # the kit's for that width (0.35, 0.69, 1.41, 2.85 or 5.73 um). The five
 # segments snake: R1 top vc, R5 bottom vxc (the string's end); R1..R4 are
-# the shorted ones (8.5 um), R5 the kept one (9 um). vc and r4, the TG's
+# the shorted ones (7.1 um), R5 the kept one (4.3 um). vc and r4, the TG's
 # ends, are at the near ends (short drops: in the light range they are the
 # string's middle node); vxc (on vx one level up) drops from R5's far end.
 # Rz (0.35 x 74 um) is folded in two of 37 um joined at their far ends (LVS
@@ -111,15 +111,15 @@ set mos {
 # 5.73 x 3.5 um, first of the load: out drops from its near end to out's
 # track, a leaves from its far end to the array's strap.
 set res {
-  XRM4b 1.41 34    rm4  s4
-  XRM4a 1.41 34    rm4  vdd
-  XRM3a 1.41 34.35 rm3  vdd
-  XRM3b 1.41 34.35 rm3  s3
-  XR1  0.35  7.3  vc   r1
-  XR2  0.35  7.3  r2   r1
-  XR3  0.35  7.3  r2   r3
-  XR4  0.35  7.3  r4   r3
-  XR5  0.35  9    r4   vxc
+  XRM4b 1.41 43.4  rm4  s4
+  XRM4a 1.41 43.4  rm4  vdd
+  XRM3a 1.41 43.4  rm3  vdd
+  XRM3b 1.41 43.4  rm3  s3
+  XR1  0.35  7.1  vc   r1
+  XR2  0.35  7.1  r2   r1
+  XR3  0.35  7.1  r2   r3
+  XR4  0.35  7.1  r4   r3
+  XR5  0.35  4.3  r4   vxc
   XRZa 0.35  37   rz   v2
   XRZb 0.35  37   rz   z2
   XRB  5.73  3.5  out  a

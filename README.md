@@ -19,9 +19,9 @@ SystemVerilog range decoder mapped onto sky130_fd_sc_hd cells.
 ```
                  +------------------- ensmill_core (drawn) ----------------------------+
  inp ----------->| ensmill_input          ensmill_gain                ensmill_output   |
-                 | nfet_lvt pair 10/4 v1 [CS P; Rz-Cz to v3] v2 [CS N] v3  P out, gate v1|--> out
+                 | nfet_lvt pair 12/4 v1 [CS P; Rz-Cz to v3] v2 [CS N] v3  P out, gate v1|--> out
  inn (=out) ---->| PMOS mirror 32/1 --+--> stage 2 -------> stage 3 --+-> N out, gate v3|
-                 | on Rs 15.9 kOhm    |  (C1: gates on v1 + trim)     |v2, v3 clamps off|
+                 | on Rs 20.3 kOhm    |  (C1: gates on v1 + trim)     |v2, v3 clamps off|
                  |   vx (diode)       +--> P out (10 copies of stage 2's PMOS)          |
                  |    ^ vxc  ensmill_comp: vx <- Rseg x5 <- CSMC (stacked MIM) <- v3    |
                  |    |      TG across four segments (on in the light and bare ranges) |
