@@ -1413,10 +1413,13 @@ def datasheet(d, done, table, marks, off, wrong, runs_text):
             stretch = " (a stretch row: it gates nothing)" if row.get("stretch") else ""
             S.append(f"Row {name} ({row['about']}) is {'missed' if st == 'fail' else st}: {got} against "
                      f"{limit_text(row)}{stretch}{pending_note(d, name)}.\n")
-    S.append("The offset row is the specification's: 40 fixed seeds. The rows offset300_* count 300 samples of "
-             "the same deck in each of its six conditions (the rows table). A device added to the extracted core "
-             "renumbers the random draws of the devices after it, so after such a change the 40 samples are "
-             "another population (design review, finding N10; the pending list's row of the offset).\n")
+    S.append("The offset row is the specification's: 40 fixed seeds, inp 1.0 V, the load returned to 0.9 V. The "
+             "rows offset40_* hold the same 40 samples in the deck's five other conditions (inp 0.8, 1.0, 1.2 V; "
+             "0.9 V and ground returns), and the rows offset300_* count 300 samples in each of its six (the rows "
+             "table). A device added to the extracted core, or one resized (Magic then lists its generated cell's "
+             "devices elsewhere in the netlist), renumbers the random draws of the devices after it, so after "
+             "such a change the 40 samples are another population; the 300-sample rows measure the spread "
+             "(design review, finding N10).\n")
     S += ["### The model's offset and noise against the whole circuit\n",
           "model/errors.py in the model bench (ensmill: model; each corner): the offset from each block's "
           "mismatch run (40 samples: input pair, current buffer, stage 2) summed through the loop model, "
