@@ -17,14 +17,13 @@
 XMT  tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pair: lvt keeps Vgs low (headroom at inp = 1.2 V, 1.62 V); W/L = 3 at
 * 7 uA, weak to moderate inversion: gm1 90 uS at tt, 83 at ss_cold (ledger
-* bench). WL = 48 um2: its offset share 1.18 mV at tt (model bench, 40 draws;
-* the relation sqrt(2) 5.46 / sqrt(48) gives 1.11), and
-* its gm1, 7 % over the 10/4 pair's, divides the mirror's share below. Its
-* gates on inn and the tail node and M2's drain on vx cost the light inner
-* loop: 10/4 -> 12/4 took 1.5 deg of inner_light and 2.1 deg of
-* mid_pm_heavy at ss_cold, which the mirror's face (Rs, below) and the
-* string's shorted segments (ensmill_comp) give back
-* (notes/offset40-face-and-pair.md).
+* bench). WL = 48 um2: its offset share 0.97 mV at tt (model bench of the
+* whole run; 1.06 mV at 10/4), and its gm1, 7 % over the 10/4 pair's,
+* divides the mirror's share below. Its gates on inn and the tail node and
+* M2's drain on vx cost the light inner loop: 10/4 -> 12/4 took 1.5 deg of
+* inner_light and 2.1 deg of mid_pm_heavy at ss_cold, which the mirror's
+* face (Rs, below) and the string's shorted segments (ensmill_comp) give
+* back (notes/offset40-face-and-pair.md).
 XM1  v1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM2  vx inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * mirror: a degenerated pfet_01v8_lvt current buffer, each device in its
@@ -33,8 +32,9 @@ XM2  vx inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.
 * falls with the area (notes/offset2-rs-headroom.md).
 * - area: 32/1 (24/1 before, design review S1): 10.9 / sqrt(32) = 1.9 mV a
 *   device; L = 1 keeps ro (dc_gain; L = 0.5 and 0.75 lost 9 and 3 dB);
-*   gm 98 uS at tt. Its share of the input offset 0.93 mV at tt (model
-*   bench); with the pair's, sigma 1.44 to 1.47 mV over 300 samples.
+*   gm 98 uS at tt. Its share of the input offset 0.95 mV at tt (model
+*   bench of the whole run; 1.18 mV with Rs at 68 um and the 10/4 pair);
+*   with the pair's, sigma 1.44 to 1.47 mV over 300 samples.
 * - Z: Rs res_high_po 1.41 x 86.8 um, about 20.3 kOhm at tt: Z 30.5 kOhm at
 *   tt (26.1 ff_cold to 34.6 ss_hot), 1/(Z gm1) 0.35 to 0.36 over the five
 *   corners (ledger bench). The 4.3 kOhm over the earlier 68 um came out of
