@@ -6,7 +6,8 @@
 *   offset_1v2_mv   inp = 1.2 V, load to 0.9 V (the pair's least headroom, F10)
 *   off_IN_RET_mv   each of the six conditions, inp IN = 0v8, 1v0, 1v2 and
 *                   the load returned RET = v09 (0.9 V) or gnd: the
-*                   project's rows at 300 samples (design review S1)
+*                   project's rows at 300 samples (offset300_*, design
+*                   review S1) and on the locked row's 40 (offset40_*)
 * Each sample keeps its mismatch through the six operating points: only the
 * sources change between them.
 .include cells/ensmill_core.spice
