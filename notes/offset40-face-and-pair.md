@@ -71,5 +71,5 @@ v2's clamp). E1 moved only passive devices (the kept segment, one Rz
 half, one MIM unit): its 40-sample sigma fell 6.2 % and its 300-sample
 sigma 5.8 %. E2 and F moved the pair's units: their 40 samples are a new
 population, and the 300-sample sigma is the measure of the spread
-(-15 % at tt against the core before). No device was reordered in the
+(-14 % at tt against the core before). No device was reordered in the
 drawing's tables or the netlist, and no seed changed.
