@@ -505,6 +505,15 @@ sel_light_b 2.85 -> 2.98, sel_bare 2.65 fF (new). The quiet lines and the
 inner loop's nodes move by 0.1 fF at most; the load itself sits off the
 channel, at the bottom row's end.
 
+The wiring with the mirror's face and the 12/4 pair (the same sum, from
+`signoff extract signoff/ensmill_core.toml ensmill_core` at 82b0734 and
+at 518e0a3): nbias 27.69 -> 27.69 fF, pbias 21.53 -> 21.53, vx 27.74 ->
+28.18 (the pair's wider drains), vxc 3.39 -> 2.96 (the shorter kept
+segment), v1 63.71 -> 64.14, v2 10.46 -> 10.46, v3 996.57 -> 996.57, inn
+8.90 -> 9.32, the tail 18.98 -> 20.09, s3 32.46 and s4 32.40 unchanged
+(the mirror's longer resistors run away from the channel, on the row's
+far side). The quiet lines do not move; vx gains 0.44 fF.
+
 The bare range's rows (whole run, extracted core, worst of inp 0.8, 1.0,
 1.2 V and both returns, every corner; limits in signoff/ensmill.toml):
 
